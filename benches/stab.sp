@@ -1,0 +1,51 @@
+ennor-outphase stab: phase margin of each driver's self-bias loop
+.include env.inc
+
+vpa vdd_pa 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+va vdd_a 0 {vdd}
+vrst rst_s 0 0
+vtdi tdi_s 0 0
+vtld tld_s 0 0
+vphi phi 0 0
+
+* tian's double injection: the body of each driver's feedback resistor is opened by alter,
+* and an equal kit resistor in series with the probe takes its place
+xrepa xdut.xcore.xdrva.d brka 0 sky130_fd_pr__res_high_po w=0.35 l=21 mult=1
+via xdut.xcore.xdrva.g brka dc 0 ac 0
+iia 0 xdut.xcore.xdrva.g dc 0 ac 0
+xrepb xdut.xcore.xdrvb.d brkb 0 sky130_fd_pr__res_high_po w=0.35 l=21 mult=1
+vib xdut.xcore.xdrvb.g brkb dc 0 ac 0
+iib 0 xdut.xcore.xdrvb.g dc 0 ac 0
+
+.control
+alter r.xdut.xcore.xdrva.xr1.rbody resistance=1e15
+alter r.xdut.xcore.xdrvb.xr1.rbody resistance=1e15
+op
+alter via acmag=1
+ac dec 40 1meg 20g
+let tva = -v(brka)/v(xdut.xcore.xdrva.g)
+alter via acmag=0
+alter iia acmag=1
+ac dec 40 1meg 20g
+let qa = i(via)/(1-i(via))
+alter iia acmag=0
+alter vib acmag=1
+ac dec 40 1meg 20g
+let tvb = -v(brkb)/v(xdut.xcore.xdrvb.g)
+alter vib acmag=0
+alter iib acmag=1
+ac dec 40 1meg 20g
+let qb = i(vib)/(1-i(vib))
+let loop_a = (ac1.tva*ac2.qa-1)/(ac1.tva+ac2.qa+2)
+let loop_b = (ac3.tvb*qb-1)/(ac3.tvb+qb+2)
+let loop_a_re = real(loop_a)
+let loop_a_im = imag(loop_a)
+let loop_b_re = real(loop_b)
+let loop_b_im = imag(loop_b)
+set wr_singlescale
+set wr_vecnames
+wrdata stab.dat loop_a_re loop_a_im loop_b_re loop_b_im
+rusage time
+.endc
+.end

@@ -1,0 +1,22 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 -40 40 {}
+L 4 -40 -40 40 0 {}
+L 4 -40 40 40 0 {}
+L 4 -60 0 -40 0 {}
+L 4 40 0 60 0 {}
+L 4 0 -60 0 -20 {}
+L 4 0 20 0 60 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=in dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd_pa dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {@symname} 0 -80 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

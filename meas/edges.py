@@ -1,0 +1,45 @@
+import numpy as np
+
+from meas import MeasureError, series
+from meas.tone import F0
+
+COHERENCE = 0.5
+
+
+def crossings(t, v, level, rising, start, stop):
+    """Return the linearly interpolated times in [start, stop] at which `v` crosses `level`."""
+    t, v = series(t, v)
+    if not stop > start:
+        raise MeasureError(f"empty crossing window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    slack = 1e-6 * (t[1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(
+            f"crossing window {start * 1e9:.3f} to {stop * 1e9:.3f} ns leaves the record "
+            f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+
+    # a sample at the level counts as above it
+    above = v >= level
+    if rising:
+        k = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        k = np.flatnonzero(above[:-1] & ~above[1:])
+    times = t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+    return times[(times >= start) & (times <= stop)]
+
+
+def edge_offset(t, v, level, rising, start, stop, f0=F0):
+    """Return the circular mean of the crossing times modulo 1/f0, in [0, 1/f0) seconds."""
+    times = crossings(t, v, level, rising, start, stop)
+    kind = "rising" if rising else "falling"
+    if times.size == 0:
+        raise MeasureError(
+            f"no {kind} crossing of {level:.4g} between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+
+    # Edges that do not repeat at f0 have no meaningful mean phase, so they fail rather than
+    # give a number.
+    resultant = np.mean(np.exp(2j * np.pi * f0 * times))
+    if abs(resultant) < COHERENCE:
+        raise MeasureError(f"{kind} crossings of {level:.4g} do not repeat at {f0 / 1e9:g} GHz")
+    period = 1.0 / f0
+    offset = np.mod(np.angle(resultant) / (2 * np.pi * f0), period)
+    return float(offset if offset < period else 0.0)

@@ -1,0 +1,47 @@
+import numpy as np
+
+from meas import MeasureError, record
+from meas.bench import cpu_seconds
+from meas.report import figure, run
+
+LOOPS = ("a", "b")
+
+
+def phase_margin(frequency, loop):
+    """Worst margin over every unity-gain crossing of the return ratio `loop`."""
+    magnitude = np.abs(loop)
+    if not magnitude[0] > 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, no feedback to judge")
+    if abs(np.angle(loop[0], deg=True)) > 90:
+        raise MeasureError("the return ratio is negative at the lowest frequency, so the loop is not negative feedback")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    level = np.log(magnitude)
+    cross = np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:]))
+    if cross.size == 0:
+        raise MeasureError("the loop gain never falls to 1 within the sweep")
+    margins, unity = [], []
+    for k in cross:
+        fraction = level[k] / (level[k] - level[k + 1])
+        margins.append(180 + phase[k] + fraction * (phase[k + 1] - phase[k]))
+        unity.append(frequency[k] * (frequency[k + 1] / frequency[k]) ** fraction)
+    worst = int(np.argmin(margins))
+    return margins[worst], unity[worst]
+
+
+def main():
+    columns = [f"loop_{name}_{part}" for name in LOOPS for part in ("re", "im")]
+    data = record.read(record.locate("stab.dat"), columns, scale="frequency")
+    worst = None
+    for name in LOOPS:
+        loop = data[f"loop_{name}_re"] + 1j * data[f"loop_{name}_im"]
+        margin, unity = phase_margin(data["frequency"], loop)
+        figure(f"pm_{name}_deg", margin)
+        figure(f"unity_{name}_mhz", unity / 1e6)
+        figure(f"dc_gain_{name}", abs(loop[0]))
+        worst = margin if worst is None else min(worst, margin)
+    figure("pm_deg", worst)
+    figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    run(main)
