@@ -19,26 +19,38 @@ vib xdut.xcore.xdrvb.g brkb dc 0 ac 0
 iib 0 xdut.xcore.xdrvb.g dc 0 ac 0
 
 .control
+* the cell's own bias, before anything is altered
+op
+let bias_rail = v(vdd_drv)
+let bias_gate_a = v(xdut.xcore.xdrva.g)
+let bias_drain_a = v(xdut.xcore.xdrva.d)
+let bias_gate_b = v(xdut.xcore.xdrvb.g)
+let bias_drain_b = v(xdut.xcore.xdrvb.d)
+print bias_rail bias_gate_a bias_drain_a bias_gate_b bias_drain_b
+
 alter r.xdut.xcore.xdrva.xr1.rbody resistance=1e15
 alter r.xdut.xcore.xdrvb.xr1.rbody resistance=1e15
 op
 alter via acmag=1
 ac dec 40 1meg 20g
 let tva = -v(brka)/v(xdut.xcore.xdrva.g)
+set voltage_a = $curplot
 alter via acmag=0
 alter iia acmag=1
 ac dec 40 1meg 20g
 let qa = i(via)/(1-i(via))
+set current_a = $curplot
 alter iia acmag=0
 alter vib acmag=1
 ac dec 40 1meg 20g
 let tvb = -v(brkb)/v(xdut.xcore.xdrvb.g)
+set voltage_b = $curplot
 alter vib acmag=0
 alter iib acmag=1
 ac dec 40 1meg 20g
 let qb = i(vib)/(1-i(vib))
-let loop_a = (ac1.tva*ac2.qa-1)/(ac1.tva+ac2.qa+2)
-let loop_b = (ac3.tvb*qb-1)/(ac3.tvb+qb+2)
+let loop_a = ({$voltage_a}.tva*{$current_a}.qa-1)/({$voltage_a}.tva+{$current_a}.qa+2)
+let loop_b = ({$voltage_b}.tvb*qb-1)/({$voltage_b}.tvb+qb+2)
 let loop_a_re = real(loop_a)
 let loop_a_im = imag(loop_a)
 let loop_b_re = real(loop_b)

@@ -9,11 +9,11 @@ T {enable gate and taper} 460 -260 0 0 0.3 0.3 {}
 T {0.2 pF, 570 ohm at 1.4 GHz against the 50 ohm drive} 20 -20 0 0 0.15 0.15 {}
 T {20 k, input corner near 0.1 GHz} 170 -20 0 0 0.15 0.15 {}
 T {p/n 2.7 puts the gate near vdd/2} 340 -140 0 0 0.15 0.15 {}
-T {1.5 um, about 0.4 mA of class-A current} 340 60 0 0 0.15 0.15 {}
-T {nand input about 40 fF, a quarter of the last inverter} 520 -170 0 0 0.15 0.15 {}
+T {3 um, gain of about 12 with its feedback} 340 60 0 0 0.15 0.15 {}
+T {nand drives the last inverter, taper of about 3.5} 520 -170 0 0 0.15 0.15 {}
 T {signal on the upper nfet, next to the output} 520 60 0 0 0.15 0.15 {}
 T {enable on the lower nfet} 520 210 0 0 0.15 0.15 {}
-T {40 ohm into the stage gate, 80 ps edges at ss_hot} 840 -140 0 0 0.15 0.15 {}
+T {about 15 ohm into the 0.65 pF stage gate, 63 ps edges at tt} 840 -140 0 0 0.15 0.15 {}
 T {p wider by 3, near-equal edges} 840 60 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 -170 0 0 {name=p2 lab=en}
@@ -27,42 +27,42 @@ C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1 W=0.35 L=21 model=res_high_p
 C {lab_pin.sym} 150 -30 0 0 {name=l3 sig_type=std_logic lab=d}
 C {lab_pin.sym} 150 30 0 0 {name=l4 sig_type=std_logic lab=g}
 C {lab_pin.sym} 130 0 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M1 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l6 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=d}
 C {lab_pin.sym} 280 -100 0 0 {name=l8 sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 -100 0 1 {name=l9 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l10 sig_type=std_logic lab=d}
 C {lab_pin.sym} 280 100 0 0 {name=l11 sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 130 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M3 L=0.15 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M3 L=0.15 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l14 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 -100 0 0 {name=l16 sig_type=std_logic lab=d}
 C {lab_pin.sym} 520 -100 0 1 {name=l17 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -100 0 0 {name=M4 L=0.15 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -100 0 0 {name=M4 L=0.15 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 -130 0 1 {name=l18 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 670 -70 0 1 {name=l19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 630 -100 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 670 -100 0 1 {name=l21 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 L=0.15 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 100 0 0 {name=l23 sig_type=std_logic lab=d}
 C {lab_pin.sym} 520 130 0 1 {name=l24 sig_type=std_logic lab=m}
 C {lab_pin.sym} 520 100 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 L=0.15 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 220 0 1 {name=l26 sig_type=std_logic lab=m}
 C {lab_pin.sym} 480 250 0 0 {name=l27 sig_type=std_logic lab=en}
 C {lab_pin.sym} 520 280 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 250 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7 L=0.15 W=60 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0.00483 nrs=0.00483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7 L=0.15 W=168 nf=28 mult=1 ad=24.36 as=26.1 pd=176.1 ps=188.7 nrd=0.00173 nrs=0.00173 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l30 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 820 -70 0 1 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 780 -100 0 0 {name=l32 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 -100 0 1 {name=l33 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M8 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M8 L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l34 sig_type=std_logic lab=out}
 C {lab_pin.sym} 780 100 0 0 {name=l35 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 130 0 1 {name=l36 sig_type=std_logic lab=vss}

@@ -7,8 +7,8 @@ from meas.bench import WINDOW, cpu_seconds, load, segment, worst
 from meas.report import figure, run
 from meas.settle import settled_level, settled_phasor
 
-# one conversion constant for every corner, from the tt schematic run of the det testbench
-K_MW_PER_V = 60.0
+# one conversion constant for every corner, centred on the spread of the tt schematic run of det
+K_MW_PER_V = 85.0
 LOAD_OHM = 50.0
 CASES = {2: "normal_0", 3: "normal_35", 4: "normal_50", 5: "normal_60", 6: "a_only", 7: "b_only"}
 

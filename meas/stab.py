@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from meas import MeasureError, record
@@ -5,6 +7,17 @@ from meas.bench import cpu_seconds
 from meas.report import figure, run
 
 LOOPS = ("a", "b")
+JOINED_V = 0.01
+
+
+def own_bias(text):
+    """The gate, drain and rail voltages that the deck printed before it opened the loops."""
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(bias_\w+) = (\S+)", text)}
+    wanted = ["bias_rail"] + [f"bias_{node}_{name}" for name in LOOPS for node in ("gate", "drain")]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasureError(f"run.log gives no {', '.join(missing)}")
+    return found
 
 
 def phase_margin(frequency, loop):
@@ -31,8 +44,15 @@ def phase_margin(frequency, loop):
 def main():
     columns = [f"loop_{name}_{part}" for name in LOOPS for part in ("re", "im")]
     data = record.read(record.locate("stab.dat"), columns, scale="frequency")
+    bias = own_bias(open(record.locate("run.log"), encoding="utf-8", errors="replace").read())
     worst = None
     for name in LOOPS:
+        gate, drain = bias[f"bias_gate_{name}"], bias[f"bias_drain_{name}"]
+        # the replica resistor stands in for the cell's own, which must join gate and drain
+        if abs(gate - drain) > JOINED_V:
+            raise MeasureError(f"driver {name}: gate {gate:.3f} V and drain {drain:.3f} V are not joined "
+                               "by the cell's feedback, so the replica would measure another loop")
+        figure(f"bias_{name}_pct", 100 * (gate / (bias["bias_rail"] / 2) - 1))
         loop = data[f"loop_{name}_re"] + 1j * data[f"loop_{name}_im"]
         margin, unity = phase_margin(data["frequency"], loop)
         figure(f"pm_{name}_deg", margin)

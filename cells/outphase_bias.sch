@@ -1,0 +1,95 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p_en_a lab=en_a}
+C {ipin.sym} -400 -370 0 0 {name=p_en_b lab=en_b}
+C {opin.sym} -400 -340 0 0 {name=p_en_a_drv lab=en_a_drv}
+C {opin.sym} -400 -310 0 0 {name=p_en_b_drv lab=en_b_drv}
+C {opin.sym} -400 -280 0 0 {name=p_vb_det lab=vb_det}
+C {iopin.sym} -400 -250 0 0 {name=p_vdd_a lab=vdd_a}
+C {iopin.sym} -400 -220 0 0 {name=p_vss lab=vss}
+T {enable buffers} -400 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -260 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -230 0 1 {name=l1 sig_type=std_logic lab=en_a_b}
+C {lab_pin.sym} -420 -260 0 0 {name=l2 sig_type=std_logic lab=en_a}
+C {lab_pin.sym} -380 -290 0 1 {name=l3 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -380 -260 0 1 {name=l4 sig_type=std_logic lab=vdd_a}
+T {twice the nfet} -340 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -140 0 0 {name=MNA1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -170 0 1 {name=l5 sig_type=std_logic lab=en_a_b}
+C {lab_pin.sym} -420 -140 0 0 {name=l6 sig_type=std_logic lab=en_a}
+C {lab_pin.sym} -380 -110 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -140 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {light load on the register output} -340 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -260 0 0 {name=MPA2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -230 0 1 {name=l9 sig_type=std_logic lab=en_a_drv}
+C {lab_pin.sym} -120 -260 0 0 {name=l10 sig_type=std_logic lab=en_a_b}
+C {lab_pin.sym} -80 -290 0 1 {name=l11 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -80 -260 0 1 {name=l12 sig_type=std_logic lab=vdd_a}
+T {twice the nfet} -40 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -140 0 0 {name=MNA2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -170 0 1 {name=l13 sig_type=std_logic lab=en_a_drv}
+C {lab_pin.sym} -120 -140 0 0 {name=l14 sig_type=std_logic lab=en_a_b}
+C {lab_pin.sym} -80 -110 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -140 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {drives about 20 fF in well under 1 ns} -40 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -10 0 0 {name=MPB1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 20 0 1 {name=l17 sig_type=std_logic lab=en_b_b}
+C {lab_pin.sym} -420 -10 0 0 {name=l18 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -380 -40 0 1 {name=l19 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -380 -10 0 1 {name=l20 sig_type=std_logic lab=vdd_a}
+T {twice the nfet} -340 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 110 0 0 {name=MNB1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 80 0 1 {name=l21 sig_type=std_logic lab=en_b_b}
+C {lab_pin.sym} -420 110 0 0 {name=l22 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} -380 140 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 110 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {light load on the register output} -340 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -10 0 0 {name=MPB2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 20 0 1 {name=l25 sig_type=std_logic lab=en_b_drv}
+C {lab_pin.sym} -120 -10 0 0 {name=l26 sig_type=std_logic lab=en_b_b}
+C {lab_pin.sym} -80 -40 0 1 {name=l27 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -80 -10 0 1 {name=l28 sig_type=std_logic lab=vdd_a}
+T {twice the nfet} -40 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 110 0 0 {name=MNB2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 80 0 1 {name=l29 sig_type=std_logic lab=en_b_drv}
+C {lab_pin.sym} -120 110 0 0 {name=l30 sig_type=std_logic lab=en_b_b}
+C {lab_pin.sym} -80 140 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 110 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {drives about 20 fF in well under 1 ns} -40 90 0 0 0.2 0.2 {}
+T {overdrive reference} 300 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R1 W=0.69 L=87.93 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -330 0 1 {name=l33 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} 300 -270 0 1 {name=l34 sig_type=std_logic lab=ztc}
+C {lab_pin.sym} 280 -300 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {42 k, about 23 uA, 7 uA of it for MZ and the rest for the divider} 330 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=MZ L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 -180 0 1 {name=l36 sig_type=std_logic lab=ztc}
+C {lab_pin.sym} 260 -150 0 0 {name=l37 sig_type=std_logic lab=ztc}
+C {lab_pin.sym} 300 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 -150 0 1 {name=l39 sig_type=std_logic lab=vss}
+T {near its zero-tc density, ztc stays within 7 mV of 0.84 V from 0 to 70 C} 340 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 650 -300 0 0 {name=RA W=0.69 L=90.05 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 650 -330 0 1 {name=l40 sig_type=std_logic lab=ztc}
+C {lab_pin.sym} 650 -270 0 1 {name=l41 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 630 -300 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {43 k} 680 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 650 -150 0 0 {name=RB W=0.69 L=14.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 650 -180 0 1 {name=l43 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 650 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 630 -150 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {7.45 k, tap near 0.16 V; with the MT current it sets the detector overdrive} 680 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 950 -300 0 0 {name=R2 W=0.35 L=149.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 950 -330 0 1 {name=l46 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} 950 -270 0 1 {name=l47 sig_type=std_logic lab=vb_det}
+C {lab_pin.sym} 930 -300 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {150 k, about 6 uA, MT near weak inversion; also charges vb_det at power-up} 980 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 930 -150 0 0 {name=MT L=1 W=4 nf=4 mult=1 ad=0.58 as=0.87 pd=5.16 ps=7.74 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 950 -180 0 1 {name=l49 sig_type=std_logic lab=vb_det}
+C {lab_pin.sym} 910 -150 0 0 {name=l50 sig_type=std_logic lab=vb_det}
+C {lab_pin.sym} 950 -120 0 1 {name=l51 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 950 -150 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {same fingers as the detector nfet, adds its threshold to tap} 990 -170 0 0 0.2 0.2 {}
