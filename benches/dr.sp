@@ -12,9 +12,10 @@ vtld tld_s 0 pwl(0 0 40n 0 40.5n {vdd} 60n {vdd} 60.5n 0)
 
 vphi phi 0 pwl(0 0 90n 0 91n 90)
 vseg seg 0 pwl(0 0 50n 0 50.1n 1 90n 1 90.1n 0 91n 0 91.1n 2)
+* the opposed output is small and slow to settle, so its segment is 60 ns
 
 .control
-tran 2p 125n 0 8p
+tran 2p 151n 0 8p
 linearize v(seg) v(phi) v(rfout)
 set wr_singlescale
 set wr_vecnames

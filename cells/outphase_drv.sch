@@ -6,15 +6,16 @@ S {}
 E {}
 T {self-biased inverter} -20 -260 0 0 0.3 0.3 {}
 T {enable gate and taper} 460 -260 0 0 0.3 0.3 {}
+T {taper of about 3 between stages} 1000 -260 0 0 0.15 0.15 {}
 T {0.2 pF, 570 ohm at 1.4 GHz against the 50 ohm drive} 20 -20 0 0 0.15 0.15 {}
 T {20 k, input corner near 0.1 GHz} 170 -20 0 0 0.15 0.15 {}
 T {p/n 2.7 puts the gate near vdd/2} 340 -140 0 0 0.15 0.15 {}
 T {3 um, gain of about 12 with its feedback} 340 60 0 0 0.15 0.15 {}
-T {nand drives the last inverter, taper of about 3.5} 520 -170 0 0 0.15 0.15 {}
+T {nand of about twice the inverter above, light load for its small swing} 520 -170 0 0 0.15 0.15 {}
 T {signal on the upper nfet, next to the output} 520 60 0 0 0.15 0.15 {}
 T {enable on the lower nfet} 520 210 0 0 0.15 0.15 {}
-T {about 15 ohm into the 0.65 pF stage gate, 63 ps edges at tt} 840 -140 0 0 0.15 0.15 {}
-T {p wider by 3, near-equal edges} 840 60 0 0 0.15 0.15 {}
+T {about 15 ohm into the 0.65 pF stage gate, 55 ps edges at tt} 1140 -140 0 0 0.15 0.15 {}
+T {p wider by 3, near-equal edges} 1140 60 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 -170 0 0 {name=p2 lab=en}
 C {opin.sym} -140 -200 0 0 {name=p3 lab=out}
@@ -37,33 +38,43 @@ C {lab_pin.sym} 320 70 0 1 {name=l10 sig_type=std_logic lab=d}
 C {lab_pin.sym} 280 100 0 0 {name=l11 sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 130 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M3 L=0.15 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M3 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l14 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 -100 0 0 {name=l16 sig_type=std_logic lab=d}
 C {lab_pin.sym} 520 -100 0 1 {name=l17 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -100 0 0 {name=M4 L=0.15 W=36 nf=6 mult=1 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -100 0 0 {name=M4 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 -130 0 1 {name=l18 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 670 -70 0 1 {name=l19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 630 -100 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 670 -100 0 1 {name=l21 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 L=0.15 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 100 0 0 {name=l23 sig_type=std_logic lab=d}
 C {lab_pin.sym} 520 130 0 1 {name=l24 sig_type=std_logic lab=m}
 C {lab_pin.sym} 520 100 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 L=0.15 W=24 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 220 0 1 {name=l26 sig_type=std_logic lab=m}
 C {lab_pin.sym} 480 250 0 0 {name=l27 sig_type=std_logic lab=en}
 C {lab_pin.sym} 520 280 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 250 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M7 L=0.15 W=168 nf=28 mult=1 ad=24.36 as=26.1 pd=176.1 ps=188.7 nrd=0.00173 nrs=0.00173 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l30 sig_type=std_logic lab=vdd_drv}
-C {lab_pin.sym} 820 -70 0 1 {name=l31 sig_type=std_logic lab=out}
-C {lab_pin.sym} 780 -100 0 0 {name=l32 sig_type=std_logic lab=x}
-C {lab_pin.sym} 820 -100 0 1 {name=l33 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M8 L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 70 0 1 {name=l34 sig_type=std_logic lab=out}
-C {lab_pin.sym} 780 100 0 0 {name=l35 sig_type=std_logic lab=x}
-C {lab_pin.sym} 820 130 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 100 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=M7 L=0.15 W=168 nf=28 mult=1 ad=24.36 as=26.1 pd=176.1 ps=188.7 nrd=0.00173 nrs=0.00173 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -130 0 1 {name=l30 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 1120 -70 0 1 {name=l31 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1080 -100 0 0 {name=l32 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1120 -100 0 1 {name=l33 sig_type=std_logic lab=vdd_drv}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M8 L=0.15 W=56 nf=14 mult=1 ad=8.12 as=9.28 pd=60.06 ps=68.64 nrd=0.00518 nrs=0.00518 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 1 {name=l34 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1080 100 0 0 {name=l35 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1120 130 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 100 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M9 L=0.15 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l38 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 820 -70 0 1 {name=l39 sig_type=std_logic lab=y}
+C {lab_pin.sym} 780 -100 0 0 {name=l40 sig_type=std_logic lab=x}
+C {lab_pin.sym} 820 -100 0 1 {name=l41 sig_type=std_logic lab=vdd_drv}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M10 L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 70 0 1 {name=l42 sig_type=std_logic lab=y}
+C {lab_pin.sym} 780 100 0 0 {name=l43 sig_type=std_logic lab=x}
+C {lab_pin.sym} 820 130 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 100 0 1 {name=l45 sig_type=std_logic lab=vss}

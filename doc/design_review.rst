@@ -22,8 +22,9 @@ those of ``signoff/outphase.toml``.
      - serious
      - Each primary is tuned by an equal series MIM capacitor to about 150 ohm resistive, the stage
        on-resistance is 8 % of that, and k = 0.85 is stated in the combiner.
-     - ``pout`` at every corner, and ``comb``, which prints each branch's impedance and the
-       combining efficiency at phi = 0 from the primary currents of the running transmitter.
+     - ``pout`` at every corner, which also prints each branch's impedance (``za_re_ohm``,
+       ``za_im_ohm``, ``zb_re_ohm``, ``zb_im_ohm``) and the combining efficiency
+       (``comb_eff_pct``) at phi = 0, from the primary currents of the running transmitter.
    * - R2
      - A single self-biased inverter driving the 0.4 to 0.5 pF stage gate from a +-0.23 V input
        never turns off and draws about 7.5 mW, which takes the total to 34 mW against 28 mW.

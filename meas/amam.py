@@ -13,11 +13,16 @@ ANGLES = {1: 0, 2: 35, 3: 50, 4: 60, 5: 70}
 
 
 def branch_delay(data, branch, rail, start, end):
-    """Stage output rising edge after its own drive's rising edge, in seconds."""
+    """Stage output rising edge against its own drive's rising edge, within half a period, in seconds."""
     t = data["time"]
     drive = edge_offset(t, data[f"v(e{branch})"], 0.0, True, start, end)
     stage = edge_offset(t, data[f"v(xdut.pa_{branch})"], rail / 2, True, start, end)
-    return (stage - drive) % (1 / F0)
+    return wrap_time(stage - drive)
+
+
+def wrap_time(seconds):
+    period = 1 / F0
+    return (seconds + period / 2) % period - period / 2
 
 
 def deviations(amplitude, phase):
@@ -56,7 +61,7 @@ def main():
     for branch in ("a", "b"):
         for phi in ANGLES.values():
             figure(f"edge_{branch}_{phi}_ps", 1e12 * delay[branch, phi])
-        figure(f"shift_{branch}_ps", 1e12 * (delay[branch, 70] - delay[branch, 0]))
+        figure(f"shift_{branch}_ps", 1e12 * wrap_time(delay[branch, 70] - delay[branch, 0]))
     figure("cpu_s", cpu_seconds())
 
 

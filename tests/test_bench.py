@@ -104,3 +104,30 @@ def test_tone_settle_fails_when_unsettled():
     t, v = tone_record(40e-9, stop=60e-9)
     with pytest.raises(Unsettled):
         tone_settle(t, v, 20e-9, t[-1])
+
+
+def test_combiner_impedance_and_efficiency():
+    from meas.comb import combiner_figures
+    t = np.arange(0, 40e-9, 2e-12)
+    w = 2 * np.pi * F0
+    # branch a looks 150 + j50 ohm, branch b 150 - j50 ohm, each taking 1 V
+    data = {"time": t}
+    for branch, angle in (("a", math.atan2(50, 150)), ("b", -math.atan2(50, 150))):
+        data[f"v(xdut.pa_{branch})"] = np.cos(w * t)
+        data[f"l.xdut.xcomb.lp{branch}#branch"] = np.cos(w * t - angle) / math.hypot(150, 50)
+    delivered = 2 * 0.5 * 150 / (150 ** 2 + 50 ** 2)
+    out = math.sqrt(0.75 * delivered * 2 * 50)
+    data["v(rfout)"] = out * np.sin(w * t)
+    found = combiner_figures(data, t[-1])
+    assert found["za_re_ohm"] == pytest.approx(150, rel=1e-3)
+    assert found["za_im_ohm"] == pytest.approx(50, rel=1e-3)
+    assert found["zb_im_ohm"] == pytest.approx(-50, rel=1e-3)
+    assert found["comb_eff_pct"] == pytest.approx(75, rel=1e-3)
+
+
+def test_wrap_time_keeps_small_shifts_small():
+    from meas.amam import wrap_time
+    period = 1 / F0
+    assert wrap_time(period - 2e-12) == pytest.approx(-2e-12)
+    assert wrap_time(3e-12) == pytest.approx(3e-12)
+    assert wrap_time(-period + 1e-12) == pytest.approx(1e-12)

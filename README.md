@@ -48,9 +48,9 @@ lands in en_b. rst_n clears both registers, so no RF leaves the IP until normal 
 
 | en_b | en_a | Mode | Behaviour |
 |---|---|---|---|
-| 0 | 0 | both off (reset) | both stage outputs held at vdd_pa, no RF output, the test pin gives the zero reading |
-| 0 | 1 | branch A only | branch B held at vdd_pa, output 6 dB below peak |
-| 1 | 0 | branch B only | branch A held at vdd_pa, output 6 dB below peak |
+| 0 | 0 | both off (reset) | both stage outputs held at vss, no RF output, the test pin gives the zero reading |
+| 0 | 1 | branch A only | branch B held at vss, output 6 dB below peak |
+| 1 | 0 | branch B only | branch A held at vss, output 6 dB below peak |
 | 1 | 1 | normal | both branches switch and the output follows cos(phi) |
 
 A disabled branch has its NAND gate held, so its stage output stays at the rail while its
