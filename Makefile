@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff table clean
 
 all: $(NETLISTS)
 
@@ -22,5 +22,9 @@ test:
 signoff: all
 	signoff run signoff/outphase.toml
 
+# spec/table.md from the last full run, committed with the figures of the README
+table:
+	python3 -m meas.table build/signoff/outphase spec/table.md
+
 clean:
-	rm -rf build spec
+	rm -rf build

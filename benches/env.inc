@@ -9,8 +9,7 @@ beb eb 0 v = 0.3*min(max((1-4*abs(time*f0-v(phi)/360-floor(time*f0-v(phi)/360+0.
 rsa ea ina 50
 rsb eb inb 50
 
-* digital inputs through 100 ohm; tck runs at 50 MHz with rising edges from 10 ns
-vtck tck_s 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
+* digital inputs through 100 ohm; each deck clocks tck at 50 MHz only while it writes the register
 rtck tck_s tck 100
 rtdi tdi_s tdi 100
 rtld tld_s tld 100

@@ -4,6 +4,7 @@ ennor-outphase stab: phase margin of each driver's self-bias loop
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
+vtck tck_s 0 0
 vrst rst_s 0 0
 vtdi tdi_s 0 0
 vtld tld_s 0 0

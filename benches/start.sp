@@ -8,6 +8,10 @@ va vdd_a 0 pwl(0 0 20n {vdd})
 vrst rst_s 0 pwl(0 0 25n 0 25.5n {vdd})
 
 * updates on the tck edges at 290 ns (normal), 370 ns (a only) and 450 ns (b only)
+vtck tck_s 0 pwl(0 0 250n 0 250.5n {vdd} 260n {vdd} 260.5n 0 270n 0 270.5n {vdd} 280n {vdd} 280.5n 0
++ 290n 0 290.5n {vdd} 300n {vdd} 300.5n 0 330n 0 330.5n {vdd} 340n {vdd} 340.5n 0 350n 0 350.5n
++ {vdd} 360n {vdd} 360.5n 0 370n 0 370.5n {vdd} 380n {vdd} 380.5n 0 410n 0 410.5n {vdd} 420n {vdd}
++ 420.5n 0 430n 0 430.5n {vdd} 440n {vdd} 440.5n 0 450n 0 450.5n {vdd} 460n {vdd} 460.5n 0)
 vtdi tdi_s 0 pwl(0 0 240n 0 240.5n {vdd} 280n {vdd} 280.5n 0 340n 0 340.5n {vdd} 360n {vdd} 360.5n 0
 + 400n 0 400.5n {vdd} 420n {vdd} 420.5n 0)
 vtld tld_s 0 pwl(0 0 280n 0 280.5n {vdd} 300n {vdd} 300.5n 0 360n 0 360.5n {vdd} 380n {vdd} 380.5n 0

@@ -7,6 +7,8 @@ E {}
 T {self-biased inverter} -20 -260 0 0 0.3 0.3 {}
 T {enable gate and taper} 460 -260 0 0 0.3 0.3 {}
 T {taper of about 3 between stages} 1000 -260 0 0 0.15 0.15 {}
+T {three times the nand, a third of the last inverter} 840 -140 0 0 0.15 0.15 {}
+T {p wider by 3, near-equal edges} 840 60 0 0 0.15 0.15 {}
 T {0.2 pF, 570 ohm at 1.4 GHz against the 50 ohm drive} 20 -20 0 0 0.15 0.15 {}
 T {20 k, input corner near 0.1 GHz} 170 -20 0 0 0.15 0.15 {}
 T {p/n 2.7 puts the gate near vdd/2} 340 -140 0 0 0.15 0.15 {}

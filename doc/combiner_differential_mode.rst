@@ -30,11 +30,11 @@ Attempts
    stages and combiner alone at tt without the register. AM-PM at 70 deg went from 6.7 deg to
    9.2 deg and to 2.6 deg, but the second case moved AM-AM to +1.7 dB, and the two cost 0.3 and
    1.1 dB of peak output. Not taken.
-2. Faster stage-gate edges. The last inverter of each driver was raised from 20 and 60 um to 56
-   and 168 um, and its NAND gate from 8 and 12 um to 24 and 36 um, which took the stage-gate
-   edges at tt from 108 ps to 63 ps. The amam run at tt then gave 4.5 deg of AM-PM and 0.30 dB of
-   AM-AM, with edge shifts of 9.3 ps and 8.4 ps, for 2.8 mW more driver power. Taken. The corners
-   are in the results table of the README.
+2. Faster stage-gate edges. The driver's taper was rebuilt (see the note on stage-gate edges),
+   which took the stage-gate edges at tt from 108 ps to 51 to 55 ps. ``signoff sim`` of amam then
+   gave 4.9 deg of AM-PM and 0.61 dB of AM-AM at ss_hot, against 9.3 deg and 0.91 dB before, with
+   edge shifts of 12.9 ps and 7.9 ps. Taken. The other corners are in the results table of the
+   README.
 
 The stage budget of 1.4 ps is not met by either attempt, and the row is watched at every corner by
 ``amam``, which prints each branch's edge delay and shift.

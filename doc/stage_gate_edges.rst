@@ -1,25 +1,35 @@
-Stage-gate edges
-================
+Stage-gate edges and the driver taper
+=====================================
 
 Failure
 -------
 
-The first driver, a NAND gate of 8 and 12 um followed by an inverter of 20 and 60 um, gave
-stage-gate edges (10 to 90 %) of 108 ps at tt and 138 to 144 ps with ss devices at 1.62 V and
-70 C, against the budget of 80 ps at ss_hot. These were run on the drivers, stages and combiner
-alone, without the register.
+The first driver was the self-biased inverter (1.5 and 4 um), a NAND gate of 8 and 12 um and an
+inverter of 20 and 60 um into the stage gate. Run on the drivers, stages and combiner alone,
+without the register, it gave stage-gate edges (10 to 90 %) of 108 ps at tt and 138 to 144 ps with
+ss devices at 1.62 V and 70 C, against the budget of 80 ps at ss_hot.
+
+The first fix raised the NAND gate to 24 and 36 um, the last inverter to 56 and 168 um and the
+self-biased inverter to 3 and 8 um. That gave 63 ps at tt, but the first full ``signoff run``
+then found the whole transmitter dead at ss_cold: ``tx.pout_dbm`` was -40.5 dBm, and every other
+testbench at ss_cold failed with it.
 
 Cause
 -----
 
 The stage gate is about 0.65 pF (72 um of nfet and 280 um of pfet at 0.15 um). The last inverter
-of 20 and 60 um has about 40 ohm of on-resistance at tt, and more at ss, which sets an edge of
-2.2 RC.
+of 20 and 60 um has about 40 ohm of on-resistance at tt, which sets an edge of 2.2 RC. In the first
+fix the NAND gate became a load of about 0.1 pF on the self-biased inverter, whose gain at
+1.4 GHz then fell to about 1 at ss_cold. Its output swung only from 0.34 to 1.12 V around its
+0.73 V bias and never crossed the NAND gate's threshold, so the stage gate stayed high.
 
 Fix
 ---
 
-The last inverter was raised to 56 and 168 um and the NAND gate to 24 and 36 um, keeping a taper
-of about 3.5, and the self-biased inverter to 3 and 8 um. The same run then gave 63 ps at tt and
-86 ps with ss devices at 1.62 V and 70 C, still above the 80 ps budget at ss_hot. The drivers
-draw 8.4 mW together at tt in that run, within the 5 mW budget of each branch.
+A fourth stage was added, so that the chain tapers by about 3 from the self-biased inverter:
+NAND gate 6 and 10 um, inverter 16 and 48 um, inverter 56 and 168 um. The stage output now has the
+opposite sense to the drive, the same in both branches, and a disabled branch holds its stage
+output at vss. On the drivers, stages and combiner alone the self-biased inverter swings from
+0.05 to 1.50 V with ss devices at 1.62 V and 0 C, and the stage-gate edges are 51 to 55 ps at tt
+and 66 to 72 ps with ss devices at 1.62 V and 70 C, within the 80 ps budget. The drivers draw
+9.0 mW together at tt in that run, within the 5 mW budget of each branch.

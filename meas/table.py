@@ -1,0 +1,88 @@
+import json
+import os
+import re
+import sys
+from collections import defaultdict
+
+from meas import MeasureError
+from meas.report import run
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def figures(folder):
+    """{bench: {figure: {place: value}}} from the post logs of one sign-off run, and the runs that gave none."""
+    found = defaultdict(lambda: defaultdict(dict))
+    silent = defaultdict(list)
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        raise MeasureError(f"{spec} is missing: run signoff first")
+    for bench in sorted(os.listdir(spec)):
+        path = os.path.join(spec, bench)
+        if not os.path.isdir(path):
+            continue
+        for place in sorted(os.listdir(path)):
+            log = os.path.join(path, place, "post.log")
+            if not os.path.isfile(log):
+                raise MeasureError(f"{log} is missing")
+            matches = [FIGURE.match(line.strip()) for line in open(log, encoding="utf-8")]
+            for match in filter(None, matches):
+                found[bench][match[1]][place] = float(match[2])
+            if not any(matches):
+                silent[bench].append(place)
+    return found, silent
+
+
+def columns(places):
+    corners = [corner for corner in CORNERS if corner in places]
+    samples = [place for place in places if place not in CORNERS]
+    return corners, samples
+
+
+def render(folder):
+    report = json.load(open(os.path.join(folder, "report.json"), encoding="utf-8"))
+    rows = open(os.path.join(folder, "spec", "table.md"), encoding="utf-8").read().strip()
+    lines = [
+        "# Figures of the last sign-off run",
+        "",
+        f"Written by `python3 -m meas.table` from `{folder}`, the output of `signoff run signoff/outphase.toml`, "
+        f"whose verdict was {report['verdict']}. Every figure comes from the schematic netlists, with no layout "
+        "extracted. `cpu_s` is ngspice's analysis time for one run on one thread.",
+        "",
+        "## Rows",
+        "",
+        rows,
+        "",
+        "## Every figure",
+    ]
+    found, silent = figures(folder)
+    for bench, table in found.items():
+        places = sorted({place for values in table.values() for place in values})
+        corners, samples = columns(places)
+        lines += ["", f"### {bench}", ""]
+        if silent[bench]:
+            lines += [f"No figure from {', '.join(silent[bench])}: the post script failed there, see its post.log.", ""]
+        if samples:
+            lines += [f"{len(samples)} mismatch samples at tt.", "", "| Figure | Least | Greatest |", "|---|---|---|"]
+            for name, values in table.items():
+                numbers = [values[place] for place in samples if place in values]
+                lines.append(f"| {name} | {min(numbers):.6g} | {max(numbers):.6g} |")
+        else:
+            lines += ["| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+            for name, values in table.items():
+                cells = [f"{values[corner]:.6g}" if corner in values else "" for corner in corners]
+                lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise MeasureError("usage: python3 -m meas.table RUN_FOLDER OUTPUT")
+    text = render(sys.argv[1])
+    with open(sys.argv[2], "w", encoding="utf-8") as handle:
+        handle.write(text)
+
+
+if __name__ == "__main__":
+    run(main)
