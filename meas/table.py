@@ -41,6 +41,7 @@ def columns(places):
 
 
 def render(folder):
+    found, silent = figures(folder)
     report = json.load(open(os.path.join(folder, "report.json"), encoding="utf-8"))
     rows = open(os.path.join(folder, "spec", "table.md"), encoding="utf-8").read().strip()
     lines = [
@@ -56,7 +57,6 @@ def render(folder):
         "",
         "## Every figure",
     ]
-    found, silent = figures(folder)
     for bench, table in found.items():
         places = sorted({place for values in table.values() for place in values})
         corners, samples = columns(places)
