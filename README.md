@@ -24,7 +24,67 @@ every testbench instantiates.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists, with no layout extracted, and was made by the
+`signoff run signoff/outphase.toml` of `.ci/run` on a clean clone on 2026-12-20. All of them are
+in `spec/table.md`, which `make table` writes from that run. The rows held on an extracted layout
+stand on the schematic until `outphase_core` is drawn, and are listed as such in `signoff/pending`.
+
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| function_typical, function | tx.pout_dbm | at least 4 dBm | 7.04 | 5.78 | 5.84 | 7.84 |
+| (reset check) | tx.off_db | at most -30 dB | -153 | -146 | -150 | -158 |
+| peak_output | pout.peak_dbm | at least 4 dBm | 7.04 | 5.78 | 5.84 | 7.84 |
+| drain_efficiency | pout.de_pct | at least 25 % | 53.7 | 54.3 | 55.6 | 51.9 |
+| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 53.7 | | | |
+| dc_power | pout.pdc_mw | at most 28 mW | 19.2 | | | |
+| am_am | amam.err_db | at most 1 dB | 0.26 | 0.61 | 0.70 | 0.03 |
+| am_pm | amam.pm_deg | at most 8 deg | 3.7 | 4.9 | 5.6 | 2.7 |
+| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 35.7 | | | |
+| detector | det.err_db | at most 2 dB | 0.31 | 0.42 | 0.70 | 0.62 |
+| startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 |
+| stability | stab.pm_deg | at least 45 deg | 83.6 | 77.4 | 78.5 | 90.1 |
+| model_agreement, average_efficiency | model.* | | not built | | | |
+| logic_*, flow_* | logic.*, flow.* | | not built | | | |
+
+Block figures from the same run:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 71.5 | 71.1 | 71.1 | 71.8 | 70 or more |
+| branch A impedance at phi = 0, pout.za_re_ohm + j pout.za_im_ohm | 158 + j1 | 158 + j30 | 158 + j30 | 157 - j34 | about 150 resistive |
+| vdd_pa power, pout.pa_mw (mW) | 9.43 | 6.97 | 6.91 | 11.7 | |
+| vdd_drv power, pout.drv_mw (mW) | 9.05 | 7.09 | 6.79 | 11.6 | 10 at tt |
+| vdd_a power, pout.analog_mw (mW) | 0.74 | 0.49 | 0.52 | 1.03 | |
+| detector reading at peak, det.dv_normal_0_mv (mV) | 55.4 | 43.4 | 46.3 | 62.1 | 50 or more |
+| detector error against total power, det.err_total_db (dB) | 0.52 | 0.30 | 0.28 | 0.83 | |
+| stage edge shift, phi 0 to 70 deg, amam.shift_a_ps (ps) | -8.0 | -12.9 | -14.6 | -4.9 | 1.4 or less at ss_hot |
+| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | -6.5 | -7.9 | -8.8 | -6.0 | 1.4 or less at ss_hot |
+| driver gate bias against vdd/2, stab.bias_a_pct (%) | -3.8 | -1.9 | -7.3 | -4.2 | within 10 |
+
+The stage edge shift misses its budget at every corner, although AM-PM and AM-AM meet their limits
+on the schematic; see the design note on the combiner's differential mode.
+
+### CPU time
+
+The first timed run was one 72-period transient (51.4 ns) of the drivers, stages and combiner alone,
+without the register, at tt: 1.9 s of ngspice analysis on one thread. The whole transmitter with
+its register then took 38.9 s for the 100 ns of the tx testbench, lightly loaded, because the 178
+transistors of the register are most of the cost of each time step. The table gives ngspice's
+analysis time (`cpu_s`) of each testbench in the CI run, with eight runs sharing the eight cores.
+
+| Testbench | Simulated | tt (s) | slowest corner (s) |
+|---|---|---|---|
+| tx | 100 ns | 70 | 76 |
+| pout | 100 ns | 86 | 91 |
+| amam | 230 ns | 257 | 288 |
+| dr | 151 ns, 4 ps step | 157 to 210 a sample | |
+| det | 885 ns | 940 | 1043 |
+| start | 530 ns | 411 | 438 |
+| stab | ac | 0.8 | 0.9 |
+
+The whole `.ci/run` took 32 minutes of wall time on 8 cores, 2 minutes over the 30 minute aim.
+det at ff_cold is the longest single run, 17 minutes, because its seven segments each wait six
+detector time constants at ss_hot before their two windows.
 
 ## Ports of outphase_tx
 
@@ -74,6 +134,12 @@ and the tests of the measurement code, the command that `.ci/run` calls, with
 `.ci/run` builds everything from source, runs `make test`, and runs `signoff run` on every
 configuration in `signoff/`. Figures that are not met yet, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
+
+## Tests
+
+`make test` runs the tests of the measurement code in `tests/`. One case is a listed miss, marked
+xfail: a record written with 8 decimals hides a time-step error under 0.6 % beyond 2 us, so the
+reader cannot catch it there. The testbenches write 10 significant digits, which it does catch.
 
 ## Tools
 
