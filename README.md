@@ -68,22 +68,24 @@ on the schematic; see the design note on the combiner's differential mode.
 
 The first timed run was one 72-period transient (51.4 ns) of the drivers, stages and combiner alone,
 without the register, at tt: 1.9 s of ngspice analysis on one thread. The whole transmitter with
-its register then took 38.9 s for the 100 ns of the tx testbench, lightly loaded, because the 178
-transistors of the register are most of the cost of each time step. The table gives ngspice's
+its register, still with the first driver and with resistor stand-ins for the bias cell and the
+detector, then took 38.9 s for the 100 ns of the tx testbench at a 4 ps maximum step, lightly
+loaded, because the 178 transistors of the register are most of the cost of each time step. The table gives ngspice's
 analysis time (`cpu_s`) of each testbench in the CI run, with eight runs sharing the eight cores.
 
 | Testbench | Simulated | tt (s) | slowest corner (s) |
 |---|---|---|---|
-| tx | 100 ns | 70 | 76 |
-| pout | 100 ns | 86 | 91 |
-| amam | 230 ns | 257 | 288 |
-| dr | 151 ns, 4 ps step | 157 to 210 a sample | |
-| det | 885 ns | 940 | 1043 |
-| start | 530 ns | 411 | 438 |
+| tx | 100 ns | 98 | 108 |
+| pout | 100 ns | 77 | 92 |
+| amam | 230 ns | 317 | 351 |
+| dr | 151 ns, 4 ps step | 163 to 251 a sample | |
+| det | 885 ns | 1183 | 1342 |
+| start | 530 ns | 471 | 506 |
 | stab | ac | 0.8 | 0.9 |
 
-The whole `.ci/run` took 32 minutes of wall time on 8 cores, 2 minutes over the 30 minute aim.
-det at ff_cold is the longest single run, 17 minutes, because its seven segments each wait six
+The last `.ci/run` took 40 minutes of wall time on 8 cores, and the run before it, with the same
+circuits and testbenches, 32 minutes. Both are over the 30 minute aim. det at ff_cold is the
+longest single run, 22 minutes in the last run, because its seven segments each wait six
 detector time constants at ss_hot before their two windows.
 
 ## Ports of outphase_tx

@@ -1,6 +1,6 @@
 # Figures of the last sign-off run
 
-Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was FAIL. Every figure comes from the schematic netlists, with no layout extracted. `cpu_s` is ngspice's analysis time for one run on one thread.
+Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was OPEN. Every figure comes from the schematic netlists, with no layout extracted. `cpu_s` is ngspice's analysis time for one run on one thread.
 
 ## Rows
 
@@ -54,7 +54,7 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | edge_b_60_ps | -97.8582 | 8.36462 | 42.6661 | -169.613 |
 | edge_b_70_ps | -98.9196 | 6.31656 | 40.4124 | -170.24 |
 | shift_b_ps | -6.52906 | -7.94192 | -8.76157 | -6.00131 |
-| cpu_s | 256.836 | 232.345 | 212.685 | 288.266 |
+| cpu_s | 316.88 | 283 | 283.703 | 351.293 |
 
 ### det
 
@@ -75,7 +75,7 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | err_a_only_db | 0.0330854 | 0.198019 | 0.466989 | -0.279445 |
 | dv_b_only_mv | 14.9854 | 11.6323 | 12.5865 | 16.6855 |
 | err_b_only_db | 0.0331014 | 0.197855 | 0.466978 | -0.279427 |
-| cpu_s | 940.423 | 784.177 | 780.538 | 1042.55 |
+| cpu_s | 1182.68 | 991.282 | 963.194 | 1342.33 |
 
 ### dr
 
@@ -84,7 +84,7 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | Figure | Least | Greatest |
 |---|---|---|
 | range_db | 35.6941 | 66.7979 |
-| cpu_s | 157.12 | 209.771 |
+| cpu_s | 163.206 | 250.75 |
 
 ### pout
 
@@ -101,7 +101,7 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | zb_re_ohm | 157.529 | 158.104 | 158.135 | 156.877 |
 | zb_im_ohm | 0.775495 | 29.7281 | 29.7667 | -34.4252 |
 | comb_eff_pct | 71.5057 | 71.1126 | 71.1419 | 71.8173 |
-| cpu_s | 86.0112 | 79.6724 | 76.3219 | 91.3902 |
+| cpu_s | 76.8796 | 69.4429 | 71.5597 | 91.7433 |
 
 ### stab
 
@@ -116,7 +116,7 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | unity_b_mhz | 270.718 | 204.208 | 140.455 | 299.74 |
 | dc_gain_b | 11.491 | 15.076 | 15.2067 | 8.42114 |
 | pm_deg | 83.604 | 77.4187 | 78.5377 | 90.0641 |
-| cpu_s | 0.784617 | 0.917584 | 0.801682 | 0.805796 |
+| cpu_s | 0.810457 | 0.846729 | 0.917487 | 0.690259 |
 
 ### start
 
@@ -131,7 +131,7 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | normal_ns | 3.11954 | 4.06801 | 4.06028 | 2.78454 |
 | swap_ns | 0 | 3.84725 | 3.39583 | 2.04607 |
 | settle_ns | 72.93 | 107.131 | 108.38 | 47.8169 |
-| cpu_s | 410.735 | 364.088 | 364.128 | 438.472 |
+| cpu_s | 470.77 | 395.415 | 435.997 | 506.389 |
 
 ### tx
 
@@ -139,4 +139,4 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 |---|---|---|---|---|
 | off_db | -153.42 | -146.159 | -150.418 | -158.198 |
 | pout_dbm | 7.04276 | 5.77695 | 5.84097 | 7.84208 |
-| cpu_s | 70.4436 | 61.224 | 65.7841 | 75.7424 |
+| cpu_s | 98.3202 | 98.5334 | 87.1764 | 108.185 |
