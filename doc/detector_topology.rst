@@ -31,3 +31,13 @@ A second hazard was found on the way. With a gate bias resistor near 100 k, the 
 5 ps transient moved the gate's mean by 4 mV under the tone, which reads as a 20 % gain error, so
 the gate resistor is 5 k. The det testbench run at tt with an 8 ps and a 4 ps maximum step gave
 readings within 0.1 % of each other.
+
+Open budgets
+------------
+
+Three of the detector's own budgets were missed in the same stand-alone runs, and no testbench
+measures them yet. The output reached 63 % of its step in 16.7 ns at ss_hot, against a time
+constant of 15 ns. The detector drew 0.63 mW at ff_cold with a 0.7 V tone, against 0.5 mW. The
+reading fell 0.31 dB below the square law over tones of 0.25 to 0.75 V, against 0.3 dB. The
+locked detector row, which holds the whole reading against the output power, is met at every
+corner on the schematic (``det.err_db``, 0.70 dB at worst).
