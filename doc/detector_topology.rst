@@ -38,6 +38,6 @@ Open budgets
 Three of the detector's own budgets were missed in the same stand-alone runs, and no testbench
 measures them yet. The output reached 63 % of its step in 16.7 ns at ss_hot, against a time
 constant of 15 ns. The detector drew 0.63 mW at ff_cold with a 0.7 V tone, against 0.5 mW. The
-reading fell 0.31 dB below the square law over tones of 0.25 to 0.75 V, against 0.3 dB. The
+reading departed from the square law by 0.31 dB over tones of 0.25 to 0.75 V, against 0.3 dB. The
 locked detector row, which holds the whole reading against the output power, is met at every
 corner on the schematic (``det.err_db``, 0.70 dB at worst).
