@@ -17,8 +17,8 @@ Cause
 The series capacitor of each primary is sized so that the branch is resistive at phi = 0, where
 both primaries carry the same current and the secondary reflects its load. As phi grows, the
 branches move towards the differential mode, in which the secondary carries no current and each
-primary sees only its own winding behind the series capacitor. That impedance is 34 + j82 ohm
-with the values in the combiner, so both branches become inductive together. The lagging current
+primary sees only its own winding behind the series capacitor. Worked by hand from the values in the combiner,
+that impedance is 34 + j82 ohm, so both branches become inductive together. The lagging current
 then moves each stage's drain node towards its next edge before the switch does, and both edges
 come early. The longer the stage gate takes to switch, the further the load current moves the
 node first.

@@ -17,9 +17,9 @@ testbench at ss_cold failed with it.
 Cause
 -----
 
-The stage gate is about 0.65 pF (72 um of nfet and 280 um of pfet at 0.15 um). The last inverter
-of 20 and 60 um has about 40 ohm of on-resistance at tt, which sets an edge of 2.2 RC. In the first
-fix the NAND gate became a load of about 0.1 pF on the self-biased inverter, whose gain at
+The stage gate is about 0.65 pF, estimated from its gate area and overlap (72 um of nfet and 280 um of pfet at 0.15 um). The last inverter
+of 20 and 60 um has about 40 ohm of on-resistance at tt, scaled from a dc run of one device, which sets an edge of 2.2 RC. In the first
+fix the NAND gate became a load of about 0.1 pF, estimated in the same way, on the self-biased inverter, whose gain at
 1.4 GHz then fell to about 1 at ss_cold. Its output swung only from 0.34 to 1.12 V around its
 0.73 V bias and never crossed the NAND gate's threshold, so the stage gate stayed high.
 

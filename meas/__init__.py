@@ -24,3 +24,14 @@ def series(t, *values):
     if any(array.size != arrays[0].size for array in arrays):
         raise MeasureError("time and values differ in length")
     return tuple(arrays)
+
+
+def within(t, start, stop, what):
+    """Fail unless [start, stop] is a non-empty window inside the record t."""
+    if not stop > start:
+        raise MeasureError(f"empty {what} window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    slack = 1e-6 * (t[1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(
+            f"{what} window {start * 1e9:.3f} to {stop * 1e9:.3f} ns leaves the record "
+            f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")

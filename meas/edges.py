@@ -1,6 +1,6 @@
 import numpy as np
 
-from meas import MeasureError, series
+from meas import MeasureError, series, within
 from meas.tone import F0
 
 COHERENCE = 0.5
@@ -9,13 +9,7 @@ COHERENCE = 0.5
 def crossings(t, v, level, rising, start, stop):
     """Return the linearly interpolated times in [start, stop] at which `v` crosses `level`."""
     t, v = series(t, v)
-    if not stop > start:
-        raise MeasureError(f"empty crossing window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    slack = 1e-6 * (t[1] - t[0])
-    if start < t[0] - slack or stop > t[-1] + slack:
-        raise MeasureError(
-            f"crossing window {start * 1e9:.3f} to {stop * 1e9:.3f} ns leaves the record "
-            f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    within(t, start, stop, "crossing")
 
     # a sample at the level counts as above it
     above = v >= level

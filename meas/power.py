@@ -1,6 +1,6 @@
 import numpy as np
 
-from meas import MeasureError, series
+from meas import series, within
 
 
 def mean_power(t, v, i, start, stop):
@@ -11,13 +11,7 @@ def mean_power(t, v, i, start, stop):
     if np.ndim(v) == 0:
         v = np.full(np.shape(t), float(v))
     t, v, i = series(t, v, i)
-    if not stop > start:
-        raise MeasureError(f"empty power window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    slack = 1e-6 * (t[1] - t[0])
-    if start < t[0] - slack or stop > t[-1] + slack:
-        raise MeasureError(
-            f"power window {start * 1e9:.3f} to {stop * 1e9:.3f} ns leaves the record "
-            f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    within(t, start, stop, "power")
 
     power = v * i
     inside = (t > start) & (t < stop)
