@@ -5,10 +5,16 @@ vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
 vtck tck_s 0 0
-vrst rst_s 0 0
+vrst rst_s 0 {vdd}
 vtdi tdi_s 0 0
 vtld tld_s 0 0
 vphi phi 0 0
+
+* normal mode held in the update register, tck idle low
+* ngspice's operating point forgets a latch state that a transient wrote, so each update
+* flop's slave latch is started at 1 by a nodeset and holds it through its own feedback
+.nodeset v(xdut.xreg.xdfrtp_1_1.a_1108_47#)={vdd} v(xdut.xreg.xdfrtp_1_1.a_1283_21#)=0
+.nodeset v(xdut.xreg.xdfrtp_1_2.a_1108_47#)={vdd} v(xdut.xreg.xdfrtp_1_2.a_1283_21#)=0
 
 * tian's double injection: the body of each driver's feedback resistor is opened by alter,
 * and an equal kit resistor in series with the probe takes its place
@@ -27,7 +33,9 @@ let bias_gate_a = v(xdut.xcore.xdrva.g)
 let bias_drain_a = v(xdut.xcore.xdrva.d)
 let bias_gate_b = v(xdut.xcore.xdrvb.g)
 let bias_drain_b = v(xdut.xcore.xdrvb.d)
-print bias_rail bias_gate_a bias_drain_a bias_gate_b bias_drain_b
+let mode_en_a = v(xdut.en_a_drv)
+let mode_en_b = v(xdut.en_b_drv)
+print bias_rail bias_gate_a bias_drain_a bias_gate_b bias_drain_b mode_en_a mode_en_b
 
 alter r.xdut.xcore.xdrva.xr1.rbody resistance=1e15
 alter r.xdut.xcore.xdrvb.xr1.rbody resistance=1e15

@@ -8,16 +8,27 @@ from meas.report import figure, run
 
 LOOPS = ("a", "b")
 JOINED_V = 0.01
+ENABLED = 0.9
 
 
 def own_bias(text):
     """The gate, drain and rail voltages that the deck printed before it opened the loops."""
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(bias_\w+) = (\S+)", text)}
+    found = {name: float(value) for name, value in re.findall(r"(?m)^((?:bias|mode)_\w+) = (\S+)", text)}
     wanted = ["bias_rail"] + [f"bias_{node}_{name}" for name in LOOPS for node in ("gate", "drain")]
+    wanted += [f"mode_en_{name}" for name in LOOPS]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise MeasureError(f"run.log gives no {', '.join(missing)}")
     return found
+
+
+def normal_mode(bias):
+    """The loops are judged with each driver's nand gate open, as in normal mode."""
+    for name in LOOPS:
+        enable = bias[f"mode_en_{name}"]
+        if enable < ENABLED * bias["bias_rail"]:
+            raise MeasureError(f"driver {name}: its enable sits at {enable:.3f} V, so the operating point "
+                               "is not normal mode")
 
 
 def phase_margin(frequency, loop):
@@ -45,6 +56,7 @@ def main():
     columns = [f"loop_{name}_{part}" for name in LOOPS for part in ("re", "im")]
     data = record.read(record.locate("stab.dat"), columns, scale="frequency")
     bias = own_bias(open(record.locate("run.log"), encoding="utf-8", errors="replace").read())
+    normal_mode(bias)
     worst = None
     for name in LOOPS:
         gate, drain = bias[f"bias_gate_{name}"], bias[f"bias_drain_{name}"]
