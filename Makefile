@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff table clean
+.PHONY: all test signoff table crossings mismatch clean
 
 all: $(NETLISTS)
 
@@ -21,6 +21,25 @@ test:
 
 signoff: all
 	signoff run signoff/outphase.toml
+
+# outside ci: the shortest testbench of each block at the crossings of the ranges, and amam
+# over 30 fixed-seed mismatch samples at tt; doc/crossings.rst keeps the figures of the last run
+CROSSINGS := ff_hot_low,ss_low_passives,ff_high_passives
+CROSSING_BENCHES := pout stab start tx det
+JOBS ?= 4
+
+crossings: all
+	mkdir -p build
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+			--out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 || status=1; \
+		cat build/crossings.$$bench.log; \
+	done; exit $$status
+
+mismatch: all
+	mkdir -p build
+	signoff sim benches/mismatch.toml amam --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; \
+		status=$$?; cat build/mismatch.log; exit $$status
 
 # spec/table.md from the last full run, committed with the figures of the README
 table:

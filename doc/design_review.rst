@@ -92,3 +92,125 @@ those of ``signoff/outphase.toml``.
      - A CPU budget for each testbench, calibrated on one timed run, with det and start as
        single transients whose register writes overlap the segments before them.
      - Every testbench prints ``cpu_s``, and the README records the wall time of the CI run.
+
+Second review and review of the first landing
+---------------------------------------------
+
+A second reading of the plan against the specification gave C1 to C4. The review of the first
+landed circuit read the netlists, testbenches and records of a full sign-off run and gave L1 to L5.
+The changed plan was then reviewed once more, by hand and with a linear model of the combiner,
+which gave D1 to D5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - start settles each node against its own final value, so a bias cell or driver that powers
+       up dead passes, and every other testbench starts from an operating point with the supplies up.
+     - serious
+     - start fails the run unless, at the end of power-up, each driver's gate and drain means are
+       within 10 % of vdd/2, vb_det is within 10 % of its design value, and the test pin reads the
+       output power within 2 dB with the fixed K.
+     - ``start`` at every corner, and the tests of ``meas.start`` with a dead-bias record.
+   * - C2
+     - Single-branch modes measured at phi = 0 give the same tone from either branch, so crossed
+       enables, or a write of A only that turns on both branches, pass every row.
+     - serious
+     - The single-branch modes are measured at phi = 35 deg. The run fails unless each output is
+       6 +- 1.5 dB below normal mode at phi = 0, its phase is +35 (A only) or -35 deg (B only)
+       +- 10 deg from the normal-mode phase, and the disabled branch's stage-gate tone is 30 dB
+       below the enabled one. start times the swap from A only to B only on both stage outputs.
+     - ``det_mode`` and ``start`` at every corner, and the tests of ``meas.det_mode`` with
+       crossed-branch and both-on records.
+   * - C3
+     - The serial protocol was not stated, so a tester that shifts en_a first selects B.
+     - moderate
+     - The protocol is stated in the README and the plan as the register implements it: the first
+       bit shifted in lands in en_b, data shifts on rising tck while tld is low, and the update
+       register loads on rising tck while tld is high, without shifting.
+     - The register's own self-checking testbench, not built yet and listed in
+       ``signoff/pending``. ``det_mode`` writes A only as 0 then 1 and fails if branch B runs.
+   * - C4
+     - A model with one gain and one delay a branch gives exactly cos(phi) and no AM-PM, so its
+       adjacent-channel power misses the stage's main distortion.
+     - serious
+     - Each branch's amplitude and delay become functions of phi from loaded block simulations,
+       and the model's AM-AM and AM-PM are compared with amam.
+     - The model's command testbench, not built yet and listed in ``signoff/pending``.
+   * - L1
+     - Series tuning leaves each primary at 34 + j82 ohm in the differential mode, so the stages
+       draw 74 % of their peak vdd_pa power at phi = 90 deg with no output, and the same lagging
+       current moves both stage edges early.
+     - serious
+     - A capacitor across each secondary resonates the magnetizing inductance, with a smaller
+       series capacitor ahead of each primary, equal on both branches.
+     - ``amam`` (vdd_pa power and drain efficiency at each phi) and ``dr`` (vdd_pa power and each
+       branch's current at phi = 90 deg against phi = 0). See the note on the combiner's
+       differential mode.
+   * - L2
+     - AM-PM of 5.6 deg and AM-AM of 0.70 dB at ss_cold fail if the edge shift grows by about
+       43 %, and no testbench printed the stage-gate edge.
+     - serious
+     - AM-PM of 6 deg and AM-AM of 0.7 dB or less on the schematic at every corner before drawing,
+       and each stage-gate edge printed and held to 80 ps at ss_hot.
+     - ``amam`` at every corner, on the schematic and then on the extracted core.
+   * - L3
+     - stab held rst_n low, so each driver's NAND gate was pinned and its Miller load left out.
+     - moderate
+     - stab takes its operating point with normal mode held in the update register and fails
+       unless both enables reach the drivers at vdd. ngspice's operating point forgets a latch
+       state written by a transient, so each update flop's slave latch starts at 1 from a nodeset
+       and holds it through its own feedback, with rst_n high and tck idle.
+     - ``stab`` at every corner, and the tests of ``meas.stab``.
+   * - L4
+     - About 15,500 s of ngspice time in one CI run, 40 minutes on 8 cores and over the 120 minute
+       limit on 2 cores.
+     - serious
+     - pout, amam and dr run on ``outphase_rf`` without the register, det is split into runs of
+       900 s or less, fixed waits stay only before test-pin readings, and the sum of ``cpu_s``
+       over the whole run is held to 9,000 s.
+     - The CPU table of the README, from the CI run.
+   * - L5
+     - det read 43 mV at ss_hot at peak, under its 50 mV budget, and its time constant, power and
+       square-law budgets were missed in block runs with no testbench measuring them.
+     - moderate
+     - det prints its time constant and its reading at peak, and the misses are listed.
+     - ``det`` at every corner. See the note on the detector topology.
+   * - D1
+     - Full shunt tuning with the first transformers puts each branch near 336 ohm and gives about
+       2.6 dBm at ss_hot, and no stage size helps.
+     - serious
+     - A lower turns ratio with partial shunt tuning, and peak output of 5 dBm at ss_hot on the
+       schematic ahead of every back-off budget.
+     - ``pout`` and ``amam`` at every corner.
+   * - D2
+     - At the landed rates det, amam and dr alone came to 9,400 to 10,300 s.
+     - serious
+     - As L4.
+     - The CPU table of the README.
+   * - D3
+     - In A only, current induced through the secondaries leaves branch B's stage output only
+       about 28 dB under branch A's, so a 30 dB test on the stage output fails a correct circuit.
+     - serious
+     - The disabled branch is judged on its stage-gate tone, which the gated taper holds at a rail.
+     - ``det_mode`` at every corner.
+   * - D4
+     - Once the extracted core is simulated, a patch to a driver or stage schematic reaches no
+       simulated netlist, so the planted stage fault is no longer caught.
+     - serious
+     - The planted circuit fault moves into the bias cell (a mistyped label that leaves branch B's
+       enable undriven), and a slip in the layout script becomes the layout fault.
+     - The ``[[fault]]`` entries of ``signoff/outphase.toml`` and ``signoff/outphase_core.toml``.
+   * - D5
+     - Shunt capacitors nearly short each secondary at the harmonics, so the third-harmonic current
+       rises and vdd_pa power at phi = 90 deg rises from 15 to 23 % of peak.
+     - moderate
+     - Back-off figures are taken with the stage's real edges, and a series inductor ahead of each
+       series capacitor is weighed against its cost in peak output.
+     - ``amam`` (second and third harmonics at rfout at each phi) and ``dr``.
