@@ -13,36 +13,37 @@ vphi phi 0 0
 * normal mode held in the update register, tck idle low
 * ngspice's operating point forgets a latch state that a transient wrote, so each update
 * flop's slave latch is started at 1 by a nodeset and holds it through its own feedback
-.nodeset v(xdut.xreg.xdfrtp_1_1.a_1108_47#)={vdd} v(xdut.xreg.xdfrtp_1_1.a_1283_21#)=0
-.nodeset v(xdut.xreg.xdfrtp_1_2.a_1108_47#)={vdd} v(xdut.xreg.xdfrtp_1_2.a_1283_21#)=0
+.nodeset v(<reg>.xdfrtp_1_1.a_1108_47#)={vdd} v(<reg>.xdfrtp_1_1.a_1283_21#)=0
+.nodeset v(<reg>.xdfrtp_1_2.a_1108_47#)={vdd} v(<reg>.xdfrtp_1_2.a_1283_21#)=0
 
 * tian's double injection: the body of each driver's feedback resistor is opened by alter,
-* and an equal kit resistor in series with the probe takes its place
-xrepa xdut.xcore.xdrva.d brka 0 sky130_fd_pr__res_high_po w=0.35 l=21 mult=1
-via xdut.xcore.xdrva.g brka dc 0 ac 0
-iia 0 xdut.xcore.xdrva.g dc 0 ac 0
-xrepb xdut.xcore.xdrvb.d brkb 0 sky130_fd_pr__res_high_po w=0.35 l=21 mult=1
-vib xdut.xcore.xdrvb.g brkb dc 0 ac 0
-iib 0 xdut.xcore.xdrvb.g dc 0 ac 0
+* and an equal kit resistor in series with the probe takes its place; meas.stab fills in the
+* names in angle brackets from the netlist, schematic or extracted, that signoff supplies
+xrepa <drain_a> brka 0 sky130_fd_pr__res_high_po w=<width_a> l=<length_a> mult=1
+via <gate_a> brka dc 0 ac 0
+iia 0 <gate_a> dc 0 ac 0
+xrepb <drain_b> brkb 0 sky130_fd_pr__res_high_po w=<width_b> l=<length_b> mult=1
+vib <gate_b> brkb dc 0 ac 0
+iib 0 <gate_b> dc 0 ac 0
 
 .control
 * the cell's own bias, before anything is altered
 op
 let bias_rail = v(vdd_drv)
-let bias_gate_a = v(xdut.xcore.xdrva.g)
-let bias_drain_a = v(xdut.xcore.xdrva.d)
-let bias_gate_b = v(xdut.xcore.xdrvb.g)
-let bias_drain_b = v(xdut.xcore.xdrvb.d)
-let mode_en_a = v(xdut.en_a_drv)
-let mode_en_b = v(xdut.en_b_drv)
+let bias_gate_a = v(<gate_a>)
+let bias_drain_a = v(<drain_a>)
+let bias_gate_b = v(<gate_b>)
+let bias_drain_b = v(<drain_b>)
+let mode_en_a = v(<enable_a>)
+let mode_en_b = v(<enable_b>)
 print bias_rail bias_gate_a bias_drain_a bias_gate_b bias_drain_b mode_en_a mode_en_b
 
-alter r.xdut.xcore.xdrva.xr1.rbody resistance=1e15
-alter r.xdut.xcore.xdrvb.xr1.rbody resistance=1e15
+alter <body_a> resistance=1e15
+alter <body_b> resistance=1e15
 op
 alter via acmag=1
 ac dec 40 1meg 20g
-let tva = -v(brka)/v(xdut.xcore.xdrva.g)
+let tva = -v(brka)/v(<gate_a>)
 set voltage_a = $curplot
 alter via acmag=0
 alter iia acmag=1
@@ -52,7 +53,7 @@ set current_a = $curplot
 alter iia acmag=0
 alter vib acmag=1
 ac dec 40 1meg 20g
-let tvb = -v(brkb)/v(xdut.xcore.xdrvb.g)
+let tvb = -v(brkb)/v(<gate_b>)
 set voltage_b = $curplot
 alter vib acmag=0
 alter iib acmag=1

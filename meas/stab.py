@@ -1,14 +1,75 @@
+import os
 import re
 
 import numpy as np
 
-from meas import MeasureError, record
+from meas import MeasureError, netlist, record
 from meas.bench import cpu_seconds
 from meas.report import figure, run
 
+TEMPLATE = "benches/stab.sp"
 LOOPS = ("a", "b")
+RESISTOR = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$")
 JOINED_V = 0.01
 ENABLED = 0.9
+
+
+def feedback(cells, core, branch):
+    """Gate, drain and resistor of driver `branch`, from the driver schematic or the extracted core."""
+    ports, members = cells["outphase_core"]
+    driver = [name for name, _, model, _ in members if model == "outphase_drv" and name.endswith(branch)]
+    if driver:
+        place, members = f"{core}.{driver[0]}", cells["outphase_drv"][1]
+        gate, drain = f"{place}.g", f"{place}.d"
+        nets = {"g", "d"}
+    else:
+        place = core
+        gate, drain = f"{core}.xdrv{branch}_g", f"{core}.xdrv{branch}_d"
+        nets = {f"xdrv{branch}_g", f"xdrv{branch}_d"}
+    found = [(name, model, params) for name, nodes, model, params in members
+             if RESISTOR.match(model) and set(nodes[:2]) == nets]
+    if len(found) != 1:
+        raise MeasureError(f"driver {branch}: {len(found)} feedback resistors between gate and drain, not one")
+    name, model, params = found[0]
+    width = RESISTOR.match(model)
+    body = f"r.{place}.{name}.rbody" if not width[1] else f"r.{place}.{name}.x0.rbody"
+    return {"gate": gate, "drain": drain, "body": body, "length": params["l"],
+            "width": params.get("w") or f"{width[1]}.{width[2]}"}
+
+
+def deck(template, header, cells_path):
+    """The stab deck with the names of this netlist filled in."""
+    text, cells = netlist.compose(template, header, cells_path)
+    top = [model for name, _, model, _ in map(netlist.instance, (line for line in netlist.logical_lines(text)
+                                                                   if line.lower().startswith("xdut ")))]
+    if top != ["outphase_tx"]:
+        raise MeasureError("the stab deck must instantiate outphase_tx once as xdut")
+    core = netlist.find_path(cells, "outphase_tx", "outphase_core")
+    register = netlist.find_path(cells, "outphase_tx", "outphase_reg")
+    if not core or not register:
+        raise MeasureError("outphase_tx holds no outphase_core or no outphase_reg")
+    core_path = ".".join(["xdut", *core])
+    parent = cells["outphase_tx"] if len(core) == 1 else cells[_model_at(cells, core[:-1])]
+    core_nodes = [nodes for name, nodes, model, _ in parent[1] if name == core[-1]][0]
+    enable = dict(zip(cells["outphase_core"][0], core_nodes))
+    names = {"reg": ".".join(["xdut", *register])}
+    for branch in LOOPS:
+        for key, value in feedback(cells, core_path, branch).items():
+            names[f"{key}_{branch}"] = value
+        names[f"enable_{branch}"] = ".".join(["xdut", *core[:-1], enable[f"en_{branch}"]])
+    for key, value in names.items():
+        text = text.replace(f"<{key}>", value)
+    left = re.findall(r"<\w+>", text)
+    if left:
+        raise MeasureError(f"the stab deck names {', '.join(sorted(set(left)))}, which this netlist does not give")
+    return text
+
+
+def _model_at(cells, path):
+    model = "outphase_tx"
+    for step in path:
+        model = [kind for name, _, kind, _ in cells[model][1] if name == step][0]
+    return model
 
 
 def own_bias(text):
@@ -52,6 +113,17 @@ def phase_margin(frequency, loop):
     return margins[worst], unity[worst]
 
 
+def bench():
+    """Fill in and run the deck, as a command testbench of signoff, then measure."""
+    folder = record.locate("")
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            raise MeasureError(f"{variable} is not set: stab runs as a command testbench of signoff")
+    text = deck(TEMPLATE, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    netlist.simulate(text, folder, "stab")
+    main()
+
+
 def main():
     columns = [f"loop_{name}_{part}" for name in LOOPS for part in ("re", "im")]
     data = record.read(record.locate("stab.dat"), columns, scale="frequency")
@@ -76,4 +148,4 @@ def main():
 
 
 if __name__ == "__main__":
-    run(main)
+    run(bench)
