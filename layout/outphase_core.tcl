@@ -1,0 +1,257 @@
+# outphase_core: two drivers and two class-D stages, drawn with the kit's device procedures.
+# Branch A lies left of x = 0 and branch B is its mirror image. Each branch runs from its
+# input capacitor at the outer edge to its stage at the centre, p devices above n devices.
+
+# sizes from the schematics: total width and fingers, l = 0.15 um throughout
+set inv_p    {8 1}
+set inv_n    {3 1}
+set nand_p   {10 2}
+set nand_n   {6 2}
+set taper1_p {48 8}
+set taper1_n {16 4}
+set taper2_p {168 28}
+set taper2_n {56 14}
+set stage_p  {280 40}
+set stage_n  {72 18}
+set cap_side 9.85
+set res_length 21
+
+# floorplan: row centres, rails, the signal band between the rows
+set yp 3.5
+set yn -6.0
+set rail {13.0 15.5}
+set band {-1.0 0.4}
+set gap 1.4
+
+snap internal
+
+# painting in branch coordinates, u measured outward from the centre line
+proc um {value} {format %.3fum $value}
+proc r {layer u0 y0 u1 y1} {
+    set x0 [expr {$::side * $u0}]
+    set x1 [expr {$::side * $u1}]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+proc place {cell u y} {
+    box values [um [expr {$::side * $u}]] [um $y] [um [expr {$::side * $u}]] [um $y]
+    if {$::side < 0} {getcell $cell h child 0 0} else {getcell $cell child 0 0}
+}
+
+# finger geometry of the kit's procedures at l = 0.15
+proc pitch {size} {expr {[lindex $size 1] == 1 ? 0.44 : 0.48}}
+proc finger {size} {expr {[lindex $size 0] / double([lindex $size 1])}}
+proc span {size} {expr {[lindex $size 1] * [pitch $size] / 2.0}}
+proc ring {size} {expr {[span $size] + 0.655}}
+
+# device cells, each with its own guard ring tapped on the side facing its rail
+proc fet {name type size} {
+    load $name -silent
+    box values 0 0 0 0
+    set tie [expr {$type eq "pfet" ? "viagt" : "viagb"}]
+    set values [list w [finger $size] l 0.15 nf [lindex $size 1] guard 1 $tie 100]
+    sky130::sky130_fd_pr__${type}_01v8_draw \
+        [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] $values]
+}
+foreach name {inv nand taper1 taper2 stage} {
+    fet core_${name}_p pfet [set ${name}_p]
+    fet core_${name}_n nfet [set ${name}_n]
+}
+load core_cap -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    [list w $cap_side l $cap_side]]
+load core_res -silent
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list w 0.35 l $res_length viagb 100]]
+
+load outphase_core -silent
+
+# one device's straps: vias on alternate source and drain columns (the first column goes to
+# the side named by toward, +1 up, -1 down) and gate straps out to the gate bar at ubar
+proc straps {u y size toward ubar} {
+    set w [finger $size]
+    set p [pitch $size]
+    set first [expr {$u - [span $size]}]
+    for {set i 0} {$i <= [lindex $size 1]} {incr i} {
+        set sign [expr {$i % 2 ? -$toward : $toward}]
+        set uc [expr {$first + $i * $p}]
+        r m2c [expr {$uc - 0.13}] [expr {$y + $sign * 0.15}] [expr {$uc + 0.13}] [expr {$y + $sign * ($w / 2 - 0.05)}]
+    }
+    foreach sign {1 -1} {
+        r m1 [expr {$first + $p / 2 - 0.145}] [expr {$y + $sign * ($w / 2 + 0.16)}] \
+            $ubar [expr {$y + $sign * ($w / 2 + 0.435)}]
+    }
+}
+
+# supply block from a device's supply columns to its rail, with its ring tapped
+proc supply {u y size toward} {
+    set w [finger $size]
+    set h [span $size]
+    set end [expr {$toward * [lindex $::rail 0] + $toward * 0.1}]
+    r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * 0.12}] [expr {$u + $h + 0.13}] $end
+    r m2c [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
+}
+proc tie {u y size toward} {
+    set w [finger $size]
+    set h [span $size]
+    r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * ($w / 2 + 0.6)}] [expr {$u + $h + 0.13}] \
+        [expr {$toward * ([lindex $::rail 0] + 0.1)}]
+    r m2c [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
+}
+
+# gate bar of a column, and the via from the band that feeds it
+proc bar {ubar top bottom} {
+    r m1 [expr {$ubar - 0.15}] $top [expr {$ubar + 0.15}] $bottom
+}
+proc feed {ubar y0 y1} {
+    r m2c [expr {$ubar - 0.15}] [expr {$y0 + 0.1}] [expr {$ubar + 0.15}] [expr {$y1 - 0.1}]
+}
+
+# one inverter column: devices, straps, gate bar, supplies and the output block between the rows
+proc inverter {name u ubar} {
+    upvar #0 ${name}_p psize ${name}_n nsize
+    place core_${name}_p $u $::yp
+    place core_${name}_n $u $::yn
+    straps $u $::yp $psize 1 $ubar
+    straps $u $::yn $nsize -1 $ubar
+    bar $ubar [expr {$::yp + [finger $psize] / 2 + 0.435}] [expr {$::yn - [finger $nsize] / 2 - 0.435}]
+    supply $u $::yp $psize 1
+    supply $u $::yn $nsize -1
+    set h [expr {max([span $psize], [span $nsize]) + 0.13}]
+    r m2 [expr {$u - $h}] [expr {$::yn + 0.12}] [expr {$u + $h}] [expr {$::yp - 0.12}]
+}
+
+# one branch, side -1 for A and +1 for B
+proc branch {side} {
+    global inv_p inv_n nand_p nand_n taper1_p taper1_n taper2_p taper2_n stage_p stage_n
+    global yp yn rail band gap
+    set ::side $side
+    lassign $band b0 b1
+
+    # columns from the centre outward; the wider well gap keeps vdd_pa and vdd_drv apart
+    set r5 [expr {max([ring $stage_p], [ring $stage_n])}]
+    set r4 [expr {max([ring $taper2_p], [ring $taper2_n])}]
+    set r3 [expr {max([ring $taper1_p], [ring $taper1_n])}]
+    set r2 [expr {max([ring $nand_p], [ring $nand_n])}]
+    set r0 [expr {max([ring $inv_p], [ring $inv_n])}]
+    set u5 [expr {1.0 + $r5}]
+    set bar5 [expr {$u5 + $r5 + 1.1}]
+    set u4 [expr {$bar5 + 1.1 + $r4}]
+    set bar4 [expr {$u4 + $r4 + $gap / 2}]
+    set u3 [expr {$bar4 + $gap / 2 + $r3}]
+    set bar3 [expr {$u3 + $r3 + $gap / 2}]
+    set u2 [expr {$bar3 + $gap / 2 + $r2}]
+    set bar2 [expr {$u2 + $r2 + $gap / 2}]
+    set u1 [expr {$bar2 + $gap / 2 + $r2}]
+    set bar1 [expr {$u1 + $r2 + $gap / 2}]
+    set u0 [expr {$bar1 + $gap / 2 + $r0}]
+    set bar0 [expr {$u0 + $r0 + 0.6}]
+    set ures [expr {$u0 + $r0 + 2.0 + 0.825}]
+    set ustack [expr {$ures + 1.5}]
+    set ucap [expr {$ures + 2.5 + 5.855}]
+    set ycap 5.5
+
+    # stage, taper and the self-biased inverter
+    inverter stage $u5 $bar5
+    inverter taper2 $u4 $bar4
+    inverter taper1 $u3 $bar3
+    inverter inv $u0 $bar0
+    foreach {u ubar} [list $u4 $bar5 $u3 $bar4] {
+        r m2 [expr {$ubar - 0.15}] $b0 $u $b1
+    }
+    feed $bar5 $b0 $b1
+    feed $bar4 $b0 $b1
+
+    # nand: d and en on the upper pfet and nfet, the two nfets in series through m
+    place core_nand_p $u1 $yp
+    place core_nand_n $u1 $yn
+    place core_nand_p $u2 $yp
+    place core_nand_n $u2 $yn
+    foreach u [list $u1 $u2] ubar [list $bar1 $bar2] {
+        straps $u $yp $nand_p 1 $ubar
+        straps $u $yn $nand_n -1 $ubar
+        supply $u $yp $nand_p 1
+    }
+    supply $u2 $yn $nand_n -1
+    tie $u1 $yn $nand_n -1
+    set wp [finger $nand_p]
+    set wn [finger $nand_n]
+    set h [expr {[span $nand_p] + 0.13}]
+    r m2 [expr {$u1 - $h}] [expr {$yn + 0.12}] [expr {$u1 + $h}] [expr {$yp - 0.12}]
+    r m2 [expr {$bar3 - 0.15}] [expr {$yp - $wp / 2 + 0.05}] $u1 [expr {$yp - 0.12}]
+    feed $bar3 [expr {$yp - $wp / 2 + 0.05}] [expr {$yp - 0.12}]
+    r m2 [expr {$u1 + $h}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.45}] [expr {$yn - 0.12}]
+    r m2 [expr {$bar2 - 0.45}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.85}] [expr {$yn + $wn / 2 - 0.05}]
+    r m2 [expr {$bar2 - 0.45}] [expr {$yn + 0.12}] $u2 [expr {$yn + $wn / 2 - 0.05}]
+    set top [expr {$yp + $wp / 2 + 0.435}]
+    bar $bar1 $top -11.15
+    bar $bar2 $top -9.75
+    r m2 $u0 $b0 [expr {$bar1 - 0.15}] $b1
+    feed $bar1 $b0 $b1
+
+    # enable: up from the bottom edge onto the gate bar
+    r m2c [expr {$bar2 - 0.15}] -9.75 [expr {$bar2 + 0.15}] -9.45
+    r m2 [expr {$bar2 - 0.2}] -10.4 [expr {$bar2 + 0.2}] -9.4
+    r m3c [expr {$bar2 - 0.2}] -10.4 [expr {$bar2 + 0.2}] -10.0
+    r m3 [expr {$bar2 - 0.3}] -15.5 [expr {$bar2 + 0.3}] -9.95
+
+    # feedback resistor from g (top) to d (bottom)
+    place core_res $ures 0
+    r m1 $bar0 11.35 [expr {$ustack + 0.2}] 11.65
+    bar $bar0 11.65 [expr {$yn - [finger $inv_n] / 2 - 0.435}]
+    r m1 $ures -11.15 [expr {$bar1 - 0.15}] -10.85
+    r m2c [expr {$ures - 0.55}] -13.275 [expr {$ures + 0.55}] -13.015
+
+    # input capacitor, bottom plate to g, top plate up to the input pin
+    place core_cap $ucap $ycap
+    r m2c [expr {$ustack - 0.15}] 11.35 [expr {$ustack + 0.15}] 11.65
+    r m2 [expr {$ustack - 0.2}] 11.3 [expr {$ustack + 0.2}] 12.35
+    r m3c [expr {$ustack - 0.2}] 11.85 [expr {$ustack + 0.2}] 12.25
+    r m3 [expr {$ustack - 0.3}] $ycap [expr {$ucap}] 12.35
+    r m4 [expr {$ucap - 1.5}] [expr {$ycap + 4.0}] [expr {$ucap + 1.5}] 16.5
+
+    # stage output down to the bottom edge
+    set uout [expr {$u5 - [span $stage_p]}]
+    r m3c $uout -2.5 [expr {$uout + 1.8}] -1.0
+    r m3 [expr {$uout - 0.1}] -15.5 [expr {$uout + 1.9}] -0.9
+
+    # rails and wells; vdd_pa and vss run on to the centre line
+    lassign $rail low high
+    r m2 0 $low [expr {$bar5 - 0.25}] $high
+    r m2 [expr {$bar5 + 0.25}] $low [expr {$u0 + $r0 + 0.5}] $high
+    r m3c [expr {$u4 - $r4}] [expr {$low + 0.6}] [expr {$u0 + $r0}] [expr {$high - 0.6}]
+    r m2 0 -$low [expr {$ucap + 5.855}] -$high
+    set top [expr {[finger $inv_p] / 2 + 1.095}]
+    r nwell [expr {$u4 - $r4 - 0.18}] [expr {$yp - $top}] [expr {$u0 + $r0 + 0.18}] [expr {$yp + $top}]
+    set top [expr {[finger $stage_p] / 2 + 1.095}]
+    r nwell 0 [expr {$yp - $top}] [expr {$u5 + $r5 + 0.18}] [expr {$yp + $top}]
+
+    return [list $ucap $bar2 $uout [expr {$u0 + $r0}]]
+}
+
+# both branches, then the pins
+lassign [branch -1] ucap bar2 uout edge
+lassign [branch 1] ucap bar2 uout edge
+set ::side 1
+r m3 -$edge [expr {[lindex $rail 0] + 0.5}] $edge [expr {[lindex $rail 1] - 0.5}]
+
+proc pin {name layer u0 y0 u1 y1} {
+    r $layer $u0 $y0 $u1 $y1
+    label $name c $layer
+}
+pin ina m4 [expr {-$ucap - 1.5}] 15.5 [expr {-$ucap + 1.5}] 16.5
+pin inb m4 [expr {$ucap - 1.5}] 15.5 [expr {$ucap + 1.5}] 16.5
+pin en_a m3 [expr {-$bar2 - 0.3}] -15.5 [expr {-$bar2 + 0.3}] -14.5
+pin en_b m3 [expr {$bar2 - 0.3}] -15.5 [expr {$bar2 + 0.3}] -14.5
+pin pa_a m3 [expr {-$uout - 1.9}] -15.5 [expr {-$uout + 0.1}] -14.5
+pin pa_b m3 [expr {$uout - 0.1}] -15.5 [expr {$uout + 1.9}] -14.5
+pin vdd_pa m2 -1.0 [lindex $rail 0] 1.0 [lindex $rail 1]
+pin vdd_drv m3 -1.0 [expr {[lindex $rail 0] + 0.5}] 1.0 [expr {[lindex $rail 1] - 0.5}]
+pin vss m2 -1.0 -[lindex $rail 1] 1.0 -[lindex $rail 0]
+
+select top cell
+gds write outphase_core.gds
+quit -noprompt
