@@ -69,6 +69,12 @@ sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__r
 
 load outphase_core -silent
 
+# via1 in its own metal1 pad, because Magic wants 0.03 um of metal1 around the via on every side
+proc via1 {u0 y0 u1 y1} {
+    r m1 [expr {min($u0, $u1) - 0.03}] [expr {min($y0, $y1) - 0.03}] [expr {max($u0, $u1) + 0.03}] [expr {max($y0, $y1) + 0.03}]
+    r m2c $u0 $y0 $u1 $y1
+}
+
 # one device's straps: vias on alternate source and drain columns (the first column goes to
 # the side named by toward, +1 up, -1 down) and gate straps out to the gate bar at ubar
 proc straps {u y size toward ubar} {
@@ -78,7 +84,7 @@ proc straps {u y size toward ubar} {
     for {set i 0} {$i <= [lindex $size 1]} {incr i} {
         set sign [expr {$i % 2 ? -$toward : $toward}]
         set uc [expr {$first + $i * $p}]
-        r m2c [expr {$uc - 0.13}] [expr {$y + $sign * 0.15}] [expr {$uc + 0.13}] [expr {$y + $sign * ($w / 2 - 0.05)}]
+        via1 [expr {$uc - 0.13}] [expr {$y + $sign * 0.2}] [expr {$uc + 0.13}] [expr {$y + $sign * ($w / 2 - 0.05)}]
     }
     foreach sign {1 -1} {
         r m1 [expr {$first + $p / 2 - 0.145}] [expr {$y + $sign * ($w / 2 + 0.16)}] \
@@ -91,15 +97,15 @@ proc supply {u y size toward} {
     set w [finger $size]
     set h [span $size]
     set end [expr {$toward * [lindex $::rail 0] + $toward * 0.1}]
-    r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * 0.12}] [expr {$u + $h + 0.13}] $end
-    r m2c [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
+    r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * 0.15}] [expr {$u + $h + 0.13}] $end
+    via1 [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
 }
 proc tie {u y size toward} {
     set w [finger $size]
     set h [span $size]
     r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * ($w / 2 + 0.6)}] [expr {$u + $h + 0.13}] \
         [expr {$toward * ([lindex $::rail 0] + 0.1)}]
-    r m2c [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
+    via1 [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
 }
 
 # gate bar of a column, and the via from the band that feeds it
@@ -107,7 +113,7 @@ proc bar {ubar top bottom} {
     r m1 [expr {$ubar - 0.15}] $top [expr {$ubar + 0.15}] $bottom
 }
 proc feed {ubar y0 y1} {
-    r m2c [expr {$ubar - 0.15}] [expr {$y0 + 0.1}] [expr {$ubar + 0.15}] [expr {$y1 - 0.1}]
+    via1 [expr {$ubar - 0.15}] [expr {$y0 + 0.1}] [expr {$ubar + 0.15}] [expr {$y1 - 0.1}]
 }
 
 # one inverter column: devices, straps, gate bar, supplies and the output block between the rows
@@ -121,7 +127,7 @@ proc inverter {name u ubar} {
     supply $u $::yp $psize 1
     supply $u $::yn $nsize -1
     set h [expr {max([span $psize], [span $nsize]) + 0.13}]
-    r m2 [expr {$u - $h}] [expr {$::yn + 0.12}] [expr {$u + $h}] [expr {$::yp - 0.12}]
+    r m2 [expr {$u - $h}] [expr {$::yn + 0.15}] [expr {$u + $h}] [expr {$::yp - 0.15}]
 }
 
 # one branch, side -1 for A and +1 for B
@@ -180,12 +186,12 @@ proc branch {side} {
     set wp [finger $nand_p]
     set wn [finger $nand_n]
     set h [expr {[span $nand_p] + 0.13}]
-    r m2 [expr {$u1 - $h}] [expr {$yn + 0.12}] [expr {$u1 + $h}] [expr {$yp - 0.12}]
-    r m2 [expr {$bar3 - 0.15}] [expr {$yp - $wp / 2 + 0.05}] $u1 [expr {$yp - 0.12}]
-    feed $bar3 [expr {$yp - $wp / 2 + 0.05}] [expr {$yp - 0.12}]
-    r m2 [expr {$u1 + $h}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.45}] [expr {$yn - 0.12}]
+    r m2 [expr {$u1 - $h}] [expr {$yn + 0.15}] [expr {$u1 + $h}] [expr {$yp - 0.15}]
+    r m2 [expr {$bar3 - 0.15}] [expr {$yp - $wp / 2 + 0.05}] $u1 [expr {$yp - 0.15}]
+    feed $bar3 [expr {$yp - $wp / 2 + 0.05}] [expr {$yp - 0.15}]
+    r m2 [expr {$u1 + $h + 0.1}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.45}] [expr {$yn - 0.15}]
     r m2 [expr {$bar2 - 0.45}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.85}] [expr {$yn + $wn / 2 - 0.05}]
-    r m2 [expr {$bar2 - 0.45}] [expr {$yn + 0.12}] $u2 [expr {$yn + $wn / 2 - 0.05}]
+    r m2 [expr {$bar2 - 0.45}] [expr {$yn + 0.15}] [expr {$u2 - 0.25}] [expr {$yn + $wn / 2 - 0.05}]
     set top [expr {$yp + $wp / 2 + 0.435}]
     bar $bar1 $top -11.15
     bar $bar2 $top -9.75
@@ -193,7 +199,7 @@ proc branch {side} {
     feed $bar1 $b0 $b1
 
     # enable: up from the bottom edge onto the gate bar
-    r m2c [expr {$bar2 - 0.15}] -9.75 [expr {$bar2 + 0.15}] -9.45
+    via1 [expr {$bar2 - 0.15}] -9.75 [expr {$bar2 + 0.15}] -9.45
     r m2 [expr {$bar2 - 0.2}] -10.4 [expr {$bar2 + 0.2}] -9.4
     r m3c [expr {$bar2 - 0.2}] -10.4 [expr {$bar2 + 0.2}] -10.0
     r m3 [expr {$bar2 - 0.3}] -15.5 [expr {$bar2 + 0.3}] -9.95
@@ -203,11 +209,11 @@ proc branch {side} {
     r m1 $bar0 11.35 [expr {$ustack + 0.2}] 11.65
     bar $bar0 11.65 [expr {$yn - [finger $inv_n] / 2 - 0.435}]
     r m1 $ures -11.15 [expr {$bar1 - 0.15}] -10.85
-    r m2c [expr {$ures - 0.55}] -13.275 [expr {$ures + 0.55}] -13.015
+    via1 [expr {$ures - 0.55}] -13.275 [expr {$ures + 0.55}] -13.015
 
     # input capacitor, bottom plate to g, top plate up to the input pin
     place core_cap $ucap $ycap
-    r m2c [expr {$ustack - 0.15}] 11.35 [expr {$ustack + 0.15}] 11.65
+    via1 [expr {$ustack - 0.15}] 11.35 [expr {$ustack + 0.15}] 11.65
     r m2 [expr {$ustack - 0.2}] 11.3 [expr {$ustack + 0.2}] 12.35
     r m3c [expr {$ustack - 0.2}] 11.85 [expr {$ustack + 0.2}] 12.25
     r m3 [expr {$ustack - 0.3}] $ycap [expr {$ucap}] 12.35
