@@ -1,6 +1,5 @@
-# outphase_core: two drivers and two class-D stages, drawn with the kit's device procedures.
-# Branch A lies left of x = 0 and branch B is its mirror image. Each branch runs from its
-# input capacitor at the outer edge to its stage at the centre, p devices above n devices.
+# outphase_core: branch A left of x = 0, branch B its mirror image, each running from its input
+# capacitor at the outer edge to its stage at the centre line, p devices above n devices
 
 # sizes from the schematics: total width and fingers, l = 0.15 um throughout
 set inv_p    {8 1}
@@ -216,7 +215,7 @@ proc branch {side} {
     via1 [expr {$ustack - 0.15}] 11.35 [expr {$ustack + 0.15}] 11.65
     r m2 [expr {$ustack - 0.2}] 11.3 [expr {$ustack + 0.2}] 12.35
     r m3c [expr {$ustack - 0.2}] 11.85 [expr {$ustack + 0.2}] 12.25
-    r m3 [expr {$ustack - 0.3}] $ycap [expr {$ucap}] 12.35
+    r m3 [expr {$ustack - 0.3}] $ycap $ucap 12.35
     r m4 [expr {$ucap - 1.5}] [expr {$ycap + 4.0}] [expr {$ucap + 1.5}] 16.5
 
     # stage output down to the bottom edge
@@ -230,7 +229,7 @@ proc branch {side} {
     r m2 [expr {$bar5 + 0.25}] $low [expr {$u0 + $r0 + 0.5}] $high
     r m3c [expr {$u4 - $r4}] [expr {$low + 0.6}] [expr {$u0 + $r0}] [expr {$high - 0.6}]
     r m2 0 -$low [expr {$ucap + 5.855}] -$high
-    set top [expr {[finger $inv_p] / 2 + 1.095}]
+    set top [expr {max([finger $inv_p], [finger $nand_p], [finger $taper1_p], [finger $taper2_p]) / 2 + 1.095}]
     r nwell [expr {$u4 - $r4 - 0.18}] [expr {$yp - $top}] [expr {$u0 + $r0 + 0.18}] [expr {$yp + $top}]
     set top [expr {[finger $stage_p] / 2 + 1.095}]
     r nwell 0 [expr {$yp - $top}] [expr {$u5 + $r5 + 0.18}] [expr {$yp + $top}]
