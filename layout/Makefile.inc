@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
-layout: build/layout/outphase_core.gds build/netlist/outphase_core.spice
+layout: build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
 # the script writes its GDS into the folder it runs in; the old GDS goes first so a failed run leaves none
 build/layout/outphase_core.gds: layout/outphase_core.tcl
@@ -16,3 +16,11 @@ build/netlist/outphase_core.spice: build/netlist/outphase_drv.spice build/netlis
 		spice/outphase_core.spice
 	cat $^ > $@
 	grep -q '^\.subckt outphase_core ' $@
+
+# the netlist that the benches simulate
+build/pex/outphase_core.spice: build/layout/outphase_core.gds layout/extract.tcl
+	mkdir -p build/pex
+	rm -f $@
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+		< /dev/null > extract.log 2>&1
+	grep -q '^\.subckt outphase_core ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss$$' $@
