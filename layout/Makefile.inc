@@ -17,10 +17,13 @@ build/netlist/outphase_core.spice: build/netlist/outphase_drv.spice build/netlis
 	cat $^ > $@
 	grep -q '^\.subckt outphase_core ' $@
 
-# the netlist that the benches simulate
-build/pex/outphase_core.spice: build/layout/outphase_core.gds layout/extract.tcl
+# the netlist that the benches simulate, with the schematic's names on its nets for probes
+build/pex/outphase_core.spice: build/layout/outphase_core.gds build/netlist/outphase_core.spice \
+		layout/extract.tcl layout/names.tcl
 	mkdir -p build/pex
-	rm -f $@
+	rm -f build/pex/merged.spice $@
 	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
 		< /dev/null > extract.log 2>&1
+	cd build/pex && PDK_ROOT=$(PDK_ROOT) netgen -batch source ../../layout/names.tcl \
+		< /dev/null > names.log 2>&1
 	grep -q '^\.subckt outphase_core ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss$$' $@

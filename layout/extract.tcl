@@ -1,10 +1,11 @@
-# outphase_core extracted with its wiring capacitance and parallel fingers merged, run in build/pex
+# run in build/pex
 crashbackups stop
 drc off
 if {[catch {
     gds read ../layout/outphase_core.gds
     load outphase_core
     select top cell
+    # pins as ports, in the schematic's order
     port makeall
     set i 0
     foreach name {ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss} {
@@ -19,7 +20,7 @@ if {[catch {
     ext2spice cthresh 0
     ext2spice merge aggressive
     # -d spreads each net's junction area over its devices; lumped on one device, M= would multiply it
-    ext2spice -d -o outphase_core.spice
+    ext2spice -d -o merged.spice
 } problem]} {
     puts "Error: $problem"
     exit 1

@@ -1,0 +1,43 @@
+# run in build/pex; the schematic's net names for probes, xdrva/g as xdrva_g
+set f [open merged.spice]
+set text [read $f]
+close $f
+
+# the match sees no wiring capacitors and the kit's name of the resistor
+set f [open match.spice w]
+foreach line [split $text \n] {
+    if {[string match {C*} $line]} continue
+    puts $f [string map {sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po} $line]
+}
+close $f
+lvs {match.spice outphase_core} {../netlist/outphase_core.spice outphase_core} \
+    $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl names.out
+set f [open names.out]
+set unique [string match "*Final result: Circuits match uniquely.*" [read $f]]
+close $f
+
+# netgen names a flattened net cell:instance/net, the instance without its leading x;
+# a layout that does not match keeps Magic's names, since a guess could short two nets
+set names {}
+foreach line [expr {$unique ? [split $text \n] : {}}] {
+    if {![string match {[XC]*} $line]} continue
+    foreach word [lrange $line 1 end] {
+        if {[string first = $word] >= 0 || [dict exists $names $word]} continue
+        if {[catch {netgen::matching node $word} name] || $name eq ""} continue
+        if {[regexp {^[^:]*:([^/]+)/(.+)$} $name -> inst net]} {set name x${inst}_$net}
+        if {$name ne $word} {dict set names $word $name}
+    }
+}
+
+set lines {}
+foreach line [split $text \n] {
+    set out {}
+    foreach word [split $line " "] {
+        lappend out [expr {[dict exists $names $word] ? [dict get $names $word] : $word}]
+    }
+    lappend lines [join $out " "]
+}
+set f [open outphase_core.spice w]
+puts -nonewline $f [join $lines \n]
+close $f
+quit
