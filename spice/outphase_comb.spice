@@ -1,26 +1,38 @@
 * outphase_comb: lumped series-transformer combiner, not drawn
 .subckt outphase_comb pa_a pa_b rfout vss
-* values worked by hand from a lossy transformer model at 1.4 GHz, not simulated alone:
-* kc of a stacked transformer, the lowest that gives 70 % combining with untuned secondaries
-* ls for the best combining efficiency into the 25 ohm that each secondary sees at phi = 0
-* lp for 150 ohm resistive at each primary once tuned
-.param f0=1.4g q=10 kc=0.85 lp=38.7n ls=2.17n
-.param rp={2*3.14159265*f0*lp/q} rs={2*3.14159265*f0*ls/q}
+* kc of a stacked transformer
+* lp over ls sets about 150 ohm at each primary once tuned
+* lh restores the third-harmonic load that the shunt capacitors pull down
+* winding and inductor resistance from q = 10 at f0
+.param f0=1.4g q=10 kc=0.85 lp=26n ls=3.9n lh=3n
+.param rp={2*3.14159265*f0*lp/q} rs={2*3.14159265*f0*ls/q} rh={2*3.14159265*f0*lh/q}
 
-* branch a: series tuning and dc block, primary, secondary from vss to mid
-* 0.44 pF resonates the 258 ohm reactance of the primary at phi = 0, worked by hand
-xca pa_a ta sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 mult=1
+* Each secondary's shunt capacitor is two kit devices of 1.5 pF, because a MIM capacitor stops at
+* 30 um a side and ngspice does not scale the kit's subcircuit by mult.
+
+* branch a: harmonic inductor, series tuning and dc block, primary, secondary from vss to mid
+lha pa_a ha {lh}
+rha ha ja {rh}
+* 1.40 pF, leaves about +j30 ohm at phi = 0 to hold am-am at ss_cold
+xca ja ta sky130_fd_pr__cap_mim_m3_1 w=26.27 l=26.27 mult=1
 rpa ta ua {rp}
 lpa ua vss {lp}
 lsa sa vss {ls}
 rsa mid sa {rs}
 ka lpa lsa {kc}
+* 3.0 pF, differential-mode resonance peaking at the high-capacitance corners
+xsa1 mid vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1
+xsa2 mid vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1
 
 * branch b: secondary from mid to rfout, in series with a
-xcb pa_b tb sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 mult=1
+lhb pa_b hb {lh}
+rhb hb jb {rh}
+xcb jb tb sky130_fd_pr__cap_mim_m3_1 w=26.27 l=26.27 mult=1
 rpb tb ub {rp}
 lpb ub vss {lp}
 lsb sb mid {ls}
 rsb rfout sb {rs}
 kb lpb lsb {kc}
+xsb1 rfout mid sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1
+xsb2 rfout mid sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 mult=1
 .ends
