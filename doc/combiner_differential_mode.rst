@@ -1,40 +1,236 @@
-AM-PM from the combiner's differential mode
-===========================================
+The combiner in its differential mode
+=====================================
 
-Failure
--------
+The combiner holds two transformers of 26 nH and 3.9 nH at k = 0.85, with the winding resistance
+of Q = 10 at 1.4 GHz. Their secondaries are in series into the 50 ohm load. Each branch feeds its
+primary through a 3 nH inductor (also Q = 10) and a 1.40 pF series capacitor, and a 3.0 pF
+capacitor is placed across each secondary. The two branches are tuned alike, so the combiner
+stays uncompensated.
 
-The first amam run at tt (schematic, ``signoff sim signoff/outphase.toml amam --corner tt``) gave
-7.3 deg of AM-PM at phi = 70 deg against the limit of 8 deg, with AM-AM of only 0.45 dB. Each
-branch's stage output edge moved 15.3 ps (branch A) and 13.4 ps (branch B) earlier between
-phi = 0 and 70 deg, against the stage budget of 1.4 ps. Both branches moved the same way, so the
-shift appears as output phase and not as extra outphasing. The same run at ss_hot gave 9.3 deg,
-a miss, with shifts of 27.1 ps and 20.9 ps.
+At phi = 0 both secondaries carry the load current and each primary sees about 150 + j30 ohm. In
+the differential mode (phi = 90 deg) the load carries no current, and each secondary is loaded by
+its own shunt capacitor alone. The capacitor then resonates the magnetizing inductance through the
+secondary, so each primary sees a high impedance and the stage draws little fundamental current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Element
+     - Value
+     - Reason
+   * - lp, ls, kc
+     - 26 nH, 3.9 nH, 0.85
+     - sets about 150 ohm at each primary once tuned
+   * - xsa1, xsa2 (and b)
+     - 2 x 27.2 um square, 3.0 pF
+     - differential-mode resonance, peaking at the high-capacitance corners
+   * - xca, xcb
+     - 26.27 um square, 1.40 pF
+     - leaves about +j30 ohm at phi = 0, which holds AM-AM at ss_cold
+   * - lha, lhb
+     - 3 nH
+     - raises the third-harmonic load that the shunt capacitors pull down
+
+Each shunt capacitor is two kit devices, because a MIM capacitor stops at 30 um a side. Note that
+ngspice ignores mult on the kit's capacitor subcircuit, so a larger value must be written as more
+instances (or with m).
 
 Cause
 -----
 
-The series capacitor of each primary is sized so that the branch is resistive at phi = 0, where
-both primaries carry the same current and the secondary reflects its load. As phi grows, the
-branches move towards the differential mode, in which the secondary carries no current and each
-primary sees only its own winding behind the series capacitor. Worked by hand from the values in the combiner,
-that impedance is 34 + j82 ohm, so both branches become inductive together. The lagging current
-then moves each stage's drain node towards its next edge before the switch does, and both edges
-come early. The longer the stage gate takes to switch, the further the load current moves the
-node first.
+The first cut tuned each primary with 0.44 pF in series and left the secondaries untuned. At
+phi = 0 each branch was resistive (158 + j1 ohm), but in the differential mode each primary saw only
+its own winding behind the series capacitor, 34 + j83 ohm. At tt the stages then drew 7.0 mW from
+vdd_pa at phi = 90 deg against 9.4 mW at peak, and each branch carried 1.79 times its peak
+fundamental current. The lagging current moved both stage edges early, which was the AM-PM of the
+first cut (scratch run fc, schematic, which repeats the figures of the first landing).
+
+Method
+------
+
+Every figure below comes from the schematic netlists of the drivers, stages, bias cell and detector,
+with the estimated wire loads of the transmitter and without the register. The scratch deck drives
+ina and inb exactly as the tester does, ties both enables high through 100 ohm, loads rfout with
+50 ohm, and steps phi through 0, 35, 50, 60, 70 and 90 deg, 34 ns at each step. It runs through
+``signoff sim`` with the kit's models at each corner. Tones are taken only after two successive
+16-period windows agree within 0.05 dB (at phi = 90 deg on the branch currents, because the output
+there is a residue). The branch current is the current of lpa and lpb.
+
+A run with both primaries left open (scratch run open, schematic, tt) draws 1.85 mW from vdd_pa at
+every phi, which is the stages' own switching loss. One stage driven with ideal gate edges of 10 ps
+and of 68 ps into an open output drew 1.04 and 0.92 mW (scratch run xover, schematic, tt), so this
+loss is the CV²f of about 0.2 pF of drain capacitance and not shoot-through. Faster stage-gate edges
+do not reduce it.
 
 Attempts
 --------
 
-1. Retuning the series capacitor (0.38 pF and 0.33 pF in place of 0.44 pF), run on the drivers,
-   stages and combiner alone at tt without the register. AM-PM at 70 deg went from 6.7 deg to
-   9.2 deg and to 2.6 deg, but the second case moved AM-AM to +1.7 dB, and the two cost 0.3 and
-   1.1 dB of peak output. Not taken.
-2. Faster stage-gate edges. The driver's taper was rebuilt (see the note on stage-gate edges),
-   which took the stage-gate edges at tt from 108 ps to 51 to 55 ps. ``signoff sim`` of amam then
-   gave 4.9 deg of AM-PM and 0.61 dB of AM-AM at ss_hot, against 9.3 deg and 0.91 dB before, with
-   edge shifts of 12.9 ps and 7.9 ps. Taken. The other corners are in the results table of the
-   README.
+1. The worked starting point: 2.3 pF across each secondary, 1.4 pF in series, no series inductor
+   (scratch run s0, schematic, tt). 7.24 dBm, 69.7 % combining, 141 + j20 ohm. The differential
+   mode was still well below resonance (103 + j502 ohm), so each branch kept 30.3 % of its peak
+   current at phi = 90 deg, and vdd_pa power at 90 deg was 22.5 % of peak. Drain efficiency at
+   60 deg was 31.4 %, AM-AM 0.36 dB and AM-PM 0.63 deg. At ss_cold (scratch run s0, schematic)
+   AM-AM was 0.81 dB, because branch B's edge moved late as its load turned capacitive.
+2. Full shunt tuning: 3.0 pF across each secondary, 1.70 pF in series (scratch run a1, schematic,
+   every corner). The current ratio fell to 12.6 % at tt and 20.5 % at ff_cold, but AM-AM reached
+   0.72 dB at ss_cold, and vdd_pa power at 90 deg stayed at 23.1 to 24.7 % of peak.
+3. Resonance centred at tt (3.3 pF, 3 nH, 1.30 or 1.65 pF in series; scratch runs e1 and f1,
+   schematic, every corner). The current ratio was 16 % or less at every corner, and AM-AM 0.62 and
+   0.58 dB at ss_cold. At the high-capacitance corners the differential load turned capacitive
+   (825 - j650 ohm), the stages lost their edge assistance, and vdd_pa power at 90 deg rose to 28 to
+   31 % of peak at the ss corners. Combining efficiency fell to 65.1 % there.
+4. Resonance below the tt value with a 4 nH series inductor (2.8 pF, 1.10 pF; scratch run d1,
+   schematic, every corner). This gave the best back-off figures, 21.1 % of peak vdd_pa power at
+   90 deg and 30.4 % drain efficiency at 60 deg at tt, but the current ratio reached 25.8 % at
+   ff_cold, where the low capacitance leaves the differential mode furthest from resonance.
+5. The series inductor against combining efficiency (3.1 pF with 4 nH, scratch run g1, and 3.0 pF with
+   5 nH, scratch run h1, schematic, tt, ss_cold and ff_cold). Both held AM-AM to 0.62 dB at
+   ss_cold, but combining efficiency fell to 65.4 and 65.3 % there, and the back-off figures did not
+   improve on attempt 6.
+6. Taken: 3.0 pF across each secondary, 3 nH and 1.40 pF in series (scratch run fin, schematic, all
+   four corners, from the committed netlist). The resonance peaks at the ss corners
+   (1646 - j49 ohm) and is inductive at tt (798 + j999 ohm) and ff_cold (250 + j730 ohm). The
+   series inductor and the larger reactance at phi = 0 together cost 0.24 dB of peak output
+   against attempt 2, lowered the third harmonic at rfout by 3 dB and brought AM-AM at ss_cold
+   from 0.72 to 0.65 dB.
 
-The stage budget of 1.4 ps is not met by either attempt, and the row is watched at every corner by
-``amam``, which prints each branch's edge delay and shift.
+A wider stage was also run for the on-resistance budget, with 46 pfet fingers (322 um) and 20 nfet
+fingers (80 um), behind the combiner of attempt 5 with 5 nH (scratch run wh1, schematic, tt,
+ss_hot and ss_cold). Its on-resistance is 11.6 and 11.4 ohm at tt, 7.7 % and 7.6 % of the branch
+load, AM-AM at ss_cold fell from 0.62 to 0.59 dB and the stage-gate edge at ss_hot rose from 71 to
+74 ps. Its larger drain capacitance raised vdd_pa power at 90 deg from 23.0 to 24.5 % of peak and
+lowered drain efficiency at 60 deg from 29.4 to 28.3 % at tt, so the stage was left as drawn.
+
+Results
+-------
+
+Scratch run fin, schematic. Both branches give the same impedance and current ratio at phi = 0. The
+stage-gate edge is the slowest rising or falling edge of either branch over every phi. The pout
+testbench of the transmitter, with its register, gave 6.82 dBm, 53.0 % drain efficiency, 18.8 mW
+from all supplies, 149.2 + j31.6 ohm and 67.4 % combining efficiency at tt with this combiner
+(``signoff sim`` of pout, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Budget
+   * - peak output (dBm)
+     - 6.82
+     - 5.61
+     - 5.67
+     - 7.90
+     - 5 or more at ss_hot
+   * - drain efficiency at phi = 0 (%)
+     - 53.0
+     - 52.2
+     - 53.6
+     - 52.8
+     - 25 or more
+   * - combining efficiency at phi = 0 (%)
+     - 67.4
+     - 66.0
+     - 66.0
+     - 68.4
+     - 65 or more
+   * - branch A impedance at phi = 0 (ohm)
+     - 149 + j32
+     - 150 + j32
+     - 150 + j32
+     - 147 + j29
+     -
+   * - branch current, 90 over 0 deg (%)
+     - 12.9
+     - 10.2
+     - 10.2
+     - 20.8
+     - 25 or less
+   * - vdd_pa power, 90 over 0 deg (%)
+     - 22.7
+     - 25.9
+     - 25.1
+     - 22.7
+     - 20 or less
+   * - drain efficiency at phi = 60 deg (%)
+     - 29.7
+     - 26.7
+     - 27.6
+     - 30.2
+     - 35 or more at tt
+   * - AM-AM, worst (dB)
+     - 0.35
+     - 0.59
+     - 0.65
+     - 0.20
+     - 0.7 or less
+   * - AM-PM, worst (deg)
+     - 0.56
+     - 1.98
+     - 2.29
+     - 0.10
+     - 6 or less
+   * - second harmonic at rfout, phi = 0 and 60 deg (dBc)
+     - -40.0, -38.0
+     - -48.2, -39.5
+     - -36.0, -34.1
+     - -41.9, -41.9
+     -
+   * - third harmonic at rfout, phi = 0 and 60 deg (dBc)
+     - -17.8, -11.4
+     - -18.5, -11.9
+     - -18.5, -11.9
+     - -17.0, -10.8
+     -
+   * - stage-gate edge, 10 to 90 % (ps)
+     - 55.8
+     - 71.4
+     - 68.4
+     - 46.5
+     - 80 or less at ss_hot
+   * - DC power at peak, all supplies (mW)
+     - 18.6
+     - 14.3
+     - 14.0
+     - 24.0
+     - 23 or less at tt
+
+The AM-AM is negative at every phi and grows with it (-0.13, -0.22, -0.28 and -0.35 dB at 35, 50,
+60 and 70 deg at tt). Branch B, whose load turns capacitive as phi grows, switches 4.9 ps later at
+70 deg than at 0 at ss_cold, while branch A barely moves, so the outphasing widens.
+
+Misses
+------
+
+The following budgets are not met after the attempts above. They are written down with their best
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Budget
+     - Taken design
+     - Best figure seen
+     - Why
+   * - vdd_pa power at 90 deg, 20 % or less of peak
+     - 22.7 to 25.9 %
+     - 21.1 % at tt (attempt 4, which misses the current budget at ff_cold)
+     - the stages' own 1.85 mW of switching loss is 20 % of peak vdd_pa power by itself
+   * - drain efficiency at 60 deg, 35 % or more at tt
+     - 29.7 %
+     - 30.4 % (attempt 4)
+     - the same fixed loss, and the loss of the differential-mode resonance, whose real part is set by Q = 10
+   * - on-resistance, 8 % or less of the branch load at tt
+     - 12.7 ohm (nfet) and 13.4 ohm (pfet) at 20 mV, 8.5 and 9.0 % of 149 ohm (scratch run ron, schematic)
+     - 7.7 % (wider stage)
+     - the wider stage meets it but raises the fixed loss behind the two misses above
+
+Because the fixed loss scales with the stage width, as the on-resistance does with its inverse, a
+resized stage cannot meet both back-off budgets at this load. Only a lower drain capacitance, or a
+circuit that recovers its charge, would move the floor.
