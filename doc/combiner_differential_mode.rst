@@ -58,10 +58,10 @@ ina and inb exactly as the tester does, ties both enables high through 100 ohm, 
 there is a residue). The branch current is the current of lpa and lpb.
 
 A run with both primaries left open (scratch run open, schematic, tt) draws 1.85 mW from vdd_pa at
-every phi, which is the stages' own switching loss. One stage driven with ideal gate edges of 10 ps
-and of 68 ps into an open output drew 1.04 and 0.92 mW (scratch run xover, schematic, tt), so this
-loss is the CV²f of about 0.2 pF of drain capacitance and not shoot-through. Faster stage-gate edges
-do not reduce it.
+every phi, which is the stages' own switching loss. One stage driven with ideal gate ramps of 10 ps
+and of 68 ps (0 to 100 %) into an open output drew 1.04 and 0.92 mW (scratch run xover, schematic,
+tt), so this loss is the CV²f of about 0.2 pF of drain capacitance and not shoot-through. Faster
+stage-gate edges do not reduce it.
 
 Attempts
 --------

@@ -33,3 +33,15 @@ output at vss. On the drivers, stages and combiner alone the self-biased inverte
 0.05 to 1.50 V with ss devices at 1.62 V and 0 C, and the stage-gate edges are 51 to 55 ps at tt
 and 66 to 72 ps with ss devices at 1.62 V and 70 C, within the 80 ps budget. The drivers draw
 9.0 mW together at tt in that run, within the 5 mW budget of each branch.
+
+With the retuned combiner
+-------------------------
+
+Behind the combiner tuned for its differential mode, the slowest stage-gate edge (10 to 90 %, either
+branch, rising or falling, over phi from 0 to 90 deg) is 55.8 ps at tt, 71.4 ps at ss_hot, 68.4 ps
+at ss_cold and 46.5 ps at ff_cold (scratch run fin, schematic), within the 80 ps budget at ss_hot.
+The drivers draw 9.0 mW together at tt in that run.
+
+Faster edges would not lower the stages' own loss. One stage driven with ideal gate ramps of 10 ps
+and of 68 ps (0 to 100 %) into an open output drew 1.04 and 0.92 mW at tt (scratch run xover,
+schematic), so that loss is the CV²f of the drain capacitance and not shoot-through.
