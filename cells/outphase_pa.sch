@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {class-D stage} -20 -180 0 0 0.3 0.3 {}
-T {280 um, 12 ohm on, 8 % of the 150 ohm branch load} 40 -140 0 0 0.15 0.15 {}
-T {72 um, 12 ohm on, 8 % of the 150 ohm branch load} 40 60 0 0 0.15 0.15 {}
+T {280 um, 13.4 ohm on at tt, 9.0 % of the 149 ohm branch load} 40 -140 0 0 0.15 0.15 {}
+T {72 um, 12.7 ohm on at tt, 8.5 % of the 149 ohm branch load} 40 60 0 0 0.15 0.15 {}
 T {short channel for on-resistance, 7 um and 4 um fingers} 40 170 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -140 0 0 {name=p1 lab=in}
 C {opin.sym} -140 -140 0 0 {name=p2 lab=out}
