@@ -81,14 +81,25 @@ Attempts
    (825 - j650 ohm), the stages lost their edge assistance, and vdd_pa power at 90 deg rose to 28 to
    31 % of peak at the ss corners. Combining efficiency fell to 65.1 % there.
 4. Resonance below the tt value with a 4 nH series inductor (2.8 pF, 1.10 pF; scratch run d1,
-   schematic, every corner). This gave the best back-off figures, 21.1 % of peak vdd_pa power at
-   90 deg and 30.4 % drain efficiency at 60 deg at tt, but the current ratio reached 25.8 % at
+   schematic, every corner). This gave 21.1 % of peak vdd_pa power at 90 deg and 30.4 % drain
+   efficiency at 60 deg at tt, better than attempt 7, but the current ratio reached 25.8 % at
    ff_cold, where the low capacitance leaves the differential mode furthest from resonance.
-5. The series inductor against combining efficiency (3.1 pF with 4 nH, scratch run g1, and 3.0 pF with
-   5 nH, scratch run h1, schematic, tt, ss_cold and ff_cold). Both held AM-AM to 0.62 dB at
-   ss_cold, but combining efficiency fell to 65.4 and 65.3 % there, and the back-off figures did not
-   improve on attempt 6.
-6. Taken: 3.0 pF across each secondary, 3 nH and 1.40 pF in series (scratch run fin, schematic, all
+5. The series inductor against combining efficiency (3.1 pF with 4 nH, scratch run g1, and
+   3.0 pF with 5 nH, scratch run h1, schematic, tt, ss_cold and ff_cold). Both held AM-AM to
+   0.62 dB at ss_cold, but combining efficiency fell to 65.4 and 65.3 % there, and the back-off
+   figures did not improve on attempt 7.
+6. A lower branch load, to raise the peak vdd_pa power against the stages' fixed loss: 20 nH and
+   3.9 nH with 3.0 pF, 3 nH and 1.75 pF (scratch run j1, schematic, tt and ss_cold), and 22 nH with
+   1.60 pF (scratch run k1). Branch A saw 115 + j28 and 127 + j28 ohm. At tt j1 gave 7.66 dBm,
+   19.9 % of peak vdd_pa power at 90 deg and 31.5 % drain efficiency at 60 deg, but 22.4 % at
+   ss_cold and AM-AM of 0.79 dB there (k1 0.73 dB). More reactance at phi = 0 (2.4 pF in series,
+   115 + j45 ohm, scratch run j2) brought AM-AM at ss_cold to 0.71 dB and the tt power ratio back to
+   21.3 %. A last driver inverter 1.5 times wider (42 and 21 fingers, scratch run fj1 with the
+   combiner of j1) sped the stage-gate edge at ss_cold only from 65 to 61 ps, because the inverter
+   ahead of it then limits, left AM-AM at 0.74 dB and raised the DC power at tt to 22.2 mW. The
+   heavier load trades AM-AM for back-off efficiency and still misses 35 % at 60 deg, so it was not
+   taken.
+7. Taken: 3.0 pF across each secondary, 3 nH and 1.40 pF in series (scratch run fin, schematic, all
    four corners, from the committed netlist). The resonance peaks at the ss corners
    (1646 - j49 ohm) and is inductive at tt (798 + j999 ohm) and ff_cold (250 + j730 ohm). The
    series inductor and the larger reactance at phi = 0 together cost 0.24 dB of peak output
@@ -220,17 +231,20 @@ figures.
      - Why
    * - vdd_pa power at 90 deg, 20 % or less of peak
      - 22.7 to 25.9 %
-     - 21.1 % at tt (attempt 4, which misses the current budget at ff_cold)
+     - 19.9 % at tt and 22.4 % at ss_cold (attempt 6, which misses AM-AM at ss_cold)
      - the stages' own 1.85 mW of switching loss is 20 % of peak vdd_pa power by itself
    * - drain efficiency at 60 deg, 35 % or more at tt
      - 29.7 %
-     - 30.4 % (attempt 4)
-     - the same fixed loss, and the loss of the differential-mode resonance, whose real part is set by Q = 10
+     - 31.5 % (attempt 6)
+     - the same fixed loss, and the loss of the differential-mode resonance, whose real part is set
+       by Q = 10
    * - on-resistance, 8 % or less of the branch load at tt
-     - 12.7 ohm (nfet) and 13.4 ohm (pfet) at 20 mV, 8.5 and 9.0 % of 149 ohm (scratch run ron, schematic)
+     - 12.7 ohm (nfet) and 13.4 ohm (pfet) at 20 mV, 8.5 and 9.0 % of 149 ohm (scratch run ron,
+       schematic)
      - 7.7 % (wider stage)
      - the wider stage meets it but raises the fixed loss behind the two misses above
 
 Because the fixed loss scales with the stage width, as the on-resistance does with its inverse, a
-resized stage cannot meet both back-off budgets at this load. Only a lower drain capacitance, or a
+resized stage cannot meet both back-off budgets at this load. A lower branch load raises the peak
+vdd_pa power against it at the cost of AM-AM (attempt 6). Only a lower drain capacitance, or a
 circuit that recovers its charge, would move the floor.
