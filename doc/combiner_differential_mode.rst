@@ -119,8 +119,9 @@ Results
 Scratch run fin, schematic. Both branches give the same impedance and current ratio at phi = 0. The
 stage-gate edge is the slowest rising or falling edge of either branch over every phi. The pout
 testbench of the transmitter, with its register, gave 6.82 dBm, 53.0 % drain efficiency, 18.8 mW
-from all supplies, 149.2 + j31.6 ohm and 67.4 % combining efficiency at tt with this combiner
-(``signoff sim`` of pout, schematic).
+from all supplies, 149.2 + j31.6 ohm and 67.4 % combining efficiency at tt with this combiner, and
+5.61 dBm and 66.0 % at ss_hot. Its amam testbench gave 0.35 dB of AM-AM and 0.56 deg of AM-PM at
+tt, and 0.65 dB and 2.29 deg at ss_cold (``signoff sim`` of pout and amam, schematic).
 
 .. list-table::
    :header-rows: 1
