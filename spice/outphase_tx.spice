@@ -1,27 +1,7 @@
 * outphase_tx: the transmitter IP
-.include outphase_core.spice
-.include outphase_comb.spice
+.include outphase_rf.spice
 
 .subckt outphase_tx ina inb rfout test tck tdi tld rst_n tdo vdd_pa vdd_drv vdd_a vss
 xreg tck tdi tld rst_n en_a en_b tdo vdd_a vss outphase_reg
-xbias en_a en_b en_a_drv en_b_drv vb_det vdd_a vss outphase_bias
-xcore ina inb en_a_drv en_b_drv pa_a pa_b vdd_pa vdd_drv vss outphase_core
-xcomb pa_a pa_b rfout vss outphase_comb
-xdet rfout vb_det test vdd_a vss outphase_det
-
-* wire loads, 0.2 fF per um of estimated route; dropped net by net as blocks are drawn
-* core nets are reached by their hierarchical names
-cw_ina ina vss 30f
-cw_inb inb vss 30f
-cw_ga xcore.ga vss 6f
-cw_gb xcore.gb vss 6f
-cw_pa_a pa_a vss 30f
-cw_pa_b pa_b vss 30f
-cw_en_a en_a vss 20f
-cw_en_b en_b vss 20f
-cw_en_a_drv en_a_drv vss 40f
-cw_en_b_drv en_b_drv vss 40f
-cw_vb_det vb_det vss 20f
-cw_rfout rfout vss 40f
-cw_test test vss 40f
+xrf ina inb rfout test en_a en_b vdd_pa vdd_drv vdd_a vss outphase_rf
 .ends
