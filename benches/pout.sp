@@ -1,23 +1,16 @@
 ennor-outphase pout: output, drain efficiency and supply power at phi = 0
-.include env.inc
+.include rf.inc
 
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-
-* reset until 5 ns, then shift 1, 1 on the edges at 10 and 30 ns and update at 50 ns
-vtck tck_s 0 pwl(0 0 10n 0 10.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0 50n 0
-+ 50.5n {vdd} 60n {vdd} 60.5n 0)
-vrst rst_s 0 pwl(0 0 5n 0 5.5n {vdd})
-vtdi tdi_s 0 pwl(0 0 1n 0 1.5n {vdd} 40n {vdd} 40.5n 0)
-vtld tld_s 0 pwl(0 0 40n 0 40.5n {vdd} 60n {vdd} 60.5n 0)
 vphi phi 0 0
 
-* segment 1 normal
-vseg seg 0 pwl(0 0 50n 0 50.1n 1)
+* segment 1 normal, from the start of the drives
+vseg seg 0 pwl(0 0 1n 0 1.1n 1)
 
 .control
-tran 2p 100n 0 8p
+tran 2p 60n 0 8p
 linearize v(seg) v(ea) v(eb) v(rfout) v(xdut.pa_a) v(xdut.pa_b) l.xdut.xcomb.lpa#branch l.xdut.xcomb.lpb#branch v(vdd_pa) i(vpa) v(vdd_drv) i(vdrv) v(vdd_a) i(va)
 set wr_singlescale
 set wr_vecnames

@@ -63,3 +63,55 @@ def test_window_must_fit():
     t = np.arange(0, 10e-9, 2e-12)
     with pytest.raises(MeasureError, match="leaves the record"):
         crossings(t, np.zeros_like(t), 0.5, True, 1e-9, 11e-9)
+
+
+def trapezoid(t, rise, fall, high=1.8):
+    """Rises over `rise` from the start of each period and falls over `fall` from its middle."""
+    phase = np.mod(t, T)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - T / 2) / fall, 0, 1)
+    return high * np.where(phase < T / 2, up, 1 - down)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 80e-12), (80e-12, 50e-12)])
+def test_transition_times_of_trapezoid(rise, fall):
+    from meas.edges import transition_time
+    t = np.arange(0, 20e-9, 1e-12)
+    v = trapezoid(t, rise, fall)
+    assert transition_time(t, v, 0.18, 1.62, True, 1e-9, 19e-9) == pytest.approx(0.8 * rise, abs=0.5e-12)
+    assert transition_time(t, v, 0.18, 1.62, False, 1e-9, 19e-9) == pytest.approx(0.8 * fall, abs=0.5e-12)
+
+
+def test_transition_ignores_ringing_at_the_start_level():
+    from meas.edges import transition_time
+    t = np.arange(0, 20e-9, 1e-12)
+    v = trapezoid(t, 50e-12, 50e-12)
+    # a dip back through 10 % just after each rise starts; the edge is timed from its last
+    # crossing of 0.18 V, near 11.2 ps, to 45 ps, where timing from the first would give 40 ps
+    phase = np.mod(t, T)
+    v = np.where((phase > 8e-12) & (phase < 12e-12), 0.1, v)
+    last = 11e-12 + (0.18 - 0.1) / (1.8 * 12 / 50 - 0.1) * 1e-12
+    assert transition_time(t, v, 0.18, 1.62, True, 1e-9, 19e-9) == pytest.approx(45e-12 - last, abs=1e-12)
+
+
+def test_transition_without_full_swing_fails():
+    from meas.edges import transition_time
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.5 * trapezoid(t, 50e-12, 50e-12)
+    with pytest.raises(MeasureError, match="no rising edge"):
+        transition_time(t, v, 0.18, 1.62, True, 1e-9, 19e-9)
+
+
+def test_transition_with_missing_edges_fails():
+    from meas.edges import transition_time
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.where(t < 10e-9, trapezoid(t, 50e-12, 50e-12), 0.0)
+    with pytest.raises(MeasureError, match="only 12 rising edges"):
+        transition_time(t, v, 0.18, 1.62, True, 1e-9, 19e-9)
+
+
+def test_transition_levels_in_order():
+    from meas.edges import transition_time
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(MeasureError, match="not in order"):
+        transition_time(t, trapezoid(t, 50e-12, 50e-12), 1.62, 0.18, True, 1e-9, 19e-9)
