@@ -1,6 +1,10 @@
 ennor-outphase tx: reset to both off, then normal mode written through the register
 .include env.inc
 
+* bypass and a 16 ps maximum step, because the idle register is most of the cost of each step;
+* at tt they moved the detector readings by 0.4 % at most and the output by 0.002 dB against 8 ps
+.option bypass=1
+
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
@@ -17,7 +21,7 @@ vphi phi 0 0
 vseg seg 0 pwl(0 0 1n 0 1.1n 1 49n 1 49.1n 0 50n 0 50.1n 2)
 
 .control
-tran 2p 100n 0 8p
+tran 2p 100n 0 16p
 linearize v(seg) v(ea) v(eb) v(rfout) v(vdd_pa) i(vpa) v(vdd_drv) i(vdrv) v(vdd_a) i(va)
 set wr_singlescale
 set wr_vecnames
