@@ -1,15 +1,32 @@
-import math
-
 import numpy as np
 
+from meas import MeasureError
 from meas.bench import WINDOW, cpu_seconds, load, segment
+from meas.det import reading_error
 from meas.report import figure, run
-from meas.settle import period_mean, settle_time, settled_phasor
+from meas.settle import period_mean, settle_time, settled_level, settled_phasor
 from meas.tone import F0, track
 
-NODES = ["v(xdut.xcore.xdrva.g)", "v(xdut.xcore.xdrva.d)", "v(xdut.xcore.xdrvb.g)", "v(xdut.xcore.xdrvb.d)", "v(xdut.vb_det)"]
+DRIVERS = {"a": ("v(xdut.xrf.xcore.xdrva.g)", "v(xdut.xrf.xcore.xdrva.d)"),
+           "b": ("v(xdut.xrf.xcore.xdrvb.g)", "v(xdut.xrf.xcore.xdrvb.d)")}
+VB_DET = "v(xdut.xrf.vb_det)"
+NODES = [*DRIVERS["a"], *DRIVERS["b"], VB_DET]
+STAGES = ["v(xdut.xrf.pa_a)", "v(xdut.xrf.pa_b)"]
+COLUMNS = ["v(rfout)", "v(test)", "v(vdd_a)", *STAGES, *NODES]
 BAND_OF_VDD = 0.02
 BAND_DB = 0.1
+BIAS_TOLERANCE = 0.10
+READING_TOLERANCE_DB = 2.0
+LOAD_OHM = 50.0
+
+# vb_det is the 0.16 V tap of the bias cell's divider plus the gate-source voltage of its replica
+# MT at about 6 uA. The bias cell alone gave 0.889 V at tt (tap 0.162 V) in an operating point,
+# and 0.849 to 0.919 V over the four corners.
+VB_DET_DESIGN = 0.89
+
+
+def name(node):
+    return node[2:-1].replace("xdut.xrf.", "").replace("xcore.", "").replace(".", "_")
 
 
 def tone_settle(t, out, start, end):
@@ -20,28 +37,89 @@ def tone_settle(t, out, start, end):
     return settle_time(starts + 1 / F0, level, start, BAND_DB, final=0.0)
 
 
+def swap_settle(t, stages, start, end):
+    """Time from `start` until each stage output's one-period tone stays within 0.1 dB of the
+    larger final tone from its own final value, so the branch turned off is held to the same volts."""
+    finals = [abs(settled_phasor(t, stage, end)) for stage in stages]
+    band = (10 ** (BAND_DB / 20) - 1) * max(finals)
+    times = []
+    for stage, final in zip(stages, finals):
+        starts, phasors = track(t, stage, start, end)
+        times.append(settle_time(starts + 1 / F0, np.abs(phasors), start, band, final=final))
+    return times
+
+
+def powerup_bias(data, start, end):
+    """One-period means of the driver nodes and vb_det at the end of power-up.
+
+    Raises MeasureError unless each driver's gate and drain are within 10 % of vdd/2 and vb_det is
+    within 10 % of its design value, so a cell that powers up dead fails here.
+    """
+    t = data["time"]
+    vdd = data["v(vdd_a)"][(t >= end - WINDOW) & (t <= end)].mean()
+    result = {}
+    for node in NODES:
+        _, means = period_mean(t, data[node], end - 1 / F0, end)
+        result[node] = means[-1]
+    for branch, nodes in DRIVERS.items():
+        for node in nodes:
+            if abs(result[node] - vdd / 2) > BIAS_TOLERANCE * vdd / 2:
+                raise MeasureError(f"after power-up {name(node)} is at {result[node]:.3f} V, "
+                                   f"not within 10 % of vdd/2 = {vdd / 2:.3f} V")
+    if abs(result[VB_DET] - VB_DET_DESIGN) > BIAS_TOLERANCE * VB_DET_DESIGN:
+        raise MeasureError(f"after power-up vb_det is at {result[VB_DET]:.3f} V, "
+                           f"not within 10 % of its design value {VB_DET_DESIGN} V")
+    return vdd, result
+
+
+def normal_reading(data, zero_end, normal_end):
+    """The test pin's dV in normal mode over the both-off reading after power-up, and its error in dB.
+
+    Raises MeasureError unless K * dV reads the output power within 2 dB.
+    """
+    t, test = data["time"], data["v(test)"]
+    zero = test[(t >= zero_end - WINDOW) & (t <= zero_end)].mean()
+    dv = settled_level(t, test, normal_end, zero) - zero
+    if dv <= 0:
+        raise MeasureError(f"normal mode reads {dv * 1e3:.3f} mV, no rise over both off")
+    settled_level(t, test, zero_end, zero - dv)
+    tone_mw = 1e3 * abs(settled_phasor(t, data["v(rfout)"], normal_end)) ** 2 / (2 * LOAD_OHM)
+    error = reading_error(dv, tone_mw)
+    if abs(error) > READING_TOLERANCE_DB:
+        raise MeasureError(f"normal mode reads {dv * 1e3:.2f} mV, {error:+.2f} dB from the output power "
+                           f"of {tone_mw:.3f} mW, more than {READING_TOLERANCE_DB} dB")
+    return dv, error
+
+
 def main():
-    data, table = load("start", ["v(rfout)", "v(vdd_a)", *NODES])
+    data, table = load("start", COLUMNS)
     t, out = data["time"], data["v(rfout)"]
 
     # power-up, from the supply's 90 % point
     start, end = segment(table, 1)
-    vdd = data["v(vdd_a)"][(t >= end - WINDOW) & (t <= end)].mean()
+    vdd, bias = powerup_bias(data, start, end)
     powerup = 0.0
     for node in NODES:
         starts, means = period_mean(t, data[node], start, end)
         node_time = settle_time(starts + 1 / F0, means, start, BAND_OF_VDD * vdd, final=means[-1])
-        figure(f"{node[2:-1].replace('xdut.', '').replace('.', '_')}_ns", 1e9 * node_time)
+        figure(f"{name(node)}_ns", 1e9 * node_time)
         powerup = max(powerup, node_time)
 
-    normal = tone_settle(t, out, *segment(table, 2))
+    normal_start, normal_end = segment(table, 2)
+    normal = tone_settle(t, out, normal_start, normal_end)
+    dv, error = normal_reading(data, end, normal_end)
     segment(table, 3)
-    swap = tone_settle(t, out, *segment(table, 4))
+    swap = swap_settle(t, [data[stage] for stage in STAGES], *segment(table, 4))
 
     figure("powerup_ns", 1e9 * powerup)
     figure("normal_ns", 1e9 * normal)
-    figure("swap_ns", 1e9 * swap)
-    figure("settle_ns", 1e9 * max(powerup, normal, swap))
+    figure("swap_a_ns", 1e9 * swap[0])
+    figure("swap_b_ns", 1e9 * swap[1])
+    figure("settle_ns", 1e9 * max(powerup, normal, *swap))
+    for node in NODES:
+        figure(f"{name(node)}_v", bias[node])
+    figure("dv_normal_mv", 1e3 * dv)
+    figure("err_normal_db", error)
     figure("cpu_s", cpu_seconds())
 
 

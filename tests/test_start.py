@@ -1,0 +1,132 @@
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasureError, Unsettled
+from meas import start
+from meas.det import K_MW_PER_V
+from meas.start import DRIVERS, VB_DET, VB_DET_DESIGN, normal_reading, powerup_bias, swap_settle
+from meas.tone import F0
+
+OMEGA = 2 * np.pi * F0
+VDD = 1.8
+
+
+def powered_record(levels=None, stop=40e-9):
+    """Supplies up, drivers swinging about their bias and vb_det steady, at the levels given."""
+    t = np.arange(0, stop, 2e-12)
+    levels = {**{node: VDD / 2 for pair in DRIVERS.values() for node in pair}, VB_DET: VB_DET_DESIGN, **(levels or {})}
+    data = {"time": t, "v(vdd_a)": np.full_like(t, VDD)}
+    for node, level in levels.items():
+        swing = 0.0 if node == VB_DET else 0.25
+        data[node] = level + swing * np.cos(OMEGA * t)
+    return data
+
+
+def test_healthy_bias_passes():
+    vdd, found = powerup_bias(powered_record(), 0.0, 30e-9)
+    assert vdd == pytest.approx(VDD)
+    assert found[VB_DET] == pytest.approx(VB_DET_DESIGN, abs=1e-9)
+    assert found[DRIVERS["a"][0]] == pytest.approx(VDD / 2, abs=1e-3)
+
+
+def test_dead_bias_fails():
+    with pytest.raises(MeasureError, match="vb_det is at 0.000 V"):
+        powerup_bias(powered_record({VB_DET: 0.0}), 0.0, 30e-9)
+
+
+@pytest.mark.parametrize("node", [pair[index] for pair in DRIVERS.values() for index in (0, 1)])
+@pytest.mark.parametrize("level", [0.79, 1.01])
+def test_driver_off_its_bias_fails(node, level):
+    with pytest.raises(MeasureError, match="not within 10 % of vdd/2"):
+        powerup_bias(powered_record({node: level}), 0.0, 30e-9)
+
+
+@pytest.mark.parametrize("level", [0.82, 0.98])
+def test_driver_within_its_band_passes(level):
+    powerup_bias(powered_record({DRIVERS["b"][1]: level}), 0.0, 30e-9)
+
+
+@pytest.mark.parametrize("factor, passes", [(0.89, False), (0.91, True), (1.09, True), (1.11, False)])
+def test_vb_det_band(factor, passes):
+    data = powered_record({VB_DET: factor * VB_DET_DESIGN})
+    if passes:
+        powerup_bias(data, 0.0, 30e-9)
+    else:
+        with pytest.raises(MeasureError, match="vb_det"):
+            powerup_bias(data, 0.0, 30e-9)
+
+
+def reading_record(reading_db, amplitude=0.7, zero=0.5):
+    """Both off until 40 ns, then normal mode with the test pin `reading_db` off the output power."""
+    t = np.arange(0, 80e-9, 2e-12)
+    milliwatts = 1e3 * amplitude ** 2 / 100
+    dv = milliwatts / K_MW_PER_V * 10 ** (reading_db / 10)
+    on = t >= 40e-9
+    return {"time": t,
+            "v(rfout)": np.where(on, amplitude, 0.0) * np.cos(OMEGA * t),
+            "v(test)": zero + np.where(on, dv, 0.0)}, dv
+
+
+@pytest.mark.parametrize("reading_db", [-1.9, 0.0, 1.9])
+def test_reading_within_two_db_passes(reading_db):
+    data, dv = reading_record(reading_db)
+    found, error = normal_reading(data, 39.9e-9, 80e-9)
+    assert found == pytest.approx(dv, rel=1e-6)
+    assert error == pytest.approx(reading_db, abs=2e-3)
+
+
+@pytest.mark.parametrize("reading_db", [-2.1, 2.1])
+def test_reading_off_by_more_fails(reading_db):
+    data, _ = reading_record(reading_db)
+    with pytest.raises(MeasureError, match="more than 2.0 dB"):
+        normal_reading(data, 39.9e-9, 80e-9)
+
+
+def test_dead_detector_fails():
+    data, _ = reading_record(0.0)
+    data["v(test)"] = np.full_like(data["time"], 0.5)
+    with pytest.raises(MeasureError, match="no rise over both off"):
+        normal_reading(data, 39.9e-9, 80e-9)
+
+
+def swap_record(tau_on, tau_off, start=10e-9, stop=110e-9):
+    t = np.arange(0, stop, 2e-12)
+    after = np.maximum(t - start, 0)
+    on = np.where(t < start, 0.0, 1 - np.exp(-after / tau_on))
+    off = np.where(t < start, 1.0, 0.03 + 0.97 * np.exp(-after / tau_off))
+    return t, [off * np.cos(OMEGA * t), on * np.cos(OMEGA * t)]
+
+
+def band_time(tau, step):
+    return tau * math.log(step / (10 ** (0.1 / 20) - 1))
+
+
+@pytest.mark.parametrize("tau_on, tau_off", [(4e-9, 8e-9), (8e-9, 4e-9)])
+def test_swap_times_each_branch(tau_on, tau_off):
+    t, stages = swap_record(tau_on, tau_off)
+    off_time, on_time = swap_settle(t, stages, 10e-9, t[-1])
+    assert on_time == pytest.approx(band_time(tau_on, 1.0), abs=2 / F0)
+    assert off_time == pytest.approx(band_time(tau_off, 0.97), abs=2 / F0)
+
+
+def test_swap_unsettled_fails():
+    t, stages = swap_record(4e-9, 40e-9, stop=60e-9)
+    with pytest.raises(Unsettled):
+        swap_settle(t, stages, 10e-9, t[-1])
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="cannot read"):
+        start.main()
+
+
+def test_record_without_vb_det_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    columns = ["time", "v(seg)", *[column for column in start.COLUMNS if column != VB_DET]]
+    rows = [" ".join(f"{value:.10g}" for value in [k * 2e-12] + [1.0] * (len(columns) - 1)) for k in range(10)]
+    (tmp_path / "start.dat").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
+    with pytest.raises(MeasureError, match="no column v\\(xdut.xrf.vb_det\\)"):
+        start.main()
