@@ -1,7 +1,7 @@
 import math
 
 from meas import MeasureError
-from meas.bench import WINDOW, cpu_seconds, load, segment
+from meas.bench import WINDOW, cpu_seconds, load, segment, supply_mw
 from meas.report import figure, run
 from meas.settle import settled_phasor
 from meas.tone import amplitude, dbm, phasor
@@ -10,7 +10,7 @@ RESET_FLOOR_DB = -30.0
 
 
 def main():
-    data, table = load("tx", ["v(rfout)"])
+    data, table = load("tx", ["v(rfout)", "v(vdd_pa)", "i(vpa)", "v(vdd_drv)", "i(vdrv)", "v(vdd_a)", "i(va)"])
     t, out = data["time"], data["v(rfout)"]
 
     # both off after reset; a residual this small has no settled level to test
@@ -26,6 +26,12 @@ def main():
                            "so the register did not hold both branches off")
     figure("off_db", off_db)
     figure("pout_dbm", dbm(on))
+
+    # every supply of the IP with its register, which pout on outphase_rf leaves out
+    supplies = [supply_mw(data, rail, source, on_end - WINDOW, on_end)
+                for rail, source in (("vdd_pa", "vpa"), ("vdd_drv", "vdrv"), ("vdd_a", "va"))]
+    figure("pdc_mw", sum(supplies))
+    figure("analog_mw", supplies[2])
     figure("cpu_s", cpu_seconds())
 
 
