@@ -10,12 +10,9 @@ xdet rfout vb_det test vdd_a vss outphase_det
 
 * wire loads, 0.2 fF per um of estimated route
 
-* core nets, dropped together once the core is drawn and extracted;
-* the stage gates are reached by their hierarchical names
+* routes to and from the drawn core; its own wiring, stage gates included, comes with its extraction
 cw_ina ina vss 30f
 cw_inb inb vss 30f
-cw_ga xcore.ga vss 6f
-cw_gb xcore.gb vss 6f
 cw_pa_a pa_a vss 30f
 cw_pa_b pa_b vss 30f
 
