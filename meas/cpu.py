@@ -12,10 +12,11 @@ LOGS = ("post.log", "command.log")
 
 
 def cpu_times(folder):
-    """{(bench, place, fault): seconds} of every run in one sign-off folder, faults included."""
+    """{(bench, place, fault): seconds} of every run in one sign-off folder, faults included,
+    and the runs whose log gives no time (a failed run prints no figure)."""
     if not os.path.isdir(folder):
         raise MeasureError(f"{folder} is missing: run signoff first")
-    found = {}
+    found, silent = {}, []
     for root, _, files in os.walk(folder):
         for name in files:
             if name not in LOGS:
@@ -28,15 +29,16 @@ def cpu_times(folder):
             fault = parts[1] if parts[0] == "faults" else ""
             text = open(os.path.join(root, name), encoding="utf-8", errors="replace").read()
             values = CPU.findall(text)
-            if not values:
-                raise MeasureError(f"{os.path.join(root, name)} gives no cpu_s")
-            found[bench, place, fault] = float(values[-1])
-    if not found:
+            if values:
+                found[bench, place, fault] = float(values[-1])
+            else:
+                silent.append(os.path.join(root, name))
+    if not found and not silent:
         raise MeasureError(f"{folder} holds no testbench run")
-    return found
+    return found, silent
 
 
-def table(times):
+def table(times, silent=()):
     """Markdown rows of ngspice time by testbench and corner, with samples and faults apart."""
     rows = defaultdict(lambda: defaultdict(float))
     for (bench, place, fault), seconds in times.items():
@@ -51,17 +53,23 @@ def table(times):
     longest = max(times, key=times.get)
     lines += ["", f"Sum of cpu_s over {len(times)} runs: {total:.0f} s. Longest run: {longest[0]} at "
                   f"{longest[1]}{' under fault ' + longest[2] if longest[2] else ''}, {times[longest]:.0f} s."]
+    if silent:
+        lines.append(f"Not counted, because their logs give no cpu_s: {', '.join(sorted(silent))}.")
     return "\n".join(lines)
 
 
 def main():
     if len(sys.argv) < 2:
         raise MeasureError("usage: python3 -m meas.cpu RUN_FOLDER [RUN_FOLDER ...]")
-    times = {}
+    times, silent = {}, []
     for folder in sys.argv[1:]:
-        for (bench, place, fault), seconds in cpu_times(folder).items():
+        found, missing = cpu_times(folder)
+        silent += missing
+        for (bench, place, fault), seconds in found.items():
             times[f"{os.path.basename(folder.rstrip(os.sep))}/{bench}", place, fault] = seconds
-    print(table(times))
+    if not times:
+        raise MeasureError("no run gives its cpu_s")
+    print(table(times, silent))
 
 
 if __name__ == "__main__":

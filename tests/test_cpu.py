@@ -17,7 +17,8 @@ def test_runs_faults_and_samples_are_summed_apart(tmp_path):
     write(tmp_path, "spec/dr/tt_1/post.log", "cpu_s = 20\n")
     write(tmp_path, "spec/dr/tt_2/post.log", "cpu_s = 30\n")
     write(tmp_path, "faults/bias_enable_label/run/spec/pout/tt/post.log", "cpu_s = 7\n")
-    times = cpu_times(str(tmp_path))
+    times, silent = cpu_times(str(tmp_path))
+    assert silent == []
     assert times[("pout", "tt", "")] == 9.4
     assert times[("pout", "tt", "bias_enable_label")] == 7
     text = table(times)
@@ -26,10 +27,13 @@ def test_runs_faults_and_samples_are_summed_apart(tmp_path):
     assert "Sum of cpu_s over 6 runs: 80 s. Longest run: dr at tt_2, 30 s." in text
 
 
-def test_a_run_without_cpu_time_fails(tmp_path):
-    write(tmp_path, "spec/pout/tt/post.log", "peak_dbm = 6.9\n")
-    with pytest.raises(MeasureError, match="no cpu_s"):
-        cpu_times(str(tmp_path))
+def test_a_run_without_cpu_time_is_listed_apart(tmp_path):
+    write(tmp_path, "spec/pout/tt/post.log", "peak_dbm = 6.9\ncpu_s = 4\n")
+    write(tmp_path, "spec/pout/ss_hot/post.log", "pout: segment 1 is missing\n")
+    times, silent = cpu_times(str(tmp_path))
+    assert list(times) == [("pout", "tt", "")]
+    assert silent == [str(tmp_path / "spec" / "pout" / "ss_hot" / "post.log")]
+    assert "Not counted, because their logs give no cpu_s: " + silent[0] in table(times, silent)
 
 
 def test_a_missing_or_empty_folder_fails(tmp_path):
