@@ -48,8 +48,9 @@ def render(folder):
         "# Figures of the last sign-off run",
         "",
         f"Written by `python3 -m meas.table` from `{folder}`, the output of `signoff run signoff/outphase.toml`, "
-        f"whose verdict was {report['verdict']}. Every figure comes from the schematic netlists, with no layout "
-        "extracted. `cpu_s` is ngspice's analysis time for one run on one thread.",
+        f"whose verdict was {report['verdict']}. The drawn core (drivers and stages) is simulated from its "
+        "extracted layout, capacitance only, and the bias cell, detector and register from their schematics, "
+        "with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.",
         "",
         "## Rows",
         "",
