@@ -29,10 +29,15 @@ vseg seg 0 pwl(0 0 18n 0 18.01n 1 290.24n 1 290.25n 2 430.24n 2 430.25n 3 490.24
 
 .control
 tran 2p 570n 0 16p
-linearize v(seg) v(rfout) v(test) v(vdd_a) v(xdut.xrf.pa_a) v(xdut.xrf.pa_b) v(xdut.xrf.xcore.xdrva.g) v(xdut.xrf.xcore.xdrva.d) v(xdut.xrf.xcore.xdrvb.g) v(xdut.xrf.xcore.xdrvb.d) v(xdut.xrf.vb_det)
+* driver nets as the netlist names them, filled in by meas.start
+let gate_a = v(<driver_a.g>)
+let drain_a = v(<driver_a.d>)
+let gate_b = v(<driver_b.g>)
+let drain_b = v(<driver_b.d>)
+linearize v(seg) v(rfout) v(test) v(vdd_a) v(xdut.xrf.pa_a) v(xdut.xrf.pa_b) gate_a drain_a gate_b drain_b v(xdut.xrf.vb_det)
 set wr_singlescale
 set wr_vecnames
-wrdata start.dat v(seg) v(rfout) v(test) v(vdd_a) v(xdut.xrf.pa_a) v(xdut.xrf.pa_b) v(xdut.xrf.xcore.xdrva.g) v(xdut.xrf.xcore.xdrva.d) v(xdut.xrf.xcore.xdrvb.g) v(xdut.xrf.xcore.xdrvb.d) v(xdut.xrf.vb_det)
+wrdata start.dat v(seg) v(rfout) v(test) v(vdd_a) v(xdut.xrf.pa_a) v(xdut.xrf.pa_b) gate_a drain_a gate_b drain_b v(xdut.xrf.vb_det)
 rusage time
 .endc
 .end

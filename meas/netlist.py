@@ -85,6 +85,55 @@ def find_path(cells, top, target):
     return None
 
 
+def supplied():
+    """The header and cells that signoff gives a command testbench."""
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(variable):
+            raise MeasureError(f"{variable} is not set: this testbench runs as a command testbench of signoff")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def place(text, cells):
+    """Where the core and the register sit under the deck's xdut, an outphase_tx."""
+    top = [instance(line)[2] for line in logical_lines(text) if line.lower().startswith("xdut ")]
+    if top != ["outphase_tx"]:
+        raise MeasureError("the deck must instantiate outphase_tx once as xdut")
+    core = find_path(cells, "outphase_tx", "outphase_core")
+    register = find_path(cells, "outphase_tx", "outphase_reg")
+    if not core or not register:
+        raise MeasureError("outphase_tx holds no outphase_core or no outphase_reg")
+    model = "outphase_tx"
+    for step in core[:-1]:
+        model = [kind for name, _, kind, _ in cells[model][1] if name == step][0]
+    nodes = [nodes for name, nodes, _, _ in cells[model][1] if name == core[-1]][0]
+    return {"core": ".".join(["xdut", *core]), "reg": ".".join(["xdut", *register]),
+            "parent": ".".join(["xdut", *core[:-1]]), "ports": dict(zip(cells["outphase_core"][0], nodes))}
+
+
+def driver_net(cells, core, branch, net):
+    """A driver's inner net, as the driver schematic or the extracted core names it."""
+    members = cells["outphase_core"][1]
+    if any(name == f"xdrv{branch}" and model == "outphase_drv" for name, _, model, _ in members):
+        return f"{core}.xdrv{branch}.{net}"
+    return f"{core}.xdrv{branch}_{net}"
+
+
+def fill(text, cells, names=None):
+    """The deck with <reg>, <enable_a>, <driver_a.g> and the given names filled in for this netlist."""
+    where = place(text, cells)
+    names = {"reg": where["reg"], **(names or {})}
+    for branch in ("a", "b"):
+        names[f"enable_{branch}"] = f"{where['parent']}.{where['ports'][f'en_{branch}']}"
+    for branch, net in set(re.findall(r"<driver_([ab])\.(\w+)>", text)):
+        names[f"driver_{branch}.{net}"] = driver_net(cells, where["core"], branch, net)
+    for key, value in names.items():
+        text = text.replace(f"<{key}>", value)
+    left = re.findall(r"<[\w.]+>", text)
+    if left:
+        raise MeasureError(f"the deck names {', '.join(sorted(set(left)))}, which this netlist does not give")
+    return text
+
+
 def compose(deck, header, netlist):
     """A deck that reads signoff's header and cells, with the project's own levels read in."""
     cells_text = open(netlist, encoding="utf-8").read()

@@ -1,4 +1,3 @@
-import os
 import re
 
 import numpy as np
@@ -40,36 +39,12 @@ def feedback(cells, core, branch):
 def deck(template, header, cells_path):
     """The stab deck with the names of this netlist filled in."""
     text, cells = netlist.compose(template, header, cells_path)
-    top = [model for name, _, model, _ in map(netlist.instance, (line for line in netlist.logical_lines(text)
-                                                                   if line.lower().startswith("xdut ")))]
-    if top != ["outphase_tx"]:
-        raise MeasureError("the stab deck must instantiate outphase_tx once as xdut")
-    core = netlist.find_path(cells, "outphase_tx", "outphase_core")
-    register = netlist.find_path(cells, "outphase_tx", "outphase_reg")
-    if not core or not register:
-        raise MeasureError("outphase_tx holds no outphase_core or no outphase_reg")
-    core_path = ".".join(["xdut", *core])
-    parent = cells["outphase_tx"] if len(core) == 1 else cells[_model_at(cells, core[:-1])]
-    core_nodes = [nodes for name, nodes, model, _ in parent[1] if name == core[-1]][0]
-    enable = dict(zip(cells["outphase_core"][0], core_nodes))
-    names = {"reg": ".".join(["xdut", *register])}
+    core = netlist.place(text, cells)["core"]
+    names = {}
     for branch in LOOPS:
-        for key, value in feedback(cells, core_path, branch).items():
+        for key, value in feedback(cells, core, branch).items():
             names[f"{key}_{branch}"] = value
-        names[f"enable_{branch}"] = ".".join(["xdut", *core[:-1], enable[f"en_{branch}"]])
-    for key, value in names.items():
-        text = text.replace(f"<{key}>", value)
-    left = re.findall(r"<\w+>", text)
-    if left:
-        raise MeasureError(f"the stab deck names {', '.join(sorted(set(left)))}, which this netlist does not give")
-    return text
-
-
-def _model_at(cells, path):
-    model = "outphase_tx"
-    for step in path:
-        model = [kind for name, _, kind, _ in cells[model][1] if name == step][0]
-    return model
+    return netlist.fill(text, cells, names)
 
 
 def own_bias(text):
@@ -116,10 +91,7 @@ def phase_margin(frequency, loop):
 def bench():
     """Fill in and run the deck, as a command testbench of signoff, then measure."""
     folder = record.locate("")
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(variable):
-            raise MeasureError(f"{variable} is not set: stab runs as a command testbench of signoff")
-    text = deck(TEMPLATE, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    text = deck(TEMPLATE, *netlist.supplied())
     netlist.simulate(text, folder, "stab")
     main()
 

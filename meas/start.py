@@ -1,14 +1,14 @@
 import numpy as np
 
-from meas import MeasureError
+from meas import MeasureError, netlist, record
 from meas.bench import WINDOW, cpu_seconds, load, segment
 from meas.det import reading_error
 from meas.report import figure, run
 from meas.settle import period_mean, settle_time, settled_level, settled_phasor
 from meas.tone import F0, track
 
-DRIVERS = {"a": ("v(xdut.xrf.xcore.xdrva.g)", "v(xdut.xrf.xcore.xdrva.d)"),
-           "b": ("v(xdut.xrf.xcore.xdrvb.g)", "v(xdut.xrf.xcore.xdrvb.d)")}
+TEMPLATE = "benches/start.sp"
+DRIVERS = {"a": ("gate_a", "drain_a"), "b": ("gate_b", "drain_b")}
 VB_DET = "v(xdut.xrf.vb_det)"
 NODES = [*DRIVERS["a"], *DRIVERS["b"], VB_DET]
 STAGES = ["v(xdut.xrf.pa_a)", "v(xdut.xrf.pa_b)"]
@@ -26,7 +26,8 @@ VB_DET_DESIGN = 0.89
 
 
 def name(node):
-    return node[2:-1].replace("xdut.xrf.", "").replace("xcore.", "").replace(".", "_")
+    bare = node[2:-1] if node.startswith("v(") else node
+    return bare.replace("xdut.xrf.", "").replace(".", "_")
 
 
 def tone_settle(t, out, start, end):
@@ -123,5 +124,12 @@ def main():
     figure("cpu_s", cpu_seconds())
 
 
+def bench():
+    """Fill in and run the deck, as a command testbench of signoff, then measure."""
+    text, cells = netlist.compose(TEMPLATE, *netlist.supplied())
+    netlist.simulate(netlist.fill(text, cells), record.locate(""), "start")
+    main()
+
+
 if __name__ == "__main__":
-    run(main)
+    run(bench)
