@@ -1,4 +1,4 @@
-ennor-outphase det: test-pin reading against output power in normal mode
+ennor-outphase det: test-pin reading against output power in normal mode at phi = 0 and 35 deg
 .include env.inc
 
 * bypass and a 16 ps maximum step, because the idle register is most of the cost of each step;
@@ -17,13 +17,12 @@ vtdi tdi_s 0 pwl(0 0 30n 0 30.5n {vdd} 70n {vdd} 70.5n 0)
 vtld tld_s 0 pwl(0 0 75n 0 75.5n {vdd} 155n {vdd} 155.5n 0)
 
 * segments of 140 ns, so each first window starts at least 115 ns, six time constants at ss_hot,
-* after its change: 1 both off, 2 to 5 normal at 0, 35, 50, 60 deg
-vphi phi 0 pwl(0 0 280n 0 281n 35 420n 35 421n 50 560n 50 561n 60)
-vseg seg 0 pwl(0 0 1n 0 1.1n 1 139.8n 1 139.9n 0 141n 0 141.1n 2 280n 2 280.1n 0 281n 0 281.1n 3
-+ 420n 3 420.1n 0 421n 0 421.1n 4 560n 4 560.1n 0 561n 0 561.1n 5)
+* after its change: 1 both off, 2 and 3 normal at 0 and 35 deg
+vphi phi 0 pwl(0 0 280n 0 281n 35)
+vseg seg 0 pwl(0 0 1n 0 1.1n 1 139.8n 1 139.9n 0 141n 0 141.1n 2 280n 2 280.1n 0 281n 0 281.1n 3)
 
 .control
-tran 2p 700n 0 16p
+tran 2p 420n 0 16p
 linearize v(seg) v(phi) v(ea) v(eb) v(rfout) v(test) v(xdut.en_a) v(vdd_a)
 set wr_singlescale
 set wr_vecnames

@@ -9,8 +9,7 @@ beb eb 0 v = 0.3*min(max((1-4*abs(time*f0-v(phi)/360-floor(time*f0-v(phi)/360+0.
 rsa ea ina 50
 rsb eb inb 50
 
-* both branches enabled through 100 ohm, rising with the drives
-ven en_s 0 pwl(0 0 0.5n {vdd})
+* enables through 100 ohm, from the source en_s of each deck
 rena en_s en_a 100
 renb en_s en_b 100
 

@@ -13,8 +13,9 @@ from meas.tone import F0
 K_MW_PER_V = 85.0
 LOAD_OHM = 50.0
 WAITS = 6
-COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(test)", "v(xdut.en_a)", "v(vdd_a)"]
-CASES = {2: "normal_0", 3: "normal_35", 4: "normal_50", 5: "normal_60"}
+ENABLE = "v(xdut.en_a)"
+COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(test)", ENABLE, "v(vdd_a)"]
+CASES = {2: "normal_0", 3: "normal_35"}
 
 
 def reading_error(volts, milliwatts):
@@ -38,10 +39,10 @@ def time_constant(t, test, change, zero, final, end):
 
 
 def enable_edge(data, start, end):
-    """The time at which the register's en_a rises through half the supply within [start, end]."""
+    """The time at which en_a rises through half the supply within [start, end]."""
     t = data["time"]
     half = 0.5 * data["v(vdd_a)"][-1]
-    rising = crossings(t, data["v(xdut.en_a)"], half, True, start, end)
+    rising = crossings(t, data["en_a"], half, True, start, end)
     if rising.size != 1:
         raise MeasureError(f"en_a rises {rising.size} times between {start * 1e9:.3f} and {end * 1e9:.3f} ns, once expected")
     return float(rising[0])
@@ -80,7 +81,7 @@ def detector_figures(data, table, cases):
 
     normal_start, normal_end = segment(table, 2)
     update = enable_edge(data, segment(table, 1)[1], normal_start + WINDOW)
-    tau = time_constant(t, data["v(test)"], update, zero, zero + reading["normal_0"], normal_end)
+    tau = time_constant(t, data["v(test)"], update, zero, zero + reading[cases[2]], normal_end)
     for number in [1, *cases]:
         start, end = segment(table, number)
         wait = end - 2 * WINDOW - max(start, update if number == 2 else start)
@@ -95,18 +96,23 @@ def output_phase(data, table, number, tone):
     return wrap(math.degrees(np.angle(tone)) - drive_phase(data, segment(table, number)[1]))
 
 
-def main():
-    data, table = load("det", COLUMNS)
-    zero, reading, tone, error, total_error, tau = detector_figures(data, table, CASES)
+def report(bench, cases, enable=ENABLE):
+    data, table = load(bench, [column for column in COLUMNS if column != ENABLE] + [enable])
+    data["en_a"] = data[enable]
+    zero, reading, tone, error, total_error, tau = detector_figures(data, table, cases)
 
     figure("err_db", worst(error.values()))
     figure("err_total_db", worst(total_error.values()))
     figure("tau_ns", 1e9 * tau)
     figure("zero_v", zero)
-    for case in CASES.values():
+    for case in cases.values():
         figure(f"dv_{case}_mv", 1e3 * reading[case])
         figure(f"err_{case}_db", error[case])
     figure("cpu_s", cpu_seconds())
+
+
+def main():
+    report("det", CASES)
 
 
 if __name__ == "__main__":

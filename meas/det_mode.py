@@ -2,7 +2,7 @@ import math
 
 from meas import MeasureError
 from meas.bench import WINDOW, cpu_seconds, load, segment, worst, wrap
-from meas.det import COLUMNS, detector_figures, output_phase
+from meas.det import COLUMNS, ENABLE, detector_figures, output_phase
 from meas.report import figure, run
 from meas.tone import phasor
 
@@ -50,6 +50,7 @@ def single_branch(data, table, tone):
 
 def main():
     data, table = load("det_mode", [*COLUMNS, *GATES.values()])
+    data["en_a"] = data[ENABLE]
     zero, reading, tone, error, total_error, tau = detector_figures(data, table, CASES)
     single = single_branch(data, table, tone)
 

@@ -1,0 +1,12 @@
+from meas.det import report
+from meas.report import run
+
+CASES = {2: "normal_50", 3: "normal_60"}
+
+
+def main():
+    report("det_backoff", CASES, enable="v(en_a)")
+
+
+if __name__ == "__main__":
+    run(main)
