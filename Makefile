@@ -26,7 +26,7 @@ signoff: all
 # outside ci: the shortest testbench of each block at the crossings of the ranges, and amam
 # over 30 fixed-seed mismatch samples at tt; doc/crossings.rst keeps the figures of the last run
 CROSSINGS := ff_hot_low,ss_low_passives,ff_high_passives
-CROSSING_BENCHES := pout stab start tx det
+CROSSING_BENCHES := pout stab start tx det det_backoff det_mode
 JOBS ?= 4
 
 crossings: all
