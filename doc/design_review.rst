@@ -49,7 +49,8 @@ those of ``signoff/outphase.toml``.
      - A detector time constant of 15 ns or less, a settling test on two 16-period windows that
        fails the run, waits of six time constants, and drives that start at a zero crossing.
      - The tests of ``meas.settle`` (an unsettled tone and an unsettled level must fail), and
-       ``det``, whose segments leave 101 ns, six time constants at ss_hot, before the first window.
+       ``det``, ``det_backoff`` and ``det_mode``, whose segments of 150 ns leave at least six
+       measured time constants before the first window and fail the run otherwise.
    * - R5
      - start.settle_ns judged on instantaneous nodes, which swing rail to rail with the drive on,
        so it fails at every corner, and a branch turned on again was never measured.

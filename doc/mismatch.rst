@@ -49,4 +49,5 @@ The error comes almost wholly from phi = 70 deg. There a timing skew between the
 or takes from the outphasing angle, and AM-AM moves about 0.42 dB for each degree. Mismatch
 therefore spreads AM-AM on both sides of its nominal value, while AM-PM, which follows the common
 part of the two branches' edge shifts, hardly moves. The worst sample sits 0.12 dB inside the
-limit, so a corner combined with a bad sample is not covered by this run and can exceed 1 dB.
+limit. Mismatch was not run at the other corners. At ss_cold, where the nominal AM-AM is larger, the
+same spread added to the nominal figure would pass 1 dB, which is an estimate and not a run.
