@@ -35,9 +35,14 @@ readings within 0.1 % of each other.
 Open budgets
 ------------
 
-Three of the detector's own budgets were missed in the same stand-alone runs, and no testbench
-measures them yet. The output reached 63 % of its step in 16.7 ns at ss_hot, against a time
-constant of 15 ns. The detector drew 0.63 mW at ff_cold with a 0.7 V tone, against 0.5 mW. The
-reading departed from the square law by 0.31 dB over tones of 0.25 to 0.75 V, against 0.3 dB. The
-locked detector row, which holds the whole reading against the output power, is met at every
-corner on the schematic (``det.err_db``, 0.70 dB at worst).
+The detector misses two of its own budgets in the full ``signoff run signoff/outphase.toml``, with
+the drawn core extracted. Its time constant into the tester load (``det.tau_ns``, from the test
+pin's response to a mode change) is 12.8 ns at tt, 18.3 ns at ss_hot, 14.7 ns at ss_cold and 9.9 ns
+at ff_cold, against 15 ns. Its reading at peak (``det.dv_normal_0_mv``) is 53.8 mV at tt, 42.5 mV at
+ss_hot, 45.3 mV at ss_cold and 63.9 mV at ff_cold, against 50 mV. The detector testbenches wait
+150 ns before each reading, more than six of the measured time constants at every corner, and the
+runs fail if that does not hold. In stand-alone runs of the first cut the detector also drew
+0.63 mW at ff_cold with a 0.7 V tone, against 0.5 mW, and departed from the square law by 0.31 dB
+over tones of 0.25 to 0.75 V, against 0.3 dB. No testbench measures those two yet. The locked
+detector row and the project's two detector rows, which hold the whole reading against the output
+power, are met at every corner with 0.65 dB at worst (ff_cold).

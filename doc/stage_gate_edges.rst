@@ -45,3 +45,13 @@ The drivers draw 9.0 mW together at tt in that run.
 Faster edges would not lower the stages' own loss. One stage driven with ideal gate ramps of 10 ps
 and of 68 ps (0 to 100 %) into an open output drew 1.04 and 0.92 mW at tt (scratch run xover,
 schematic), so that loss is the CV²f of the drain capacitance and not shoot-through.
+
+On the extracted core
+---------------------
+
+With the drawn core simulated from its extraction, the slowest stage-gate edge is 63.0 ps at tt,
+80.7 ps at ss_hot, 79.5 ps at ss_cold and 51.6 ps at ff_cold (``amam.gate_edge_ps`` of the full
+``signoff run signoff/outphase.toml`` of the core as drawn). The budget of 80 ps at ss_hot is missed
+by 0.7 ps, because the wiring of the taper and of the stage gate adds about 9 ps there. The rows that
+the budget protects still hold on the extracted core, with AM-AM of 0.73 dB and AM-PM of 2.9 deg
+at worst (ss_cold). The miss is kept as a budget miss and not mended in this layout.
