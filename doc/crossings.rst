@@ -5,7 +5,8 @@ The shortest testbench of each block was run once outside CI at the three crossi
 corners of ``signoff/outphase.toml`` leave out, by ``make crossings`` (``signoff sim
 benches/crossings.toml BENCH --corner ff_hot_low,ss_low_passives,ff_high_passives``). The drawn
 core is simulated from its extraction, and the bias cell, detector and register from their
-schematics. Every row held at every crossing, so no block was mended and no case is listed.
+schematics. pout, stab, tx and start ran at commit 19be5b1, whose start testbench gave normal mode
+10 ns less than the present one, and the three detector testbenches at commit 4b2ffed. Every row held at every crossing, so no block was mended and no case is listed.
 
 .. list-table::
    :header-rows: 1

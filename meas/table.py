@@ -23,9 +23,11 @@ def figures(folder):
         if not os.path.isdir(path):
             continue
         for place in sorted(os.listdir(path)):
-            log = os.path.join(path, place, "post.log")
-            if not os.path.isfile(log):
-                raise MeasureError(f"{log} is missing")
+            # a deck's figures are in its post log, a command testbench's in its own log
+            logs = [os.path.join(path, place, name) for name in ("post.log", "command.log")]
+            log = next((name for name in logs if os.path.isfile(name)), None)
+            if log is None:
+                raise MeasureError(f"{logs[0]} is missing")
             matches = [FIGURE.match(line.strip()) for line in open(log, encoding="utf-8")]
             for match in filter(None, matches):
                 found[bench][match[1]][place] = float(match[2])

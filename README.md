@@ -18,75 +18,102 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
                         tdo                                             test
 ```
 
-The drivers and stages form `outphase_core`, the block that will be drawn. The IP cell `outphase_tx`
-adds the combiner model, the bias and enable cell, the detector and the register, and is the cell that
-every testbench instantiates.
+The drivers and stages form `outphase_core`, the drawn block. `outphase_rf` adds the combiner model,
+the bias and enable cell and the detector, and the IP cell `outphase_tx` adds the register to it.
+The testbenches in which the register acts (tx, det, det_mode, start and stab) instantiate
+`outphase_tx`. pout, amam, dr and det_backoff instantiate `outphase_rf` with en_a and en_b driven
+at vdd through 100 ohm, because the idle register is most of the cost of each time step.
+
+The full description of the IP, its electrical characteristics and its curves will be in the
+datasheet, which is not written yet.
 
 ## Results
 
-Every figure below comes from the schematic netlists, with no layout extracted, and was made by the
-`signoff run signoff/outphase.toml` of `.ci/run` on a clean clone on 2026-12-20. All of them are
-in `spec/table.md`, which `make table` writes from that run. The rows held on an extracted layout
-stand on the schematic until `outphase_core` is drawn, and are listed as such in `signoff/pending`.
+Every figure below was made by the `signoff run signoff/outphase.toml` and
+`signoff run signoff/outphase_core.toml` of commit 4b2ffed in the work tree on 2026-12-21 (later commits change only documents, the figure table and the crossing target), with
+the drawn core simulated from its own extraction (capacitance only), the bias cell, detector and
+register from their schematics, and the combiner as its lumped model. The first configuration
+ended SIGNOFF OPEN, with only the rows of the parts not built yet failing, and the core's
+configuration SIGNOFF PASS. `spec/table.md` holds every figure of that run and is written by
+`make table`.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| function_typical, function | tx.pout_dbm | at least 4 dBm | 7.04 | 5.78 | 5.84 | 7.84 |
-| (reset check) | tx.off_db | at most -30 dB | -153 | -146 | -150 | -158 |
-| peak_output | pout.peak_dbm | at least 4 dBm | 7.04 | 5.78 | 5.84 | 7.84 |
-| drain_efficiency | pout.de_pct | at least 25 % | 53.7 | 54.3 | 55.6 | 51.9 |
-| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 53.7 | | | |
-| dc_power | pout.pdc_mw | at most 28 mW | 19.2 | | | |
-| am_am | amam.err_db | at most 1 dB | 0.26 | 0.61 | 0.70 | 0.03 |
-| am_pm | amam.pm_deg | at most 8 deg | 3.7 | 4.9 | 5.6 | 2.7 |
-| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 35.7 | | | |
-| detector | det.err_db | at most 2 dB | 0.31 | 0.42 | 0.70 | 0.62 |
-| startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 |
-| stability | stab.pm_deg | at least 45 deg | 83.6 | 77.4 | 78.5 | 90.1 |
-| model_agreement, average_efficiency | model.* | | not built | | | |
-| logic_*, flow_* | logic.*, flow.* | | not built | | | |
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|---|
+| peak_output | pout.peak_dbm | at least 4 dBm | 6.91 | 5.69 | 5.74 | 8.00 | extracted core |
+| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 7.33 | 6.07 | 6.11 | 8.08 | extracted core |
+| drain_efficiency | pout.de_pct | at least 25 % | 50.1 | 49.6 | 50.8 | 49.9 | extracted core |
+| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 50.1 | | | | extracted core |
+| am_am | amam.err_db | at most 1 dB | 0.38 | 0.66 | 0.73 | 0.23 | extracted core |
+| am_pm | amam.pm_deg | at most 8 deg | 0.76 | 2.46 | 2.85 | 0.13 | extracted core |
+| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 32.9 | | | | extracted core, mismatch |
+| dc_power | pout.pdc_mw | at most 28 mW | 21.0 | | | | extracted core |
+| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.92 | 5.69 | 5.74 | 8.00 | extracted core |
+| (reset check of tx) | tx.off_db | at most -30 dB | -157 | -146 | -151 | -165 | extracted core |
+| detector | det.err_db | at most 2 dB | 0.31 | 0.11 | 0.26 | 0.65 | transistors |
+| detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.11 | 0.25 | 0.52 | 0.35 | transistors |
+| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.31 | 0.16 | 0.45 | 0.65 | transistors |
+| startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 | extracted core |
+| stability | stab.pm_deg | at least 45 deg | 78.4 | 74.6 | 76.8 | 85.9 | extracted core |
+| model_agreement, average_efficiency | model.* | | not built | | | | |
+| logic_*, flow_* | logic.*, flow.* | | not built | | | | |
 
-Block figures from the same run:
+The drawn core passes DRC in KLayout and Magic and LVS against its schematic with zero errors
+(28 devices, 9 ports, 4642 um2). Its picture is `doc/outphase_core.png`.
+
+Budgets of the blocks, from the same run (extracted core):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 71.5 | 71.1 | 71.1 | 71.8 | 70 or more |
-| branch A impedance at phi = 0, pout.za_re_ohm + j pout.za_im_ohm | 158 + j1 | 158 + j30 | 158 + j30 | 157 - j34 | about 150 resistive |
-| vdd_pa power, pout.pa_mw (mW) | 9.43 | 6.97 | 6.91 | 11.7 | |
-| vdd_drv power, pout.drv_mw (mW) | 9.05 | 7.09 | 6.79 | 11.6 | 10 at tt |
-| vdd_a power, pout.analog_mw (mW) | 0.74 | 0.49 | 0.52 | 1.03 | |
-| detector reading at peak, det.dv_normal_0_mv (mV) | 55.4 | 43.4 | 46.3 | 62.1 | 50 or more |
-| detector error against total power, det.err_total_db (dB) | 0.52 | 0.30 | 0.28 | 0.83 | |
-| stage edge shift, phi 0 to 70 deg, amam.shift_a_ps (ps) | -8.0 | -12.9 | -14.6 | -4.9 | 1.4 or less at ss_hot |
-| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | -6.5 | -7.9 | -8.8 | -6.0 | 1.4 or less at ss_hot |
-| driver gate bias against vdd/2, stab.bias_a_pct (%) | -3.8 | -1.9 | -7.3 | -4.2 | within 10 |
+| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 67.4 | 66.0 | 66.0 | 68.4 | 65 or more |
+| branch A impedance at phi = 0, pout.za_re_ohm + j pout.za_im_ohm | 149 + j32 | 150 + j32 | 150 + j32 | 147 + j29 | about 150 resistive |
+| branch current at 90 deg over phi = 0, dr.current_a_pct (%) | 11.6 to 14.4 | | | | 25 or less |
+| vdd_pa power at 90 deg over phi = 0, dr.pa_ratio_pct (%) | 28.7 to 28.8 | | | | 20 or less (missed) |
+| drain efficiency at 60 deg, amam.de_60_pct (%) | 25.1 | 22.4 | 22.7 | 26.0 | 35 or more at tt (missed) |
+| slowest stage-gate edge, amam.gate_edge_ps (ps) | 63.0 | 80.7 | 79.5 | 51.6 | 80 or less at ss_hot (missed by 0.7) |
+| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 2.7 | 6.0 | 6.5 | 1.2 | 1.4 or less at ss_hot (missed) |
+| vdd_drv power, pout.drv_mw (mW) | 10.8 | 8.4 | 8.0 | 13.7 | 10 at tt |
+| detector time constant, det.tau_ns (ns) | 12.8 | 18.3 | 14.7 | 9.9 | 15 or less (missed at ss_hot) |
+| detector reading at peak, det.dv_normal_0_mv (mV) | 53.8 | 42.5 | 45.3 | 63.9 | 50 or more (missed at ss) |
+| single-branch output against normal, det_mode.a_only_level_db (dB) | -5.99 | -5.98 | -5.95 | -5.99 | -6 +- 1.5 (run fails otherwise) |
+| driver gate mean after power-up, start.gate_a_v (V) | 0.867 | 0.781 | 0.736 | 0.963 | vdd/2 +- 10 % (run fails otherwise) |
+| vb_det after power-up, start.vb_det_v (V) | 0.889 | 0.849 | 0.891 | 0.919 | 0.89 +- 10 % (run fails otherwise) |
 
-The stage edge shift misses its budget at every corner, although AM-PM and AM-AM meet their limits
-on the schematic; see the design note on the combiner's differential mode.
+The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`:
+the back-off figures in the note on the combiner's differential mode, the edges in the note on the
+stage-gate edges, and the detector in the note on its topology. pout runs without the register,
+whose idle supply power in normal mode was 0.37 nW at tt in an operating point of the register
+alone (a scratch run, schematic), so pout.pdc_mw is the DC power of the whole IP.
+
+Outside CI, `make crossings` ran the shortest testbench of each block at ff with 1.62 V and 70 C
+and with the passives against the transistors, and every row held (`doc/crossings.rst`).
+`make mismatch` ran amam over 30 fixed-seed samples at tt, with AM-AM of 0.88 dB and AM-PM of
+0.84 deg at worst (`doc/mismatch.rst`).
 
 ### CPU time
 
-The first timed run was one 72-period transient (51.4 ns) of the drivers, stages and combiner alone,
-without the register, at tt: 1.9 s of ngspice analysis on one thread. The whole transmitter with
-its register, still with the first driver and with resistor stand-ins for the bias cell and the
-detector, then took 38.9 s for the 100 ns of the tx testbench at a 4 ps maximum step, lightly
-loaded, because the 178 transistors of the register are most of the cost of each time step. The table gives ngspice's
-analysis time (`cpu_s`) of each testbench in the CI run, with eight runs sharing the eight cores.
+ngspice's analysis time (`cpu_s`) of every run of the two configurations in the run above, by
+testbench and corner, in seconds, from `python3 -m meas.cpu`, which `.ci/run` prints at its end.
+The runs shared 8 cores with five others (the crossings ran at the same time), so the figures may
+read high. The budget is 9,000 s over the whole run, with 6,000 s as the aim and no run over 900 s.
 
-| Testbench | Simulated | tt (s) | slowest corner (s) |
-|---|---|---|---|
-| tx | 100 ns | 98 | 108 |
-| pout | 100 ns | 77 | 92 |
-| amam | 230 ns | 317 | 351 |
-| dr | 151 ns, 4 ps step | 163 to 251 a sample | |
-| det | 885 ns | 1183 | 1342 |
-| start | 530 ns | 471 | 506 |
-| stab | ac | 0.8 | 0.9 |
+| Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | Samples | Faults | Sum |
+|---|---|---|---|---|---|---|---|---|---|
+| tx | outphase_tx | 100 ns | 79 | 73 | 71 | 76 | | | 299 |
+| pout | outphase_rf | 60 ns | 10 | 10 | 9 | 14 | | 35 | 77 |
+| amam | outphase_rf | 185 ns | 41 | 34 | 33 | 42 | | | 151 |
+| dr | outphase_rf | 106 ns, 4 ps step | | | | | 716 (30) | | 716 |
+| det | outphase_tx | 450 ns | 433 | 387 | 391 | 471 | | | 1682 |
+| det_backoff | outphase_rf | 450 ns | 77 | 69 | 62 | 79 | | | 287 |
+| det_mode | outphase_tx | 600 ns | 537 | 501 | 493 | 574 | | | 2105 |
+| start | outphase_tx | 580 ns | 399 | 390 | 374 | 451 | | | 1614 |
+| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | | | 4 |
+| core | outphase_core | 60 ns | 4 | 4 | 5 | 5 | | | 18 |
 
-The last `.ci/run` took 40 minutes of wall time on 8 cores, and the run before it, with the same
-circuits and testbenches, 32 minutes. Both are over the 30 minute aim. det at ff_cold is the
-longest single run, 22 minutes in the last run, because its seven segments each wait six
-detector time constants at ss_hot before their two windows.
+The sum is 6,953 s over 70 runs, under the budget and over the aim, and the longest run is det_mode
+at ff_cold with 574 s. The first landing's run took about 16,300 s. The register is still most of
+the cost of det, det_mode and start. Before the drawn core was simulated from the project's own
+extraction with merged fingers, signoff's own extraction (one device a finger) made the core
+testbench 62 s at tt, against 4.6 s now (`doc/extracted_core_cost.rst`).
 
 ## Ports of outphase_tx
 
@@ -133,15 +160,21 @@ and the tests of the measurement code, the command that `.ci/run` calls, with
 
     make test
 
-`.ci/run` builds everything from source, runs `make test`, and runs `signoff run` on every
-configuration in `signoff/`. Figures that are not met yet, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+`.ci/run` builds everything from source, runs `make test`, runs `signoff run` on every
+configuration in `signoff/`, and prints the ngspice time of the run. Figures that are not met yet,
+and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings` and
+`make mismatch` run the longer sweeps outside CI.
 
 ## Tests
 
 `make test` runs the tests of the measurement code in `tests/`. One case is a listed miss, marked
 xfail: a record written with 8 decimals hides a time-step error under 0.6 % beyond 2 us, so the
 reader cannot catch it there. The testbenches write 10 significant digits, which it does catch.
+
+Two planted faults are patches that signoff applies to a copy of the project. In the bias cell, a
+mistyped label leaves branch B's enable undriven, and pout's peak_output row catches it at every
+corner. In the layout script, branch A's vdd_drv strap is left open, and the core's LVS catches
+it. The faults that move a figure of the model and that slip in the register are not built yet.
 
 ## Tools
 
@@ -151,6 +184,9 @@ reader cannot catch it there. The testbenches write 10 significant digits, which
 | ngspice 45 | every testbench, with the SKY130 models under PDK_ROOT |
 | xschem | netlists the leaf schematics in `cells/` |
 | yosys (read_slang) | synthesises the test register to sky130_fd_sc_hd |
+| magic | draws the core from `layout/outphase_core.tcl`, writes its GDS and extracts it with merged fingers |
+| netgen | matches the core's own extraction to its schematic, to give its nets their schematic names |
+| klayout | runs the kit's DRC deck for signoff |
 | python3 with numpy and pytest | measurement code in `meas/` and its tests in `tests/` |
 
 ## Files
@@ -158,11 +194,12 @@ reader cannot catch it there. The testbenches write 10 significant digits, which
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: outphase_drv, outphase_pa, outphase_bias, outphase_det |
-| `spice/` | hand-written levels: outphase_comb, outphase_core, outphase_tx |
+| `spice/` | hand-written levels: outphase_comb, outphase_core, outphase_rf, outphase_tx |
+| `layout/` | the Magic script of the drawn core, its extraction and the Makefile rules that run them |
 | `rtl/` | outphase_reg in SystemVerilog, its Yosys script and the netlister to SPICE |
-| `benches/` | ngspice testbenches and the tester environment they share |
+| `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing and mismatch runs |
 | `meas/` | post scripts that read each testbench's record and print its figures |
 | `tests/` | tests of the measurement code, with planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the transmitter and of the drawn core, their locked limits and the pending list |
 | `spec/table.md` | the figures of the last full sign-off run, written by `signoff run` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the crossing and mismatch records, and the core's picture with the script that draws it |
