@@ -91,29 +91,35 @@ and with the passives against the transistors, and every row held (`doc/crossing
 
 ### CPU time
 
-ngspice's analysis time (`cpu_s`) of every run of the two configurations in the run above, by
-testbench and corner, in seconds, from `python3 -m meas.cpu`, which `.ci/run` prints at its end.
-The runs shared 8 cores with five others (the crossings ran at the same time), so the figures may
-read high. The budget is 9,000 s over the whole run, with 6,000 s as the aim and no run over 900 s.
+ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbench and corner,
+in seconds, as `python3 -m meas.cpu` printed it at the end of the last `.ci/run`, on a clean clone
+of commit 67e07b4 with eight runs sharing 8 cores. That run took 17.5 minutes of wall time, ended
+SIGNOFF OPEN and SIGNOFF PASS, and exited 0. The budget is 9,000 s over the whole run, with
+6,000 s as the aim and no run over 900 s.
 
 | Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | Samples | Faults | Sum |
 |---|---|---|---|---|---|---|---|---|---|
-| tx | outphase_tx | 100 ns | 79 | 73 | 71 | 76 | | | 299 |
-| pout | outphase_rf | 60 ns | 10 | 10 | 9 | 14 | | 35 | 77 |
-| amam | outphase_rf | 185 ns | 41 | 34 | 33 | 42 | | | 151 |
-| dr | outphase_rf | 106 ns, 4 ps step | | | | | 716 (30) | | 716 |
-| det | outphase_tx | 450 ns | 433 | 387 | 391 | 471 | | | 1682 |
-| det_backoff | outphase_rf | 450 ns | 77 | 69 | 62 | 79 | | | 287 |
-| det_mode | outphase_tx | 600 ns | 537 | 501 | 493 | 574 | | | 2105 |
-| start | outphase_tx | 580 ns | 399 | 390 | 374 | 451 | | | 1614 |
-| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | | | 4 |
-| core | outphase_core | 60 ns | 4 | 4 | 5 | 5 | | | 18 |
+| tx | outphase_tx | 100 ns | 60 | 52 | 51 | 68 | | | 230 |
+| pout | outphase_rf | 60 ns | 8 | 8 | 8 | 9 | | 19 | 52 |
+| amam | outphase_rf | 185 ns | 34 | 30 | 32 | 37 | | | 132 |
+| dr | outphase_rf | 106 ns, 4 ps step | | | | | 570 (30) | | 570 |
+| det | outphase_tx | 450 ns | 341 | 322 | 315 | 376 | | | 1354 |
+| det_backoff | outphase_rf | 450 ns | 63 | 52 | 53 | 78 | | | 247 |
+| det_mode | outphase_tx | 600 ns | 461 | 439 | 421 | 491 | | | 1813 |
+| start | outphase_tx | 580 ns | 337 | 322 | 308 | 399 | | | 1367 |
+| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | | | 3 |
+| core | outphase_core | 60 ns | 4 | 3 | 3 | 4 | | | 13 |
 
-The sum is 6,953 s over 70 runs, under the budget and over the aim, and the longest run is det_mode
-at ff_cold with 574 s. The first landing's run took about 16,300 s. The register is still most of
+The sum is 5,782 s over 70 runs, within the aim, and the longest run is det_mode at ff_cold with
+491 s. The work-tree run that made the figures above, which shared the cores with the crossing
+runs, took 6,953 s. The first landing's run took about 16,300 s. The register is still most of
 the cost of det, det_mode and start. Before the drawn core was simulated from the project's own
 extraction with merged fingers, signoff's own extraction (one device a finger) made the core
 testbench 62 s at tt, against 4.6 s now (`doc/extracted_core_cost.rst`).
+
+The figures of the clean-clone run agree with those above within 0.02 dB and 0.01 deg. Magic
+numbers the extracted capacitors differently from build to build, which changes ngspice's matrix
+order and so the last digits.
 
 ## Ports of outphase_tx
 
