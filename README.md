@@ -117,7 +117,8 @@ the cost of det, det_mode and start. Before the drawn core was simulated from th
 extraction with merged fingers, signoff's own extraction (one device a finger) made the core
 testbench 62 s at tt, against 4.6 s now (`doc/extracted_core_cost.rst`).
 
-The figures of the clean-clone run agree with those above within 0.02 dB and 0.01 deg. Magic
+Each row's figure at each corner in the clean-clone run agrees with the one above within 0.02 dB,
+0.01 deg, 0.02 percentage points, 0.01 mW or 0.01 ns. Magic
 numbers the extracted capacitors differently from build to build, which changes ngspice's matrix
 order and so the last digits.
 
