@@ -20,19 +20,21 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
 
 The drivers and stages form `outphase_core`, the drawn block. `outphase_rf` adds the combiner model,
 the bias and enable cell and the detector, and the IP cell `outphase_tx` adds the register to it.
-The testbenches in which the register acts (tx, det, det_mode, start and stab) instantiate
-`outphase_tx`. pout, amam, dr and det_backoff instantiate `outphase_rf` with en_a and en_b driven
+The testbenches in which the register acts (tx, det, det_mode and start) instantiate
+`outphase_tx`, and so does stab, which takes its operating point with normal mode held in the
+register. pout, amam, dr and det_backoff instantiate `outphase_rf` with en_a and en_b driven
 at vdd through 100 ohm, because the idle register is most of the cost of each time step.
 
-The full description of the IP, its electrical characteristics and its curves will be in the
-datasheet, which is not written yet.
+The datasheet, with the electrical characteristics over the corners and the main curves, is not
+written yet and is listed in `signoff/pending`.
 
 ## Results
 
 Every figure below was made by the `signoff run signoff/outphase.toml` and
-`signoff run signoff/outphase_core.toml` of commit 4b2ffed in the work tree on 2026-12-21 (later commits change only documents, the figure table and the crossing target), with
-the drawn core simulated from its own extraction (capacitance only), the bias cell, detector and
-register from their schematics, and the combiner as its lumped model. The first configuration
+`signoff run signoff/outphase_core.toml` of commit 4b2ffed in the work tree on 2026-12-21. Later
+commits change only documents, the figure table script and the crossing target. The drawn core is
+simulated from its own extraction (capacitance only), the bias cell, detector and register
+from their schematics, and the combiner as its lumped model. The first configuration
 ended SIGNOFF OPEN, with only the rows of the parts not built yet failing, and the core's
 configuration SIGNOFF PASS. `spec/table.md` holds every figure of that run and is written by
 `make table`.
