@@ -92,7 +92,8 @@ those of ``signoff/outphase.toml``.
      - moderate
      - A CPU budget for each testbench, calibrated on one timed run, with det and start as
        single transients whose register writes overlap the segments before them.
-     - Every testbench prints ``cpu_s``, and the README records the wall time of the CI run.
+     - Every testbench prints ``cpu_s``, and the README records the wall time of the CI run. The
+       split of det into three runs and the cell without the register came later, under L4.
 
 Second review and review of the first landing
 ---------------------------------------------
