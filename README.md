@@ -113,7 +113,9 @@ SIGNOFF OPEN and SIGNOFF PASS, and exited 0. The budget is 9,000 s over the whol
 | core | outphase_core | 60 ns | 4 | 3 | 3 | 4 | | | 13 |
 
 The sum is 5,782 s over 70 runs, within the aim, and the longest run is det_mode at ff_cold with
-491 s. The work-tree run that made the figures above, which shared the cores with the crossing
+491 s. A second `.ci/run` on a clean clone of commit d1eb14a, with the same circuits and
+testbenches, took 6,393 s, with 492 s for the longest run, so the sum varies by about 10 % with the
+load on the machine. The work-tree run that made the figures above, which shared the cores with the crossing
 runs, took 6,953 s. The first landing's run took about 16,300 s. The register is still most of
 the cost of det, det_mode and start. Before the drawn core was simulated from the project's own
 extraction with merged fingers, signoff's own extraction (one device a finger) made the core
