@@ -96,8 +96,9 @@ def output_phase(data, table, number, tone):
     return wrap(math.degrees(np.angle(tone)) - drive_phase(data, segment(table, number)[1]))
 
 
-def report(bench, cases, enable=ENABLE):
-    data, table = load(bench, [column for column in COLUMNS if column != ENABLE] + [enable])
+def report(bench, cases, enable=ENABLE, extra=()):
+    """Print the detector figures of one run, and return its record, segments and tones."""
+    data, table = load(bench, [column for column in COLUMNS if column != ENABLE] + [enable, *extra])
     data["en_a"] = data[enable]
     zero, reading, tone, error, total_error, tau = detector_figures(data, table, cases)
 
@@ -108,11 +109,12 @@ def report(bench, cases, enable=ENABLE):
     for case in cases.values():
         figure(f"dv_{case}_mv", 1e3 * reading[case])
         figure(f"err_{case}_db", error[case])
-    figure("cpu_s", cpu_seconds())
+    return data, table, tone
 
 
 def main():
     report("det", CASES)
+    figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

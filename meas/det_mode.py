@@ -1,8 +1,8 @@
 import math
 
 from meas import MeasureError
-from meas.bench import WINDOW, cpu_seconds, load, segment, worst, wrap
-from meas.det import COLUMNS, ENABLE, detector_figures, output_phase
+from meas.bench import WINDOW, cpu_seconds, segment, wrap
+from meas.det import output_phase, report
 from meas.report import figure, run
 from meas.tone import phasor
 
@@ -49,18 +49,8 @@ def single_branch(data, table, tone):
 
 
 def main():
-    data, table = load("det_mode", [*COLUMNS, *GATES.values()])
-    data["en_a"] = data[ENABLE]
-    zero, reading, tone, error, total_error, tau = detector_figures(data, table, CASES)
+    data, table, tone = report("det_mode", CASES, extra=GATES.values())
     single = single_branch(data, table, tone)
-
-    figure("err_db", worst(error.values()))
-    figure("err_total_db", worst(total_error.values()))
-    figure("tau_ns", 1e9 * tau)
-    figure("zero_v", zero)
-    for case in CASES.values():
-        figure(f"dv_{case}_mv", 1e3 * reading[case])
-        figure(f"err_{case}_db", error[case])
     for mode, values in single.items():
         for name, value in values.items():
             figure(f"{mode}_{name}", value)

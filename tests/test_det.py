@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import flat_record
 from meas import MeasureError
 from meas import det_mode
 from meas.det import COLUMNS, time_constant
@@ -121,9 +122,7 @@ def test_missing_record_fails(tmp_path, monkeypatch):
 
 def test_record_without_gates_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    columns = ["time", "v(seg)", *COLUMNS]
-    rows = [" ".join(f"{value:.10g}" for value in [k * 2e-12] + [1.0] * (len(columns) - 1)) for k in range(10)]
-    (tmp_path / "det_mode.dat").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
+    flat_record(tmp_path / "det_mode.dat", ["v(seg)", *COLUMNS])
     with pytest.raises(MeasureError, match="no column v\\(xdut.xrf.xcore.ga\\)"):
         det_mode.main()
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import flat_record
 from meas import MeasureError, Unsettled
 from meas import start
 from meas.det import K_MW_PER_V
@@ -125,8 +126,6 @@ def test_missing_record_fails(tmp_path, monkeypatch):
 
 def test_record_without_vb_det_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    columns = ["time", "v(seg)", *[column for column in start.COLUMNS if column != VB_DET]]
-    rows = [" ".join(f"{value:.10g}" for value in [k * 2e-12] + [1.0] * (len(columns) - 1)) for k in range(10)]
-    (tmp_path / "start.dat").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
+    flat_record(tmp_path / "start.dat", ["v(seg)", *[column for column in start.COLUMNS if column != VB_DET]])
     with pytest.raises(MeasureError, match="no column v\\(xdut.xrf.vb_det\\)"):
         start.main()
