@@ -49,6 +49,7 @@ configuration SIGNOFF PASS. `spec/table.md` holds every figure of that run and i
 | am_pm | amam.pm_deg | at most 8 deg | 0.76 | 2.46 | 2.85 | 0.13 | extracted core |
 | dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 32.9 | | | | extracted core, mismatch |
 | dc_power | pout.pdc_mw | at most 28 mW | 21.0 | | | | extracted core |
+| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 21.3 | | | | extracted core |
 | function_typical, function | tx.pout_dbm | at least 4 dBm | 6.92 | 5.69 | 5.74 | 8.00 | extracted core |
 | (reset check of tx) | tx.off_db | at most -30 dB | -157 | -146 | -151 | -165 | extracted core |
 | detector | det.err_db | at most 2 dB | 0.31 | 0.11 | 0.26 | 0.65 | transistors |
@@ -82,9 +83,10 @@ Budgets of the blocks, from the same run (extracted core):
 
 The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`:
 the back-off figures in the note on the combiner's differential mode, the edges in the note on the
-stage-gate edges, and the detector in the note on its topology. pout runs without the register,
-whose idle supply power in normal mode was 0.37 nW at tt in an operating point of the register
-alone (a scratch run, schematic), so pout.pdc_mw is the DC power of the whole IP.
+stage-gate edges, and the detector in the note on its topology. pout runs without the register, so
+pout.pdc_mw leaves the register's idle draw out. tx measures the power of every supply with the
+register written to normal mode, and the project row dc_power_with_register holds tx.pdc_mw to the
+same 28 mW at tt (21.3 mW in the run above).
 
 Outside CI, `make crossings` ran the shortest testbench of each block at ff with 1.62 V and 70 C
 and with the passives against the transistors, and every row held (`doc/crossings.rst`).
