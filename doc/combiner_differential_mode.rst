@@ -255,9 +255,9 @@ On the extracted core
 
 With the drawn core simulated from its extraction (the full ``signoff run signoff/outphase.toml``),
 the same combiner gives 6.91 dBm at tt and 5.69 dBm at ss_hot, and the back-off figures move
-further from their budgets, because the extracted drain and gate wiring adds to the stages' fixed
-loss. vdd_pa power at 90 deg is 28.7 % of its value at phi = 0 at tt (``dr.pa_ratio_pct``, worst of
-30 samples), each branch's current at 90 deg stays at 11.6 to 14.4 % of its peak value
+further from their budgets than on the schematic, most likely because the extracted wiring
+capacitance adds to the stages' fixed loss (no run separated that share). vdd_pa power at 90 deg is 28.7 to 28.8 % of its value at phi = 0 at tt over the 30 samples
+(``dr.pa_ratio_pct``), each branch's current at 90 deg stays at 11.6 to 14.4 % of its peak value
 (``dr.current_a_pct``, ``dr.current_b_pct``), and drain efficiency at 60 deg is 25.1 % at tt
 (``amam.de_60_pct``). The two back-off budgets stay missed, with the best figures and the seven
 attempts above.
