@@ -94,19 +94,21 @@ def supplied():
 
 
 def place(text, cells):
-    """Where the core and the register sit under the deck's xdut, an outphase_tx."""
+    """Where the core and the register sit under the deck's xdut, an outphase_tx or an outphase_rf,
+    which holds no register."""
     top = [instance(line)[2] for line in logical_lines(text) if line.lower().startswith("xdut ")]
-    if top != ["outphase_tx"]:
-        raise MeasureError("the deck must instantiate outphase_tx once as xdut")
-    core = find_path(cells, "outphase_tx", "outphase_core")
-    register = find_path(cells, "outphase_tx", "outphase_reg")
-    if not core or not register:
-        raise MeasureError("outphase_tx holds no outphase_core or no outphase_reg")
-    model = "outphase_tx"
+    if len(top) != 1 or top[0] not in ("outphase_tx", "outphase_rf"):
+        raise MeasureError("the deck must instantiate outphase_tx or outphase_rf once as xdut")
+    top = top[0]
+    core = find_path(cells, top, "outphase_core")
+    register = find_path(cells, top, "outphase_reg")
+    if not core or (top == "outphase_tx" and not register):
+        raise MeasureError(f"{top} holds no outphase_core or no outphase_reg")
+    model = top
     for step in core[:-1]:
         model = [kind for name, _, kind, _ in cells[model][1] if name == step][0]
     nodes = [nodes for name, nodes, _, _ in cells[model][1] if name == core[-1]][0]
-    return {"core": ".".join(["xdut", *core]), "reg": ".".join(["xdut", *register]),
+    return {"core": ".".join(["xdut", *core]), "reg": ".".join(["xdut", *register]) if register else None,
             "parent": ".".join(["xdut", *core[:-1]]), "ports": dict(zip(cells["outphase_core"][0], nodes))}
 
 
@@ -121,7 +123,7 @@ def driver_net(cells, core, branch, net):
 def fill(text, cells, names=None):
     """The deck with <reg>, <enable_a>, <driver_a.g> and the given names filled in for this netlist."""
     where = place(text, cells)
-    names = {"reg": where["reg"], **(names or {})}
+    names = {**({"reg": where["reg"]} if where["reg"] else {}), **(names or {})}
     for branch in ("a", "b"):
         names[f"enable_{branch}"] = f"{where['parent']}.{where['ports'][f'en_{branch}']}"
     for branch, net in set(re.findall(r"<driver_([ab])\.(\w+)>", text)):
@@ -144,17 +146,17 @@ def compose(deck, header, netlist):
     return text, {**subcircuits(cells_text), **subcircuits(body)}
 
 
-def simulate(text, folder, name):
-    """Run ngspice on `text` in `folder`; its log is run.log there, and an error in it fails."""
+def simulate(text, folder, name, log="run.log"):
+    """Run ngspice on `text` in `folder`; its log is `log` there, and an error in it fails."""
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
         handle.write(text)
-    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    logged = open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace").read()
+    with open(os.path.join(folder, log), "w", encoding="utf-8") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    logged = open(os.path.join(folder, log), encoding="utf-8", errors="replace").read()
     errors = re.findall(r"(?im)^.*\berror\b.*$", logged)
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): "
-                           f"{errors[0] if errors else 'see run.log'}")
+                           f"{errors[0] if errors else 'see ' + log}")
     return logged
