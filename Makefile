@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff table crossings mismatch clean
+.PHONY: all test signoff table datasheet crossings mismatch clean
 
 all: $(NETLISTS) build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
@@ -45,6 +45,10 @@ mismatch: all
 # spec/table.md from the last full run, committed with the figures of the README
 table:
 	python3 -m meas.table build/signoff/outphase spec/table.md
+
+# the datasheet's curves and characteristics from the last run of both configurations
+datasheet:
+	python3 doc/plot_datasheet.py build/signoff
 
 clean:
 	rm -rf build

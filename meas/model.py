@@ -266,6 +266,19 @@ def write_parameters(folder, parameters, mim, detector):
         json.dump(table, handle, indent=1)
 
 
+def rebuilt(folder):
+    """The model of one corner, rebuilt from the parameters that its run wrote."""
+    try:
+        table = json.load(open(os.path.join(folder, "model_parameters.json"), encoding="utf-8"))
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read the model's parameters in {folder}: {error}") from None
+    mim = {(w, l): farad for w, l, farad in table.pop("mim_farad")}
+    detector = {int(n): complex(*value) for n, value in table.pop("detector_siemens").items()}
+    comb_text = open(COMBINER, encoding="utf-8").read()
+    rf_text = open(TRANSMITTER, encoding="utf-8").read()
+    return Transmitter(loaded(comb_text, rf_text, lambda w, l: mim[w, l], detector), table)
+
+
 def bench():
     try:
         main()

@@ -1,0 +1,196 @@
+"""Usage: python3 doc/plot_datasheet.py BUILD_SIGNOFF [OUTPUT_FOLDER], from a whole run of both configurations."""
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+os.chdir(ROOT)
+
+from meas.det import K_MW_PER_V
+from meas.model import rebuilt
+from meas.table import CORNERS, figures
+
+ANGLES = [0, 35, 50, 60, 70]
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+BEGIN = "<!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->"
+END = "<!-- end of characteristics -->"
+EXTRACTED = "extracted core"
+SIZE = (6.4, 3.4)
+
+
+def value(found, bench, name, corner):
+    try:
+        return found[bench][name][corner]
+    except KeyError:
+        raise SystemExit(f"the run gives no {bench}.{name} at {corner}") from None
+
+
+def models(folder):
+    return {corner: rebuilt(os.path.join(folder, "outphase", "spec", "model", corner)) for corner in CORNERS}
+
+
+def backoff(found, model, out):
+    phi = np.linspace(0, 88, 177)
+    figure, (power, efficiency) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        radians = np.radians(phi)
+        output = model[corner].output_mw(radians)
+        power.plot(phi, 10 * np.log10(output), color=colour, lw=1, label=corner)
+        efficiency.plot(phi, 100 * output / model[corner].supply_mw(radians), color=colour, lw=1)
+        peak = value(found, "pout", "peak_dbm", corner)
+        measured = [peak] + [peak + value(found, "amam", f"am_{angle}_db", corner) + 20 * math.log10(math.cos(math.radians(angle)))
+                             for angle in ANGLES[1:]]
+        power.plot(ANGLES, measured, "o", color=colour, ms=3)
+        efficiency.plot(ANGLES, [value(found, "amam", f"de_{angle}_pct", corner) for angle in ANGLES], "o", color=colour, ms=3)
+    power.set(xlabel="phi (deg)", ylabel="output power (dBm)", xlim=(0, 90))
+    efficiency.set(xlabel="phi (deg)", ylabel="drain efficiency (%)", xlim=(0, 90), ylim=(0, 60))
+    power.legend(fontsize=7)
+    for axes in (power, efficiency):
+        axes.grid(alpha=0.3)
+    figure.suptitle("lines: model, dots: transistors with the extracted core", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "backoff.png"), dpi=100)
+    plt.close(figure)
+
+
+def linearity(found, model, out):
+    phi = np.linspace(1, 80, 158)
+    figure, (amam, ampm) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        error, turn = model[corner].sweep(phi)
+        amam.plot(phi, error, color=colour, lw=1, label=corner)
+        ampm.plot(phi, turn, color=colour, lw=1)
+        amam.plot(ANGLES[1:], [value(found, "amam", f"am_{angle}_db", corner) for angle in ANGLES[1:]], "o", color=colour, ms=3)
+        ampm.plot(ANGLES[1:], [value(found, "amam", f"pm_{angle}_deg", corner) for angle in ANGLES[1:]], "o", color=colour, ms=3)
+    amam.set(xlabel="phi (deg)", ylabel="AM-AM against cos(phi) (dB)", xlim=(0, 80))
+    ampm.set(xlabel="phi (deg)", ylabel="AM-PM against phi = 0 (deg)", xlim=(0, 80))
+    amam.legend(fontsize=7)
+    for axes in (amam, ampm):
+        axes.grid(alpha=0.3)
+    figure.suptitle("lines: model, dots: transistors with the extracted core", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "linearity.png"), dpi=100)
+    plt.close(figure)
+
+
+def detector(found, out):
+    cases = [("det", "normal_0", "o"), ("det", "normal_35", "o"), ("det_backoff", "normal_50", "o"),
+             ("det_backoff", "normal_60", "o"), ("det_mode", "a_only", "^"), ("det_mode", "b_only", "v")]
+    figure, axes = plt.subplots(figsize=(4.6, 3.4))
+    top = 0.0
+    for corner in CORNERS:
+        for bench, case, marker in cases:
+            volts = value(found, bench, f"dv_{case}_mv", corner) / 1e3
+            error = value(found, bench, f"err_{case}_db", corner)
+            output = K_MW_PER_V * volts / 10 ** (error / 10)
+            top = max(top, output)
+            label = corner if case == "normal_0" else None
+            axes.plot(output, 1e3 * volts, marker, color=COLOURS[corner], ms=4, label=label)
+    line = np.linspace(0, 1.1 * top, 50)
+    axes.plot(line, 1e3 * line / K_MW_PER_V, color="grey", lw=1, label=f"K = {K_MW_PER_V:g} mW/V")
+    axes.set(xlabel="output power (mW)", ylabel="test-pin reading dV (mV)")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    axes.set_title("normal mode (o), A only (^), B only (v); transistors", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "detector.png"), dpi=100)
+    plt.close(figure)
+
+
+ROWS = [
+    ("Peak output power at phi = 0", "dBm", "pout", "peak_dbm", EXTRACTED),
+    ("Peak output power, core alone with the combiner", "dBm", "core", "peak_dbm", EXTRACTED),
+    ("Drain efficiency at phi = 0", "%", "pout", "de_pct", EXTRACTED),
+    ("Drain efficiency at phi = 35 deg", "%", "amam", "de_35_pct", EXTRACTED),
+    ("Drain efficiency at phi = 60 deg", "%", "amam", "de_60_pct", EXTRACTED),
+    ("vdd_pa power at phi = 0", "mW", "pout", "pa_mw", EXTRACTED),
+    ("vdd_drv power", "mW", "pout", "drv_mw", EXTRACTED),
+    ("vdd_a power", "mW", "pout", "analog_mw", EXTRACTED),
+    ("DC power from every supply at phi = 0, register in normal mode", "mW", "tx", "pdc_mw", EXTRACTED),
+    ("AM-AM against cos(phi), worst of 35 to 70 deg", "dB", "amam", "err_db", EXTRACTED),
+    ("AM-PM against phi = 0, worst of 35 to 70 deg", "deg", "amam", "pm_deg", EXTRACTED),
+    *[(f"Second harmonic at rfout, phi = {angle} deg", "dBc", "amam", f"h2_{angle}_dbc", EXTRACTED) for angle in ANGLES],
+    *[(f"Third harmonic at rfout, phi = {angle} deg", "dBc", "amam", f"h3_{angle}_dbc", EXTRACTED) for angle in ANGLES],
+    ("Output at reset (both off) against peak", "dB", "tx", "off_db", EXTRACTED),
+    ("Single-branch output against normal mode at phi = 0", "dB", "det_mode", "a_only_level_db", EXTRACTED),
+    ("Test-pin reading error, normal mode, phi = 0 and 35 deg", "dB", "det", "err_db", EXTRACTED),
+    ("Test-pin reading error, normal mode, phi = 50 and 60 deg", "dB", "det_backoff", "err_db", EXTRACTED),
+    ("Test-pin reading error, single-branch modes", "dB", "det_mode", "err_db", EXTRACTED),
+    ("Test-pin reading dV at peak output", "mV", "det", "dv_normal_0_mv", EXTRACTED),
+    ("Test-pin level with both branches off", "V", "det", "zero_v", EXTRACTED),
+    ("Test-pin time constant into 10 pF and 1 Mohm", "ns", "det", "tau_ns", EXTRACTED),
+    ("Start-up and mode-change settling, worst case", "ns", "start", "settle_ns", EXTRACTED),
+    ("Phase margin of each driver's self-bias loop", "deg", "stab", "pm_deg", EXTRACTED),
+    ("Model peak output against transistors", "dB", "model", "peak_err_db", "model and extracted core"),
+    ("Model AM-AM against transistors, worst", "dB", "model", "amam_err_db", "model and extracted core"),
+    ("Model AM-PM against transistors, worst", "deg", "model", "pm_err_deg", "model and extracted core"),
+    ("Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio", "%", "model", "avg_eff_pct", "model"),
+    ("Adjacent-channel power of that envelope (1 MHz spacing and channel)", "dBc", "model", "acp_dbc", "model"),
+    ("Driver jitter used by the model, from .noise", "fs", "model", "jitter_fs", "model, estimate"),
+]
+
+
+def number(x):
+    return f"{x:.3g}" if abs(x) < 100 else f"{x:.0f}"
+
+
+def characteristics(found, run):
+    lines = [BEGIN, "",
+             f"Figures of {run}. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, "
+             "ss_cold and ff_cold.", "",
+             "| Characteristic | Min | Typ | Max | Unit | Figure | Source |", "|---|---|---|---|---|---|---|"]
+    for text, unit, bench, name, source in ROWS:
+        values = [found[bench][name][corner] for corner in CORNERS if corner in found.get(bench, {}).get(name, {})]
+        if not values or "tt" not in found[bench][name]:
+            raise SystemExit(f"the run gives no {bench}.{name} at tt")
+        typical = found[bench][name]["tt"]
+        low, high = (number(min(values)), number(max(values))) if len(values) > 1 else ("", "")
+        lines.append(f"| {text} | {low} | {number(typical)} | {high} | {unit} | {bench}.{name} | {source} |")
+    samples = [value for place, value in found["dr"]["range_db"].items() if place not in CORNERS]
+    if len(samples) != 30:
+        raise SystemExit(f"the run gives {len(samples)} dr samples, not 30")
+    lines.append(f"| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | {number(min(samples))} | "
+                 f"{number(float(np.median(samples)))} | {number(max(samples))} | dB | dr.range_db | extracted core, mismatch |")
+    lines += ["", END]
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit(__doc__)
+    folder = os.path.abspath(sys.argv[1])
+    out = os.path.abspath(sys.argv[2]) if len(sys.argv) == 3 else os.path.join(ROOT, "doc")
+    os.makedirs(out, exist_ok=True)
+    found, silent = figures(os.path.join(folder, "outphase"))
+    core, _ = figures(os.path.join(folder, "outphase_core"))
+    found["core"] = core["core"]
+    if silent:
+        raise SystemExit(f"runs without figures: {dict(silent)}")
+    model = models(folder)
+    backoff(found, model, out)
+    linearity(found, model, out)
+    detector(found, out)
+
+    sheet = os.path.join(ROOT, "doc", "datasheet.md")
+    text = open(sheet, encoding="utf-8").read()
+    if BEGIN not in text or END not in text:
+        raise SystemExit(f"{sheet} has no marked characteristics")
+    run = os.environ.get("DATASHEET_RUN", "the sign-off run in " + folder)
+    table = characteristics(found, run)
+    text = text[:text.index(BEGIN)] + table + text[text.index(END) + len(END):]
+    with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as handle:
+        handle.write(text)
+    print(f"wrote backoff.png, linearity.png, detector.png and datasheet.md in {out}")
+
+
+if __name__ == "__main__":
+    main()
