@@ -144,7 +144,11 @@ which gave D1 to D5.
      - serious
      - Each branch's amplitude and delay become functions of phi from loaded block simulations,
        and the model's AM-AM and AM-PM are compared with amam.
-     - The model's command testbench, not built yet and listed in ``signoff/pending``.
+     - ``model`` at every corner. Each branch's gain and phase are second-order polynomials in phi,
+       fitted at 10, 25, 45, 65 and 80 deg, and the model's AM-AM and AM-PM are compared with the
+       transistors at 35, 50, 60 and 70 deg in the same run (``model.amam_err_db``,
+       ``model.pm_err_deg``). The tests of ``model`` include the case that a phase growing with
+       phi gives AM-PM.
    * - L1
      - Series tuning leaves each primary at 34 + j82 ohm in the differential mode, so the stages
        draw 74 % of their peak vdd_pa power at phi = 90 deg with no output, and the same lagging
@@ -206,8 +210,9 @@ which gave D1 to D5.
      - Once the extracted core is simulated, a patch to a driver or stage schematic reaches no
        simulated netlist, so the planted stage fault is no longer caught.
      - serious
-     - The planted circuit fault moves into the bias cell (a mistyped label that leaves branch B's
-       enable undriven), and a slip in the layout script becomes the layout fault.
+     - The planted circuit faults go into the bias cell (a mistyped label that leaves branch B's
+       enable undriven) and the combiner (its coupling typed as 0.58 for 0.85, which moves the
+       model's peak), and a slip in the layout script becomes the layout fault.
      - The ``[[fault]]`` entries of ``signoff/outphase.toml`` and ``signoff/outphase_core.toml``.
    * - D5
      - Shunt capacitors nearly short each secondary at the harmonics, so the third-harmonic current

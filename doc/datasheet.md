@@ -141,8 +141,9 @@ white phase noise of density (2π f0 σt)² / f0 in the envelope record.
 The envelope record has 2^18 samples at 16 MHz, a complex Gaussian signal band-limited to 600 kHz
 and clipped so that its peak-to-average power ratio is exactly 8 dB, with a fixed seed. The average
 efficiency is the mean output power over the mean vdd_pa power. The adjacent-channel power is the
-larger of the two channels at ±1 MHz against the wanted channel, each 1 MHz wide. The record's clip
-alone gives about −47 dBc (model.acp_clip_dbc), which is most of that figure.
+larger of the two channels at ±1 MHz against the wanted channel, each 1 MHz wide. The clip of the
+record alone gives −48.4 dBc (model.acp_clip_dbc), and the transmitter's AM-AM, AM-PM and jitter
+raise it to the figure in the table.
 
 ## Sources of the figures
 
