@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff table crossings mismatch clean
+.PHONY: all test signoff table crossings mismatch flow clean
 
 all: $(NETLISTS) build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
@@ -41,6 +41,12 @@ mismatch: all
 	mkdir -p build
 	signoff sim benches/mismatch.toml amam --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
+
+# the register's OpenROAD flow by hand, as the flow testbench runs it in ci
+flow:
+	rm -rf build/flow
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow python3 -m meas.flow
 
 # spec/table.md from the last full run, committed with the figures of the README
 table:
