@@ -20,8 +20,9 @@ rm -rf "$run/logs" "$run/objects" "$run/reports" "$run/results"
 
 orfs=(make -C "$run" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run")
 
-# stock flow, synthesis to the final report
+# stock flow, synthesis to the final report, and the platform's DRC deck on the final layout
 "${orfs[@]}" finish
+"${orfs[@]}" drc
 
 # worst slack of each corner on the final database
 "${orfs[@]}" run RUN_SCRIPT="$root/flow/sta.tcl" RUN_LOG_NAME_STEM=7_sta

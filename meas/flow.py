@@ -50,6 +50,14 @@ def route_violations(text):
     return kinds
 
 
+def drc_count(text):
+    """Number of violations in the flow's count of KLayout DRC markers, one integer alone."""
+    words = text.split()
+    if len(words) != 1:
+        raise MeasureError(f"the KLayout DRC count is not one number ({text.strip()[:40]!r})")
+    return count(words[0], "the KLayout DRC count")
+
+
 def metric(text, key, source):
     """One number from a metrics file of the flow."""
     try:
@@ -125,6 +133,7 @@ def measure(folder):
     if drc != drc_metric:
         raise MeasureError(f"the DRC report lists {drc} violations and the route metrics {drc_metric}")
     antenna = metric_count(route, "detailedroute__antenna__violating__nets", route_json)
+    layout = drc_count(read(reports / "6_drc_count.rpt"))
 
     # timing on the final database
     constrained(read(reports / "7_check_setup.rpt"))
@@ -135,9 +144,10 @@ def measure(folder):
     cells = metric_count(final, "finish__design__instance__count__stdcell", final_json)
     area = metric(final, "finish__design__instance__area__stdcell", final_json)
 
-    figure("violations", drc + antenna + sum(electrical.values()))
+    figure("violations", drc + antenna + layout + sum(electrical.values()))
     figure("route_drc", drc)
     figure("antenna_nets", antenna)
+    figure("klayout_drc", layout)
     figure("electrical", sum(electrical.values()))
     for corner in CORNERS:
         figure(f"slack_{corner}_ns", worst(slack, corner))

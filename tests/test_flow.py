@@ -5,7 +5,7 @@ import pytest
 
 from meas import MeasureError
 from meas import flow
-from meas.flow import constrained, measure, metric_count, route_violations, slack_report, worst
+from meas.flow import constrained, drc_count, measure, metric_count, route_violations, slack_report, worst
 
 CASES = Path(__file__).parent / "cases"
 ROUTE = "detailedroute__route__drc_errors"
@@ -20,7 +20,7 @@ def slack_text(slow_setup, slow_hold, fast_setup, fast_hold):
             "max_slew 0\nmax_capacitance 0\nmax_fanout 0\n")
 
 
-def flow_folder(root, drc="flow_route_drc.rpt", route="flow_route.json", slack="flow_slack.rpt"):
+def flow_folder(root, drc="flow_route_drc.rpt", route="flow_route.json", slack="flow_slack.rpt", layout="4\n"):
     """A run folder laid out as the flow leaves it, from the case files."""
     reports = root / "reports" / flow.DESIGN
     logs = root / "logs" / flow.DESIGN
@@ -29,6 +29,7 @@ def flow_folder(root, drc="flow_route_drc.rpt", route="flow_route.json", slack="
     shutil.copy(CASES / drc, reports / "5_route_drc.rpt")
     shutil.copy(CASES / slack, reports / "7_slack.rpt")
     (reports / "7_check_setup.rpt").write_text("")
+    (reports / "6_drc_count.rpt").write_text(layout)
     shutil.copy(CASES / route, logs / "5_2_route.json")
     shutil.copy(CASES / "flow_report.json", logs / "6_report.json")
     return root
@@ -57,6 +58,19 @@ def test_route_report_without_a_box_fails():
 def test_garbled_route_report_fails():
     with pytest.raises(MeasureError, match="unexpected line"):
         route_violations("Segmentation fault\n")
+
+
+# klayout drc count
+
+def test_drc_count():
+    assert drc_count("0\n") == 0
+    assert drc_count("12\n") == 12
+
+
+@pytest.mark.parametrize("text", ["", "\n", "3 4\n", "-1\n", "grep: no such file\n"])
+def test_bad_drc_count_fails(text):
+    with pytest.raises(MeasureError, match="KLayout DRC count"):
+        drc_count(text)
 
 
 # metrics
@@ -134,8 +148,9 @@ def test_figures_of_a_run_folder(tmp_path, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["route_drc"] == 5
     assert figures["antenna_nets"] == 2
+    assert figures["klayout_drc"] == 4
     assert figures["electrical"] == 3
-    assert figures["violations"] == 10
+    assert figures["violations"] == 14
     assert figures["slack_slow_ns"] == pytest.approx(0.1452)
     assert figures["slack_fast_ns"] == pytest.approx(-0.0375)
     assert figures["setup_fast_ns"] == pytest.approx(14.9492)
@@ -147,6 +162,7 @@ def test_figures_of_a_run_folder(tmp_path, capsys):
     "reports/{design}/5_route_drc.rpt",
     "reports/{design}/7_slack.rpt",
     "reports/{design}/7_check_setup.rpt",
+    "reports/{design}/6_drc_count.rpt",
     "logs/{design}/5_2_route.json",
     "logs/{design}/6_report.json",
 ])
