@@ -178,6 +178,41 @@ configuration in `signoff/`, and prints the ngspice time of the run. Figures tha
 and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings` and
 `make mismatch` run the longer sweeps outside CI.
 
+## Register flow
+
+The test register is also placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform sky130hd), which reads the SystemVerilog through its slang front end. `flow/run.sh FOLDER`
+runs the flow, the platform's KLayout DRC deck on the final layout and a two-corner timing report into
+a folder of its own. The flow testbench, `python3 -m meas.flow`, runs that script in signoff's folder
+for the run and fails if the flow fails or a report is missing or unreadable. `make flow` does the
+same into `build/flow`.
+
+The flow repairs timing at two corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C), with a
+hold margin of 0.1 ns. These are the kit's libraries nearest the ends of the supply and temperature
+ranges, and the kit has none above 1.95 V. `flow/constraint.sdc` clocks tck at 20 ns (50 MHz),
+derates every cell and net delay by 5 % early and late, and has the tester drive the inputs 1 to 4 ns
+after the rising edge of tck and sample the outputs 4 ns before the next one. rst_n is released by
+the tester like the other inputs, so its release is timed as recovery and removal. The die is 45 um
+square. A 40 um die was tried and failed, because its core has no room for a met5 strap of the stock
+power grid (PDN-0185). The router's seed is fixed, and NUM_CORES (1 by default) sets the threads.
+
+The violation count adds the detailed router's DRC violations, nets with antenna violations, the
+KLayout DRC markers and the slew, capacitance and fanout violations at either corner. Each corner's
+slack is the worse of its setup and hold slack (recovery and removal included). A `check_setup`
+warning fails the run, because an endpoint without constraints would have no slack. The figures
+below are from `signoff sim signoff/outphase.toml flow --corner tt` on commit 2f97d52 in the work
+tree, which took 2.3 minutes of wall time on one thread.
+
+| Figure | Value |
+|---|---|
+| flow.violations | 0 |
+| flow.slack_slow_ns (the removal check of rst_n) | 0.145 |
+| flow.setup_slow_ns | 13.42 |
+| flow.slack_fast_ns (hold) | 0.251 |
+| flow.setup_fast_ns | 14.95 |
+| flow.cells (4 flip-flops, 4 gates, 3 clock buffers, 6 repair buffers and 14 tap cells) | 31 |
+| flow.area_um2 | 245 |
+
 ## Tests
 
 `make test` runs the tests of the measurement code in `tests/`. One case is a listed miss, marked
