@@ -16,7 +16,7 @@ CHECKS = ("setup", "hold")
 ELECTRICAL = ("max_slew", "max_capacitance", "max_fanout")
 LOG_TAIL = 20
 
-# OpenSTA gives about 1e30 for a corner with no timed path
+# OpenSTA gives about 1e39 ns for a corner with no timed path
 NO_PATH_NS = 1e6
 
 

@@ -124,7 +124,7 @@ def test_repeated_line_keeps_its_worst(first, second):
      "no fast hold"),
     (slack_text(13.4, 0.14, 14.9, 0.25).replace("max_fanout 0\n", ""), "no max_fanout"),
     (slack_text(13.4, "nan", 14.9, 0.25), "no hold path is timed"),
-    (slack_text(13.4, 0.14, "1000000000000000019884624838656.0000", 0.25), "no setup path is timed"),
+    (slack_text(13.4, 0.14, "1000000043329398871556523614962693701632.0000", 0.25), "no setup path is timed"),
     (slack_text(13.4, 0.14, 14.9, "0.2x"), "not a number"),
     (slack_text(13.4, 0.14, 14.9, 0.25).replace("max_slew 0", "max_slew -1"), "not a count"),
     (slack_text(13.4, 0.14, 14.9, 0.25) + "typical setup 9.1\n", "unexpected line"),
