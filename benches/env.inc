@@ -21,5 +21,6 @@ xdut ina inb rfout test tck tdi tld rst_n tdo vdd_pa vdd_drv vdd_a 0 outphase_tx
 rload rfout 0 50
 rtest test 0 1meg
 ctest test 0 10p
-rtdo tdo 0 1meg
-ctdo tdo 0 10p
+* tdo reaches the tester through the chip's pad buffer, whose input is the load here, as in the
+* register flow's constraints
+ctdo tdo 0 50f

@@ -45,7 +45,7 @@ with 3.0 pF across it, and the two secondaries are in series between vss and rfo
 | rfout | output | RF output into 50 ohm |
 | test | output | detector reading, for a tester load of 10 pF in parallel with 1 Mohm |
 | tck, tdi, tld, rst_n | input | test register clock (up to 50 MHz), data, load and reset (active low) |
-| tdo | output | test register shift output |
+| tdo | output | test register shift output, for an on-chip load of 0.05 pF or less (a pad buffer) |
 | vdd_pa | supply | class-D stages |
 | vdd_drv | supply | drivers |
 | vdd_a | supply | bias cell, detector and register |
