@@ -189,6 +189,27 @@ mistyped label leaves branch B's enable undriven, and pout's peak_output row cat
 corner. In the layout script, branch A's vdd_drv strap is left open, and the core's LVS catches
 it. The faults that move a figure of the model and that slip in the register are not built yet.
 
+## Test register
+
+The register has its own testbench in Icarus Verilog, `tests/logic/outphase_reg_tb.sv`, built around a
+model of the protocol in the section Modes that is written apart from the RTL. Each tck period is
+20 ns (50 MHz), and en_a, en_b and tdo are compared with the model 18 ns into every period. The
+directed part writes each mode, writes all 16 pairs of modes back to back, shifts long streams
+through to tdo, holds tld high over several edges, and asserts rst_n in the middle of a write and at
+an update. It is followed by 20,000 cycles of shifts, updates and resets drawn from a fixed seed. The
+reset test starts with every flop unknown, then resets each of the 16 states of the shift and update
+registers, once with tck low and held across an edge and once with tck high. After each reset and
+after the next shift it counts the outputs that are x or z.
+
+The command testbench logic (`python3 -m meas.logic`) runs this testbench on the RTL and on the
+synthesised netlist, written by Yosys from `build/rtl/outphase_reg.json` and simulated with the kit's
+functional cell models. It prints the sums as logic.failures and logic.unknown_outputs, and each
+netlist's counts apart. A missing tool, a failed compile or a testbench that ends without its summary
+fails the run. In `signoff sim signoff/outphase.toml logic --corner tt` on commit 4a91f12, both counts
+were 0 on each netlist over 62,157 comparisons. The planted fault `tests/faults/reg_update_shifts.patch`
+lets an update edge shift as well. signoff's fault check, run on the same commit from a configuration
+that holds only this testbench and the fault, caught it with 9,281 failures on each netlist.
+
 ## Tools
 
 | Tool | Use |
