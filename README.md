@@ -25,8 +25,8 @@ The testbenches in which the register acts (tx, det, det_mode and start) instant
 register. pout, amam, dr and det_backoff instantiate `outphase_rf` with en_a and en_b driven
 at vdd through 100 ohm, because the idle register is most of the cost of each time step.
 
-The datasheet, with the electrical characteristics over the corners and the main curves, is not
-written yet and is listed in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, gives the ports, modes, register protocol, electrical
+characteristics over the corners and the main curves, each figure with its source and run.
 
 ## Results
 
@@ -128,40 +128,10 @@ Each row's figure at each corner in the clean-clone run agrees with the one abov
 numbers the extracted capacitors differently from build to build, which changes ngspice's matrix
 order and so the last digits.
 
-## Ports of outphase_tx
+## Ports, modes and register protocol
 
-| Port | Direction | Description |
-|---|---|---|
-| ina, inb | input | 1.4 GHz drives, 0.6 V peak to peak behind 50 ohm, a.c. coupled inside |
-| rfout | output | RF output into 50 ohm |
-| test | output | detector reading, for a tester load of 10 pF in parallel with 1 Mohm |
-| tck, tdi, tld, rst_n | input | test register clock (up to 50 MHz), data, load and reset (active low) |
-| tdo | output | test register shift output |
-| vdd_pa | supply | class-D stages, 1.62 to 1.98 V |
-| vdd_drv | supply | drivers, 1.62 to 1.98 V |
-| vdd_a | supply | bias cell, detector and register, 1.62 to 1.98 V |
-| vss | ground | common ground |
-
-## Modes
-
-The register shifts tdi in on each rising edge of tck while tld is low, and copies the shift
-register to the update register on a rising edge of tck while tld is high. The first bit shifted in
-lands in en_b. rst_n clears both registers, so no RF leaves the IP until normal mode is written.
-
-| en_b | en_a | Mode | Behaviour |
-|---|---|---|---|
-| 0 | 0 | both off (reset) | both stage outputs held at vss, no RF output, the test pin gives the zero reading |
-| 0 | 1 | branch A only | branch B held at vss, output 6 dB below peak |
-| 1 | 0 | branch B only | branch A held at vss, output 6 dB below peak |
-| 1 | 1 | normal | both branches switch and the output follows cos(phi) |
-
-A disabled branch has its NAND gate held, so its stage output stays at the rail while its
-self-biased inverter stays biased. The bias cell and the detector stay on in every mode.
-
-## Detector
-
-The test pin reading is dV = V(test, mode) - V(test, both off). The output power is estimated as
-K times dV with K = 85 mW/V, one constant for every corner.
+The ports of outphase_tx, its modes, the register's protocol and the test pin's conversion constant
+are given in the datasheet, `doc/datasheet.md`.
 
 ## Running
 
@@ -169,12 +139,13 @@ A fresh machine with the tools below runs the main job, the tx testbench at tt, 
 
     make && signoff sim signoff/outphase.toml tx --corner tt
 
-and the tests of the measurement code, the command that `.ci/run` calls, with
+and the tests of the model and the measurement code, the command that `.ci/run` calls, with
 
     make test
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, and prints the ngspice time of the run. Figures that are not met yet,
+configuration in `signoff/`, prints the ngspice time of the run, and writes the datasheet's curves
+and characteristics from the run into `build/datasheet` (`make datasheet` writes them into `doc/`). Figures that are not met yet,
 and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings` and
 `make mismatch` run the longer sweeps outside CI.
 
@@ -219,10 +190,16 @@ tree, which took 2.3 minutes of wall time on one thread.
 xfail: a record written with 8 decimals hides a time-step error under 0.6 % beyond 2 us, so the
 reader cannot catch it there. The testbenches write 10 significant digits, which it does catch.
 
-Two planted faults are patches that signoff applies to a copy of the project. In the bias cell, a
-mistyped label leaves branch B's enable undriven, and pout's peak_output row catches it at every
-corner. In the layout script, branch A's vdd_drv strap is left open, and the core's LVS catches
-it. The faults that move a figure of the model and that slip in the register are not built yet.
+Four planted faults are patches that signoff applies to a copy of the project.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `bias_enable_label.patch` | a mistyped label in the bias cell leaves branch B's enable undriven | pout, row peak_output |
+| `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at ss_hot and ss_cold |
+| `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
+| `core_drv_strap_open.patch` | branch A's vdd_drv strap is left open in the layout script | the core's LVS |
+
+The tests of the model include the case that the combiner fault moves the model's peak output.
 
 ## Test register
 
@@ -256,7 +233,10 @@ that holds only this testbench and the fault, caught it with 9,281 failures on e
 | magic | draws the core from `layout/outphase_core.tcl`, writes its GDS and extracts it with merged fingers |
 | netgen | matches the core's own extraction to its schematic, to give its nets their schematic names |
 | klayout | runs the kit's DRC deck for signoff |
-| python3 with numpy and pytest | measurement code in `meas/` and its tests in `tests/` |
+| iverilog and vvp (Icarus Verilog 13) | the register's self-checking testbench, on the RTL and on the synthesised netlist |
+| openroad, OpenROAD-flow-scripts in FLOW_HOME | the register's placement and routing on sky130hd |
+| python3 with numpy and pytest | the model in `model/`, measurement code in `meas/` and their tests in `tests/` |
+| matplotlib | the datasheet's curves (`doc/plot_datasheet.py`), installed from PyPI by `.ci/run` when missing |
 
 ## Files
 
@@ -267,8 +247,10 @@ that holds only this testbench and the fault, caught it with 9,281 failures on e
 | `layout/` | the Magic script of the drawn core, its extraction and the Makefile rules that run them |
 | `rtl/` | outphase_reg in SystemVerilog, its Yosys script and the netlister to SPICE |
 | `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing and mismatch runs |
-| `meas/` | post scripts that read each testbench's record and print its figures |
-| `tests/` | tests of the measurement code, with planted faults in `tests/faults/` |
+| `meas/` | post scripts that read each testbench's record and print its figures, and the command testbenches |
+| `model/` | the numpy model of the transmitter |
+| `flow/` | the register's OpenROAD flow script, its settings and constraints |
+| `tests/` | tests of the model and the measurement code, the register's testbench in `tests/logic/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the transmitter and of the drawn core, their locked limits and the pending list |
 | `spec/table.md` | the figures of the last full sign-off run, written by `signoff run` |
-| `doc/` | design review table, design notes, the crossing and mismatch records, and the core's picture with the script that draws it |
+| `doc/` | the datasheet with its curves and the script that writes them, the design review table, design notes, the crossing and mismatch records, and the core's picture with the script that draws it |
