@@ -36,6 +36,16 @@ def models(folder):
     return {corner: rebuilt(os.path.join(folder, "outphase", "spec", "model", corner)) for corner in CORNERS}
 
 
+def save_pair(figure, axes, path):
+    axes[0].legend(fontsize=7)
+    for each in axes:
+        each.grid(alpha=0.3)
+    figure.suptitle("lines: model, dots: transistors with the extracted core", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def backoff(found, model, out):
     phi = np.linspace(0, 88, 177)
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=SIZE)
@@ -52,13 +62,7 @@ def backoff(found, model, out):
         efficiency.plot(ANGLES, [value(found, "amam", f"de_{angle}_pct", corner) for angle in ANGLES], "o", color=colour, ms=3)
     power.set(xlabel="phi (deg)", ylabel="output power (dBm)", xlim=(0, 90))
     efficiency.set(xlabel="phi (deg)", ylabel="drain efficiency (%)", xlim=(0, 90), ylim=(0, 60))
-    power.legend(fontsize=7)
-    for axes in (power, efficiency):
-        axes.grid(alpha=0.3)
-    figure.suptitle("lines: model, dots: transistors with the extracted core", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "backoff.png"), dpi=100)
-    plt.close(figure)
+    save_pair(figure, (power, efficiency), os.path.join(out, "backoff.png"))
 
 
 def linearity(found, model, out):
@@ -73,13 +77,7 @@ def linearity(found, model, out):
         ampm.plot(ANGLES[1:], [value(found, "amam", f"pm_{angle}_deg", corner) for angle in ANGLES[1:]], "o", color=colour, ms=3)
     amam.set(xlabel="phi (deg)", ylabel="AM-AM against cos(phi) (dB)", xlim=(0, 80))
     ampm.set(xlabel="phi (deg)", ylabel="AM-PM against phi = 0 (deg)", xlim=(0, 80))
-    amam.legend(fontsize=7)
-    for axes in (amam, ampm):
-        axes.grid(alpha=0.3)
-    figure.suptitle("lines: model, dots: transistors with the extracted core", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "linearity.png"), dpi=100)
-    plt.close(figure)
+    save_pair(figure, (amam, ampm), os.path.join(out, "linearity.png"))
 
 
 def detector(found, out):
