@@ -267,10 +267,10 @@ Average efficiency
 
 The same floor sets the average drain efficiency over the Rayleigh envelope of 8 dB
 peak-to-average ratio. The model, fitted at each corner from transistor runs with the extracted
-core, gives 19.1 % at tt and 17.3 % at ss_hot (``model.avg_eff_pct``, scratch ``signoff sim`` of
-the model testbench at the four corners, before the final run), against the 25 % budget. The
-specification's stretch row of 15 % is met. The model splits vdd_pa power into the power of the two
-limiters into the combiner and a constant loss of 1.8 mW at tt (``model.loss_mw``), which is the
-stages' switching loss measured above. With that loss set to zero the same model gives 36.7 % at tt
-and 32.0 % at ss_hot, so the budget is missed by the fixed loss and not by the combiner's back-off
+core, gives 19.1 % at tt and 17.3 % at ss_hot (``model.avg_eff_pct`` in the ``.ci/run`` of commit
+c36cec0), against the 25 % budget. The specification's stretch row of 15 % is met. The model splits
+vdd_pa power into the power of the two limiters into the combiner and a constant loss of 1.8 mW at
+tt (``model.loss_mw``), which is the stages' switching loss measured above. The same model with that
+loss set to zero gives 36.7 % at tt and 32.0 % at ss_hot (the parameters of that run, rebuilt with
+``meas.model.rebuilt``), so the budget is missed by the fixed loss and not by the combiner's back-off
 behaviour. The attempts above on the combiner's tuning are the attempts on this budget.

@@ -84,8 +84,8 @@ those of ``signoff/outphase.toml``.
      - moderate
      - Reset to both off. ``tx`` fails unless the output after reset is at least 30 dB below the
        output in normal mode, then writes normal mode through the register's pins and measures.
-     - ``tx`` (rows ``function_typical`` and ``function``). The planted logic fault is not built
-       yet and is listed in ``signoff/pending``.
+     - ``tx`` (rows ``function_typical`` and ``function``), and the planted logic fault
+       ``reg_update_shifts``, which the register's own testbench catches (``logic``).
    * - R10
      - CPU time. det and start are 30 to 50 times the runs the plan sized, the synthesised
        register is most of the per-step cost, and the whole run was about 200 CPU-minutes.
@@ -136,8 +136,9 @@ which gave D1 to D5.
      - The protocol is stated in the README and the plan as the register implements it: the first
        bit shifted in lands in en_b, data shifts on rising tck while tld is low, and the update
        register loads on rising tck while tld is high, without shifting.
-     - The register's own self-checking testbench, not built yet and listed in
-       ``signoff/pending``. ``det_mode`` writes A only as 0 then 1 and fails if branch B runs.
+     - The register's own self-checking testbench (``logic``), which writes A only as 0 then 1 and
+       checks the mode table directly. ``det_mode`` writes A only the same way and fails if branch
+       B runs.
    * - C4
      - A model with one gain and one delay a branch gives exactly cos(phi) and no AM-PM, so its
        adjacent-channel power misses the stage's main distortion.

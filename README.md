@@ -30,40 +30,48 @@ characteristics over the corners and the main curves, each figure with its sourc
 
 ## Results
 
-Every figure below was made by the `signoff run signoff/outphase.toml` and
-`signoff run signoff/outphase_core.toml` of commit 4b2ffed in the work tree on 2026-12-21. Later
-commits change only documents, the figure table script and the crossing target. The drawn core is
-simulated from its own extraction (capacitance only), the bias cell, detector and register
-from their schematics, and the combiner as its lumped model. The first configuration
-ended SIGNOFF OPEN, with only the rows of the parts not built yet failing, and the core's
-configuration SIGNOFF PASS. `spec/table.md` holds every figure of that run and is written by
-`make table`.
+Every figure below was made by the `.ci/run` of commit c36cec0 on a clean clone on 2026-12-21,
+which ended SIGNOFF PASS for both configurations and exited 0. The drawn core is simulated from its
+own extraction (capacitance only), the bias cell, detector and register from their schematics, and
+the combiner as its lumped model. The model's figures come from the model, fitted at each corner in
+the same run. `spec/table.md` holds every figure of a run and is written by `make table`, and the
+datasheet's characteristics are written from the same run by `make datasheet`.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|---|
 | peak_output | pout.peak_dbm | at least 4 dBm | 6.91 | 5.69 | 5.74 | 8.00 | extracted core |
-| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 7.33 | 6.07 | 6.11 | 8.08 | extracted core |
+| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 6.96 | 5.75 | 5.79 | 8.05 | extracted core |
 | drain_efficiency | pout.de_pct | at least 25 % | 50.1 | 49.6 | 50.8 | 49.9 | extracted core |
 | drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 50.1 | | | | extracted core |
-| am_am | amam.err_db | at most 1 dB | 0.38 | 0.66 | 0.73 | 0.23 | extracted core |
+| am_am | amam.err_db | at most 1 dB | 0.38 | 0.66 | 0.73 | 0.24 | extracted core |
 | am_pm | amam.pm_deg | at most 8 deg | 0.76 | 2.46 | 2.85 | 0.13 | extracted core |
 | dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 32.9 | | | | extracted core, mismatch |
 | dc_power | pout.pdc_mw | at most 28 mW | 21.0 | | | | extracted core |
-| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 21.3 | | | | extracted core |
+| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 21.0 | | | | extracted core |
 | function_typical, function | tx.pout_dbm | at least 4 dBm | 6.92 | 5.69 | 5.74 | 8.00 | extracted core |
-| (reset check of tx) | tx.off_db | at most -30 dB | -157 | -146 | -151 | -165 | extracted core |
-| detector | det.err_db | at most 2 dB | 0.31 | 0.11 | 0.26 | 0.65 | transistors |
+| (reset check of tx) | tx.off_db | at most -30 dB | -158 | -147 | -151 | -166 | extracted core |
+| detector | det.err_db | at most 2 dB | 0.31 | 0.11 | 0.25 | 0.65 | transistors |
 | detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.11 | 0.25 | 0.52 | 0.35 | transistors |
-| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.31 | 0.16 | 0.45 | 0.65 | transistors |
+| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.31 | 0.18 | 0.44 | 0.65 | transistors |
 | startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 | extracted core |
 | stability | stab.pm_deg | at least 45 deg | 78.4 | 74.6 | 76.8 | 85.9 | extracted core |
-| model_agreement, average_efficiency | model.* | | not built | | | | |
-| logic_*, flow_* | logic.*, flow.* | | not built | | | | |
+| model_agreement | model.peak_err_db | at most 0.5 dB | 0.003 | 0.004 | 0.005 | 0.003 | model against extracted core |
+| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 19.1 | 17.3 | 17.7 | 19.4 | model |
+| (model AM-AM against transistors) | model.amam_err_db | | 0.016 | 0.029 | 0.016 | 0.004 | model against extracted core |
+| (model AM-PM against transistors) | model.pm_err_deg | | 0.29 | 0.59 | 0.63 | 0.16 | model against extracted core |
+| (adjacent-channel power, 1 MHz spacing and channel) | model.acp_dbc | | -46.7 | -44.1 | -43.5 | -47.7 | model |
+| logic_bench | logic.failures | at most 0 | 0 | | | | RTL and synthesised netlist |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 | | | | RTL and synthesised netlist |
+| flow_violations | flow.violations | at most 0 | 0 | | | | routed register |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.145 | | | | routed register, ss 1.60 V 100 C |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.251 | | | | routed register, ff 1.95 V -40 C |
 
-The drawn core passes DRC in KLayout and Magic and LVS against its schematic with zero errors
-(28 devices, 9 ports, 4642 um2). Its picture is `doc/outphase_core.png`.
+The flow's corners are its own (see Register flow), so its rows sit in the tt column. The drawn
+core passes DRC in KLayout and Magic and LVS against its schematic with zero errors (28 devices,
+9 ports, 4642 um2). Its picture is `doc/outphase_core.png`.
 
-Budgets of the blocks, from the same run (extracted core):
+Budgets of the blocks, from the same run (extracted core, and the model for the average
+efficiency):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
@@ -72,61 +80,59 @@ Budgets of the blocks, from the same run (extracted core):
 | branch current at 90 deg over phi = 0, dr.current_a_pct (%) | 11.6 to 14.4 | | | | 25 or less |
 | vdd_pa power at 90 deg over phi = 0, dr.pa_ratio_pct (%) | 28.7 to 28.8 | | | | 20 or less (missed) |
 | drain efficiency at 60 deg, amam.de_60_pct (%) | 25.1 | 22.4 | 22.7 | 26.0 | 35 or more at tt (missed) |
+| average drain efficiency, model.avg_eff_pct (%) | 19.1 | 17.3 | 17.7 | 19.4 | 25 or more (missed) |
 | slowest stage-gate edge, amam.gate_edge_ps (ps) | 63.0 | 80.7 | 79.5 | 51.6 | 80 or less at ss_hot (missed by 0.7) |
-| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 2.7 | 6.0 | 6.5 | 1.2 | 1.4 or less at ss_hot (missed) |
+| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 2.7 | 6.0 | 6.6 | 1.2 | 1.4 or less at ss_hot (missed) |
 | vdd_drv power, pout.drv_mw (mW) | 10.8 | 8.4 | 8.0 | 13.7 | 10 at tt |
 | detector time constant, det.tau_ns (ns) | 12.8 | 18.3 | 14.7 | 9.9 | 15 or less (missed at ss_hot) |
-| detector reading at peak, det.dv_normal_0_mv (mV) | 53.8 | 42.5 | 45.3 | 63.9 | 50 or more (missed at ss) |
+| detector reading at peak, det.dv_normal_0_mv (mV) | 53.8 | 42.6 | 45.3 | 63.9 | 50 or more (missed at ss) |
 | single-branch output against normal, det_mode.a_only_level_db (dB) | -5.99 | -5.98 | -5.95 | -5.99 | -6 +- 1.5 (run fails otherwise) |
 | driver gate mean after power-up, start.gate_a_v (V) | 0.867 | 0.781 | 0.736 | 0.963 | vdd/2 +- 10 % (run fails otherwise) |
-| vb_det after power-up, start.vb_det_v (V) | 0.889 | 0.849 | 0.891 | 0.919 | 0.89 +- 10 % (run fails otherwise) |
+| vb_det after power-up, start.vb_det_v (V) | 0.889 | 0.849 | 0.892 | 0.919 | 0.89 +- 10 % (run fails otherwise) |
 
 The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`:
-the back-off figures in the note on the combiner's differential mode, the edges in the note on the
-stage-gate edges, and the detector in the note on its topology. pout runs without the register, so
-pout.pdc_mw leaves the register's idle draw out. tx measures the power of every supply with the
-register written to normal mode, and the project row dc_power_with_register holds tx.pdc_mw to the
-same 28 mW at tt (21.3 mW in the run above).
+the back-off figures and the average efficiency in the note on the combiner's differential mode,
+the edges in the note on the stage-gate edges, and the detector in the note on its topology. pout
+runs without the register, so pout.pdc_mw leaves the register's idle draw out. tx measures the power
+of every supply with the register written to normal mode, and the project row
+dc_power_with_register holds tx.pdc_mw to the same 28 mW at tt. It was 21.3 mW while the testbenches
+loaded tdo with 10 pF and 1 Mohm as a tester would. tdo now carries 50 fF, the input of the pad
+buffer that it drives on chip, as in the register flow's constraints, and tx.pdc_mw is 21.0 mW.
 
 Outside CI, `make crossings` ran the shortest testbench of each block at ff with 1.62 V and 70 C
-and with the passives against the transistors, and every row held (`doc/crossings.rst`).
-`make mismatch` ran amam over 30 fixed-seed samples at tt, with AM-AM of 0.88 dB and AM-PM of
-0.84 deg at worst (`doc/mismatch.rst`).
+and with the passives against the transistors, and every row held (`doc/crossings.rst`). Those runs
+were made before the model, logic and flow testbenches existed. `make mismatch` ran amam over 30
+fixed-seed samples at tt, with AM-AM of 0.88 dB and AM-PM of 0.84 deg at worst (`doc/mismatch.rst`).
 
 ### CPU time
 
 ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbench and corner,
-in seconds, as `python3 -m meas.cpu` printed it at the end of the last `.ci/run`, on a clean clone
-of commit 67e07b4 with eight runs sharing 8 cores. That run took 17.5 minutes of wall time, ended
-SIGNOFF OPEN and SIGNOFF PASS, and exited 0. The budget is 9,000 s over the whole run, with
-6,000 s as the aim and no run over 900 s.
+in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit c36cec0 on a
+clean clone, with eight runs sharing 8 cores. That run took 17.2 minutes of wall time. The budget
+is 9,000 s over the whole run, with 6,000 s as the aim and no run over 900 s.
 
 | Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | Samples | Faults | Sum |
 |---|---|---|---|---|---|---|---|---|---|
-| tx | outphase_tx | 100 ns | 60 | 52 | 51 | 68 | | | 230 |
-| pout | outphase_rf | 60 ns | 8 | 8 | 8 | 9 | | 19 | 52 |
-| amam | outphase_rf | 185 ns | 34 | 30 | 32 | 37 | | | 132 |
-| dr | outphase_rf | 106 ns, 4 ps step | | | | | 570 (30) | | 570 |
-| det | outphase_tx | 450 ns | 341 | 322 | 315 | 376 | | | 1354 |
-| det_backoff | outphase_rf | 450 ns | 63 | 52 | 53 | 78 | | | 247 |
-| det_mode | outphase_tx | 600 ns | 461 | 439 | 421 | 491 | | | 1813 |
-| start | outphase_tx | 580 ns | 337 | 322 | 308 | 399 | | | 1367 |
-| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | | | 3 |
-| core | outphase_core | 60 ns | 4 | 3 | 3 | 4 | | | 13 |
+| tx | outphase_tx | 100 ns | 56 | 55 | 51 | 65 | | | 228 |
+| pout | outphase_rf | 60 ns | 6 | 7 | 7 | 9 | | 58 | 86 |
+| amam | outphase_rf | 185 ns | 32 | 24 | 27 | 33 | | | 116 |
+| dr | outphase_rf | 106 ns, 4 ps step | | | | | 493 (30) | | 493 |
+| det | outphase_tx | 450 ns | 352 | 311 | 281 | 359 | | | 1302 |
+| det_backoff | outphase_rf | 450 ns | 65 | 55 | 51 | 64 | | | 235 |
+| det_mode | outphase_tx | 600 ns | 388 | 392 | 368 | 427 | | | 1575 |
+| start | outphase_tx | 580 ns | 304 | 315 | 294 | 349 | | | 1262 |
+| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | | | 4 |
+| model | outphase_rf | 2 x 185 ns, noise, ac | 50 | 45 | 53 | 51 | | | 199 |
+| core | outphase_core | 60 ns | 5 | 4 | 4 | 7 | | | 20 |
 
-The sum is 5,782 s over 70 runs, within the aim, and the longest run is det_mode at ff_cold with
-491 s. A second `.ci/run` on a clean clone of commit d1eb14a, with the same circuits and
-testbenches, took 6,393 s, with 492 s for the longest run, so the sum varies by about 10 % with the
-load on the machine. The work-tree run that made the figures above, which shared the cores with the crossing
-runs, took 6,953 s. The first landing's run took about 16,300 s. The register is still most of
-the cost of det, det_mode and start. Before the drawn core was simulated from the project's own
-extraction with merged fingers, signoff's own extraction (one device a finger) made the core
-testbench 62 s at tt, against 4.6 s now (`doc/extracted_core_cost.rst`).
-
-Each row's figure at each corner in the clean-clone run agrees with the one above within 0.02 dB,
-0.01 deg, 0.02 percentage points, 0.01 mW or 0.01 ns. Magic
-numbers the extracted capacitors differently from build to build, which changes ngspice's matrix
-order and so the last digits.
+The sum is 5,520 s over 78 runs, within the aim, and the longest run is det_mode at ff_cold with
+427 s. logic and flow run no ngspice, so `meas.cpu` lists them as not counted. The flow took about
+2 minutes of wall time on one thread in `signoff sim`, and logic a few seconds. Earlier runs of the
+same testbenches without the model varied by about 10 % with the load on the machine (5,782 and
+6,393 s). The register is still most of the cost of det, det_mode and start. Before the drawn core
+was simulated from the project's own extraction with merged fingers, signoff's own extraction (one
+device a finger) made the core testbench 62 s at tt, against 4.6 s now
+(`doc/extracted_core_cost.rst`).
 
 ## Ports, modes and register protocol
 
@@ -172,7 +178,8 @@ KLayout DRC markers and the slew, capacitance and fanout violations at either co
 slack is the worse of its setup and hold slack (recovery and removal included). A `check_setup`
 warning fails the run, because an endpoint without constraints would have no slack. The figures
 below are from `signoff sim signoff/outphase.toml flow --corner tt` on commit 2f97d52 in the work
-tree, which took 2.3 minutes of wall time on one thread.
+tree, which took 2.3 minutes of wall time on one thread. The `.ci/run` of commit c36cec0 gave the
+same figures.
 
 | Figure | Value |
 |---|---|
@@ -220,7 +227,9 @@ netlist's counts apart. A missing tool, a failed compile or a testbench that end
 fails the run. In `signoff sim signoff/outphase.toml logic --corner tt` on commit 4a91f12, both counts
 were 0 on each netlist over 62,157 comparisons. The planted fault `tests/faults/reg_update_shifts.patch`
 lets an update edge shift as well. signoff's fault check, run on the same commit from a configuration
-that holds only this testbench and the fault, caught it with 9,281 failures on each netlist.
+that holds only this testbench and the fault, caught it with 9,281 failures on each netlist. In the
+`.ci/run` of commit c36cec0 both counts were again 0, and the fault check of the whole configuration
+caught the fault.
 
 ## Tools
 

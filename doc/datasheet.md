@@ -9,7 +9,7 @@ drives one analog test pin, and a two-bit test register selects the operating mo
 
 ## Features
 
-- Peak output of 5.7 dBm or more into 50 ohm at every corner, with the core drawn and extracted
+- Peak output of 5.69 dBm or more into 50 ohm at every corner, with the core drawn and extracted
 - Drain efficiency of about 50 % at peak output
 - Output amplitude that follows cos(phi) within 0.75 dB from 0 to 70 deg, with less than 3 deg of AM-PM
 - Uncompensated series-transformer combiner (a lumped model with Q = 10, outside the drawn core)
@@ -94,6 +94,50 @@ test-pin time constants after a change of mode or phi.
 ## Electrical characteristics
 
 <!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->
+
+Figures of the `.ci/run` of commit c36cec0 on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold and ff_cold.
+
+| Characteristic | Min | Typ | Max | Unit | Figure | Source |
+|---|---|---|---|---|---|---|
+| Peak output power at phi = 0 | 5.69 | 6.91 | 8 | dBm | pout.peak_dbm | extracted core |
+| Peak output power, core alone with the combiner | 5.75 | 6.96 | 8.05 | dBm | core.peak_dbm | extracted core |
+| Drain efficiency at phi = 0 | 49.6 | 50.1 | 50.8 | % | pout.de_pct | extracted core |
+| Drain efficiency at phi = 35 deg | 41.5 | 43.4 | 43.6 | % | amam.de_35_pct | extracted core |
+| Drain efficiency at phi = 60 deg | 22.4 | 25.1 | 26 | % | amam.de_60_pct | extracted core |
+| vdd_pa power at phi = 0 | 7.38 | 9.8 | 12.6 | mW | pout.pa_mw | extracted core |
+| vdd_drv power | 7.99 | 10.8 | 13.7 | mW | pout.drv_mw | extracted core |
+| vdd_a power | 0.278 | 0.471 | 0.752 | mW | pout.analog_mw | extracted core |
+| DC power from every supply at phi = 0, register in normal mode | 15.7 | 21 | 27.1 | mW | tx.pdc_mw | extracted core |
+| AM-AM against cos(phi), worst of 35 to 70 deg | 0.236 | 0.382 | 0.735 | dB | amam.err_db | extracted core |
+| AM-PM against phi = 0, worst of 35 to 70 deg | 0.125 | 0.761 | 2.85 | deg | amam.pm_deg | extracted core |
+| Second harmonic at rfout, phi = 0 deg | -34.9 | -33.3 | -24.5 | dBc | amam.h2_0_dbc | extracted core |
+| Second harmonic at rfout, phi = 35 deg | -42.9 | -40.5 | -33.1 | dBc | amam.h2_35_dbc | extracted core |
+| Second harmonic at rfout, phi = 50 deg | -45.8 | -41.5 | -33.1 | dBc | amam.h2_50_dbc | extracted core |
+| Second harmonic at rfout, phi = 60 deg | -35.4 | -32.5 | -23.7 | dBc | amam.h2_60_dbc | extracted core |
+| Second harmonic at rfout, phi = 70 deg | -28.1 | -25.6 | -16.8 | dBc | amam.h2_70_dbc | extracted core |
+| Third harmonic at rfout, phi = 0 deg | -18.9 | -17.9 | -17.1 | dBc | amam.h3_0_dbc | extracted core |
+| Third harmonic at rfout, phi = 35 deg | -25.8 | -25.7 | -25 | dBc | amam.h3_35_dbc | extracted core |
+| Third harmonic at rfout, phi = 50 deg | -15.1 | -14.7 | -14.2 | dBc | amam.h3_50_dbc | extracted core |
+| Third harmonic at rfout, phi = 60 deg | -12.1 | -11.5 | -10.9 | dBc | amam.h3_60_dbc | extracted core |
+| Third harmonic at rfout, phi = 70 deg | -10.3 | -9.64 | -8.95 | dBc | amam.h3_70_dbc | extracted core |
+| Output at reset (both off) against peak | -166 | -158 | -147 | dB | tx.off_db | extracted core |
+| Single-branch output against normal mode at phi = 0 | -5.99 | -5.99 | -5.95 | dB | det_mode.a_only_level_db | extracted core |
+| Test-pin reading error, normal mode, phi = 0 and 35 deg | 0.108 | 0.31 | 0.653 | dB | det.err_db | extracted core |
+| Test-pin reading error, normal mode, phi = 50 and 60 deg | 0.109 | 0.109 | 0.523 | dB | det_backoff.err_db | extracted core |
+| Test-pin reading error, single-branch modes | 0.184 | 0.311 | 0.653 | dB | det_mode.err_db | extracted core |
+| Test-pin reading dV at peak output | 42.6 | 53.8 | 63.9 | mV | det.dv_normal_0_mv | extracted core |
+| Test-pin level with both branches off | 0.878 | 0.926 | 0.967 | V | det.zero_v | extracted core |
+| Test-pin time constant into 10 pF and 1 Mohm | 9.87 | 12.8 | 18.3 | ns | det.tau_ns | extracted core |
+| Start-up and mode-change settling, worst case | 47.8 | 72.9 | 108 | ns | start.settle_ns | extracted core |
+| Phase margin of each driver's self-bias loop | 74.6 | 78.4 | 85.9 | deg | stab.pm_deg | extracted core |
+| Model peak output against transistors | 0.00251 | 0.00312 | 0.00541 | dB | model.peak_err_db | model and extracted core |
+| Model AM-AM against transistors, worst | 0.00369 | 0.0165 | 0.029 | dB | model.amam_err_db | model and extracted core |
+| Model AM-PM against transistors, worst | 0.16 | 0.289 | 0.633 | deg | model.pm_err_deg | model and extracted core |
+| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 17.3 | 19.1 | 19.4 | % | model.avg_eff_pct | model |
+| Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.7 | -46.7 | -43.5 | dBc | model.acp_dbc | model |
+| Driver jitter used by the model, from .noise | 65.4 | 109 | 181 | fs | model.jitter_fs | model, estimate |
+| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 32.9 | 41.8 | 57 | dB | dr.range_db | extracted core, mismatch |
+
 <!-- end of characteristics -->
 
 The harmonics are given against the fundamental at rfout. The fundamental falls as cos(phi) while
@@ -101,6 +145,9 @@ the third harmonic of the two branches adds in phase near 60 deg, so the filter 
 sized for the third harmonic at back-off (about −10 dBc at 70 deg) and not only at peak output.
 
 ## Curves
+
+The curves below and the table above are written by `doc/plot_datasheet.py` from the records of
+the same run (`make datasheet`).
 
 Output power and drain efficiency against phi. The lines are the model at each corner, and the dots
 are the transistor runs of pout and amam.
@@ -144,6 +191,29 @@ efficiency is the mean output power over the mean vdd_pa power. The adjacent-cha
 larger of the two channels at ±1 MHz against the wanted channel, each 1 MHz wide. The clip of the
 record alone gives −48.4 dBc (model.acp_clip_dbc), and the transmitter's AM-AM, AM-PM and jitter
 raise it to the figure in the table.
+
+## Test register
+
+The register is synthesised to sky130_fd_sc_hd. Its self-checking testbench (`tests/logic/`) runs
+in Icarus Verilog on the RTL and on the synthesised netlist with the kit's functional cell models.
+It compares en_a, en_b and tdo with a reference model of the protocol at every tck period of 20 ns,
+over directed writes of every mode, back-to-back writes, interrupted writes and 20,000 cycles from a
+fixed seed, and counts the outputs that are x or z after a reset from each of its 16 states and
+from power-up. The stock OpenROAD flow places and routes it on sky130hd with a 20 ns tck, a 5 %
+early and late derate, and the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, −40 C) libraries.
+The figures below are from the same `.ci/run` as the table above.
+
+| Figure | Value |
+|---|---|
+| Comparisons on each netlist, logic.checks_rtl and logic.checks_gates | 62,157 |
+| Mismatches against the model, logic.failures | 0 |
+| Outputs unknown after reset, logic.unknown_outputs | 0 |
+| Routing, DRC, antenna and electrical violations, flow.violations | 0 |
+| Worst slack at the slow corner (removal of rst_n), flow.slack_slow_ns | 0.145 ns |
+| Worst slack at the fast corner (hold), flow.slack_fast_ns | 0.251 ns |
+| Setup slack at the slow corner, flow.setup_slow_ns | 13.4 ns |
+| Cells, including 14 tap cells, flow.cells | 31 |
+| Cell area, flow.area_um2 | 245 um2 |
 
 ## Sources of the figures
 
