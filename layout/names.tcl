@@ -29,11 +29,16 @@ foreach line [expr {$unique ? [split $text \n] : {}}] {
     }
 }
 
+# the kit draws threshold mismatch as 1/sqrt(l w mult), and M= alone gives merged fingers one
+# finger's sigma, so each merged device carries mult equal to its M
 set lines {}
 foreach line [split $text \n] {
     set out {}
     foreach word [split $line " "] {
         lappend out [expr {[dict exists $names $word] ? [dict get $names $word] : $word}]
+    }
+    if {[string match {X*} $line] && [regexp { M=([0-9]+)$} $line -> count]} {
+        lappend out mult=$count
     }
     lappend lines [join $out " "]
 }
