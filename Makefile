@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff table datasheet crossings mismatch flow clean
+.PHONY: all test signoff table datasheet crossings mismatch spread flow clean
 
 all: $(NETLISTS) build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
@@ -41,6 +41,14 @@ mismatch: all
 	mkdir -p build
 	signoff sim benches/mismatch.toml amam --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
+
+# outside ci: each driver and stage device's share of the delay spread between the branches at
+# ss_cold_low, a threshold or value step on one device of branch a at a time; doc/delay_spread.rst
+# keeps the table of the last run
+spread: all
+	mkdir -p build
+	signoff sim benches/spread.toml spread --corner ss_cold_low -j $(JOBS) --out build/spread > build/spread.log 2>&1; \
+		status=$$?; cat build/spread.log; cat build/spread/spec/spread/ss_cold_low/spread.txt || status=1; exit $$status
 
 # the register's OpenROAD flow by hand, as the flow testbench runs it in ci
 flow:
