@@ -9,20 +9,23 @@ HARMONICS = (1, 3, 5, 7, 9)
 PORTS = ("pa_a", "pa_b")
 OUTPUT = "rfout"
 REQUIRED = ("f0", "vdd", "on_resistance", "edge", "loss_mw", "gain_a", "gain_b", "phase_a", "phase_b")
+BALANCE = {"imbalance": 0.0, "skew": 0.0}
 
 
 class Branch:
     """A limiter followed by its on-resistance.
 
-    Its fundamental is g(phi) * 2 vdd / pi, turned by sign * phi + theta(phi), where g and theta
-    are polynomials in phi (radians, lowest order first). Harmonic n of the trapezoid follows
-    with 1 / n and the edge's sinc.
+    Its fundamental is scale * g(phi) * 2 vdd / pi, turned by sign * phi + theta(phi) and delayed
+    by `delay`, where g and theta are polynomials in phi (radians, lowest order first). Harmonic n
+    of the trapezoid follows with 1 / n and the edge's sinc.
     """
 
-    def __init__(self, sign, gain, phase):
+    def __init__(self, sign, gain, phase, scale=1.0, delay=0.0):
         self.sign = sign
         self.gain = np.asarray(gain, float)
         self.phase = np.asarray(phase, float)
+        self.scale = scale
+        self.delay = delay
 
     def fundamental(self, phi):
         phi = np.asarray(phi, float)
@@ -32,19 +35,26 @@ class Branch:
         """Harmonic `harmonic` of the branch's limiter output, as a phasor in volts."""
         gain, phase = self.fundamental(phi)
         shape = np.sinc(harmonic * f0 * edge) / np.sinc(f0 * edge)
-        angle = harmonic * (self.sign * np.asarray(phi, float) + phase + extra)
-        return gain * 2 * vdd / (harmonic * math.pi) * shape * np.exp(1j * angle)
+        angle = harmonic * (self.sign * np.asarray(phi, float) + phase + extra - 2 * math.pi * f0 * self.delay)
+        return self.scale * gain * 2 * vdd / (harmonic * math.pi) * shape * np.exp(1j * angle)
 
 
 class Transmitter:
-    """Two branches into the combiner network, loaded by 50 ohm."""
+    """Two branches into the combiner network, loaded by 50 ohm.
+
+    The imbalance e and skew s set branch A's amplitude to 1 + e/2 and branch B's to 1 - e/2 of
+    their fitted values, and delay A by s/2 and B by -s/2.
+    """
 
     def __init__(self, network, parameters):
+        self.network = network
         self.parameters = checked(parameters)
         p = self.parameters
         self.f0, self.vdd, self.edge = p["f0"], p["vdd"], p["edge"]
         self.loss_mw = p["loss_mw"]
-        self.branches = (Branch(1, p["gain_a"], p["phase_a"]), Branch(-1, p["gain_b"], p["phase_b"]))
+        imbalance, skew = p["imbalance"], p["skew"]
+        self.branches = (Branch(1, p["gain_a"], p["phase_a"], 1 + imbalance / 2, skew / 2),
+                         Branch(-1, p["gain_b"], p["phase_b"], 1 - imbalance / 2, -skew / 2))
         self.transfer, self.currents = {}, {}
         for harmonic in HARMONICS:
             voltages, currents = network.solve(harmonic * self.f0, PORTS, p["on_resistance"], harmonic)
@@ -77,6 +87,14 @@ class Transmitter:
         """vdd_pa power: the limiters' power plus the stages' own switching loss."""
         return self.network_mw(phi) + self.loss_mw
 
+    def null_db(self):
+        """Output at phi = 90 deg against phi = 0, in dB."""
+        return 20 * math.log10(abs(self.output(math.pi / 2)) / abs(self.output(0.0)))
+
+    def imbalanced(self, imbalance, skew):
+        """The same transmitter with the given imbalance and skew (seconds) between its branches."""
+        return Transmitter(self.network, {**self.parameters, "imbalance": imbalance, "skew": skew})
+
     def sweep(self, angles_deg):
         """(AM-AM in dB against cos(phi), AM-PM in degrees against phi = 0) at each angle."""
         phi = np.radians(np.asarray(angles_deg, float))
@@ -103,9 +121,21 @@ def checked(parameters):
         if value.size == 0 or not np.all(np.isfinite(value)):
             raise ModelError(f"parameter {key} is not finite ({parameters[key]!r})")
         result[key] = value if key.startswith(("gain", "phase")) else float(value)
+    for key, default in BALANCE.items():
+        value = parameters.get(key, default)
+        try:
+            result[key] = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"parameter {key} is not a number ({value!r})") from None
+        if not math.isfinite(result[key]):
+            raise ModelError(f"parameter {key} is not finite ({value!r})")
     for key in ("f0", "vdd", "on_resistance"):
         if not result[key] > 0:
             raise ModelError(f"parameter {key} must be positive, not {result[key]}")
     if not 0 <= result["edge"] * result["f0"] < 1 / 3:
         raise ModelError(f"edge of {result['edge']} s does not fit a period")
+    if not abs(result["imbalance"]) < 2:
+        raise ModelError(f"an imbalance of {result['imbalance']} leaves a branch without gain")
+    if not abs(result["skew"] * result["f0"]) < 0.5:
+        raise ModelError(f"a skew of {result['skew']} s is more than half a period")
     return result

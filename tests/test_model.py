@@ -86,6 +86,23 @@ def test_amplitude_imbalance_turns_the_phase(imbalance):
     assert ampm == pytest.approx(expected, abs=1e-9)
 
 
+@pytest.mark.parametrize("imbalance", [0.04, -0.01])
+def test_gain_imbalance_alone_sets_the_null(imbalance):
+    model = transmitter(imbalance=imbalance)
+    assert model.null_db() == pytest.approx(20 * math.log10(abs(imbalance) / 2), abs=1e-6)
+    assert transmitter().null_db() < -200
+
+
+@pytest.mark.parametrize("skew", [2e-12, -0.5e-12])
+def test_skew_delays_branch_a_against_branch_b(skew):
+    model = transmitter(skew=skew)
+    a, b = model.sources(0.0, 1)
+    assert np.angle(a / b) == pytest.approx(-2 * math.pi * F0 * skew, abs=1e-12)
+    a3, b3 = model.sources(0.0, 3)
+    assert np.angle(a3 / b3) == pytest.approx(-6 * math.pi * F0 * skew, abs=1e-12)
+    assert model.null_db() == pytest.approx(20 * math.log10(math.tan(math.pi * F0 * abs(skew))), abs=1e-6)
+
+
 def test_branch_phase_that_moves_with_phi_gives_am_pm():
     # a common delay that grows with phi turns the output by the same angle
     model = transmitter(phase_a=[0.3, 0.0, 0.02], phase_b=[0.3, 0.0, 0.02])
@@ -123,7 +140,8 @@ def test_garbled_combiner_fails(line):
 
 
 @pytest.mark.parametrize("change", [{"gain_a": None}, {"vdd": "1.8V"}, {"on_resistance": float("nan")},
-                                    {"phase_b": []}, {"edge": 1e-9}, {"vdd": -1.0}])
+                                    {"phase_b": []}, {"edge": 1e-9}, {"vdd": -1.0}, {"imbalance": "2 %"},
+                                    {"imbalance": 2.5}, {"skew": float("inf")}, {"skew": 1e-9}])
 def test_missing_or_garbled_parameter_fails(change):
     table = parameters()
     for key, value in change.items():
@@ -223,3 +241,4 @@ def test_analysis_time_must_be_logged():
     assert analysis_seconds("x\nTotal analysis time (seconds) = 2.5\nTotal analysis time (seconds) = 1\n", "a") == 3.5
     with pytest.raises(MeasureError):
         analysis_seconds("no time here", "a")
+
