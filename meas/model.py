@@ -24,12 +24,15 @@ BRANCH_DECK = "benches/model.sp"
 SWEEP_DECK = "benches/amam.sp"
 AC_DECK = "benches/model_ac.sp"
 NOISE_DECK = "benches/model_noise.sp"
+MISMATCH_DECK = "benches/model_mismatch.sp"
+MISMATCH_SEEDS = tuple(range(1, 10))
 BRANCH_ANGLES = {1: 10, 2: 25, 3: 45, 4: 65, 5: 80}
 BRANCHES = {"a": 1, "b": -1}
 STAGE_CURRENT = "l.xdut.xcomb.lh{branch}#branch"
 BRANCH_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(xdut.pa_a)", "v(xdut.pa_b)", STAGE_CURRENT.format(branch="a"),
                   STAGE_CURRENT.format(branch="b"), "drain_a", "drain_b", "v(vdd_pa)", "i(vpa)"]
 SWEEP_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(vdd_pa)", "i(vpa)"]
+MISMATCH_COLUMNS = ["v(xdut.pa_a)", "v(xdut.pa_b)", STAGE_CURRENT.format(branch="a"), STAGE_CURRENT.format(branch="b")]
 NOISE_BAND_HZ = (10e3, 20e9)
 RECORD_SAMPLES = 2 ** 18
 PAPR_DB = 8.0
@@ -126,6 +129,101 @@ def fit(rows):
     return parameters, points
 
 
+def sample_header(text, seed):
+    """signoff's header for a corner without samples, with the kit's mismatch switched on and the
+    seed set to `seed`."""
+    text, switched = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?im)^(\.option\b.*?\bseed\s*=\s*)\d+\b", rf"\g<1>{int(seed)}", text)
+    if switched != 1 or seeded != 1:
+        raise MeasureError("the header does not hold one .param MC_MM_SWITCH=0 and one .option seed, "
+                           "so no mismatch sample can be made from it")
+    return text
+
+
+def branch_sources(data, on, wires):
+    """Each branch's source phasor (stage output plus its on-resistance drop) over the last window
+    of a record, once settled."""
+    t = data["time"]
+    result = {}
+    for branch in BRANCHES:
+        volts = data[f"v(xdut.pa_{branch})"]
+        amps = data[STAGE_CURRENT.format(branch=branch)] + wires[f"pa_{branch}"] * np.gradient(volts, t)
+        result[branch] = settled_phasor(t, volts + on * amps, t[-1])
+    return result
+
+
+def imbalance(sample, reference, f0=F0):
+    """Branch A against branch B in a sample, less the same in the reference: the amplitude
+    difference over the mean amplitude, and A's delay less B's in seconds."""
+    try:
+        values = [complex(sources[branch]) for sources in (sample, reference) for branch in BRANCHES]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("a branch source is missing or is not a phasor") from None
+    if not all(math.isfinite(abs(value)) and abs(value) > 0 for value in values):
+        raise MeasureError("a branch source is zero or not finite")
+    sample_a, sample_b, reference_a, reference_b = values
+    ratio = (sample_a / sample_b) / (reference_a / reference_b)
+    return 2 * (abs(ratio) - 1) / (abs(ratio) + 1), -np.angle(ratio) / (2 * math.pi * f0)
+
+
+def median_and_worst(nulls_db):
+    """Indices of the median sample and of the worst (the highest null at phi = 90 deg)."""
+    try:
+        values = np.asarray(nulls_db, float)
+    except (TypeError, ValueError):
+        raise MeasureError("the samples' nulls are not numbers") from None
+    if values.ndim != 1 or len(values) < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"the median and worst need three or more finite nulls, not {nulls_db!r}")
+    order = np.argsort(values, kind="stable")
+    return int(order[len(values) // 2]), int(order[-1])
+
+
+def power_errors(model_mw, transistor_mw):
+    """The model's power against the transistors' at each angle, in %, and the signed worst."""
+    if not model_mw or set(model_mw) != set(transistor_mw):
+        raise MeasureError(f"the model gives power at {sorted(model_mw)} deg and the transistors at "
+                           f"{sorted(transistor_mw)} deg")
+    errors = {}
+    for angle in transistor_mw:
+        try:
+            model_value, transistor_value = float(model_mw[angle]), float(transistor_mw[angle])
+        except (TypeError, ValueError):
+            raise MeasureError(f"the power at {angle} deg is not a number") from None
+        if not (math.isfinite(model_value) and transistor_value > 0 and math.isfinite(transistor_value)):
+            raise MeasureError(f"no power to compare at {angle} deg ({model_value} and {transistor_value} mW)")
+        errors[angle] = 100 * (model_value / transistor_value - 1)
+    return errors, max(errors.values(), key=abs)
+
+
+def mismatch_runs(folder, header, cells_path, on, wires):
+    """The nominal transmitter and each fixed-seed mismatch sample at phi = 0: each sample's
+    imbalance and skew against the nominal, and the analysis time of the runs."""
+    text = open(header, encoding="utf-8").read()
+    seconds, sources = 0.0, {}
+    for seed in (None, *MISMATCH_SEEDS):
+        name = "model_mismatch_nominal" if seed is None else f"model_mismatch_{seed}"
+        path = header
+        if seed is not None:
+            path = os.path.join(folder, f"{name}_header.spice")
+            with open(path, "w", encoding="utf-8") as handle:
+                handle.write(sample_header(text, seed))
+        deck, cells = netlist.compose(MISMATCH_DECK, path, cells_path)
+        logged = netlist.simulate(netlist.fill(deck, cells, {"record": f"{name}.dat"}), folder, name, f"{name}.log")
+        seconds += analysis_seconds(logged, name)
+        data = record.read(record.locate(f"{name}.dat", folder), MISMATCH_COLUMNS)
+        sources[seed] = branch_sources(data, on, wires)
+    return drawn([imbalance(sources[seed], sources[None]) for seed in MISMATCH_SEEDS]), seconds
+
+
+def drawn(offsets):
+    """The samples' (imbalance, skew), failing if one repeats another or the nominal, because its
+    seed or the mismatch switch then never reached the kit's draws."""
+    offsets = [tuple(map(float, offset)) for offset in offsets]
+    if len(set(offsets)) < len(offsets) or (0.0, 0.0) in offsets:
+        raise MeasureError("a mismatch sample repeats another or the nominal")
+    return offsets
+
+
 def noise_jitter(folder, data, table):
     """Each driver's rms jitter: its inverter output's noise from .noise over the band, over the
     slope of that node at its crossings in the branch run at the first angle."""
@@ -179,6 +277,13 @@ def main():
     transmitter = Transmitter(network, parameters)
     jitter = noise_jitter(folder, branch_data, branch_table)
 
+    # branch imbalance of the mismatch samples, each judged by the null it gives the model
+    offsets, mismatch_seconds = mismatch_runs(folder, header, cells_path, parameters["on_resistance"], wires)
+    seconds += mismatch_seconds
+    samples = [transmitter.imbalanced(*offset) for offset in offsets]
+    nulls = [sample.null_db() for sample in samples]
+    median, worst_sample = median_and_worst(nulls)
+
     # the transistor transmitter: peak at phi = 0 and its sweep
     sweep, table = load("amam", SWEEP_COLUMNS)
     amplitude, phase, pa_mw = {}, {}, {}
@@ -208,6 +313,12 @@ def main():
         phase_noise.append(generator.standard_normal(len(phi)) * math.sqrt(density * envelope.RATE_HZ / 2))
     out = transmitter.output(phi, jitter=phase_noise) * np.exp(1j * carrier)
     average = 100 * np.mean(transmitter.output_mw(phi)) / np.mean(transmitter.supply_mw(phi))
+    acp = {kind: envelope.adjacent_dbc(samples[index].output(phi, jitter=phase_noise) * np.exp(1j * carrier))
+           for kind, index in (("median", median), ("worst", worst_sample))}
+
+    # vdd_pa power against the transistor sweep
+    model_pa_mw = {angle: float(transmitter.supply_mw(math.radians(angle))) for angle in SWEEP_ANGLES.values()}
+    pa_err, pa_worst = power_errors(model_pa_mw, pa_mw)
 
     figure("peak_err_db", abs(10 * math.log10(model_peak_mw / peak_mw)))
     figure("peak_diff_db", 10 * math.log10(model_peak_mw / peak_mw))
@@ -227,6 +338,24 @@ def main():
     figure("avg_eff_pct", average)
     figure("papr_db", envelope.papr_db(level))
     figure("acp_dbc", envelope.adjacent_dbc(out))
+    figure("null_db", transmitter.null_db())
+    for kind, index in (("median", median), ("worst", worst_sample)):
+        figure(f"acp_{kind}_dbc", acp[kind])
+        figure(f"null_{kind}_db", nulls[index])
+        figure(f"imbalance_{kind}_pct", 100 * offsets[index][0])
+        figure(f"skew_{kind}_ps", 1e12 * offsets[index][1])
+        figure(f"seed_{kind}", MISMATCH_SEEDS[index])
+    figure("mismatch_samples", len(offsets))
+    spread = np.std(np.array(offsets), axis=0, ddof=1)
+    figure("imbalance_sigma_pct", 100 * spread[0])
+    figure("skew_sigma_ps", 1e12 * spread[1])
+    figure("mismatch_cpu_s", mismatch_seconds)
+    figure("pa_err_pct", abs(pa_worst))
+    figure("pa_err_signed_pct", pa_worst)
+    for angle in SWEEP_ANGLES.values():
+        figure(f"pa_{angle}_mw", model_pa_mw[angle])
+        figure(f"transistor_pa_{angle}_mw", pa_mw[angle])
+        figure(f"pa_err_{angle}_pct", pa_err[angle])
     figure("acp_clip_dbc", envelope.adjacent_dbc(level * np.exp(1j * carrier)))
     figure("channel_spacing_mhz", envelope.SPACING_HZ / 1e6)
     figure("channel_bandwidth_mhz", envelope.CHANNEL_HZ / 1e6)
@@ -246,7 +375,8 @@ def main():
         for angle, g, theta in zip(BRANCH_ANGLES.values(), gain, phase_points):
             figure(f"gain_{branch}_{angle}", g)
             figure(f"phase_{branch}_{angle}_deg", math.degrees(theta))
-    write_parameters(folder, parameters, mim, detector)
+    write_parameters(folder, parameters, mim, detector,
+                     [[seed, *offset, null] for seed, offset, null in zip(MISMATCH_SEEDS, offsets, nulls)])
     figure("cpu_s", seconds)
 
 
@@ -257,11 +387,13 @@ def analysis_seconds(logged, name):
     return sum(float(value) for value in found)
 
 
-def write_parameters(folder, parameters, mim, detector):
-    """The fitted parameters and network values, for the datasheet's curves."""
+def write_parameters(folder, parameters, mim, detector, samples=()):
+    """The fitted parameters and network values, for the datasheet's curves, with each mismatch
+    sample's seed, imbalance, skew (s) and null (dB)."""
     table = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in parameters.items()}
     table["mim_farad"] = [[w, l, farad] for (w, l), farad in mim.items()]
     table["detector_siemens"] = {str(n): [y.real, y.imag] for n, y in detector.items()}
+    table["mismatch_samples"] = [list(map(float, sample)) for sample in samples]
     with open(os.path.join(folder, "model_parameters.json"), "w", encoding="utf-8") as handle:
         json.dump(table, handle, indent=1)
 
@@ -272,6 +404,7 @@ def rebuilt(folder):
         table = json.load(open(os.path.join(folder, "model_parameters.json"), encoding="utf-8"))
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read the model's parameters in {folder}: {error}") from None
+    table.pop("mismatch_samples", None)
     mim = {(w, l): farad for w, l, farad in table.pop("mim_farad")}
     detector = {int(n): complex(*value) for n, value in table.pop("detector_siemens").items()}
     comb_text = open(COMBINER, encoding="utf-8").read()

@@ -242,3 +242,142 @@ def test_analysis_time_must_be_logged():
     with pytest.raises(MeasureError):
         analysis_seconds("no time here", "a")
 
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=1 reltol=1e-4
+.temp 27
+"""
+
+
+def test_sample_header_switches_mismatch_on_with_its_seed():
+    from meas.model import sample_header
+    text = sample_header(HEADER, 17)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".option seed=17 reltol=1e-4\n" in text
+    assert text.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=17", "seed=1") == HEADER
+
+
+@pytest.mark.parametrize("header", [HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+                                    HEADER.replace(".param MC_MM_SWITCH=0\n", ""),
+                                    HEADER.replace("seed=1 ", ""), ""])
+def test_sample_header_from_an_unexpected_header_fails(header):
+    from meas import MeasureError
+    from meas.model import sample_header
+    with pytest.raises(MeasureError):
+        sample_header(header, 3)
+
+
+def offset_sources(reference, imbalance, skew):
+    delay = {"a": skew / 2, "b": -skew / 2}
+    scale = {"a": 1 + imbalance / 2, "b": 1 - imbalance / 2}
+    return {branch: reference[branch] * scale[branch] * np.exp(-2j * math.pi * F0 * delay[branch])
+            for branch in "ab"}
+
+
+@pytest.mark.parametrize("imbalance, skew", [(0.03, 1.5e-12), (-0.03, -1.5e-12), (0.0, 0.4e-12), (0.01, 0.0)])
+def test_imbalance_of_a_sample_against_the_reference(imbalance, skew):
+    from meas.model import imbalance as measure
+    reference = {"a": 1.146 * np.exp(0.37j), "b": 1.139 * np.exp(-0.02j)}
+    found = measure(offset_sources(reference, imbalance, skew), reference, F0)
+    assert found[0] == pytest.approx(imbalance, abs=1e-12)
+    assert found[1] == pytest.approx(skew, abs=1e-18)
+    swapped = measure(reference, offset_sources(reference, imbalance, skew), F0)
+    assert swapped[0] == pytest.approx(-imbalance, abs=1e-12)
+    assert swapped[1] == pytest.approx(-skew, abs=1e-18)
+
+
+@pytest.mark.parametrize("sample", [{"a": 1.0}, {"a": 1.0, "b": 0.0}, {"a": 1.0, "b": complex("nan")},
+                                    {"a": "1.0j", "b": None}, None])
+def test_imbalance_of_a_missing_or_garbled_source_fails(sample):
+    from meas import MeasureError
+    from meas.model import imbalance as measure
+    with pytest.raises(MeasureError):
+        measure(sample, {"a": 1.0, "b": 1.0}, F0)
+
+
+def test_imbalance_measured_model_gives_its_null():
+    from meas.model import imbalance as measure
+    model = transmitter()
+    reference = dict(zip("ab", model.sources(0.0, 1)))
+    skewed = model.imbalanced(0.02, 3e-12)
+    sample = dict(zip("ab", skewed.sources(0.0, 1)))
+    assert measure(sample, reference, F0) == pytest.approx((0.02, 3e-12), rel=1e-9)
+
+
+def test_samples_that_repeat_or_match_the_nominal_fail():
+    from meas import MeasureError
+    from meas.model import drawn
+    assert drawn([(1e-3, -2e-12), (-4e-4, 1e-12)]) == [(1e-3, -2e-12), (-4e-4, 1e-12)]
+    for offsets in ([(1e-3, -2e-12), (1e-3, -2e-12)], [(1e-3, -2e-12), (0.0, -0.0)]):
+        with pytest.raises(MeasureError):
+            drawn(offsets)
+
+
+def test_median_and_worst_sample_by_the_null():
+    from meas.model import median_and_worst
+    assert median_and_worst([-50.0, -38.0, -61.0]) == (0, 1)
+    assert median_and_worst([-61.0, -38.0, -50.0]) == (2, 1)
+    assert median_and_worst([-38.0, -50.0, -61.0, -44.0, -55.0]) == (1, 0)
+    assert median_and_worst([-55.0, -44.0, -61.0, -50.0, -38.0]) == (3, 4)
+
+
+@pytest.mark.parametrize("nulls", [[-50.0, -40.0], [-50.0, float("nan"), -40.0], ["x", "y", "z"],
+                                   [[-50.0, -40.0, -45.0]], []])
+def test_median_and_worst_of_too_few_or_garbled_nulls_fails(nulls):
+    from meas import MeasureError
+    from meas.model import median_and_worst
+    with pytest.raises(MeasureError):
+        median_and_worst(nulls)
+
+
+def test_branch_sources_add_the_on_resistance_drop():
+    from meas.model import STAGE_CURRENT, branch_sources
+    t = np.arange(0, 36e-9, 2e-12)
+    omega = 2 * math.pi * F0
+    on, wires = 11.0, {"pa_a": 30e-15, "pa_b": 50e-15}
+    stage = {"a": 0.9 * np.exp(0.4j), "b": 0.8 * np.exp(-0.3j)}
+    load = {"a": 4e-3 * np.exp(-0.2j), "b": 5e-3 * np.exp(0.9j)}
+    data = {"time": t}
+    for branch in "ab":
+        data[f"v(xdut.pa_{branch})"] = 0.9 + np.real(stage[branch] * np.exp(1j * omega * t))
+        data[STAGE_CURRENT.format(branch=branch)] = np.real(load[branch] * np.exp(1j * omega * t))
+    found = branch_sources(data, on, wires)
+    for branch in "ab":
+        expected = stage[branch] + on * (load[branch] + 1j * omega * wires[f"pa_{branch}"] * stage[branch])
+        assert found[branch] == pytest.approx(expected, rel=1e-4)
+
+
+def test_branch_sources_of_an_unsettled_record_fail():
+    from meas import Unsettled
+    from meas.model import STAGE_CURRENT, branch_sources
+    t = np.arange(0, 36e-9, 2e-12)
+    rising = (t / t[-1]) * np.cos(2 * math.pi * F0 * t)
+    data = {"time": t, "v(xdut.pa_a)": rising, "v(xdut.pa_b)": np.cos(2 * math.pi * F0 * t),
+            STAGE_CURRENT.format(branch="a"): 0 * t, STAGE_CURRENT.format(branch="b"): 0 * t}
+    with pytest.raises(Unsettled):
+        branch_sources(data, 10.0, {"pa_a": 0.0, "pa_b": 0.0})
+
+
+def test_power_errors_pick_the_signed_worst():
+    from meas.model import power_errors
+    transistor = {0: 10.0, 35: 8.0, 70: 4.0}
+    errors, worst = power_errors({0: 10.5, 35: 8.0, 70: 3.6}, transistor)
+    assert errors == pytest.approx({0: 5.0, 35: 0.0, 70: -10.0})
+    assert worst == pytest.approx(-10.0)
+    _, worst = power_errors({0: 9.5, 35: 8.0, 70: 4.4}, transistor)
+    assert worst == pytest.approx(10.0)
+    _, worst = power_errors({0: 11.0, 35: 8.0, 70: 3.8}, transistor)
+    assert worst == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("model_mw, transistor_mw", [({0: 10.0}, {0: 10.0, 35: 8.0}), ({}, {}),
+                                                     ({0: "x"}, {0: 10.0}), ({0: 10.0}, {0: 0.0}),
+                                                     ({0: float("nan")}, {0: 10.0})])
+def test_power_errors_of_missing_or_garbled_powers_fail(model_mw, transistor_mw):
+    from meas import MeasureError
+    from meas.model import power_errors
+    with pytest.raises(MeasureError):
+        power_errors(model_mw, transistor_mw)

@@ -1,0 +1,19 @@
+ennor-outphase model_mismatch: both branches at phi = 0 for one mismatch sample
+.include rf.inc
+
+vpa vdd_pa 0 {vdd}
+vdrv vdd_drv 0 {vdd}
+va vdd_a 0 {vdd}
+ven en_s 0 pwl(0 0 0.5n {vdd})
+vphi phi 0 0
+
+* the stage sources settle by about 20 ns at every corner; the last two 16-period windows are read
+.control
+tran 2p 36n 0 8p
+linearize v(xdut.pa_a) v(xdut.pa_b) l.xdut.xcomb.lha#branch l.xdut.xcomb.lhb#branch
+set wr_singlescale
+set wr_vecnames
+wrdata <record> v(xdut.pa_a) v(xdut.pa_b) l.xdut.xcomb.lha#branch l.xdut.xcomb.lhb#branch
+rusage time
+.endc
+.end
