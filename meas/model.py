@@ -352,6 +352,9 @@ def main():
     figure("mismatch_cpu_s", mismatch_seconds)
     figure("pa_err_pct", abs(pa_worst))
     figure("pa_err_signed_pct", pa_worst)
+    # the average efficiency scaled by the least and greatest power error
+    figure("avg_eff_low_pct", average * (1 + min(pa_err.values()) / 100))
+    figure("avg_eff_high_pct", average * (1 + max(pa_err.values()) / 100))
     for angle in SWEEP_ANGLES.values():
         figure(f"pa_{angle}_mw", model_pa_mw[angle])
         figure(f"transistor_pa_{angle}_mw", pa_mw[angle])
