@@ -7,7 +7,7 @@ va vdd_a 0 {vdd}
 ven en_s 0 pwl(0 0 0.5n {vdd})
 vphi phi 0 0
 
-* the stage sources settle by about 20 ns at every corner; the last two 16-period windows are read
+* the settling test compares the last two 16-period windows, from 13 ns to the end
 .control
 tran 2p 36n 0 8p
 linearize v(xdut.pa_a) v(xdut.pa_b) l.xdut.xcomb.lha#branch l.xdut.xcomb.lhb#branch

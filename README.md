@@ -206,7 +206,10 @@ Four planted faults are patches that signoff applies to a copy of the project.
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
 | `core_drv_strap_open.patch` | branch A's vdd_drv strap is left open in the layout script | the core's LVS |
 
-The tests of the model include the case that the combiner fault moves the model's peak output.
+The tests of the model include the case that the combiner fault moves the model's peak output,
+and the nulls at phi = 90 deg that a gain imbalance or a skew alone leaves between the branches.
+The model's branch imbalance, taken from fixed-seed mismatch samples at each corner, is described
+in `doc/model_imbalance.rst`.
 
 ## Test register
 

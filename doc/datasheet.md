@@ -192,6 +192,12 @@ larger of the two channels at ±1 MHz against the wanted channel, each 1 MHz wid
 record alone gives −48.4 dBc (model.acp_clip_dbc), and the transmitter's AM-AM, AM-PM and jitter
 raise it to the figure in the table.
 
+The figures above have matched branches. Each branch also carries a gain and a skew term, taken at
+each corner from nine fixed-seed mismatch samples of the transmitter at phi = 0, and the model
+testbench prints the adjacent-channel power and the null at phi = 90 deg for the median and the
+worst sample. It also compares the model's vdd_pa power with the transistors' at phi = 0, 35, 50,
+60 and 70 deg. `doc/model_imbalance.rst` gives the method and the figures of each corner.
+
 ## Test register
 
 The register is synthesised to sky130_fd_sc_hd. Its self-checking testbench (`tests/logic/`) runs
