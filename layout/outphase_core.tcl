@@ -15,10 +15,15 @@ set stage_n  {72 18}
 set cap_side 9.85
 set res_length 21
 
-# floorplan: row centres, rails, the signal band between the rows
-set yp 3.5
-set yn -6.0
-set rail {13.0 15.5}
+# supplies, sized for the currents of pout at ff_cold against the kit's limits (doc/supply_currents.rst):
+# the vdd_drv rail of met2 along the top edge passes under the two vdd_pa pins of met3 to its own
+# pin of met3 at the centre, and the vss rail of met2 along the bottom edge has its pin between
+# the two stage outputs; the vdd_pa and vss pins widen with the stage
+set drv_rail 5.0
+set drv_pin 6.0
+set vss_rail 5.0
+
+# signal band between the rows, and the gap between driver columns
 set band {-1.0 0.4}
 set gap 1.4
 
@@ -43,6 +48,47 @@ proc pitch {size} {expr {[lindex $size 1] == 1 ? 0.44 : 0.48}}
 proc finger {size} {expr {[lindex $size 0] / double([lindex $size 1])}}
 proc span {size} {expr {[lindex $size 1] * [pitch $size] / 2.0}}
 proc ring {size} {expr {[span $size] + 0.655}}
+proc column {name} {expr {max([ring [set ::${name}_p]], [ring [set ::${name}_n]])}}
+
+# rows from the tallest fingers: the lowest p device edge 0.5 um under the band's top, the highest
+# n device edge 3 um under its bottom, the vdd_drv rail 5.5 um over the p row and the vss rail
+# 5 um under the n row (y0 the inner edge of each rail, y1 the core's edge)
+set names {inv nand taper1 taper2 stage}
+set wp [tcl::mathfunc::max {*}[lmap name $names {finger [set ${name}_p]}]]
+set wn [tcl::mathfunc::max {*}[lmap name $names {finger [set ${name}_n]}]]
+set yp [expr {$wp / 2 - 0.5}]
+set yn [expr {-$wn / 2 - 4.0}]
+set low [expr {$yn - $wn / 2}]
+set drv [list [expr {$yp + $wp / 2 + 5.5}] [expr {$yp + $wp / 2 + 5.5 + $drv_rail}]]
+set vss [list [expr {$low - 5.0}] [expr {$low - 5.0 - $vss_rail}]]
+
+# feedback resistor hung from the vss rail: its substrate tie on the rail, d contact under the
+# n row and g contact above; the input capacitor beside the g contact
+set yres [expr {$low - 2.5 + $res_length / 2.0}]
+set yd [expr {$yres - $res_length / 2.0 - 0.65}]
+set yg [expr {$yres + $res_length / 2.0 + 0.85}]
+set ycap [expr {$yg - 5.85}]
+
+# columns from the centre outward; the wider well gap keeps vdd_pa and vdd_drv apart
+lassign [lmap name $names {column $name}] r0 r2 r3 r4 r5
+set u5 [expr {1.0 + $r5}]
+set bar5 [expr {$u5 + $r5 + 1.1}]
+set u4 [expr {$bar5 + 1.1 + $r4}]
+set bar4 [expr {$u4 + $r4 + $gap / 2}]
+set u3 [expr {$bar4 + $gap / 2 + $r3}]
+set bar3 [expr {$u3 + $r3 + $gap / 2}]
+set u2 [expr {$bar3 + $gap / 2 + $r2}]
+set bar2 [expr {$u2 + $r2 + $gap / 2}]
+set u1 [expr {$bar2 + $gap / 2 + $r2}]
+set bar1 [expr {$u1 + $r2 + $gap / 2}]
+set u0 [expr {$bar1 + $gap / 2 + $r0}]
+set bar0 [expr {$u0 + $r0 + 0.6}]
+set ures [expr {$u0 + $r0 + 2.0 + 0.825}]
+set ustack [expr {$ures + 1.5}]
+set ucap [expr {$ures + 2.5 + 5.855}]
+set edge [expr {$ucap + 5.855}]
+# each stage output leaves at the outer end of its stage, the vss pin between them
+set uout [expr {$u5 + [span $stage_p] - 1.8}]
 
 # device cells, each with its own guard ring tapped on the side facing its rail
 proc fet {name type size} {
@@ -53,7 +99,7 @@ proc fet {name type size} {
     sky130::sky130_fd_pr__${type}_01v8_draw \
         [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] $values]
 }
-foreach name {inv nand taper1 taper2 stage} {
+foreach name $names {
     fet core_${name}_p pfet [set ${name}_p]
     fet core_${name}_n nfet [set ${name}_n]
 }
@@ -91,19 +137,21 @@ proc straps {u y size toward ubar} {
     }
 }
 
-# supply block from a device's supply columns to its rail, with its ring tapped
-proc supply {u y size toward} {
+# supply block from a device's supply columns into its rail (or to end), with its ring tapped
+proc rail {toward} {
+    expr {$toward > 0 ? [lindex $::drv 0] + 0.1 : [lindex $::vss 0] - 0.1}
+}
+proc supply {u y size toward {end ""}} {
     set w [finger $size]
     set h [span $size]
-    set end [expr {$toward * [lindex $::rail 0] + $toward * 0.1}]
+    if {$end eq ""} {set end [rail $toward]}
     r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * 0.15}] [expr {$u + $h + 0.13}] $end
     via1 [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
 }
 proc tie {u y size toward} {
     set w [finger $size]
     set h [span $size]
-    r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * ($w / 2 + 0.6)}] [expr {$u + $h + 0.13}] \
-        [expr {$toward * ([lindex $::rail 0] + 0.1)}]
+    r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * ($w / 2 + 0.6)}] [expr {$u + $h + 0.13}] [rail $toward]
     via1 [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
 }
 
@@ -115,15 +163,16 @@ proc feed {ubar y0 y1} {
     via1 [expr {$ubar - 0.15}] [expr {$y0 + 0.1}] [expr {$ubar + 0.15}] [expr {$y1 - 0.1}]
 }
 
-# one inverter column: devices, straps, gate bar, supplies and the output block between the rows
-proc inverter {name u ubar} {
+# one inverter column: devices, straps, gate bar, supplies and the output block between the rows;
+# the p supply block ends at reach when given
+proc inverter {name u ubar {reach ""}} {
     upvar #0 ${name}_p psize ${name}_n nsize
     place core_${name}_p $u $::yp
     place core_${name}_n $u $::yn
     straps $u $::yp $psize 1 $ubar
     straps $u $::yn $nsize -1 $ubar
     bar $ubar [expr {$::yp + [finger $psize] / 2 + 0.435}] [expr {$::yn - [finger $nsize] / 2 - 0.435}]
-    supply $u $::yp $psize 1
+    supply $u $::yp $psize 1 $reach
     supply $u $::yn $nsize -1
     set h [expr {max([span $psize], [span $nsize]) + 0.13}]
     r m2 [expr {$u - $h}] [expr {$::yn + 0.15}] [expr {$u + $h}] [expr {$::yp - 0.15}]
@@ -132,35 +181,16 @@ proc inverter {name u ubar} {
 # one branch, side -1 for A and +1 for B
 proc branch {side} {
     global inv_p inv_n nand_p nand_n taper1_p taper1_n taper2_p taper2_n stage_p stage_n
-    global yp yn rail band gap
+    global yp yn low drv yres yd yg ycap band
+    global r0 r4 u0 u1 u2 u3 u4 u5 bar0 bar1 bar2 bar3 bar4 bar5 ures ustack ucap edge uout
     set ::side $side
     lassign $band b0 b1
 
-    # columns from the centre outward; the wider well gap keeps vdd_pa and vdd_drv apart
-    set r5 [expr {max([ring $stage_p], [ring $stage_n])}]
-    set r4 [expr {max([ring $taper2_p], [ring $taper2_n])}]
-    set r3 [expr {max([ring $taper1_p], [ring $taper1_n])}]
-    set r2 [expr {max([ring $nand_p], [ring $nand_n])}]
-    set r0 [expr {max([ring $inv_p], [ring $inv_n])}]
-    set u5 [expr {1.0 + $r5}]
-    set bar5 [expr {$u5 + $r5 + 1.1}]
-    set u4 [expr {$bar5 + 1.1 + $r4}]
-    set bar4 [expr {$u4 + $r4 + $gap / 2}]
-    set u3 [expr {$bar4 + $gap / 2 + $r3}]
-    set bar3 [expr {$u3 + $r3 + $gap / 2}]
-    set u2 [expr {$bar3 + $gap / 2 + $r2}]
-    set bar2 [expr {$u2 + $r2 + $gap / 2}]
-    set u1 [expr {$bar2 + $gap / 2 + $r2}]
-    set bar1 [expr {$u1 + $r2 + $gap / 2}]
-    set u0 [expr {$bar1 + $gap / 2 + $r0}]
-    set bar0 [expr {$u0 + $r0 + 0.6}]
-    set ures [expr {$u0 + $r0 + 2.0 + 0.825}]
-    set ustack [expr {$ures + 1.5}]
-    set ucap [expr {$ures + 2.5 + 5.855}]
-    set ycap 5.5
-
-    # stage, taper and the self-biased inverter
-    inverter stage $u5 $bar5
+    # stage, whose p supply block stops under the vdd_drv rail and meets the vdd_pa plate in
+    # via2, then the tapers and the self-biased inverter
+    inverter stage $u5 $bar5 [expr {[lindex $drv 0] - 0.4}]
+    set h [span $stage_p]
+    r m3c [expr {$u5 - $h}] [expr {$yp + [finger $stage_p] / 2 + 1.2}] [expr {$u5 + $h}] [expr {[lindex $drv 0] - 0.6}]
     inverter taper2 $u4 $bar4
     inverter taper1 $u3 $bar3
     inverter inv $u0 $bar0
@@ -192,70 +222,83 @@ proc branch {side} {
     r m2 [expr {$bar2 - 0.45}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.85}] [expr {$yn + $wn / 2 - 0.05}]
     r m2 [expr {$bar2 - 0.45}] [expr {$yn + 0.15}] [expr {$u2 - 0.25}] [expr {$yn + $wn / 2 - 0.05}]
     set top [expr {$yp + $wp / 2 + 0.435}]
-    bar $bar1 $top -11.15
-    bar $bar2 $top -9.75
+    bar $bar1 $top $yd
+    bar $bar2 $top [expr {$low - 1.75}]
     r m2 $u0 $b0 [expr {$bar1 - 0.15}] $b1
     feed $bar1 $b0 $b1
 
     # enable: up from the bottom edge onto the gate bar
-    via1 [expr {$bar2 - 0.15}] -9.75 [expr {$bar2 + 0.15}] -9.45
-    r m2 [expr {$bar2 - 0.2}] -10.4 [expr {$bar2 + 0.2}] -9.4
-    r m3c [expr {$bar2 - 0.2}] -10.4 [expr {$bar2 + 0.2}] -10.0
-    r m3 [expr {$bar2 - 0.3}] -15.5 [expr {$bar2 + 0.3}] -9.95
+    via1 [expr {$bar2 - 0.15}] [expr {$low - 1.75}] [expr {$bar2 + 0.15}] [expr {$low - 1.45}]
+    r m2 [expr {$bar2 - 0.2}] [expr {$low - 2.4}] [expr {$bar2 + 0.2}] [expr {$low - 1.4}]
+    r m3c [expr {$bar2 - 0.2}] [expr {$low - 2.4}] [expr {$bar2 + 0.2}] [expr {$low - 2.0}]
+    r m3 [expr {$bar2 - 0.3}] [lindex $::vss 1] [expr {$bar2 + 0.3}] [expr {$low - 1.95}]
 
-    # feedback resistor from g (top) to d (bottom)
-    place core_res $ures 0
-    r m1 $bar0 11.35 [expr {$ustack + 0.2}] 11.65
-    bar $bar0 11.65 [expr {$yn - [finger $inv_n] / 2 - 0.435}]
-    r m1 $ures -11.15 [expr {$bar1 - 0.15}] -10.85
-    via1 [expr {$ures - 0.55}] -13.275 [expr {$ures + 0.55}] -13.015
+    # feedback resistor from g (top) to d (bottom), its substrate tie on the vss rail
+    place core_res $ures $yres
+    r m1 $bar0 $yg [expr {$ustack + 0.2}] [expr {$yg + 0.3}]
+    bar $bar0 [expr {max($yg + 0.3, $yp + [finger $inv_p] / 2 + 0.435)}] \
+        [expr {min($yg, $yn - [finger $inv_n] / 2 - 0.435)}]
+    r m1 $ures $yd [expr {$bar1 - 0.15}] [expr {$yd + 0.3}]
+    via1 [expr {$ures - 0.55}] [expr {$yd - 2.125}] [expr {$ures + 0.55}] [expr {$yd - 1.865}]
 
     # input capacitor, bottom plate to g, top plate up to the input pin
     place core_cap $ucap $ycap
-    via1 [expr {$ustack - 0.15}] 11.35 [expr {$ustack + 0.15}] 11.65
-    r m2 [expr {$ustack - 0.2}] 11.3 [expr {$ustack + 0.2}] 12.35
-    r m3c [expr {$ustack - 0.2}] 11.85 [expr {$ustack + 0.2}] 12.25
-    r m3 [expr {$ustack - 0.3}] $ycap $ucap 12.35
-    r m4 [expr {$ucap - 1.5}] [expr {$ycap + 4.0}] [expr {$ucap + 1.5}] 16.5
+    via1 [expr {$ustack - 0.15}] $yg [expr {$ustack + 0.15}] [expr {$yg + 0.3}]
+    r m2 [expr {$ustack - 0.2}] [expr {$yg - 0.05}] [expr {$ustack + 0.2}] [expr {$yg + 1.0}]
+    r m3c [expr {$ustack - 0.2}] [expr {$yg + 0.5}] [expr {$ustack + 0.2}] [expr {$yg + 0.9}]
+    r m3 [expr {$ustack - 0.3}] $ycap $ucap [expr {$yg + 1.0}]
+    r m4 [expr {$ucap - 1.5}] [expr {$ycap + 4.0}] [expr {$ucap + 1.5}] [lindex $drv 1]
 
     # stage output down to the bottom edge
-    set uout [expr {$u5 - [span $stage_p]}]
     r m3c $uout -2.5 [expr {$uout + 1.8}] -1.0
-    r m3 [expr {$uout - 0.1}] -15.5 [expr {$uout + 1.9}] -0.9
+    r m3 [expr {$uout - 0.1}] [lindex $::vss 1] [expr {$uout + 1.9}] -0.9
 
-    # rails and wells; vdd_pa and vss run on to the centre line
-    lassign $rail low high
-    r m2 0 $low [expr {$bar5 - 0.25}] $high
-    r m2 [expr {$bar5 + 0.25}] $low [expr {$u0 + $r0 + 0.5}] $high
-    r m3c [expr {$u4 - $r4}] [expr {$low + 0.6}] [expr {$u0 + $r0}] [expr {$high - 0.6}]
-    r m2 0 -$low [expr {$ucap + 5.855}] -$high
+    # the drivers' via2 onto the vdd_drv rail, and the wells
+    r m3c [expr {$u4 - $r4}] [expr {[lindex $drv 0] + 0.6}] [expr {$u0 + $r0}] [expr {[lindex $drv 1] - 0.6}]
     set top [expr {max([finger $inv_p], [finger $nand_p], [finger $taper1_p], [finger $taper2_p]) / 2 + 1.095}]
     r nwell [expr {$u4 - $r4 - 0.18}] [expr {$yp - $top}] [expr {$u0 + $r0 + 0.18}] [expr {$yp + $top}]
     set top [expr {[finger $stage_p] / 2 + 1.095}]
-    r nwell 0 [expr {$yp - $top}] [expr {$u5 + $r5 + 0.18}] [expr {$yp + $top}]
-
-    return [list $ucap $bar2 $uout [expr {$u0 + $r0}]]
+    r nwell 0 [expr {$yp - $top}] [expr {$u5 + [column stage] + 0.18}] [expr {$yp + $top}]
 }
 
-# both branches, then the pins
-lassign [branch -1] ucap bar2 uout edge
-lassign [branch 1] ucap bar2 uout edge
+# both branches, then the supplies and pins across the centre line
+branch -1
+branch 1
 set ::side 1
-r m3 -$edge [expr {[lindex $rail 0] + 0.5}] $edge [expr {[lindex $rail 1] - 0.5}]
-
 proc pin {name layer u0 y0 u1 y1} {
     r $layer $u0 $y0 $u1 $y1
     label $name c $layer
 }
-pin ina m4 [expr {-$ucap - 1.5}] 15.5 [expr {-$ucap + 1.5}] 16.5
-pin inb m4 [expr {$ucap - 1.5}] 15.5 [expr {$ucap + 1.5}] 16.5
-pin en_a m3 [expr {-$bar2 - 0.3}] -15.5 [expr {-$bar2 + 0.3}] -14.5
-pin en_b m3 [expr {$bar2 - 0.3}] -15.5 [expr {$bar2 + 0.3}] -14.5
-pin pa_a m3 [expr {-$uout - 1.9}] -15.5 [expr {-$uout + 0.1}] -14.5
-pin pa_b m3 [expr {$uout - 0.1}] -15.5 [expr {$uout + 1.9}] -14.5
-pin vdd_pa m2 -1.0 [lindex $rail 0] 1.0 [lindex $rail 1]
-pin vdd_drv m3 -1.0 [expr {[lindex $rail 0] + 0.5}] 1.0 [expr {[lindex $rail 1] - 0.5}]
-pin vss m2 -1.0 -[lindex $rail 1] 1.0 -[lindex $rail 0]
+lassign $drv top0 top1
+lassign $vss bottom0 bottom1
+
+# vdd_drv: the rail from the outer edge of branch A to that of branch B, and its pin at the centre
+r m2 -[expr {$u0 + $r0 + 0.5}] $top0 [expr {$u0 + $r0 + 0.5}] $top1
+set half [expr {$drv_pin / 2}]
+r m3c -$half [expr {$top0 + 0.3}] $half [expr {$top1 - 0.3}]
+pin vdd_drv m3 -$half $top0 $half $top1
+
+# vdd_pa: a plate of met3 over both stages, which reaches the top edge as a pin over each stage
+set xpa [expr {$u5 + [span $stage_p] + 0.13}]
+set ypa [expr {$yp + [finger $stage_p] / 2 + 1.0}]
+r m3 -$xpa $ypa $xpa [expr {$top0 - 0.4}]
+foreach side {-1 1} {
+    set ::side $side
+    r m3 [expr {$half + 0.4}] $ypa $xpa $top0
+    pin vdd_pa m3 [expr {$half + 0.4}] $top0 $xpa $top1
+}
+set ::side 1
+
+# vss: the rail along the bottom edge, and its pin between the two stage outputs
+r m2 -$edge $bottom0 $edge $bottom1
+pin vss m2 -[expr {$uout - 0.5}] $bottom1 [expr {$uout - 0.5}] $bottom0
+
+pin ina m4 [expr {-$ucap - 1.5}] [expr {$top1 - 1.0}] [expr {-$ucap + 1.5}] $top1
+pin inb m4 [expr {$ucap - 1.5}] [expr {$top1 - 1.0}] [expr {$ucap + 1.5}] $top1
+pin en_a m3 [expr {-$bar2 - 0.3}] $bottom1 [expr {-$bar2 + 0.3}] [expr {$bottom1 + 1.0}]
+pin en_b m3 [expr {$bar2 - 0.3}] $bottom1 [expr {$bar2 + 0.3}] [expr {$bottom1 + 1.0}]
+pin pa_a m3 [expr {-$uout - 1.9}] $bottom1 [expr {-$uout + 0.1}] [expr {$bottom1 + 1.0}]
+pin pa_b m3 [expr {$uout - 0.1}] $bottom1 [expr {$uout + 1.9}] [expr {$bottom1 + 1.0}]
 
 select top cell
 gds write outphase_core.gds
