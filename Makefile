@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff table datasheet crossings mismatch flow clean
+.PHONY: all test signoff table datasheet crossings mismatch rc flow clean
 
 all: $(NETLISTS) build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
@@ -41,6 +41,16 @@ mismatch: all
 	mkdir -p build
 	signoff sim benches/mismatch.toml amam --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
+
+# outside ci: pout and amam at ff_cold on signoff's resistance and capacitance extraction of the
+# core (benches/rc.toml), each into build/rc/BENCH; make -j 2 rc runs the two at once, and
+# doc/supply_currents.rst keeps the figures of the last run beside the capacitance-only ones
+rc: rc-pout rc-amam
+
+rc-%: all
+	mkdir -p build
+	signoff sim benches/rc.toml $* --corner ff_cold --out build/rc/$* > build/rc.$*.log 2>&1; \
+		status=$$?; cat build/rc.$*.log; exit $$status
 
 # the register's OpenROAD flow by hand, as the flow testbench runs it in ci
 flow:
