@@ -3,13 +3,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
-# the script writes its GDS into the folder it runs in; the old GDS goes first so a failed run leaves none
+# the script writes its GDS, and its pins' layers and widths for the datasheet, into the folder it
+# runs in; the old ones go first so a failed run leaves none
 build/layout/outphase_core.gds: layout/outphase_core.tcl
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/outphase_core.pins
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/outphase_core.tcl \
 		< /dev/null > outphase_core.log 2>&1
-	test -s $@
+	test -s $@ && test -s build/layout/outphase_core.pins
 
 # schematic of the core for LVS: the two leaf netlists and the level above them
 build/netlist/outphase_core.spice: build/netlist/outphase_drv.spice build/netlist/outphase_pa.spice \

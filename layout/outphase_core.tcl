@@ -265,9 +265,12 @@ proc branch {side} {
 branch -1
 branch 1
 set ::side 1
+# a pin on the core's edge; each pin's layer and width along the edge go to outphase_core.pins
+set pins {}
 proc pin {name layer u0 y0 u1 y1} {
     r $layer $u0 $y0 $u1 $y1
     label $name c $layer
+    lappend ::pins [format "%s %s %.3f" $name $layer [expr {abs($u1 - $u0)}]]
 }
 lassign $drv top0 top1
 lassign $vss bottom0 bottom1
@@ -300,6 +303,9 @@ pin en_b m3 [expr {$bar2 - 0.3}] $bottom1 [expr {$bar2 + 0.3}] [expr {$bottom1 +
 pin pa_a m3 [expr {-$uout - 1.9}] $bottom1 [expr {-$uout + 0.1}] [expr {$bottom1 + 1.0}]
 pin pa_b m3 [expr {$uout - 0.1}] $bottom1 [expr {$uout + 1.9}] [expr {$bottom1 + 1.0}]
 
+set f [open outphase_core.pins w]
+puts $f [join $pins \n]
+close $f
 select top cell
 gds write outphase_core.gds
 quit -noprompt
