@@ -1,6 +1,10 @@
-"""Usage: python3 doc/plot_datasheet.py BUILD_SIGNOFF [OUTPUT_FOLDER], from a whole run of both configurations."""
+"""Usage: python3 doc/plot_datasheet.py BUILD_SIGNOFF [OUTPUT_FOLDER], from a whole run of both configurations,
+or python3 doc/plot_datasheet.py --currents RUN [NAME], which writes only the supply-current table into
+doc/datasheet.md from RUN, a run folder of signoff/outphase.toml that holds pout at ff_cold, and names
+the run NAME."""
 import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -23,6 +27,12 @@ BEGIN = "<!-- characteristics: written by doc/plot_datasheet.py, do not edit by 
 END = "<!-- end of characteristics -->"
 EXTRACTED = "extracted core"
 SIZE = (6.4, 3.4)
+CURRENTS_BEGIN = "<!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->"
+CURRENTS_END = "<!-- end of supply currents -->"
+PINS = os.path.join(ROOT, "build", "layout", "outphase_core.pins")
+TECHLEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                       "techlef", "sky130_fd_sc_hd__nom.tlef")
+METALS = {"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4", "m5": "met5"}
 
 
 def value(found, bench, name, corner):
@@ -162,7 +172,92 @@ def characteristics(found, run):
     return "\n".join(lines)
 
 
+def drawn_pins(path=PINS):
+    """{pin: (layer, [width of each piece along the edge in um])} from the list that the layout script writes."""
+    pins = {}
+    try:
+        lines = open(path, encoding="utf-8").read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path} ({error.strerror}): run make first") from None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        try:
+            name, layer, width = fields
+            width = float(width)
+        except ValueError:
+            raise SystemExit(f"{path}:{number}: not a pin, layer and width: {line!r}") from None
+        if layer not in METALS or not width > 0:
+            raise SystemExit(f"{path}:{number}: no metal layer or no width: {line!r}")
+        if name in pins and pins[name][0] != layer:
+            raise SystemExit(f"{path}:{number}: {name} on two layers")
+        pins.setdefault(name, (layer, []))[1].append(width)
+    return pins
+
+
+def current_limits(path=TECHLEF):
+    """{metal: (average, rms) in mA per um} from the kit's technology LEF (junction at 90 C)."""
+    try:
+        text = open(path, encoding="utf-8").read()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error.strerror}") from None
+    limits = {}
+    for name, body in re.findall(r"^LAYER (met\d)\s*$(.*?)^END \1", text, re.M | re.S):
+        average = re.search(r"DCCURRENTDENSITY AVERAGE ([\d.]+) ;", body)
+        rms = re.search(r"ACCURRENTDENSITY RMS ([\d.]+) ;", body)
+        if average and rms:
+            limits[name] = (float(average[1]), float(rms[1]))
+    if set(limits) != set(METALS.values()):
+        raise SystemExit(f"{path} gives average and rms limits for {sorted(limits)}, not met1 to met5")
+    return limits
+
+
+def supply_currents(found, run, pins, limits):
+    """The supply pins' currents at ff_cold from pout against their drawn widths and the kit's limits."""
+    lines = [CURRENTS_BEGIN, "",
+             f"Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in "
+             f"{run}, with the core simulated from its extraction (capacitance only). The vss current is found "
+             "by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a "
+             "junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.",
+             "",
+             "| Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | "
+             "rms limit (mA) | Average over its limit | rms over its limit |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    supplies = ("vdd_pa", "vdd_drv", "vss")
+    for pin in supplies:
+        if pin not in pins:
+            raise SystemExit(f"the layout gives no pin {pin}")
+    for pin in supplies:
+        layer, widths = pins[pin]
+        metal = METALS[layer]
+        width = sum(widths)
+        drawn = f"{width:.1f}" if len(widths) == 1 else f"{width:.1f} ({len(widths)} pins of {widths[0]:.1f})"
+        average, rms, peak = (value(found, "pout", f"i{pin}_{kind}_ma", "ff_cold") for kind in ("avg", "rms", "peak"))
+        most, most_rms = (width * density for density in limits[metal])
+        lines.append(f"| {pin} | {metal} | {drawn} | {number(average)} | {number(rms)} | {number(peak)} | "
+                     f"{number(most)} | {number(most_rms)} | {100 * average / most:.0f} % | {100 * rms / most_rms:.0f} % |")
+    lines += ["", CURRENTS_END]
+    return "\n".join(lines)
+
+
+def replace(text, begin, end, table, sheet):
+    if begin not in text or end not in text:
+        raise SystemExit(f"{sheet} has no section marked {begin}")
+    return text[:text.index(begin)] + table + text[text.index(end) + len(end):]
+
+
+def currents_only(folder, run):
+    found, _ = figures(os.path.abspath(folder))
+    sheet = os.path.join(ROOT, "doc", "datasheet.md")
+    text = open(sheet, encoding="utf-8").read()
+    table = supply_currents(found, run, drawn_pins(), current_limits())
+    with open(sheet, "w", encoding="utf-8") as handle:
+        handle.write(replace(text, CURRENTS_BEGIN, CURRENTS_END, table, sheet))
+    print(f"wrote the supply-current table of {sheet} from {folder}")
+
+
 def main():
+    if len(sys.argv) in (3, 4) and sys.argv[1] == "--currents":
+        return currents_only(sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else "the run in " + sys.argv[2])
     if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
     folder = os.path.abspath(sys.argv[1])
@@ -180,11 +275,9 @@ def main():
 
     sheet = os.path.join(ROOT, "doc", "datasheet.md")
     text = open(sheet, encoding="utf-8").read()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{sheet} has no marked characteristics")
     run = os.environ.get("DATASHEET_RUN", "the sign-off run in " + folder)
-    table = characteristics(found, run)
-    text = text[:text.index(BEGIN)] + table + text[text.index(END) + len(END):]
+    text = replace(text, BEGIN, END, characteristics(found, run), sheet)
+    text = replace(text, CURRENTS_BEGIN, CURRENTS_END, supply_currents(found, run, drawn_pins(), current_limits()), sheet)
     with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as handle:
         handle.write(text)
     print(f"wrote backoff.png, linearity.png, detector.png and datasheet.md in {out}")

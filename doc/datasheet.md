@@ -144,6 +144,26 @@ The harmonics are given against the fundamental at rfout. The fundamental falls 
 the third harmonic of the two branches adds in phase near 60 deg, so the filter after the IP must be
 sized for the third harmonic at back-off (about −10 dBc at 70 deg) and not only at peak output.
 
+## Supply currents
+
+The rails and pins of the drawn core are sized for its supply currents at ff_cold, the corner with
+the most current, against the kit's average and rms limits, as `doc/supply_currents.rst` describes.
+vdd_pa enters at two pins of met3 on the top edge, one over each stage, and vdd_drv at one pin of
+met3 between them, from which a rail of met2 runs under the vdd_pa pins to both drivers. vss leaves
+at one pin of met2 on the bottom edge between the two stage outputs.
+
+<!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->
+
+Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in `signoff sim signoff/outphase.toml pout --corner ff_cold` on commit 5971f43, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
+
+| Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | rms limit (mA) | Average over its limit | rms over its limit |
+|---|---|---|---|---|---|---|---|---|---|
+| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.39 | 11.3 | 40.5 | 239 | 524 | 3 % | 2 % |
+| vdd_drv | met3 | 6.0 | 6.92 | 13.3 | 53.4 | 40.8 | 89.4 | 17 % | 15 % |
+| vss | met2 | 37.1 | 13.3 | 18.9 | 56.2 | 104 | 226 | 13 % | 8 % |
+
+<!-- end of supply currents -->
+
 ## Curves
 
 The curves below and the table above are written by `doc/plot_datasheet.py` from the records of
