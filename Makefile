@@ -24,7 +24,8 @@ signoff: all
 	signoff run signoff/outphase.toml
 
 # outside ci: the shortest testbench of each block at the crossings of the ranges, and amam
-# over 30 fixed-seed mismatch samples at tt; doc/crossings.rst keeps the figures of the last run
+# over 30 fixed-seed mismatch samples at the corners that ci does not sample; doc/crossings.rst
+# and doc/mismatch.rst keep the figures of the last runs
 CROSSINGS := ff_hot_low,ss_low_passives,ff_high_passives
 CROSSING_BENCHES := pout stab start tx det det_backoff det_mode
 JOBS ?= 4
@@ -39,7 +40,7 @@ crossings: all
 
 mismatch: all
 	mkdir -p build
-	signoff sim benches/mismatch.toml amam --corner tt -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; \
+	signoff sim benches/mismatch.toml amam --corner ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1; \
 		status=$$?; cat build/mismatch.log; exit $$status
 
 # outside ci: each driver and stage device's share of the delay spread between the branches at

@@ -9,11 +9,11 @@ T {enable gate and taper} 460 -260 0 0 0.3 0.3 {}
 T {taper of about 3 between stages} 1000 -260 0 0 0.15 0.15 {}
 T {three times the nand, a third of the last inverter} 840 -140 0 0 0.15 0.15 {}
 T {p wider by 3, near-equal edges} 840 60 0 0 0.15 0.15 {}
-T {0.2 pF, 570 ohm at 1.4 GHz against the 50 ohm drive} 20 -20 0 0 0.15 0.15 {}
+T {1.2 pF, keeps 0.8 of the drive on the larger inverter's gate} 20 -20 0 0 0.15 0.15 {}
 T {20 k, input corner near 0.1 GHz} 170 -20 0 0 0.15 0.15 {}
 T {p/n 2.7 puts the gate near vdd/2} 340 -140 0 0 0.15 0.15 {}
-T {3 um, gain of about 12 with its feedback} 340 60 0 0 0.15 0.15 {}
-T {nand of about twice the inverter above, light load for its small swing} 520 -170 0 0 0.15 0.15 {}
+T {18 um, 0.6 mA of bias at tt, so its threshold spread costs little delay} 340 60 0 0 0.15 0.15 {}
+T {nand of 0.4 times the inverter above, light load on its slow edge} 520 -170 0 0 0.15 0.15 {}
 T {signal on the upper nfet, next to the output} 520 60 0 0 0.15 0.15 {}
 T {enable on the lower nfet} 520 210 0 0 0.15 0.15 {}
 T {about 15 ohm into the 0.65 pF stage gate, 55 ps edges at tt} 1140 -140 0 0 0.15 0.15 {}
@@ -23,39 +23,39 @@ C {ipin.sym} -200 -170 0 0 {name=p2 lab=en}
 C {opin.sym} -140 -200 0 0 {name=p3 lab=out}
 C {iopin.sym} -140 -170 0 0 {name=p4 lab=vdd_drv}
 C {iopin.sym} -140 -140 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=g}
 C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 sig_type=std_logic lab=d}
 C {lab_pin.sym} 150 30 0 0 {name=l4 sig_type=std_logic lab=g}
 C {lab_pin.sym} 130 0 0 0 {name=l5 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M1 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M1 L=0.15 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l6 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 320 -70 0 1 {name=l7 sig_type=std_logic lab=d}
 C {lab_pin.sym} 280 -100 0 0 {name=l8 sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 -100 0 1 {name=l9 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M2 L=0.15 W=18 nf=4 mult=1 ad=2.61 as=3.915 pd=19.16 ps=28.74 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l10 sig_type=std_logic lab=d}
 C {lab_pin.sym} 280 100 0 0 {name=l11 sig_type=std_logic lab=g}
 C {lab_pin.sym} 320 130 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M3 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=M3 L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l14 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 -100 0 0 {name=l16 sig_type=std_logic lab=d}
 C {lab_pin.sym} 520 -100 0 1 {name=l17 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/pfet_01v8.sym} 650 -100 0 0 {name=M4 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -100 0 0 {name=M4 L=0.15 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 670 -130 0 1 {name=l18 sig_type=std_logic lab=vdd_drv}
 C {lab_pin.sym} 670 -70 0 1 {name=l19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 630 -100 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 670 -100 0 1 {name=l21 sig_type=std_logic lab=vdd_drv}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M5 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 480 100 0 0 {name=l23 sig_type=std_logic lab=d}
 C {lab_pin.sym} 520 130 0 1 {name=l24 sig_type=std_logic lab=m}
 C {lab_pin.sym} 520 100 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 L=0.15 W=6 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M6 L=0.15 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 220 0 1 {name=l26 sig_type=std_logic lab=m}
 C {lab_pin.sym} 480 250 0 0 {name=l27 sig_type=std_logic lab=en}
 C {lab_pin.sym} 520 280 0 1 {name=l28 sig_type=std_logic lab=vss}

@@ -2,17 +2,17 @@
 # capacitor at the outer edge to its stage at the centre line, p devices above n devices
 
 # sizes from the schematics: total width and fingers, l = 0.15 um throughout
-set inv_p    {8 1}
-set inv_n    {3 1}
-set nand_p   {10 2}
-set nand_n   {6 2}
+set inv_p    {48 8}
+set inv_n    {18 4}
+set nand_p   {16 4}
+set nand_n   {10 2}
 set taper1_p {48 8}
 set taper1_n {16 4}
 set taper2_p {168 28}
 set taper2_n {56 14}
 set stage_p  {280 40}
 set stage_n  {72 18}
-set cap_side 9.85
+set cap_side 24
 set res_length 21
 
 # supplies, sized for the currents of pout at ff_cold against the kit's limits (doc/supply_currents.rst):
@@ -67,7 +67,6 @@ set vss [list [expr {$low - 5.0}] [expr {$low - 5.0 - $vss_rail}]]
 set yres [expr {$low - 2.5 + $res_length / 2.0}]
 set yd [expr {$yres - $res_length / 2.0 - 0.65}]
 set yg [expr {$yres + $res_length / 2.0 + 0.85}]
-set ycap [expr {$yg - 5.85}]
 
 # columns from the centre outward; the wider well gap keeps vdd_pa and vdd_drv apart
 lassign [lmap name $names {column $name}] r0 r2 r3 r4 r5
@@ -85,8 +84,11 @@ set u0 [expr {$bar1 + $gap / 2 + $r0}]
 set bar0 [expr {$u0 + $r0 + 0.6}]
 set ures [expr {$u0 + $r0 + 2.0 + 0.825}]
 set ustack [expr {$ures + 1.5}]
-set ucap [expr {$ures + 2.5 + 5.855}]
-set edge [expr {$ucap + 5.855}]
+# the input capacitor stands on the vss rail's outer edge, beside the resistor
+set cap_half [expr {$cap_side / 2.0 + 0.93}]
+set ucap [expr {$ures + 2.5 + $cap_half}]
+set ycap [expr {[lindex $vss 1] + 0.5 + $cap_half}]
+set edge [expr {$ucap + $cap_half}]
 # each stage output leaves at the outer end of its stage, the vss pin between them
 set uout [expr {$u5 + [span $stage_p] - 1.8}]
 
@@ -254,7 +256,7 @@ proc branch {side} {
     r m3 [expr {$uout - 0.1}] [lindex $::vss 1] [expr {$uout + 1.9}] -0.9
 
     # the drivers' via2 onto the vdd_drv rail, and the wells
-    r m3c [expr {$u4 - $r4}] [expr {[lindex $drv 0] + 0.6}] [expr {$u0 + $r0}] [expr {[lindex $drv 1] - 0.6}]
+    r m3c [expr {$u4 - $r4 + 0.3}] [expr {[lindex $drv 0] + 0.6}] [expr {$u0 + $r0 - 0.3}] [expr {[lindex $drv 1] - 0.6}]
     set top [expr {max([finger $inv_p], [finger $nand_p], [finger $taper1_p], [finger $taper2_p]) / 2 + 1.095}]
     r nwell [expr {$u4 - $r4 - 0.18}] [expr {$yp - $top}] [expr {$u0 + $r0 + 0.18}] [expr {$yp + $top}]
     set top [expr {[finger $stage_p] / 2 + 1.095}]
