@@ -68,7 +68,10 @@ datasheet's characteristics are written from the same run by `make datasheet`.
 
 The flow's corners are its own (see Register flow), so its rows sit in the tt column. The drawn
 core passes DRC in KLayout and Magic and LVS against its schematic with zero errors (28 devices,
-9 ports, 4642 um2). Its picture is `doc/outphase_core.png`.
+9 ports, 4642 um2). After that run the core was redrawn with its rails and pins sized for the
+supply currents at ff_cold against the kit's limits (`doc/supply_currents.rst`), and it measured
+5222.5 um2 in `signoff run signoff/outphase_core.toml` on commit cf7cd9a. Its picture is
+`doc/outphase_core.png`, and the datasheet gives each supply pin's current against its width.
 
 Budgets of the blocks, from the same run (extracted core, and the model for the average
 efficiency):
@@ -103,6 +106,8 @@ Outside CI, `make crossings` ran the shortest testbench of each block at ff with
 and with the passives against the transistors, and every row held (`doc/crossings.rst`). Those runs
 were made before the model, logic and flow testbenches existed. `make mismatch` ran amam over 30
 fixed-seed samples at tt, with AM-AM of 0.88 dB and AM-PM of 0.84 deg at worst (`doc/mismatch.rst`).
+`make rc` runs pout and amam at ff_cold on a resistance and capacitance extraction of the core, and
+`doc/supply_currents.rst` gives their figures beside the capacitance-only ones.
 
 ### CPU time
 
@@ -152,8 +157,8 @@ and the tests of the model and the measurement code, the command that `.ci/run` 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in `signoff/`, prints the ngspice time of the run, and writes the datasheet's curves
 and characteristics from the run into `build/datasheet` (`make datasheet` writes them into `doc/`). Figures that are not met yet,
-and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings` and
-`make mismatch` run the longer sweeps outside CI.
+and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings`,
+`make mismatch` and `make -j 2 rc` run the longer sweeps outside CI.
 
 ## Register flow
 
@@ -204,7 +209,7 @@ Four planted faults are patches that signoff applies to a copy of the project.
 | `bias_enable_label.patch` | a mistyped label in the bias cell leaves branch B's enable undriven | pout, row peak_output |
 | `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at ss_hot and ss_cold |
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
-| `core_drv_strap_open.patch` | branch A's vdd_drv strap is left open in the layout script | the core's LVS |
+| `core_drv_strap_open.patch` | branch A's vdd_drv rail is left open in the layout script | the core's LVS |
 
 The tests of the model include the case that the combiner fault moves the model's peak output.
 
@@ -255,7 +260,7 @@ caught the fault.
 | `spice/` | hand-written levels: outphase_comb, outphase_core, outphase_rf, outphase_tx |
 | `layout/` | the Magic script of the drawn core, its extraction and the Makefile rules that run them |
 | `rtl/` | outphase_reg in SystemVerilog, its Yosys script and the netlister to SPICE |
-| `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing and mismatch runs |
+| `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing, mismatch and RC runs |
 | `meas/` | post scripts that read each testbench's record and print its figures, and the command testbenches |
 | `model/` | the numpy model of the transmitter |
 | `flow/` | the register's OpenROAD flow script, its settings and constraints |

@@ -30,8 +30,8 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
                         tdo                                             test
 ```
 
-The drivers and stages form the drawn core, `outphase_core` (4642 um2, branch B mirrored about the
-centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
+The drivers and stages form the drawn core, `outphase_core` (5222.5 um2 in `signoff run
+signoff/outphase_core.toml` on commit cf7cd9a, branch B mirrored about the centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
 sees a primary of 26 nH in series with 3 nH and 1.40 pF, coupled at k = 0.85 to a 3.9 nH secondary
 with 3.0 pF across it, and the two secondaries are in series between vss and rfout.
 
@@ -154,13 +154,13 @@ at one pin of met2 on the bottom edge between the two stage outputs.
 
 <!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in `signoff sim signoff/outphase.toml pout --corner ff_cold` on commit 5971f43, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
+Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in `signoff sim signoff/outphase.toml pout --corner ff_cold` on commit cf7cd9a, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
 
 | Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | rms limit (mA) | Average over its limit | rms over its limit |
 |---|---|---|---|---|---|---|---|---|---|
-| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.39 | 11.3 | 40.5 | 239 | 524 | 3 % | 2 % |
-| vdd_drv | met3 | 6.0 | 6.92 | 13.3 | 53.4 | 40.8 | 89.4 | 17 % | 15 % |
-| vss | met2 | 37.1 | 13.3 | 18.9 | 56.2 | 104 | 226 | 13 % | 8 % |
+| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.39 | 11.3 | 40.3 | 239 | 524 | 3 % | 2 % |
+| vdd_drv | met3 | 6.0 | 6.92 | 13.3 | 53.6 | 40.8 | 89.4 | 17 % | 15 % |
+| vss | met2 | 37.1 | 13.3 | 18.9 | 56.1 | 104 | 226 | 13 % | 8 % |
 
 <!-- end of supply currents -->
 
