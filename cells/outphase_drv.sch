@@ -10,7 +10,7 @@ T {taper of about 3 between stages} 1000 -260 0 0 0.15 0.15 {}
 T {three times the nand, a third of the last inverter} 840 -140 0 0 0.15 0.15 {}
 T {p wider by 3, near-equal edges} 840 60 0 0 0.15 0.15 {}
 T {1.2 pF, keeps 0.8 of the drive on the larger inverter's gate} 20 -20 0 0 0.15 0.15 {}
-T {20 k, input corner near 0.1 GHz} 170 -20 0 0 0.15 0.15 {}
+T {5.2 k, a self-bias time constant of about 7 ns with the 1.2 pF} 170 -20 0 0 0.15 0.15 {}
 T {p/n 2.7 puts the gate near vdd/2} 340 -140 0 0 0.15 0.15 {}
 T {18 um, 0.6 mA of bias at tt, so its threshold spread costs little delay} 340 60 0 0 0.15 0.15 {}
 T {nand of 0.4 times the inverter above, light load on its slow edge} 520 -170 0 0 0.15 0.15 {}
@@ -26,7 +26,7 @@ C {iopin.sym} -140 -140 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=g}
-C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1 W=0.35 L=5.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -30 0 0 {name=l3 sig_type=std_logic lab=d}
 C {lab_pin.sym} 150 30 0 0 {name=l4 sig_type=std_logic lab=g}
 C {lab_pin.sym} 130 0 0 0 {name=l5 sig_type=std_logic lab=vss}

@@ -13,7 +13,7 @@ set taper2_n {56 14}
 set stage_p  {280 40}
 set stage_n  {72 18}
 set cap_side 24
-set res_length 21
+set res_length 5.25
 
 # supplies, sized for the currents of pout at ff_cold against the kit's limits (doc/supply_currents.rst):
 # the vdd_drv rail of met2 along the top edge passes under the two vdd_pa pins of met3 to its own
