@@ -3,11 +3,11 @@ The combiner in its differential mode
 
 The combiner holds two transformers of 26 nH and 3.9 nH at k = 0.85, with the winding resistance
 of Q = 10 at 1.4 GHz. Their secondaries are in series into the 50 ohm load. Each branch feeds its
-primary through a 3 nH inductor (also Q = 10) and a 1.40 pF series capacitor, and a 3.0 pF
+primary through a 4.5 nH inductor (also Q = 10) and a 1.7 pF series capacitor, and a 3.5 pF
 capacitor is placed across each secondary. The two branches are tuned alike, so the combiner
 stays uncompensated.
 
-At phi = 0 both secondaries carry the load current and each primary sees about 150 + j30 ohm. In
+At phi = 0 both secondaries carry the load current and each primary sees about 150 + j48 ohm. In
 the differential mode (phi = 90 deg) the load carries no current, and each secondary is loaded by
 its own shunt capacitor alone. The capacitor then resonates the magnetizing inductance through the
 secondary, so each primary sees a high impedance and the stage draws little fundamental current.
@@ -23,14 +23,16 @@ secondary, so each primary sees a high impedance and the stage draws little fund
      - 26 nH, 3.9 nH, 0.85
      - sets about 150 ohm at each primary once tuned
    * - xsa1, xsa2 (and b)
-     - 2 x 27.2 um square, 3.0 pF
-     - differential-mode resonance, peaking at the high-capacitance corners
+     - 2 x 29.5 um square, 3.5 pF
+     - differential-mode resonance; above 3.0 pF it trades back-off efficiency for AM-AM at
+       ss_cold_low
    * - xca, xcb
-     - 26.27 um square, 1.40 pF
-     - leaves about +j30 ohm at phi = 0, which holds AM-AM at ss_cold
+     - 29 um square, 1.7 pF
+     - leaves about +j48 ohm at phi = 0, so that the delayed branch turns capacitive later in phi
    * - lha, lhb
-     - 3 nH
-     - raises the third-harmonic load that the shunt capacitors pull down
+     - 4.5 nH
+     - raises the third-harmonic load that the shunt capacitors pull down, and lowers AM-AM at
+       ss_cold_low
 
 Each shunt capacitor is two kit devices, because a MIM capacitor stops at 30 um a side. Note that
 ngspice ignores mult on the kit's capacitor subcircuit, so a larger value must be written as more
@@ -105,6 +107,13 @@ Attempts
    series inductor and the larger reactance at phi = 0 together cost 0.24 dB of peak output
    against attempt 2, lowered the third harmonic at rfout by 3 dB and brought AM-AM at ss_cold
    from 0.72 to 0.65 dB.
+
+8. Retuned for AM-AM at ss_cold_low, the fifth corner, with the drivers sized against mismatch:
+   1.7 pF and 4.5 nH in series and 3.5 pF across each secondary. On the extracted core this brought
+   AM-AM at ss_cold_low from 0.90 to 0.60 dB, for 0.31 dB of peak output at ss_hot (5.38 dBm) and
+   drain efficiency at 60 deg at tt of 22.2 % against 25.1 %. The options weighed and their figures
+   are in the note on the delay spread between the branches, which keeps the attempts on AM-AM.
+   Figures 1 to 7 and the results below are of the combiner before this retune.
 
 A wider stage was also run for the on-resistance budget, with 46 pfet fingers (322 um) and 20 nfet
 fingers (80 um), behind the combiner of attempt 5 with 5 nH (scratch run wh1, schematic, tt,

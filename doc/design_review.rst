@@ -222,3 +222,79 @@ which gave D1 to D5.
      - Back-off figures are taken with the stage's real edges, and a series inductor ahead of each
        series capacitor is weighed against its cost in peak output.
      - ``amam`` (second and third harmonics at rfout at each phi) and ``dr``.
+
+Review of the third landing
+---------------------------
+
+The signed-off design was read again with its netlists, layout script and records, and three
+sets of runs were made on copies of it: amam over 30 fixed-seed schematic mismatch samples at ss,
+1.62 V, 0 C and at tt, every testbench at five corners outside CI, and the both-off power of the tx
+records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - AM-AM over mismatch at the slow cold corner. On the schematic at ss, 1.62 V, 0 C the worst of
+       30 fixed-seed samples was 1.82 dB, with 6 of 30 over the 1 dB limit, and at ss, 1.62 V, 0 C
+       with low passives the nominal AM-AM was 0.90 dB extracted, a corner that no CI run covered.
+     - serious
+     - The fifth corner ss_cold_low. A table of each driver and stage device's share of the delay
+       spread between the branches (``make spread``, ``doc/delay_spread.rst``), from which the
+       self-biased inverter grew six times and the nand 1.6 times, and the combiner retuned. The
+       budgets of 0.5 dB nominal and 0.15 dB of sigma at 70 deg are missed after three recorded
+       attempts (0.60 and 0.152 dB, extracted), and the rows hold.
+     - ``amam`` at every corner, and the rows ``am_am_mismatch_slow`` and
+       ``am_am_mismatch_typical`` over 30 fixed-seed samples at ss_cold_low and tt.
+   * - N2
+     - The extraction merged parallel fingers into one device with M but without mult, so the kit's
+       mismatch, which goes as 1/sqrt(l·w·mult), gave the 40-finger stage the sigma of one finger
+       and one draw for all fingers.
+     - serious
+     - ``layout/names.tcl`` writes mult equal to M on every merged device. ``dr`` was run again on
+       the same design: its worst sample moved from 32.91 to 32.98 dB, because the self-biased
+       inverter, whose devices were never merged, sets it.
+     - ``tests/test_extraction.py``, which checks l·w·mult of every merged line of the built
+       extraction against its schematic device, and ``dr``.
+   * - N3
+     - The core's vss pin was 2 um of met2 carrying 13.3 mA average at ff_cold, 2.4 times the
+       kit's average limit, and vdd_pa ran under the vdd_drv strap.
+     - serious
+     - Rails and pins sized for the average and rms currents of pout at ff_cold against the limits
+       of the kit's technology LEF, each supply pin on the core's edge and vdd_pa clear of vdd_drv
+       (``doc/supply_currents.rst``).
+     - The current figures of ``pout``, the supply-current table of the datasheet, and the run of
+       pout and amam at ff_cold on a resistance and capacitance extraction (``make rc``).
+   * - N4
+     - Both off is the only idle state, and it draws 0.77 mW at tt and 1.30 mW at ff_cold.
+     - serious
+     - A sleep mode in the register, with every static current cut, is planned and not built.
+     - Not yet covered. Listed in ``signoff/pending`` as ``sleep_mode``.
+   * - N5
+     - Load mismatch is never run, and the detector reads voltage squared, so it misreads power
+       into a mismatched load.
+     - moderate
+     - A load-mismatch testbench at a VSWR of 2:1 and four phases is planned and not built.
+     - Not yet covered. Listed in ``signoff/pending`` as ``load_mismatch``.
+   * - N6
+     - The model's branches matched exactly, so its adjacent-channel power missed mismatch, and its
+       vdd_pa power was never compared with the transistors.
+     - moderate
+     - Gain and skew terms between the branches from nine fixed-seed mismatch samples that the
+       model testbench simulates at each corner, adjacent-channel power and null at the median and
+       worst sample, and the model's vdd_pa power against amam's at the five check angles
+       (``doc/model_imbalance.rst``).
+     - ``model`` at every corner, and the known-answer tests of ``tests/test_model.py``.
+   * - N7
+     - The datasheet's headline was drain efficiency, it understated the DC power at the fast hot
+       crossing, and it gave no power-up order and no tolerance to skew between ina and inb.
+     - moderate
+     - The supply-current table is in the datasheet. Overall efficiency, the DC power at the fast
+       hot crossing, the power-up order and the input-skew figures are planned and not built.
+     - Not yet covered. Listed in ``signoff/pending`` as ``datasheet_integration``.

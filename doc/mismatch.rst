@@ -1,12 +1,52 @@
-AM-AM and AM-PM over mismatch
-=============================
+AM-AM, AM-PM and range over mismatch
+====================================
 
-The amam testbench was run over 30 fixed-seed mismatch samples at tt by ``make mismatch``
-(``signoff sim benches/mismatch.toml amam --corner tt``), with the drawn core simulated from its
-extraction and the bias cell and detector from their schematics. ``benches/mismatch.toml`` adds
-two rows on the same figures with ``samples = 30`` and the limits of the AM-AM and AM-PM rows. The
-run is outside CI, because the specification holds AM-AM and AM-PM over corners, not over
-mismatch.
+A timing skew between the two branches adds to or takes from the outphasing angle, so mismatch
+spreads AM-AM on both sides of its nominal value, mostly at phi = 70 deg, where AM-AM moves about
+0.42 dB for each degree. AM-PM follows the common part of the two branches' edge shifts and hardly
+moves. CI holds AM-AM to the 1 dB limit over 30 fixed-seed samples at ss_cold_low, where it is
+worst, and at tt (rows ``am_am_mismatch_slow`` and ``am_am_mismatch_typical``), and the
+specification's dynamic range row over 30 samples at tt. ``make mismatch`` runs amam over 30
+samples at the other three corners outside CI (``benches/mismatch.toml``).
+
+Mismatch of merged fingers
+--------------------------
+
+The kit draws each device's threshold mismatch as a sigma over sqrt(l·w·mult), with one draw for
+each instance. The core's extraction merges parallel fingers into one device with M equal to the
+number of fingers, which alone would give the merged device the sigma of one finger. Each merged
+device therefore carries mult equal to its M (``layout/names.tcl``), and
+``tests/test_extraction.py`` checks that every merged line of the built extraction has the l·w·mult
+of its schematic device.
+
+The dynamic range of the same design moved little when mult was added, because its worst sample is
+set by the self-biased inverter, whose devices were single fingers and never merged:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run (tt, 30 fixed-seed samples, extracted core)
+     - Worst ``dr.range_db``
+     - Best
+   * - ``.ci/run`` of commit c36cec0, merged fingers without mult
+     - 32.91
+     - 57.02
+   * - scratch run of dr on commit e341e64, mult equal to M
+     - 32.98
+     - 63.49
+
+The stages and the second taper, whose fingers are merged, now have the spread of their whole area,
+which the delay-spread table shows to be small (``doc/delay_spread.rst``).
+
+Figures
+-------
+
+The sizes of the drivers come from the delay-spread table. The figures below are from amam over
+30 fixed-seed samples on the design of commit a874489 (scratch run ``signoff sim
+signoff/outphase.toml amam --corner ss_cold_low,tt``, extracted core, bias cell and detector from
+their schematics). Before that design, at commit e341e64, the worst of 30 samples at ss_cold_low was
+2.31 dB, with 19 samples over the limit and a sigma of the 70 deg error of 0.638 dB.
 
 .. list-table::
    :header-rows: 1
@@ -17,37 +57,32 @@ mismatch.
      - Least
      - Greatest
      - Sigma
-   * - AM-AM, worst over phi (dB)
-     - 0.38
-     - 0.08
-     - 0.88
-     - 0.22
-   * - AM-AM at phi = 70 deg (dB)
-     - -0.38
-     - -0.88
-     - +0.19
-     - 0.25
-   * - AM-PM, worst over phi (deg)
-     - 0.76
-     - 0.69
-     - 0.84
-     - 0.04
-   * - stage-gate edge, 10 to 90 % (ps)
-     - 63.0
-     - 62.6
-     - 63.9
-     - 0.27
-   * - drain efficiency at phi = 60 deg (%)
-     - 25.1
-     - 23.9
-     - 26.5
-     - 0.61
+   * - AM-AM, worst over phi, ss_cold_low (dB)
+     - 0.60
+     - 0.42
+     - 0.95
+     - 0.152
+   * - AM-AM at phi = 70 deg, ss_cold_low (dB)
+     - -0.60
+     - -0.95
+     - -0.42
+     - 0.152
+   * - AM-PM, worst over phi, ss_cold_low (deg)
+     - 2.87
+     - 2.81
+     - 2.94
+     - 0.033
+   * - AM-AM, worst over phi, tt (dB)
+     - 0.29
+     - 0.23
+     - 0.41
+     - 0.054
+   * - AM-PM, worst over phi, tt (deg)
+     - 1.34
+     - 1.32
+     - 1.36
+     - 0.011
 
-Every sample meets the limits of 1 dB and 8 deg. Five of the 30 samples exceed 0.7 dB of AM-AM,
-the margin that the schematic keeps at the corners for extraction, with 0.88 dB at worst (sample 7).
-The error comes almost wholly from phi = 70 deg. There a timing skew between the branches adds to
-or takes from the outphasing angle, and AM-AM moves about 0.42 dB for each degree. Mismatch
-therefore spreads AM-AM on both sides of its nominal value, while AM-PM, which follows the common
-part of the two branches' edge shifts, hardly moves. The worst sample sits 0.12 dB inside the
-limit. Mismatch was not run at the other corners. At ss_cold, where the nominal AM-AM is larger, the
-same spread added to the nominal figure would pass 1 dB, which is an estimate and not a run.
+Every sample meets the 1 dB limit. The worst sample at ss_cold_low (sample 25) is 0.05 dB inside
+it, so the margin there rests on the nominal error, whose budget of 0.5 dB is missed (the attempts
+are in the note on the delay spread).

@@ -1,0 +1,288 @@
+Delay spread between the branches
+=================================
+
+A random delay between the two driver chains adds to or takes from the outphasing angle, so at
+phi = 70 deg it moves AM-AM by about 0.42 dB a degree. The spread is worst at ss_cold_low (ss,
+1.62 V, 0 C, low passives), where the self-biased inverter sits at its lowest overdrive and each
+device's threshold spread costs the most delay. The drivers are sized from the table below, which
+gives each device's share of that spread.
+
+Method
+------
+
+``make spread`` runs the command testbench ``python3 -m meas.spread`` (``benches/spread.toml``) at
+ss_cold_low on the extracted core. It runs the transmitter (``benches/spread.sp``, outphase_rf at
+phi = 0 and then 70 deg) once as drawn and once for each device of branch A's driver and stage:
+
+- a transistor's threshold is raised by 10 mV through a source in series with its gate (-10 mV on
+  an nfet, +10 mV on a pfet), which acts as a threshold step to first order;
+- a passive's value is raised by 2 % (the resistor's length, the capacitor's width).
+
+Each run gives the shift of branch A's stage output phase (in ps) and the change of AM-AM at
+70 deg. Each is scaled by the kit's sigma for the device's area, taken from the mismatch terms of
+the kit's own subcircuits: sw_mm_vth0 / sqrt(l·w·mult) for a transistor (with the nfet's geometry
+factors), and the relative terms of res_high_po and cap_mim_m3_1. The root-sum-square over one
+branch, times sqrt(2) for the two independent branches, is the predicted sigma of AM-AM at 70 deg.
+It is set against the sigma of ``amam.am_70_db`` over 30 fixed-seed mismatch samples at the same
+corner. The step does not take in the poly resistor's head resistance, whose share is small
+beside the body's.
+
+Before
+------
+
+Scratch run of the spread testbench at ss_cold_low on commit e341e64 (extracted core, mult kept on
+merged fingers). The eight largest shares are given, and the other six together are under 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 14 14 14 16
+
+   * - Device
+     - Size (um)
+     - Kit sigma
+     - Shift for the step (ps)
+     - Shift at sigma (ps)
+     - AM-AM at sigma (dB)
+     - Share of variance (%)
+   * - inverter nfet M2
+     - 3
+     - 8.35 mV
+     - -4.26
+     - -3.55
+     - 0.409
+     - 68.5
+   * - inverter pfet M1
+     - 8
+     - 5.35 mV
+     - -4.20
+     - -2.25
+     - 0.253
+     - 26.2
+   * - nand nfet M5
+     - 6
+     - 5.90 mV
+     - -1.30
+     - -0.77
+     - 0.083
+     - 2.8
+   * - nand pfet M3
+     - 10
+     - 4.78 mV
+     - -1.21
+     - -0.58
+     - 0.066
+     - 1.8
+   * - taper1 nfet M10
+     - 16
+     - 3.45 mV
+     - -0.82
+     - -0.28
+     - 0.033
+     - 0.4
+   * - taper1 pfet M9
+     - 48
+     - 2.18 mV
+     - -0.89
+     - -0.20
+     - 0.021
+     - 0.2
+   * - taper2 nfet M8
+     - 56
+     - 1.84 mV
+     - -0.46
+     - -0.09
+     - 0.010
+     - 0.0
+   * - feedback resistor R1
+     - 0.35 x 21
+     - 0.76 %
+     - -0.16
+     - -0.06
+     - 0.009
+     - 0.0
+
+The self-biased inverter held 95 % of the spread. Both of its devices give the same shift for the
+same step, because either step lowers the sum of the two overdrives and so the bias current, and
+the inverter's delay follows its current. At tt it drew 95 uA (operating point of the schematic).
+The predicted sigma of AM-AM at 70 deg was
+0.70 dB, against 0.638 dB over 30 samples of amam (scratch run ``signoff sim benches/mismatch.toml
+amam --corner ss_cold_low`` on the same commit), where the worst sample gave 2.31 dB and 19 of 30
+samples were over the 1 dB limit.
+
+After
+-----
+
+The inverter grew six times, to 48 and 18 um, which gives it about six times the current and a
+sixth of the threshold variance. Its own drain then loads it less than the nand does, so its delay and the
+delay's sensitivity both fall. The input capacitor grew to 1.2 pF to hold the gate swing, and the
+nand grew to 16 and 10 um, because its pfet took the next share. Scratch runs of the spread
+testbench on the schematic chose between inverters of 4, 6 and 8 times and nands of 1, 1.5 and 2
+times. A larger nand loaded the inverter more than it gained, and an inverter of 8 times gained
+little once the nand's share led.
+
+Scratch run of the spread testbench at ss_cold_low on the design of commit a874489 (extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 14 14 14 16
+
+   * - Device
+     - Size (um)
+     - Kit sigma
+     - Shift for the step (ps)
+     - Shift at sigma (ps)
+     - AM-AM at sigma (dB)
+     - Share of variance (%)
+   * - inverter nfet M2
+     - 18
+     - 3.20 mV
+     - -2.31
+     - -0.74
+     - 0.084
+     - 49.3
+   * - inverter pfet M1
+     - 48
+     - 2.18 mV
+     - -2.58
+     - -0.56
+     - 0.062
+     - 26.9
+   * - nand pfet M3
+     - 16
+     - 3.78 mV
+     - -0.88
+     - -0.33
+     - 0.039
+     - 10.6
+   * - taper1 nfet M10
+     - 16
+     - 3.45 mV
+     - -0.69
+     - -0.24
+     - 0.028
+     - 5.5
+   * - nand nfet M5
+     - 10
+     - 4.23 mV
+     - -0.57
+     - -0.24
+     - 0.027
+     - 5.1
+   * - taper1 pfet M9
+     - 48
+     - 2.18 mV
+     - -0.69
+     - -0.15
+     - 0.017
+     - 2.1
+   * - taper2 nfet M8
+     - 56
+     - 1.84 mV
+     - -0.33
+     - -0.06
+     - 0.006
+     - 0.3
+   * - taper2 pfet M7
+     - 168
+     - 1.17 mV
+     - -0.34
+     - -0.04
+     - 0.005
+     - 0.2
+
+The predicted sigma of AM-AM at 70 deg is 0.168 dB (skew between the branches 1.49 ps), against
+0.152 dB over 30 samples of amam at ss_cold_low on the same design (scratch run ``signoff sim
+signoff/outphase.toml amam --corner ss_cold_low,tt``, extracted core). The extracted inverter is
+slower to the step than the schematic one (1.5 ps for the nfet's step on the schematic), because
+its drain and the nand's gate carry the wiring of the drawn core.
+
+Attempts on AM-AM at ss_cold_low
+--------------------------------
+
+The budgets at ss_cold_low are a nominal AM-AM of 0.5 dB or less and a sigma of the 70 deg error of
+0.15 dB or less, so that the worst of 30 samples stays inside the 1 dB limit with margin. Every
+figure below is from amam at ss_cold_low. The schematic runs are scratch runs of ``signoff sim
+signoff/outphase.toml amam pout --schematic``, and the extracted ones are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 12 12 34
+
+   * - Change
+     - Nominal (dB)
+     - Sigma at 70 deg (dB)
+     - Worst of 30 (dB)
+     - Cost
+   * - none (commit e341e64, extracted)
+     - 0.90
+     - 0.638
+     - 2.31
+     -
+   * - 1. drivers from the table (schematic)
+     - 0.75
+     - 0.11 (predicted)
+     -
+     - vdd_drv power +0.7 mW at tt on the schematic
+   * - 2. then the combiner: 1.7 pF series, 4.5 nH harmonic inductors, 3.5 pF shunt
+       (commit a874489, extracted)
+     - 0.60
+     - 0.152
+     - 0.95
+     - peak output at ss_hot 5.69 to 5.38 dBm, drain efficiency at 60 deg at tt 25.1 to 22.2 %
+   * - 3. then taper2 of 216 and 72 um and taper1 of 56 and 18 um (extracted, not taken)
+     - 0.565
+     - 0.154
+     - 0.91
+     - vdd_drv power 11.7 to 13.1 mW at tt
+
+Both budgets are missed after three attempts: the nominal by 0.10 dB and the sigma by 0.002 dB.
+The rows that they protect hold, with AM-AM of 0.95 dB at worst over 30 samples at ss_cold_low and
+0.41 dB at tt. Attempt 3 was not taken, because 1.45 mW of driver power bought 0.035 dB.
+
+The nominal error comes from branch B, the branch whose load turns capacitive as phi grows. Its
+stage output edge moves 5.4 ps later from phi = 0 to 70 deg at ss_cold_low, while branch A's moves
+0.6 ps (``amam.shift_b_ps`` and ``amam.shift_a_ps`` of the extracted run of attempt 2). The
+combiner options weighed on the schematic with the new drivers were these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Combiner (inverter of 48 and 18 um, nand of 15 and 9 um)
+     - AM-AM at ss_cold_low (dB)
+     - Peak at ss_hot (dBm)
+     - Drain efficiency at 60 deg, tt (%)
+   * - as before (1.40 pF, 3 nH, 3.0 pF)
+     - 0.75
+     -
+     - 29.7
+   * - 1.7 pF, 4.5 nH, 3.0 pF
+     - 0.65
+     - 5.21
+     - 28.8
+   * - 1.7 pF, 4.5 nH, 3.5 pF (taken)
+     - 0.60
+     - 5.30
+     - 26.4
+   * - 1.7 pF, 4.5 nH, 4.5 pF
+     - 0.51
+     - 5.40
+     - 21.2
+   * - 1.7 pF, 4.5 nH, 5.3 pF
+     - 0.44
+     - 5.43
+     - 16.9
+   * - 1.7 pF, 6 nH, 3.0 pF
+     - 0.59
+     - 4.93
+     - 27.9
+   * - 1.7 pF, 4.5 nH, 3.0 pF, primary of 30 nH
+     - 0.56
+     - 4.68
+     - 27.3
+
+A larger shunt capacitor reaches the budget, but it spends the back-off efficiency that an
+outphasing stage is built for, and a larger harmonic inductor or primary spends the peak output
+budget of 5 dBm at ss_hot. A smaller stage (238 and 60 um) made AM-AM worse (0.70 dB), and a
+larger stage with its taper (350 and 88 um) gained 0.09 dB for 1.9 mW of driver power.
