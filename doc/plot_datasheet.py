@@ -22,7 +22,7 @@ from meas.model import rebuilt
 from meas.table import CORNERS, figures
 
 ANGLES = [0, 35, 50, 60, 70]
-COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green", "ss_cold_low": "tab:purple"}
 BEGIN = "<!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->"
 END = "<!-- end of characteristics -->"
 EXTRACTED = "extracted core"
@@ -153,8 +153,8 @@ def number(x):
 
 def characteristics(found, run):
     lines = [BEGIN, "",
-             f"Figures of {run}. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, "
-             "ss_cold and ff_cold.", "",
+             f"Figures of {run}. Typical is the tt corner, and minimum and maximum are taken over "
+             f"{', '.join(CORNERS[:-1])} and {CORNERS[-1]}.", "",
              "| Characteristic | Min | Typ | Max | Unit | Figure | Source |", "|---|---|---|---|---|---|---|"]
     for text, unit, bench, name, source in ROWS:
         values = [found[bench][name][corner] for corner in CORNERS if corner in found.get(bench, {}).get(name, {})]
@@ -168,6 +168,13 @@ def characteristics(found, run):
         raise SystemExit(f"the run gives {len(samples)} dr samples, not 30")
     lines.append(f"| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | {number(min(samples))} | "
                  f"{number(float(np.median(samples)))} | {number(max(samples))} | dB | dr.range_db | extracted core, mismatch |")
+    for corner in ("tt", "ss_cold_low"):
+        spread = [value for place, value in found["amam"]["err_db"].items() if place.startswith(f"{corner}_sample_")]
+        if len(spread) != 30:
+            raise SystemExit(f"the run gives {len(spread)} amam samples at {corner}, not 30")
+        lines.append(f"| AM-AM against cos(phi), worst of 35 to 70 deg, {corner}, 30 mismatch samples | "
+                     f"{number(min(spread))} | {number(float(np.median(spread)))} | {number(max(spread))} | dB | "
+                     "amam.err_db | extracted core, mismatch |")
     lines += ["", END]
     return "\n".join(lines)
 

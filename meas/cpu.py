@@ -6,7 +6,7 @@ from collections import defaultdict
 from meas import MeasureError
 from meas.report import run
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_low"]
 CPU = re.compile(r"(?m)^cpu_s\s*=\s*(\S+)\s*$")
 LOGS = ("post.log", "command.log")
 

@@ -7,7 +7,7 @@ from collections import defaultdict
 from meas import MeasureError
 from meas.report import run
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_cold_low"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -37,9 +37,13 @@ def figures(folder):
 
 
 def columns(places):
+    """The corners among `places` in order, and the mismatch samples grouped by their corner."""
     corners = [corner for corner in CORNERS if corner in places]
-    samples = [place for place in places if place not in CORNERS]
-    return corners, samples
+    samples = defaultdict(list)
+    for place in places:
+        if place not in CORNERS:
+            samples[place.rsplit("_sample_", 1)[0]].append(place)
+    return corners, dict(samples)
 
 
 def render(folder):
@@ -66,16 +70,20 @@ def render(folder):
         lines += ["", f"### {bench}", ""]
         if silent[bench]:
             lines += [f"No figure from {', '.join(silent[bench])}: the post script failed there, see its post.log.", ""]
-        if samples:
-            lines += [f"{len(samples)} mismatch samples at tt.", "", "| Figure | Least | Greatest |", "|---|---|---|"]
-            for name, values in table.items():
-                numbers = [values[place] for place in samples if place in values]
-                lines.append(f"| {name} | {min(numbers):.6g} | {max(numbers):.6g} |")
-        else:
+        if corners:
             lines += ["| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
             for name, values in table.items():
                 cells = [f"{values[corner]:.6g}" if corner in values else "" for corner in corners]
                 lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        for corner, places in samples.items():
+            if corners:
+                lines.append("")
+            lines += [f"{len(places)} mismatch samples at {corner}.", "", "| Figure | Least | Greatest |",
+                      "|---|---|---|"]
+            for name, values in table.items():
+                numbers = [values[place] for place in places if place in values]
+                if numbers:
+                    lines.append(f"| {name} | {min(numbers):.6g} | {max(numbers):.6g} |")
     return "\n".join(lines) + "\n"
 
 

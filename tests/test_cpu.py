@@ -13,6 +13,7 @@ def write(folder, path, text):
 def test_runs_faults_and_samples_are_summed_apart(tmp_path):
     write(tmp_path, "spec/pout/tt/post.log", "peak_dbm = 6.9\ncpu_s = 9.4\n")
     write(tmp_path, "spec/pout/ss_hot/post.log", "cpu_s = 12.6\n")
+    write(tmp_path, "spec/pout/ss_cold_low/post.log", "cpu_s = 3\n")
     write(tmp_path, "spec/stab/tt/command.log", "pm_deg = 78\ncpu_s = 1\n")
     write(tmp_path, "spec/dr/tt_1/post.log", "cpu_s = 20\n")
     write(tmp_path, "spec/dr/tt_2/post.log", "cpu_s = 30\n")
@@ -22,9 +23,9 @@ def test_runs_faults_and_samples_are_summed_apart(tmp_path):
     assert times[("pout", "tt", "")] == 9.4
     assert times[("pout", "tt", "bias_enable_label")] == 7
     text = table(times)
-    assert "| pout | 9 | 13 |  |  |  | 7 | 29 |" in text
-    assert "| dr |  |  |  |  | 50 |  | 50 |" in text
-    assert "Sum of cpu_s over 6 runs: 80 s. Longest run: dr at tt_2, 30 s." in text
+    assert "| pout | 9 | 13 |  |  | 3 |  | 7 | 32 |" in text
+    assert "| dr |  |  |  |  |  | 50 |  | 50 |" in text
+    assert "Sum of cpu_s over 7 runs: 83 s. Longest run: dr at tt_2, 30 s." in text
 
 
 def test_a_run_without_cpu_time_is_listed_apart(tmp_path):

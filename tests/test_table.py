@@ -29,6 +29,7 @@ def test_corners_in_order_and_samples_as_range(tmp_path):
     assert "| Figure | tt | ss_hot |" in text
     assert "| peak_dbm | 7 | 5.5 |" in text
     assert "| range_db | 30 | 40 |" in text
+    assert "2 mismatch samples at tt." in text
     assert "No figure from tt_sample_3" in text
     assert "verdict was OPEN" in text
 
@@ -43,3 +44,18 @@ def test_missing_post_log_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="run signoff first"):
         render(str(tmp_path))
+
+
+def test_corners_and_samples_of_one_bench_are_both_given(tmp_path):
+    folder = run_folder(tmp_path, {
+        "amam/ss_cold_low": "err_db = 0.6\n",
+        "amam/tt": "err_db = 0.3\n",
+        "amam/tt_sample_1": "err_db = 0.4\n",
+        "amam/ss_cold_low_sample_1": "err_db = 0.9\n",
+        "amam/ss_cold_low_sample_2": "err_db = 0.5\n"})
+    text = render(str(folder))
+    assert "| Figure | tt | ss_cold_low |" in text
+    assert "| err_db | 0.3 | 0.6 |" in text
+    assert "1 mismatch samples at tt." in text
+    assert "2 mismatch samples at ss_cold_low." in text
+    assert "| err_db | 0.5 | 0.9 |" in text
