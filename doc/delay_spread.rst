@@ -118,10 +118,12 @@ delay's sensitivity both fall. The input capacitor grew to 1.2 pF to hold the ga
 nand grew to 16 and 10 um, because its pfet took the next share. Scratch runs of the spread
 testbench on the schematic chose between inverters of 4, 6 and 8 times and nands of 1, 1.5 and 2
 times. A larger nand loaded the inverter more than it gained, and an inverter of 8 times gained
-little once the nand's share led.
+little once the nand's share led. With the 20 k feedback resistor the larger input capacitor
+slowed the self-bias loop to a time constant of about 28 ns, and the model testbench's settling
+test on the stage output's harmonics failed at the end of its first 45 ns segment at tt. The
+resistor is now 5.2 k, which brings the time constant back to about 7 ns.
 
-Scratch run of the spread testbench at ss_cold_low on the design of commit a874489 (extracted
-core):
+``make spread`` at ss_cold_low on commit f0ed8e0 (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -137,65 +139,65 @@ core):
    * - inverter nfet M2
      - 18
      - 3.20 mV
-     - -2.31
-     - -0.74
-     - 0.084
-     - 49.3
+     - -2.25
+     - -0.72
+     - 0.083
+     - 45.2
    * - inverter pfet M1
      - 48
      - 2.18 mV
-     - -2.58
-     - -0.56
-     - 0.062
-     - 26.9
+     - -2.44
+     - -0.53
+     - 0.061
+     - 24.1
    * - nand pfet M3
      - 16
      - 3.78 mV
-     - -0.88
-     - -0.33
-     - 0.039
-     - 10.6
-   * - taper1 nfet M10
-     - 16
-     - 3.45 mV
-     - -0.69
-     - -0.24
-     - 0.028
-     - 5.5
+     - -1.00
+     - -0.38
+     - 0.044
+     - 12.3
    * - nand nfet M5
      - 10
      - 4.23 mV
-     - -0.57
-     - -0.24
-     - 0.027
-     - 5.1
+     - -0.74
+     - -0.31
+     - 0.037
+     - 8.7
+   * - taper1 nfet M10
+     - 16
+     - 3.45 mV
+     - -0.75
+     - -0.26
+     - 0.029
+     - 5.6
    * - taper1 pfet M9
      - 48
      - 2.18 mV
-     - -0.69
-     - -0.15
-     - 0.017
-     - 2.1
+     - -0.78
+     - -0.17
+     - 0.020
+     - 2.5
    * - taper2 nfet M8
      - 56
      - 1.84 mV
-     - -0.33
-     - -0.06
-     - 0.006
-     - 0.3
-   * - taper2 pfet M7
-     - 168
-     - 1.17 mV
-     - -0.34
-     - -0.04
-     - 0.005
-     - 0.2
+     - -0.45
+     - -0.08
+     - 0.010
+     - 0.6
+   * - feedback resistor R1
+     - 0.35 x 5.25
+     - 1.52 %
+     - -0.10
+     - -0.08
+     - 0.008
+     - 0.4
 
-The predicted sigma of AM-AM at 70 deg is 0.168 dB (skew between the branches 1.49 ps), against
-0.152 dB over 30 samples of amam at ss_cold_low on the same design (scratch run ``signoff sim
-signoff/outphase.toml amam --corner ss_cold_low,tt``, extracted core). The extracted inverter is
-slower to the step than the schematic one (1.5 ps for the nfet's step on the schematic), because
-its drain and the nand's gate carry the wiring of the drawn core.
+The predicted sigma of AM-AM at 70 deg is 0.175 dB (skew between the branches 1.52 ps), against
+0.150 dB over 30 samples of amam at ss_cold_low on the same design (scratch run ``signoff sim
+signoff/outphase.toml amam --corner tt,ss_cold_low`` on commit 1993fc1, extracted core). The
+extracted inverter is slower to the step than the schematic one (1.5 ps for the nfet's step on the
+schematic), because its drain and the nand's gate carry the wiring of the drawn core.
 
 Attempts on AM-AM at ss_cold_low
 --------------------------------
@@ -235,14 +237,21 @@ signoff/outphase.toml amam pout --schematic``, and the extracted ones are named.
      - 0.154
      - 0.91
      - vdd_drv power 11.7 to 13.1 mW at tt
+   * - taken: attempt 2 with the 5.2 k feedback resistor (commit 1993fc1, extracted)
+     - 0.62
+     - 0.150
+     - 0.95
+     - as attempt 2, vdd_drv power 11.9 mW at tt
 
-Both budgets are missed after three attempts: the nominal by 0.10 dB and the sigma by 0.002 dB.
-The rows that they protect hold, with AM-AM of 0.95 dB at worst over 30 samples at ss_cold_low and
-0.41 dB at tt. Attempt 3 was not taken, because 1.45 mW of driver power bought 0.035 dB.
+The nominal budget is missed after three attempts, by 0.12 dB, and the sigma meets its budget with
+no margin. The rows that they protect hold, with AM-AM of 0.95 dB at worst over 30 samples at
+ss_cold_low and 0.41 dB at tt. Attempt 3 was not taken, because 1.45 mW of driver power bought
+0.035 dB. The drivers' power misses its own budget (no more than the 10.8 mW of the former design
+at tt) by 1.1 mW, most of it the larger inverter's bias current.
 
 The nominal error comes from branch B, the branch whose load turns capacitive as phi grows. Its
-stage output edge moves 5.4 ps later from phi = 0 to 70 deg at ss_cold_low, while branch A's moves
-0.6 ps (``amam.shift_b_ps`` and ``amam.shift_a_ps`` of the extracted run of attempt 2). The
+stage output edge moves 5.5 ps later from phi = 0 to 70 deg at ss_cold_low, while branch A's moves
+0.5 ps (``amam.shift_b_ps`` and ``amam.shift_a_ps`` of the extracted run of commit 1993fc1). The
 combiner options weighed on the schematic with the new drivers were these:
 
 .. list-table::

@@ -43,8 +43,8 @@ Figures
 -------
 
 The sizes of the drivers come from the delay-spread table. The figures below are from amam over
-30 fixed-seed samples on the design of commit a874489 (scratch run ``signoff sim
-signoff/outphase.toml amam --corner ss_cold_low,tt``, extracted core, bias cell and detector from
+30 fixed-seed samples on the design of commit 1993fc1 (scratch run ``signoff sim
+signoff/outphase.toml amam --corner tt,ss_cold_low``, extracted core, bias cell and detector from
 their schematics). Before that design, at commit e341e64, the worst of 30 samples at ss_cold_low was
 2.31 dB, with 19 samples over the limit and a sigma of the 70 deg error of 0.638 dB.
 
@@ -58,31 +58,68 @@ their schematics). Before that design, at commit e341e64, the worst of 30 sample
      - Greatest
      - Sigma
    * - AM-AM, worst over phi, ss_cold_low (dB)
-     - 0.60
-     - 0.42
+     - 0.62
+     - 0.43
      - 0.95
-     - 0.152
-   * - AM-AM at phi = 70 deg, ss_cold_low (dB)
-     - -0.60
-     - -0.95
-     - -0.42
-     - 0.152
+     - 0.150
    * - AM-PM, worst over phi, ss_cold_low (deg)
-     - 2.87
+     - 2.86
      - 2.81
-     - 2.94
-     - 0.033
+     - 2.91
+     - 0.026
+   * - drain efficiency at phi = 60 deg, ss_cold_low (%)
+     - 23.9
+     - 23.1
+     - 24.3
+     - 0.35
    * - AM-AM, worst over phi, tt (dB)
      - 0.29
-     - 0.23
+     - 0.22
      - 0.41
      - 0.054
    * - AM-PM, worst over phi, tt (deg)
-     - 1.34
-     - 1.32
+     - 1.33
+     - 1.31
      - 1.36
      - 0.011
 
+AM-AM is worst at phi = 70 deg in every sample, so its sigma there is that of the worst over phi.
 Every sample meets the 1 dB limit. The worst sample at ss_cold_low (sample 25) is 0.05 dB inside
 it, so the margin there rests on the nominal error, whose budget of 0.5 dB is missed (the attempts
 are in the note on the delay spread).
+
+At the other three corners ``make mismatch`` ran amam over the same 30 seeds on commit 4f064d3
+(the design of commit 1993fc1, extracted core). Every sample met both limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - AM-AM nominal (dB)
+     - AM-AM worst (dB)
+     - AM-AM sigma (dB)
+     - AM-PM nominal (deg)
+     - AM-PM worst (deg)
+     - AM-PM sigma (deg)
+   * - ss_hot
+     - 0.46
+     - 0.68
+     - 0.099
+     - 3.50
+     - 3.54
+     - 0.025
+   * - ss_cold
+     - 0.48
+     - 0.80
+     - 0.143
+     - 3.97
+     - 4.05
+     - 0.028
+   * - ff_cold
+     - 0.18
+     - 0.23
+     - 0.028
+     - 0.45
+     - 0.47
+     - 0.010
