@@ -125,7 +125,8 @@ def fit(rows):
         points[branch] = (gain, phase)
         parameters[f"gain_{branch}"] = polynomial(phi, gain)
         parameters[f"phase_{branch}"] = polynomial(phi, phase)
-    parameters["edge"] = edge_time(np.mean(ratios), F0)
+    parameters["third_over_first"] = float(np.mean(ratios))
+    parameters["edge"] = edge_time(parameters["third_over_first"], F0)
     return parameters, points
 
 
@@ -371,6 +372,7 @@ def main():
     figure("jitter_fs", 1e15 * max(volts / slope for volts, slope in jitter.values()))
     figure("on_resistance_ohm", parameters["on_resistance"])
     figure("edge_ps", 1e12 * parameters["edge"])
+    figure("third_over_first", parameters["third_over_first"])
     figure("loss_mw", parameters["loss_mw"])
     figure("loss_spread_mw", float(np.ptp(losses)))
     for branch in BRANCHES:

@@ -37,9 +37,16 @@ def on_resistance(t, v, i, vdd, f0, middle=0.5):
     return tuple(result)
 
 
+# the source is the stage output plus its on-resistance drop at one fitted resistance, so its third
+# harmonic can read slightly above a square wave's; a ratio that close to 1/3 is taken as a square edge
+SQUARE_TOLERANCE = 0.01
+
+
 def edge_time(third_over_first, f0):
     """Edge time of a trapezoid whose third harmonic over its fundamental is the given ratio."""
     ratio = float(third_over_first)
+    if 1 / 3 <= ratio <= (1 + SQUARE_TOLERANCE) / 3:
+        return 0.0
     if not 0 < ratio < 1 / 3:
         raise ModelError(f"third over first harmonic of {ratio:.4g} is no trapezoid's")
     low, high = 0.0, 1 / 3

@@ -199,6 +199,14 @@ def test_edge_time_of_a_trapezoid(edge):
         edge_time(0.4, F0)
 
 
+def test_edge_time_of_a_square_source_within_its_tolerance():
+    assert edge_time(1 / 3, F0) == 0.0
+    assert edge_time(0.3341, F0) == 0.0
+    for ratio in (0.3372, 0.35, 0.0, -0.1):
+        with pytest.raises(ModelError, match="no trapezoid"):
+            edge_time(ratio, F0)
+
+
 def test_branch_points_recover_gain_and_phase():
     phi = np.radians([10, 25, 45, 65, 80])
     gain = 1 - 0.01 * phi ** 2
