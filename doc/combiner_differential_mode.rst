@@ -110,7 +110,7 @@ Attempts
 
 8. Retuned for AM-AM at ss_cold_low, the fifth corner, with the drivers sized against mismatch:
    1.7 pF and 4.5 nH in series and 3.5 pF across each secondary. On the extracted core this brought
-   AM-AM at ss_cold_low from 0.90 to 0.60 dB, for 0.31 dB of peak output at ss_hot (5.38 dBm) and
+   AM-AM at ss_cold_low from 0.90 to 0.60 dB, for 0.32 dB of peak output at ss_hot (5.37 dBm) and
    drain efficiency at 60 deg at tt of 22.2 % against 25.1 %. The options weighed and their figures
    are in the note on the delay spread between the branches, which keeps the attempts on AM-AM.
    Figures 1 to 7 and the results below are of the combiner before this retune.

@@ -231,7 +231,7 @@ signoff/outphase.toml amam pout --schematic``, and the extracted ones are named.
      - 0.60
      - 0.152
      - 0.95
-     - peak output at ss_hot 5.69 to 5.38 dBm, drain efficiency at 60 deg at tt 25.1 to 22.2 %
+     - peak output at ss_hot 5.69 to 5.37 dBm, drain efficiency at 60 deg at tt 25.1 to 22.2 %
    * - 3. then taper2 of 216 and 72 um and taper1 of 56 and 18 um (extracted, not taken)
      - 0.565
      - 0.154
@@ -248,6 +248,13 @@ no margin. The rows that they protect hold, with AM-AM of 0.95 dB at worst over 
 ss_cold_low and 0.41 dB at tt. Attempt 3 was not taken, because 1.45 mW of driver power bought
 0.035 dB. The drivers' power misses its own budget (no more than the 10.8 mW of the former design
 at tt) by 1.1 mW, most of it the larger inverter's bias current.
+
+In the ``.ci/run`` of commit ebcb9cd the same design gave 0.63 dB nominal at ss_cold_low, 0.95 dB
+for the worst of the 30 samples and a sigma of 0.150 dB. The retune also cost the back-off
+efficiency that the note on the combiner's differential mode budgets: in that run drain efficiency
+at 60 deg at tt is 22.2 %, combining efficiency at ss_hot and ss_cold is 63.8 % against its 65 %
+budget, and the model's average efficiency is 14.5 % at ss_hot, under the specification's 15 %
+stretch row, which is listed in ``signoff/pending``.
 
 The nominal error comes from branch B, the branch whose load turns capacitive as phi grows. Its
 stage output edge moves 5.5 ps later from phi = 0 to 70 deg at ss_cold_low, while branch A's moves

@@ -248,8 +248,9 @@ records.
      - The fifth corner ss_cold_low. A table of each driver and stage device's share of the delay
        spread between the branches (``make spread``, ``doc/delay_spread.rst``), from which the
        self-biased inverter grew six times and the nand 1.6 times, and the combiner retuned. The
-       budgets of 0.5 dB nominal and 0.15 dB of sigma at 70 deg are missed after three recorded
-       attempts (0.60 and 0.152 dB, extracted), and the rows hold.
+       sigma at 70 deg meets its 0.15 dB budget (0.150 dB) and the nominal AM-AM misses its 0.5 dB
+       budget after three recorded attempts (0.63 dB, extracted). The worst of 30 samples is
+       0.95 dB at ss_cold_low, within the limit.
      - ``amam`` at every corner, and the rows ``am_am_mismatch_slow`` and
        ``am_am_mismatch_typical`` over 30 fixed-seed samples at ss_cold_low and tt.
    * - N2
@@ -259,7 +260,8 @@ records.
      - serious
      - ``layout/names.tcl`` writes mult equal to M on every merged device. ``dr`` was run again on
        the same design: its worst sample moved from 32.91 to 32.98 dB, because the self-biased
-       inverter, whose devices were never merged, sets it.
+       inverter, whose devices were never merged, sets it. With the drivers resized for the delay
+       spread, it is 47.8 dB.
      - ``tests/test_extraction.py``, which checks l·w·mult of every merged line of the built
        extraction against its schematic device, and ``dr``.
    * - N3

@@ -218,3 +218,92 @@ the model.
 
 Seed 9 is the median and seed 7 the worst at every corner. The ngspice times were taken with other
 simulations sharing the machine. Earlier runs of the same deck took 47 s at tt and 50 s at ss_hot.
+
+With the resized drivers
+------------------------
+
+The figures above are of the drivers before they were sized from the delay-spread table. The
+``.ci/run`` of commit ebcb9cd, with the resized drivers and the retuned combiner (extracted core and
+the model), gave the following. The mismatch terms are now a fraction of a percent and under 2 ps,
+so the median and worst samples move the adjacent-channel power by less than 2 dB from the matched
+figure. The model's vdd_pa power reads low at back-off by up to 12 % at ss_cold, against 8.6 % before the
+combiner's retune. No run has separated the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_cold_low
+   * - adjacent-channel power, matched (dBc)
+     - -47.1
+     - -44.7
+     - -44.1
+     - -47.9
+     - -44.1
+   * - adjacent-channel power, median sample (dBc)
+     - -47.0
+     - -43.2
+     - -42.3
+     - -47.6
+     - -43.8
+   * - adjacent-channel power, worst sample (dBc)
+     - -47.2
+     - -44.6
+     - -43.3
+     - -47.4
+     - -43.5
+   * - null at 90 deg, matched (dB)
+     - -55.5
+     - -48.1
+     - -45.6
+     - -64.8
+     - -43.8
+   * - null at 90 deg, worst sample (dB)
+     - -48.2
+     - -40.8
+     - -37.4
+     - -55.9
+     - -36.8
+   * - skew, worst sample (ps)
+     - +0.51
+     - +1.18
+     - +1.85
+     - -0.49
+     - +1.80
+   * - imbalance, worst sample (%)
+     - +0.033
+     - +0.061
+     - -0.013
+     - +0.005
+     - -0.004
+   * - vdd_pa power error at phi = 0 (%)
+     - +3.8
+     - +7.4
+     - +8.0
+     - +1.7
+     - +4.9
+   * - vdd_pa power error, worst (%)
+     - -6.7
+     - -11.0
+     - -12.0
+     - -3.4
+     - -9.2
+   * - average efficiency (%)
+     - 16.8
+     - 14.5
+     - 15.0
+     - 17.7
+     - 18.8
+   * - average efficiency with the power errors (%)
+     - 15.7 to 17.4
+     - 12.9 to 15.6
+     - 13.2 to 16.2
+     - 17.1 to 18.0
+     - 17.1 to 19.7
+
+The worst sample is seed 8 at every corner but ff_cold (seed 7).

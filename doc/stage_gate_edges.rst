@@ -55,3 +55,8 @@ With the drawn core simulated from its extraction, the slowest stage-gate edge i
 by 0.7 ps, because the wiring of the taper and of the stage gate adds about 9 ps there. The rows that
 the budget protects still hold on the extracted core, with AM-AM of 0.73 dB and AM-PM of 2.9 deg
 at worst (ss_cold). The miss is kept as a budget miss and not mended in this layout.
+
+With the core redrawn for current and the drivers resized for the delay spread between the
+branches, the slowest stage-gate edge is 61.8 ps at tt, 78.9 ps at ss_hot, 76.5 ps at ss_cold,
+50.5 ps at ff_cold and 76.6 ps at ss_cold_low (``amam.gate_edge_ps`` in the ``.ci/run`` of commit
+ebcb9cd), within the 80 ps budget at ss_hot.

@@ -142,6 +142,50 @@ in vdd_drv, 22.3 and 35.8 mA in vss, and 6.80 and 15.2 mA in vdd_pa. Each half o
 would then carry 55 % of its average limit and 48 % of its rms limit, and the vdd_drv pin 38 % and
 33 %. These are the paths to widen first (``drv_rail`` and ``drv_pin``) after a larger resizing.
 
+With the drivers resized
+------------------------
+
+The drivers were resized afterwards for the delay spread between the branches (a self-biased
+inverter six times wider), with the rails and pins left as drawn. In the ``.ci/run`` of commit
+ebcb9cd (pout at ff_cold, extracted layout, capacitance only) the pins carry:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Path
+     - Drawn
+     - Average (mA)
+     - rms (mA)
+     - Average over its limit
+     - rms over its limit
+   * - vdd_pa pins
+     - 2 x 17.6 um met3
+     - 5.92
+     - 11.0
+     - 2 %
+     - 2 %
+   * - vdd_drv pin
+     - 6 um met3
+     - 8.41
+     - 14.3
+     - 21 %
+     - 16 %
+   * - vdd_drv rail, each half
+     - 5 um met2
+     - 4.21
+     - 7.15
+     - 30 %
+     - 23 %
+   * - vss pin
+     - 37.1 um met2
+     - 14.3
+     - 19.7
+     - 14 %
+     - 9 %
+
+Every path stays under a third of its limit, so the widths were kept.
+
 Resistance and capacitance extraction
 -------------------------------------
 
@@ -208,6 +252,12 @@ stage's pfet, so amam reads the edge behind the gate's own wiring, where the cap
 extraction gives one node for the whole net. AM-AM and AM-PM stay far within their limits at
 ff_cold, but the stage-gate edge already exceeds at ff_cold the 80 ps that the architecture
 budgets at ss_hot; the slow corners were not run on this extraction.
+
+The resized design was run once more on the resistance and capacitance extraction (``signoff sim
+benches/rc.toml pout --corner ff_cold`` on commit f0ed8e0, the design of the ``.ci/run`` above):
+7.30 dBm and 45.4 % drain efficiency, against 7.57 dBm and 48.7 % on the capacitance-only
+extraction, so the wire resistance costs 0.27 dB there. Its pin currents were 5.97, 8.38 and
+14.4 mA average and 9.42, 12.1 and 17.4 mA rms for vdd_pa, vdd_drv and vss.
 
 The pin currents have lower rms and peak values on this extraction (vss peaks at 42.1 mA against
 56.1 mA), because the wiring's resistance spreads the charge of each edge over time, while their

@@ -30,114 +30,131 @@ characteristics over the corners and the main curves, each figure with its sourc
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit c36cec0 on a clean clone on 2026-12-21,
+Every figure below was made by the `.ci/run` of commit ebcb9cd on a clean clone on 2026-12-21,
 which ended SIGNOFF PASS for both configurations and exited 0. The drawn core is simulated from its
-own extraction (capacitance only), the bias cell, detector and register from their schematics, and
-the combiner as its lumped model. The model's figures come from the model, fitted at each corner in
-the same run. `spec/table.md` holds every figure of a run and is written by `make table`, and the
-datasheet's characteristics are written from the same run by `make datasheet`.
+own extraction (capacitance only, with each merged device's mismatch over its whole area), the bias
+cell, detector and register from their schematics, and the combiner as its lumped model. The
+model's figures come from the model, fitted at each corner in the same run. `spec/table.md` holds
+every figure of the run and is written by `make table`, and the datasheet's characteristics are
+written from the same run by `make datasheet`.
 
-| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
-|---|---|---|---|---|---|---|---|
-| peak_output | pout.peak_dbm | at least 4 dBm | 6.91 | 5.69 | 5.74 | 8.00 | extracted core |
-| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 6.96 | 5.75 | 5.79 | 8.05 | extracted core |
-| drain_efficiency | pout.de_pct | at least 25 % | 50.1 | 49.6 | 50.8 | 49.9 | extracted core |
-| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 50.1 | | | | extracted core |
-| am_am | amam.err_db | at most 1 dB | 0.38 | 0.66 | 0.73 | 0.24 | extracted core |
-| am_pm | amam.pm_deg | at most 8 deg | 0.76 | 2.46 | 2.85 | 0.13 | extracted core |
-| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 32.9 | | | | extracted core, mismatch |
-| dc_power | pout.pdc_mw | at most 28 mW | 21.0 | | | | extracted core |
-| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 21.0 | | | | extracted core |
-| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.92 | 5.69 | 5.74 | 8.00 | extracted core |
-| (reset check of tx) | tx.off_db | at most -30 dB | -158 | -147 | -151 | -166 | extracted core |
-| detector | det.err_db | at most 2 dB | 0.31 | 0.11 | 0.25 | 0.65 | transistors |
-| detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.11 | 0.25 | 0.52 | 0.35 | transistors |
-| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.31 | 0.18 | 0.44 | 0.65 | transistors |
-| startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 | extracted core |
-| stability | stab.pm_deg | at least 45 deg | 78.4 | 74.6 | 76.8 | 85.9 | extracted core |
-| model_agreement | model.peak_err_db | at most 0.5 dB | 0.003 | 0.004 | 0.005 | 0.003 | model against extracted core |
-| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 19.1 | 17.3 | 17.7 | 19.4 | model |
-| (model AM-AM against transistors) | model.amam_err_db | | 0.016 | 0.029 | 0.016 | 0.004 | model against extracted core |
-| (model AM-PM against transistors) | model.pm_err_deg | | 0.29 | 0.59 | 0.63 | 0.16 | model against extracted core |
-| (adjacent-channel power, 1 MHz spacing and channel) | model.acp_dbc | | -46.7 | -44.1 | -43.5 | -47.7 | model |
-| logic_bench | logic.failures | at most 0 | 0 | | | | RTL and synthesised netlist |
-| logic_reset | logic.unknown_outputs | at most 0 | 0 | | | | RTL and synthesised netlist |
-| flow_violations | flow.violations | at most 0 | 0 | | | | routed register |
-| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.145 | | | | routed register, ss 1.60 V 100 C |
-| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.251 | | | | routed register, ff 1.95 V -40 C |
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Source |
+|---|---|---|---|---|---|---|---|---|
+| peak_output | pout.peak_dbm | at least 4 dBm | 6.54 | 5.37 | 5.44 | 7.57 | 5.58 | extracted core |
+| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 6.55 | 5.41 | 5.47 | 7.57 | 5.59 | extracted core |
+| drain_efficiency | pout.de_pct | at least 25 % | 48.9 | 48.2 | 49.5 | 48.7 | 51.8 | extracted core |
+| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 48.9 | | | | | extracted core |
+| am_am | amam.err_db | at most 1 dB | 0.29 | 0.46 | 0.48 | 0.18 | 0.63 | extracted core |
+| am_pm | amam.pm_deg | at most 8 deg | 1.33 | 3.50 | 3.97 | 0.45 | 2.86 | extracted core |
+| am_am_mismatch_typical (project) | amam.err_db, worst of 30 samples | at most 1 dB | 0.41 | | | | | extracted core, mismatch |
+| am_am_mismatch_slow (project) | amam.err_db, worst of 30 samples | at most 1 dB | | | | | 0.95 | extracted core, mismatch |
+| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 47.8 | | | | | extracted core, mismatch |
+| dc_power | pout.pdc_mw | at most 28 mW | 21.6 | | | | | extracted core |
+| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 21.6 | | | | | extracted core |
+| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.55 | 5.38 | 5.45 | 7.57 | 5.59 | extracted core |
+| (reset check of tx) | tx.off_db | at most -30 dB | -155 | -145 | -150 | -161 | -151 | extracted core |
+| detector | det.err_db | at most 2 dB | 0.29 | 0.09 | 0.26 | 0.63 | 0.16 | transistors |
+| detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.06 | 0.20 | 0.48 | 0.39 | 0.46 | transistors |
+| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.29 | 0.16 | 0.42 | 0.63 | 0.33 | transistors |
+| startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 | 61 | extracted core |
+| stability | stab.pm_deg | at least 45 deg | 91.0 | 84.2 | 83.6 | 98.2 | 83.0 | extracted core |
+| model_agreement | model.peak_err_db | at most 0.5 dB | 0.002 | 0.002 | 0.006 | 0.003 | 0.006 | model against extracted core |
+| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 16.8 | 14.5 (missed) | 15.0 | 17.7 | 18.8 | model |
+| (model AM-AM against transistors) | model.amam_err_db | | 0.018 | 0.014 | 0.021 | 0.003 | 0.020 | model against extracted core |
+| (model AM-PM against transistors) | model.pm_err_deg | | 0.30 | 0.77 | 0.84 | 0.16 | 0.67 | model against extracted core |
+| (model vdd_pa power against transistors, worst) | model.pa_err_pct | | 6.7 | 11.0 | 12.0 | 3.4 | 9.2 | model against extracted core |
+| (adjacent-channel power, 1 MHz spacing and channel) | model.acp_dbc | | -47.1 | -44.7 | -44.1 | -47.9 | -44.1 | model |
+| (the same, worst of 9 mismatch samples) | model.acp_worst_dbc | | -47.2 | -44.6 | -43.3 | -47.4 | -43.5 | model, mismatch |
+| logic_bench | logic.failures | at most 0 | 0 | | | | | RTL and synthesised netlist |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 | | | | | RTL and synthesised netlist |
+| flow_violations | flow.violations | at most 0 | 0 | | | | | routed register |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.145 | | | | | routed register, ss 1.60 V 100 C |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.251 | | | | | routed register, ff 1.95 V -40 C |
 
-The flow's corners are its own (see Register flow), so its rows sit in the tt column. The drawn
-core passes DRC in KLayout and Magic and LVS against its schematic with zero errors (28 devices,
-9 ports, 4642 um2). After that run the core was redrawn with its rails and pins sized for the
-supply currents at ff_cold against the kit's limits (`doc/supply_currents.rst`), and it measured
-5222.5 um2 in `signoff run signoff/outphase_core.toml` on commit cf7cd9a. Its picture is
-`doc/outphase_core.png`, and the datasheet gives each supply pin's current against its width.
+The flow's corners are its own (see Register flow), so its rows sit in the tt column. The stretch
+row average_efficiency is missed at ss_hot and stands in `signoff/pending`. The drawn core passes
+DRC in KLayout and Magic and LVS against its schematic with zero errors (28 devices, 9 ports,
+6624.4 um2). Its rails and pins are sized for the supply currents at ff_cold against the kit's
+limits (`doc/supply_currents.rst`). Its picture is `doc/outphase_core.png`, and the datasheet
+gives each supply pin's current against its width.
+
+The two AM-AM rows over 30 fixed-seed mismatch samples hold AM-AM to the specification's 1 dB at
+ss_cold_low, where it is worst, and at tt. The drivers were sized for them from a table of each
+device's share of the delay spread between the branches (`make spread`, `doc/delay_spread.rst`),
+which moved the worst sample at ss_cold_low from 2.31 to 0.95 dB, and the combiner was retuned for
+the nominal error there. The mismatch of merged fingers is kept through the extraction
+(`tests/test_extraction.py`, `doc/mismatch.rst`).
 
 Budgets of the blocks, from the same run (extracted core, and the model for the average
 efficiency):
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
-|---|---|---|---|---|---|
-| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 67.4 | 66.0 | 66.0 | 68.4 | 65 or more |
-| branch A impedance at phi = 0, pout.za_re_ohm + j pout.za_im_ohm | 149 + j32 | 150 + j32 | 150 + j32 | 147 + j29 | about 150 resistive |
-| branch current at 90 deg over phi = 0, dr.current_a_pct (%) | 11.6 to 14.4 | | | | 25 or less |
-| vdd_pa power at 90 deg over phi = 0, dr.pa_ratio_pct (%) | 28.7 to 28.8 | | | | 20 or less (missed) |
-| drain efficiency at 60 deg, amam.de_60_pct (%) | 25.1 | 22.4 | 22.7 | 26.0 | 35 or more at tt (missed) |
-| average drain efficiency, model.avg_eff_pct (%) | 19.1 | 17.3 | 17.7 | 19.4 | 25 or more (missed) |
-| slowest stage-gate edge, amam.gate_edge_ps (ps) | 63.0 | 80.7 | 79.5 | 51.6 | 80 or less at ss_hot (missed by 0.7) |
-| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 2.7 | 6.0 | 6.6 | 1.2 | 1.4 or less at ss_hot (missed) |
-| vdd_drv power, pout.drv_mw (mW) | 10.8 | 8.4 | 8.0 | 13.7 | 10 at tt |
-| detector time constant, det.tau_ns (ns) | 12.8 | 18.3 | 14.7 | 9.9 | 15 or less (missed at ss_hot) |
-| detector reading at peak, det.dv_normal_0_mv (mV) | 53.8 | 42.6 | 45.3 | 63.9 | 50 or more (missed at ss) |
-| single-branch output against normal, det_mode.a_only_level_db (dB) | -5.99 | -5.98 | -5.95 | -5.99 | -6 +- 1.5 (run fails otherwise) |
-| driver gate mean after power-up, start.gate_a_v (V) | 0.867 | 0.781 | 0.736 | 0.963 | vdd/2 +- 10 % (run fails otherwise) |
-| vb_det after power-up, start.vb_det_v (V) | 0.889 | 0.849 | 0.892 | 0.919 | 0.89 +- 10 % (run fails otherwise) |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Budget |
+|---|---|---|---|---|---|---|
+| nominal AM-AM, amam.err_db (dB) | 0.29 | 0.46 | 0.48 | 0.18 | 0.63 | 0.5 or less at ss_cold_low (missed) |
+| sigma of amam.am_70_db over 30 samples (dB) | 0.054 | | | | 0.150 | 0.15 or less at ss_cold_low |
+| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 65.6 | 63.8 | 63.8 | 67.0 | 67.0 | 65 or more (missed at ss_hot and ss_cold) |
+| branch A impedance at phi = 0, pout.za_re_ohm + j pout.za_im_ohm | 152 + j48 | 150 + j46 | 150 + j45 | 151 + j49 | 151 + j48 | about 150 resistive |
+| branch current at 90 deg over phi = 0, dr.current_a_pct (%) | 12.1 to 12.6 | | | | | 25 or less |
+| vdd_pa power at 90 deg over phi = 0, dr.pa_ratio_pct (%) | 36.3 | | | | | 20 or less (missed) |
+| drain efficiency at 60 deg, amam.de_60_pct (%) | 22.2 | 19.0 | 19.5 | 23.7 | 23.9 | 35 or more at tt (missed) |
+| average drain efficiency, model.avg_eff_pct (%) | 16.8 | 14.5 | 15.0 | 17.7 | 18.8 | 25 or more (missed) |
+| slowest stage-gate edge, amam.gate_edge_ps (ps) | 61.8 | 78.9 | 76.5 | 50.5 | 76.6 | 80 or less at ss_hot |
+| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 3.5 | 7.3 | 6.8 | 1.8 | 5.5 | 1.4 or less at ss_hot (missed) |
+| vdd_drv power, pout.drv_mw (mW) | 11.9 | 9.3 | 8.9 | 16.6 | 9.0 | 10.8 or less at tt (missed) |
+| detector time constant, det.tau_ns (ns) | 12.8 | 18.2 | 14.6 | 9.8 | 13.4 | 15 or less (missed at ss_hot) |
+| detector reading at peak, det.dv_normal_0_mv (mV) | 49.7 | 39.7 | 42.4 | 58.2 | 43.0 | 50 or more (missed) |
+| single-branch output against normal, det_mode.a_only_level_db (dB) | -6.00 | -5.98 | -5.95 | -6.00 | -5.96 | -6 +- 1.5 (run fails otherwise) |
+| driver gate mean after power-up, start.gate_a_v (V) | 0.876 | 0.791 | 0.755 | 0.955 | 0.753 | vdd/2 +- 10 % (run fails otherwise) |
+| vb_det after power-up, start.vb_det_v (V) | 0.889 | 0.849 | 0.892 | 0.919 | 0.910 | 0.89 +- 10 % (run fails otherwise) |
 
 The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`:
-the back-off figures and the average efficiency in the note on the combiner's differential mode,
-the edges in the note on the stage-gate edges, and the detector in the note on its topology. pout
-runs without the register, so pout.pdc_mw leaves the register's idle draw out. tx measures the power
-of every supply with the register written to normal mode, and the project row
-dc_power_with_register holds tx.pdc_mw to the same 28 mW at tt. It was 21.3 mW while the testbenches
-loaded tdo with 10 pF and 1 Mohm as a tester would. tdo now carries 50 fF, the input of the pad
-buffer that it drives on chip, as in the register flow's constraints, and tx.pdc_mw is 21.0 mW.
+the nominal AM-AM, the drivers' power and the combiner's retune in the note on the delay spread, the
+back-off figures and the average efficiency in the note on the combiner's differential mode, the
+edges in the note on the stage-gate edges, and the detector in the note on its topology. The
+combiner's retune for AM-AM at ss_cold_low cost back-off efficiency: drain efficiency at 60 deg at
+tt fell from 25.1 to 22.2 %, vdd_pa power at 90 deg rose from 28.7 to 36.3 % of peak, and
+combining efficiency fell under its 65 % budget at the high-capacitance corners. pout runs without
+the register, so pout.pdc_mw leaves the register's idle draw out. tx measures the power of every
+supply with the register written to normal mode, and the project row dc_power_with_register holds
+tx.pdc_mw to the same 28 mW at tt.
 
-Outside CI, `make crossings` ran the shortest testbench of each block at ff with 1.62 V and 70 C
-and with the passives against the transistors, and every row held (`doc/crossings.rst`). Those runs
-were made before the model, logic and flow testbenches existed. `make mismatch` ran amam over 30
-fixed-seed samples at tt, with AM-AM of 0.88 dB and AM-PM of 0.84 deg at worst (`doc/mismatch.rst`).
-`make rc` runs pout and amam at ff_cold on a resistance and capacitance extraction of the core, and
-`doc/supply_currents.rst` gives their figures beside the capacitance-only ones.
+Outside CI, `make mismatch` ran amam over the same 30 seeds at ss_hot, ss_cold and ff_cold, with
+AM-AM of 0.80 dB and AM-PM of 4.05 deg at worst (`doc/mismatch.rst`). `make spread` gives the
+delay-spread table (`doc/delay_spread.rst`). `make -j 2 rc` runs pout and amam at ff_cold on a
+resistance and capacitance extraction of the core, and `doc/supply_currents.rst` gives their
+figures beside the capacitance-only ones. `make crossings` ran the shortest testbench of each
+block at ff with 1.62 V and 70 C and with the passives against the transistors, and every row held
+(`doc/crossings.rst`). Those runs were made before the model, logic and flow testbenches existed
+and before the fifth corner, the drivers' resize and the combiner's retune, and have not been
+repeated since.
 
 ### CPU time
 
 ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbench and corner,
-in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit c36cec0 on a
-clean clone, with eight runs sharing 8 cores. That run took 17.2 minutes of wall time. The budget
+in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit ebcb9cd on a
+clean clone, with eight runs sharing 8 cores. That run took 19.8 minutes of wall time. The budget
 is 9,000 s over the whole run, with 6,000 s as the aim and no run over 900 s.
 
-| Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | Samples | Faults | Sum |
-|---|---|---|---|---|---|---|---|---|---|
-| tx | outphase_tx | 100 ns | 56 | 55 | 51 | 65 | | | 228 |
-| pout | outphase_rf | 60 ns | 6 | 7 | 7 | 9 | | 58 | 86 |
-| amam | outphase_rf | 185 ns | 32 | 24 | 27 | 33 | | | 116 |
-| dr | outphase_rf | 106 ns, 4 ps step | | | | | 493 (30) | | 493 |
-| det | outphase_tx | 450 ns | 352 | 311 | 281 | 359 | | | 1302 |
-| det_backoff | outphase_rf | 450 ns | 65 | 55 | 51 | 64 | | | 235 |
-| det_mode | outphase_tx | 600 ns | 388 | 392 | 368 | 427 | | | 1575 |
-| start | outphase_tx | 580 ns | 304 | 315 | 294 | 349 | | | 1262 |
-| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | | | 4 |
-| model | outphase_rf | 2 x 185 ns, noise, ac | 50 | 45 | 53 | 51 | | | 199 |
-| core | outphase_core | 60 ns | 5 | 4 | 4 | 7 | | | 20 |
+| Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Samples | Faults | Sum |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tx | outphase_tx | 100 ns | 51 | 35 | 46 | 59 | 47 | | | 238 |
+| pout | outphase_rf | 60 ns | 7 | 8 | 7 | 5 | 6 | | 62 | 94 |
+| amam | outphase_rf | 185 ns | 31 | 28 | 24 | 35 | 26 | 1530 (60) | | 1672 |
+| dr | outphase_rf | 106 ns, 4 ps step | | | | | | 576 (30) | | 576 |
+| det | outphase_tx | 450 ns | 313 | 268 | 275 | 352 | 251 | | | 1459 |
+| det_backoff | outphase_rf | 450 ns | 64 | 58 | 55 | 70 | 57 | | | 304 |
+| det_mode | outphase_tx | 600 ns | 404 | 358 | 346 | 403 | 344 | | | 1855 |
+| start | outphase_tx | 580 ns | 330 | 274 | 259 | 335 | 273 | | | 1470 |
+| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | 1 | | | 4 |
+| model | outphase_rf | 2 x 185 ns, 10 x 36 ns, noise, ac | 108 | 90 | 100 | 107 | 85 | | | 490 |
+| core | outphase_core | 60 ns | 4 | 4 | 3 | 5 | 4 | | | 20 |
 
-The sum is 5,520 s over 78 runs, within the aim, and the longest run is det_mode at ff_cold with
-427 s. logic and flow run no ngspice, so `meas.cpu` lists them as not counted. The flow took about
-2 minutes of wall time on one thread in `signoff sim`, and logic a few seconds. Earlier runs of the
-same testbenches without the model varied by about 10 % with the load on the machine (5,782 and
-6,393 s). The register is still most of the cost of det, det_mode and start. Before the drawn core
-was simulated from the project's own extraction with merged fingers, signoff's own extraction (one
-device a finger) made the core testbench 62 s at tt, against 4.6 s now
-(`doc/extracted_core_cost.rst`).
+The sum is 8,185 s over 150 runs, within the budget and above the aim, and the longest run is
+det_mode at tt with 404 s. The fifth corner, the 60 amam runs of the two mismatch rows and the
+model's own mismatch runs added about 2,700 s to the 5,520 s of the run before them. logic and flow run no ngspice, so `meas.cpu`
+lists them as not counted. A first run of the same design a commit earlier, with two resistance and
+capacitance runs sharing the machine, summed 9,809 s, so the figure rises by a fifth when the
+machine is oversubscribed. The register is still most of the cost of det, det_mode and start.
 
 ## Ports, modes and register protocol
 
@@ -158,7 +175,7 @@ and the tests of the model and the measurement code, the command that `.ci/run` 
 configuration in `signoff/`, prints the ngspice time of the run, and writes the datasheet's curves
 and characteristics from the run into `build/datasheet` (`make datasheet` writes them into `doc/`). Figures that are not met yet,
 and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings`,
-`make mismatch` and `make -j 2 rc` run the longer sweeps outside CI.
+`make mismatch`, `make spread` and `make -j 2 rc` run the longer sweeps outside CI.
 
 ## Register flow
 
@@ -183,8 +200,8 @@ KLayout DRC markers and the slew, capacitance and fanout violations at either co
 slack is the worse of its setup and hold slack (recovery and removal included). A `check_setup`
 warning fails the run, because an endpoint without constraints would have no slack. The figures
 below are from `signoff sim signoff/outphase.toml flow --corner tt` on commit 2f97d52 in the work
-tree, which took 2.3 minutes of wall time on one thread. The `.ci/run` of commit c36cec0 gave the
-same figures.
+tree, which took 2.3 minutes of wall time on one thread. The `.ci/run` of commits c36cec0 and
+ebcb9cd gave the same figures.
 
 | Figure | Value |
 |---|---|
@@ -207,9 +224,18 @@ Four planted faults are patches that signoff applies to a copy of the project.
 | Patch | Slip | Caught by |
 |---|---|---|
 | `bias_enable_label.patch` | a mistyped label in the bias cell leaves branch B's enable undriven | pout, row peak_output |
-| `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at ss_hot and ss_cold |
+| `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at tt, ss_hot, ss_cold and ss_cold_low (2.35 dBm at worst) |
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
 | `core_drv_strap_open.patch` | branch A's vdd_drv rail is left open in the layout script | the core's LVS |
+
+In the `.ci/run` of commit ebcb9cd signoff's fault check caught all four: pout fell to 1.57 dBm or
+less at every corner under the bias-cell fault, the logic testbench counted 18,562 failures under
+the register fault, and the core's LVS found five pfets of branch A's drivers on a well net of their own, apart from
+vdd_drv.
+
+`tests/test_extraction.py` reads the built extraction and the core's schematic and fails if a
+merged device's l·w·mult differs from its schematic device's, and `tests/test_spread.py` holds the
+known answers of the delay-spread testbench's threshold and value steps.
 
 The tests of the model include the case that the combiner fault moves the model's peak output,
 and the nulls at phi = 90 deg that a gain imbalance or a skew alone leaves between the branches.
@@ -236,8 +262,8 @@ fails the run. In `signoff sim signoff/outphase.toml logic --corner tt` on commi
 were 0 on each netlist over 62,157 comparisons. The planted fault `tests/faults/reg_update_shifts.patch`
 lets an update edge shift as well. signoff's fault check, run on the same commit from a configuration
 that holds only this testbench and the fault, caught it with 9,281 failures on each netlist. In the
-`.ci/run` of commit c36cec0 both counts were again 0, and the fault check of the whole configuration
-caught the fault.
+`.ci/run` of commits c36cec0 and ebcb9cd both counts were again 0, and the fault check of the whole
+configuration caught the fault.
 
 ## Tools
 
@@ -263,11 +289,11 @@ caught the fault.
 | `spice/` | hand-written levels: outphase_comb, outphase_core, outphase_rf, outphase_tx |
 | `layout/` | the Magic script of the drawn core, its extraction and the Makefile rules that run them |
 | `rtl/` | outphase_reg in SystemVerilog, its Yosys script and the netlister to SPICE |
-| `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing, mismatch and RC runs |
-| `meas/` | post scripts that read each testbench's record and print its figures, and the command testbenches |
+| `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing, mismatch, delay-spread and RC runs |
+| `meas/` | post scripts that read each testbench's record and print its figures, the command testbenches, and the reader of the core's devices and their kit mismatch (`meas/devices.py`) |
 | `model/` | the numpy model of the transmitter |
 | `flow/` | the register's OpenROAD flow script, its settings and constraints |
 | `tests/` | tests of the model and the measurement code, the register's testbench in `tests/logic/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configurations of the transmitter and of the drawn core, their locked limits and the pending list |
+| `signoff/` | the configurations of the transmitter and of the drawn core, the locked limits (those of the bias cell and the detector wait for their layouts) and the pending list |
 | `spec/table.md` | the figures of the last full sign-off run, written by `signoff run` |
-| `doc/` | the datasheet with its curves and the script that writes them, the design review table, design notes, the crossing and mismatch records, and the core's picture with the script that draws it |
+| `doc/` | the datasheet with its curves and the script that writes them, the design review table, design notes (among them the delay-spread table, the supply currents and the model's branch imbalance), the crossing and mismatch records, and the core's picture with the script that draws it |

@@ -9,9 +9,10 @@ drives one analog test pin, and a two-bit test register selects the operating mo
 
 ## Features
 
-- Peak output of 5.69 dBm or more into 50 ohm at every corner, with the core drawn and extracted
+- Peak output of 5.37 dBm or more into 50 ohm at every corner, with the core drawn and extracted
 - Drain efficiency of about 50 % at peak output
-- Output amplitude that follows cos(phi) within 0.75 dB from 0 to 70 deg, with less than 3 deg of AM-PM
+- Output amplitude that follows cos(phi) within 0.63 dB from 0 to 70 deg, and within 0.95 dB over 30
+  mismatch samples at the slow cold corner, with less than 4 deg of AM-PM
 - Uncompensated series-transformer combiner (a lumped model with Q = 10, outside the drawn core)
 - Test pin that reads the output power within 0.7 dB with one fixed constant, in every mode
 - Serial test register, reset to both branches off, that selects normal, A only, B only or off
@@ -30,10 +31,10 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
                         tdo                                             test
 ```
 
-The drivers and stages form the drawn core, `outphase_core` (5222.5 um2 in `signoff run
-signoff/outphase_core.toml` on commit cf7cd9a, branch B mirrored about the centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
-sees a primary of 26 nH in series with 3 nH and 1.40 pF, coupled at k = 0.85 to a 3.9 nH secondary
-with 3.0 pF across it, and the two secondaries are in series between vss and rfout.
+The drivers and stages form the drawn core, `outphase_core` (6624.4 um2 in the `.ci/run` of
+commit ebcb9cd, branch B mirrored about the centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
+sees a primary of 26 nH in series with 4.5 nH and 1.7 pF, coupled at k = 0.85 to a 3.9 nH secondary
+with 3.5 pF across it, and the two secondaries are in series between vss and rfout.
 
 ![layout of outphase_core](outphase_core.png)
 
@@ -95,48 +96,50 @@ test-pin time constants after a change of mode or phi.
 
 <!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Figures of the `.ci/run` of commit c36cec0 on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold and ff_cold.
+Figures of the `.ci/run` of commit ebcb9cd on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
 
 | Characteristic | Min | Typ | Max | Unit | Figure | Source |
 |---|---|---|---|---|---|---|
-| Peak output power at phi = 0 | 5.69 | 6.91 | 8 | dBm | pout.peak_dbm | extracted core |
-| Peak output power, core alone with the combiner | 5.75 | 6.96 | 8.05 | dBm | core.peak_dbm | extracted core |
-| Drain efficiency at phi = 0 | 49.6 | 50.1 | 50.8 | % | pout.de_pct | extracted core |
-| Drain efficiency at phi = 35 deg | 41.5 | 43.4 | 43.6 | % | amam.de_35_pct | extracted core |
-| Drain efficiency at phi = 60 deg | 22.4 | 25.1 | 26 | % | amam.de_60_pct | extracted core |
-| vdd_pa power at phi = 0 | 7.38 | 9.8 | 12.6 | mW | pout.pa_mw | extracted core |
-| vdd_drv power | 7.99 | 10.8 | 13.7 | mW | pout.drv_mw | extracted core |
-| vdd_a power | 0.278 | 0.471 | 0.752 | mW | pout.analog_mw | extracted core |
-| DC power from every supply at phi = 0, register in normal mode | 15.7 | 21 | 27.1 | mW | tx.pdc_mw | extracted core |
-| AM-AM against cos(phi), worst of 35 to 70 deg | 0.236 | 0.382 | 0.735 | dB | amam.err_db | extracted core |
-| AM-PM against phi = 0, worst of 35 to 70 deg | 0.125 | 0.761 | 2.85 | deg | amam.pm_deg | extracted core |
-| Second harmonic at rfout, phi = 0 deg | -34.9 | -33.3 | -24.5 | dBc | amam.h2_0_dbc | extracted core |
-| Second harmonic at rfout, phi = 35 deg | -42.9 | -40.5 | -33.1 | dBc | amam.h2_35_dbc | extracted core |
-| Second harmonic at rfout, phi = 50 deg | -45.8 | -41.5 | -33.1 | dBc | amam.h2_50_dbc | extracted core |
-| Second harmonic at rfout, phi = 60 deg | -35.4 | -32.5 | -23.7 | dBc | amam.h2_60_dbc | extracted core |
-| Second harmonic at rfout, phi = 70 deg | -28.1 | -25.6 | -16.8 | dBc | amam.h2_70_dbc | extracted core |
-| Third harmonic at rfout, phi = 0 deg | -18.9 | -17.9 | -17.1 | dBc | amam.h3_0_dbc | extracted core |
-| Third harmonic at rfout, phi = 35 deg | -25.8 | -25.7 | -25 | dBc | amam.h3_35_dbc | extracted core |
-| Third harmonic at rfout, phi = 50 deg | -15.1 | -14.7 | -14.2 | dBc | amam.h3_50_dbc | extracted core |
-| Third harmonic at rfout, phi = 60 deg | -12.1 | -11.5 | -10.9 | dBc | amam.h3_60_dbc | extracted core |
-| Third harmonic at rfout, phi = 70 deg | -10.3 | -9.64 | -8.95 | dBc | amam.h3_70_dbc | extracted core |
-| Output at reset (both off) against peak | -166 | -158 | -147 | dB | tx.off_db | extracted core |
-| Single-branch output against normal mode at phi = 0 | -5.99 | -5.99 | -5.95 | dB | det_mode.a_only_level_db | extracted core |
-| Test-pin reading error, normal mode, phi = 0 and 35 deg | 0.108 | 0.31 | 0.653 | dB | det.err_db | extracted core |
-| Test-pin reading error, normal mode, phi = 50 and 60 deg | 0.109 | 0.109 | 0.523 | dB | det_backoff.err_db | extracted core |
-| Test-pin reading error, single-branch modes | 0.184 | 0.311 | 0.653 | dB | det_mode.err_db | extracted core |
-| Test-pin reading dV at peak output | 42.6 | 53.8 | 63.9 | mV | det.dv_normal_0_mv | extracted core |
+| Peak output power at phi = 0 | 5.37 | 6.54 | 7.57 | dBm | pout.peak_dbm | extracted core |
+| Peak output power, core alone with the combiner | 5.41 | 6.55 | 7.57 | dBm | core.peak_dbm | extracted core |
+| Drain efficiency at phi = 0 | 48.2 | 48.9 | 51.8 | % | pout.de_pct | extracted core |
+| Drain efficiency at phi = 35 deg | 38.6 | 41 | 43.6 | % | amam.de_35_pct | extracted core |
+| Drain efficiency at phi = 60 deg | 19 | 22.2 | 23.9 | % | amam.de_60_pct | extracted core |
+| vdd_pa power at phi = 0 | 6.98 | 9.24 | 11.7 | mW | pout.pa_mw | extracted core |
+| vdd_drv power | 8.92 | 11.9 | 16.6 | mW | pout.drv_mw | extracted core |
+| vdd_a power | 0.275 | 0.463 | 0.736 | mW | pout.analog_mw | extracted core |
+| DC power from every supply at phi = 0, register in normal mode | 16.3 | 21.6 | 29.1 | mW | tx.pdc_mw | extracted core |
+| AM-AM against cos(phi), worst of 35 to 70 deg | 0.182 | 0.286 | 0.628 | dB | amam.err_db | extracted core |
+| AM-PM against phi = 0, worst of 35 to 70 deg | 0.449 | 1.33 | 3.97 | deg | amam.pm_deg | extracted core |
+| Second harmonic at rfout, phi = 0 deg | -36 | -34.4 | -31.2 | dBc | amam.h2_0_dbc | extracted core |
+| Second harmonic at rfout, phi = 35 deg | -52.4 | -41.3 | -38.4 | dBc | amam.h2_35_dbc | extracted core |
+| Second harmonic at rfout, phi = 50 deg | -42.8 | -42.7 | -39.7 | dBc | amam.h2_50_dbc | extracted core |
+| Second harmonic at rfout, phi = 60 deg | -34.9 | -33.1 | -31 | dBc | amam.h2_60_dbc | extracted core |
+| Second harmonic at rfout, phi = 70 deg | -29.5 | -26.1 | -24.1 | dBc | amam.h2_70_dbc | extracted core |
+| Third harmonic at rfout, phi = 0 deg | -21.2 | -20.3 | -19.3 | dBc | amam.h3_0_dbc | extracted core |
+| Third harmonic at rfout, phi = 35 deg | -28.5 | -28.5 | -25.9 | dBc | amam.h3_35_dbc | extracted core |
+| Third harmonic at rfout, phi = 50 deg | -17.7 | -17.2 | -15.6 | dBc | amam.h3_50_dbc | extracted core |
+| Third harmonic at rfout, phi = 60 deg | -14.5 | -14 | -12.6 | dBc | amam.h3_60_dbc | extracted core |
+| Third harmonic at rfout, phi = 70 deg | -12.7 | -12 | -10.8 | dBc | amam.h3_70_dbc | extracted core |
+| Output at reset (both off) against peak | -161 | -155 | -145 | dB | tx.off_db | extracted core |
+| Single-branch output against normal mode at phi = 0 | -6 | -6 | -5.95 | dB | det_mode.a_only_level_db | extracted core |
+| Test-pin reading error, normal mode, phi = 0 and 35 deg | 0.0928 | 0.285 | 0.627 | dB | det.err_db | extracted core |
+| Test-pin reading error, normal mode, phi = 50 and 60 deg | 0.0585 | 0.0585 | 0.482 | dB | det_backoff.err_db | extracted core |
+| Test-pin reading error, single-branch modes | 0.158 | 0.285 | 0.627 | dB | det_mode.err_db | extracted core |
+| Test-pin reading dV at peak output | 39.7 | 49.7 | 58.2 | mV | det.dv_normal_0_mv | extracted core |
 | Test-pin level with both branches off | 0.878 | 0.926 | 0.967 | V | det.zero_v | extracted core |
-| Test-pin time constant into 10 pF and 1 Mohm | 9.87 | 12.8 | 18.3 | ns | det.tau_ns | extracted core |
+| Test-pin time constant into 10 pF and 1 Mohm | 9.82 | 12.8 | 18.2 | ns | det.tau_ns | extracted core |
 | Start-up and mode-change settling, worst case | 47.8 | 72.9 | 108 | ns | start.settle_ns | extracted core |
-| Phase margin of each driver's self-bias loop | 74.6 | 78.4 | 85.9 | deg | stab.pm_deg | extracted core |
-| Model peak output against transistors | 0.00251 | 0.00312 | 0.00541 | dB | model.peak_err_db | model and extracted core |
-| Model AM-AM against transistors, worst | 0.00369 | 0.0165 | 0.029 | dB | model.amam_err_db | model and extracted core |
-| Model AM-PM against transistors, worst | 0.16 | 0.289 | 0.633 | deg | model.pm_err_deg | model and extracted core |
-| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 17.3 | 19.1 | 19.4 | % | model.avg_eff_pct | model |
-| Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.7 | -46.7 | -43.5 | dBc | model.acp_dbc | model |
-| Driver jitter used by the model, from .noise | 65.4 | 109 | 181 | fs | model.jitter_fs | model, estimate |
-| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 32.9 | 41.8 | 57 | dB | dr.range_db | extracted core, mismatch |
+| Phase margin of each driver's self-bias loop | 83 | 91 | 98.2 | deg | stab.pm_deg | extracted core |
+| Model peak output against transistors | 0.00243 | 0.00248 | 0.00607 | dB | model.peak_err_db | model and extracted core |
+| Model AM-AM against transistors, worst | 0.0025 | 0.0176 | 0.0214 | dB | model.amam_err_db | model and extracted core |
+| Model AM-PM against transistors, worst | 0.164 | 0.3 | 0.842 | deg | model.pm_err_deg | model and extracted core |
+| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 14.5 | 16.8 | 18.8 | % | model.avg_eff_pct | model |
+| Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.9 | -47.1 | -44.1 | dBc | model.acp_dbc | model |
+| Driver jitter used by the model, from .noise | 23.5 | 32.7 | 52.8 | fs | model.jitter_fs | model, estimate |
+| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 47.8 | 53.9 | 85.6 | dB | dr.range_db | extracted core, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.218 | 0.307 | 0.406 | dB | amam.err_db | extracted core, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.432 | 0.713 | 0.949 | dB | amam.err_db | extracted core, mismatch |
 
 <!-- end of characteristics -->
 
@@ -154,13 +157,13 @@ at one pin of met2 on the bottom edge between the two stage outputs.
 
 <!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in `signoff sim signoff/outphase.toml pout --corner ff_cold` on commit cf7cd9a, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
+Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit ebcb9cd on a clean clone, on 2026-12-21, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
 
 | Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | rms limit (mA) | Average over its limit | rms over its limit |
 |---|---|---|---|---|---|---|---|---|---|
-| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.39 | 11.3 | 40.3 | 239 | 524 | 3 % | 2 % |
-| vdd_drv | met3 | 6.0 | 6.92 | 13.3 | 53.6 | 40.8 | 89.4 | 17 % | 15 % |
-| vss | met2 | 37.1 | 13.3 | 18.9 | 56.1 | 104 | 226 | 13 % | 8 % |
+| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 5.92 | 11 | 40.5 | 239 | 524 | 2 % | 2 % |
+| vdd_drv | met3 | 6.0 | 8.41 | 14.3 | 55.6 | 40.8 | 89.4 | 21 % | 16 % |
+| vss | met2 | 37.1 | 14.3 | 19.7 | 57.4 | 104 | 226 | 14 % | 9 % |
 
 <!-- end of supply currents -->
 

@@ -1,153 +1,294 @@
 # Figures of the last sign-off run
 
-Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was OPEN. The drawn core (drivers and stages) is simulated from its extracted layout, capacitance only, and the bias cell, detector and register from their schematics, with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.
+Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was PASS. The drawn core (drivers and stages) is simulated from its extracted layout, capacitance only, and the bias cell, detector and register from their schematics, with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.
 
 ## Rows
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak output into 50 ohm at phi 0, every corner, extracted | at least 4 | 5.6875 | dBm | ss_hot | 5.6875 | 7.9973 | met on the schematic |
-| Drain efficiency of the class-D stages at phi 0, every corner, extracted | at least 25 | 49.627 | % | ss_hot | 49.627 | 50.789 | met on the schematic |
-| AM-AM: normalised amplitude against cos(phi) at phi 0, 35, 50, 60, 70 deg, worst error, every corner, extracted | at most 1 | 0.73338 | dB | ss_cold | 0.23498 | 0.73338 | met on the schematic |
-| AM-PM: output phase movement from phi 0 over phi 35, 50, 60, 70 deg, every corner, extracted | at most 8 | 2.8531 | deg | ss_cold | 0.12518 | 2.8531 | met on the schematic |
-| Outphasing dynamic range: output at phi 90 below peak, worst of 30 fixed-seed mismatch samples, typical, schematic | at least 25 | 32.914 | dB | tt sample 11 | 32.914 | 57.016 | met on the schematic |
-| DC power from every supply of the IP at peak output, typical, schematic | at most 28 | 21.025 | mW | tt | 21.025 | 21.025 | met on the schematic |
-| Test-pin reading against output power in the three active modes over phi 0 to 60 deg, one fixed conversion constant, every corner, transistors | at most 2 | 0.65261 | dB | ff_cold | 0.11312 | 0.65261 | met on the schematic |
-| Drain efficiency at typical, extracted (stretch) | at least 38 | 50.142 | % | tt | 50.142 | 50.142 | met on the schematic (stretch) |
-| Average efficiency over a Rayleigh envelope with 8 dB peak-to-average ratio, model (stretch) | at least 15 |  | % |  |  |  | not measured (stretch) |
-| Whole transmitter on transistors, register set to normal: output at phi 0, typical | at least 4 | 6.9158 | dBm | tt | 6.9158 | 6.9158 | met on the schematic |
-| Whole transmitter on transistors, register set to normal: output at phi 0, every corner | at least 4 | 5.6928 | dBm | ss_hot | 5.6928 | 8.0002 | met on the schematic |
-| Start-up: every self-biased node (each driver's gate and drain, the bias cell) settles after power-up, every corner | at most 1000 | 108.37 | ns | ss_cold | 47.818 | 108.37 | met on the schematic |
-| Phase margin of each feedback loop (each driver's self-bias loop, any amplifier in bias or detector), worst, every corner | at least 45 | 74.616 | deg | ss_hot | 74.616 | 85.851 | met on the schematic |
-| Model against transistors on peak output, parameters from block simulations at the same corner, every corner | at most 0.5 |  | dB |  |  |  | not measured |
-| Test register: failures of the self-checking bench around its model | at most 0 |  |  |  |  |  | not measured |
-| Test register: outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Test register through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Test register, routed: worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Test register, routed: worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Test-pin reading against output power in normal mode at phi 50 and 60, one fixed conversion constant, every corner, transistors | at most 2 | 0.5236 | dB | ss_cold | 0.10754 | 0.5236 | met on the schematic |
-| Test-pin reading against output power in normal mode at phi 0 and in each single-branch mode at phi 35, one fixed conversion constant, every corner, transistors | at most 2 | 0.65304 | dB | ff_cold | 0.16083 | 0.65304 | met on the schematic |
+| Peak output into 50 ohm at phi 0, every corner, extracted | at least 4 | 5.3745 | dBm | ss_hot | 5.3745 | 7.5696 | met on the schematic |
+| Drain efficiency of the class-D stages at phi 0, every corner, extracted | at least 25 | 48.173 | % | ss_hot | 48.173 | 51.842 | met on the schematic |
+| AM-AM: normalised amplitude against cos(phi) at phi 0, 35, 50, 60, 70 deg, worst error, every corner, extracted | at most 1 | 0.62849 | dB | ss_cold_low | 0.18167 | 0.62849 | met on the schematic |
+| AM-PM: output phase movement from phi 0 over phi 35, 50, 60, 70 deg, every corner, extracted | at most 8 | 3.9691 | deg | ss_cold | 0.44911 | 3.9691 | met on the schematic |
+| Outphasing dynamic range: output at phi 90 below peak, worst of 30 fixed-seed mismatch samples, typical, schematic | at least 25 | 47.781 | dB | tt sample 15 | 47.781 | 85.583 | met on the schematic |
+| DC power from every supply of the IP at peak output, typical, schematic | at most 28 | 21.561 | mW | tt | 21.561 | 21.561 | met on the schematic |
+| Test-pin reading against output power in the three active modes over phi 0 to 60 deg, one fixed conversion constant, every corner, transistors | at most 2 | 0.62685 | dB | ff_cold | 0.092801 | 0.62685 | met on the schematic |
+| Drain efficiency at typical, extracted (stretch) | at least 38 | 48.853 | % | tt | 48.853 | 48.853 | met on the schematic (stretch) |
+| Average efficiency over a Rayleigh envelope with 8 dB peak-to-average ratio, model (stretch) | at least 15 | 14.531 | % | ss_hot | 14.531 | 18.793 | missed on the schematic (stretch) |
+| Whole transmitter on transistors, register set to normal: output at phi 0, typical | at least 4 | 6.5467 | dBm | tt | 6.5467 | 6.5467 | met on the schematic |
+| Whole transmitter on transistors, register set to normal: output at phi 0, every corner | at least 4 | 5.3789 | dBm | ss_hot | 5.3789 | 7.5734 | met on the schematic |
+| Start-up: every self-biased node (each driver's gate and drain, the bias cell) settles after power-up, every corner | at most 1000 | 108.36 | ns | ss_cold | 47.814 | 108.36 | met on the schematic |
+| Phase margin of each feedback loop (each driver's self-bias loop, any amplifier in bias or detector), worst, every corner | at least 45 | 83.032 | deg | ss_cold_low | 83.032 | 98.153 | met on the schematic |
+| Model against transistors on peak output, parameters from block simulations at the same corner, every corner | at most 0.5 | 0.00607 | dB | ss_cold_low | 0.0024297 | 0.00607 | met on the schematic |
+| Test register: failures of the self-checking bench around its model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Test register: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Test register through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Test register, routed: worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met |
+| Test register, routed: worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.2512 | ns | tt | 0.2512 | 0.2512 | met |
+| Test-pin reading against output power in normal mode at phi 50 and 60, one fixed conversion constant, every corner, transistors | at most 2 | 0.48159 | dB | ss_cold | 0.058498 | 0.48159 | met on the schematic |
+| Test-pin reading against output power in normal mode at phi 0 and in each single-branch mode at phi 35, one fixed conversion constant, every corner, transistors | at most 2 | 0.62743 | dB | ff_cold | 0.15756 | 0.62743 | met on the schematic |
+| AM-AM, worst of 30 fixed-seed mismatch samples at ss_cold_low, extracted core | at most 1 | 0.94893 | dB | ss_cold_low sample 25 | 0.43247 | 0.94893 | met on the schematic |
+| AM-AM, worst of 30 fixed-seed mismatch samples at tt, extracted core | at most 1 | 0.40631 | dB | tt sample 15 | 0.21752 | 0.40631 | met on the schematic |
+| DC power from every supply of the IP, register included and written to normal mode, at peak output, typical | at most 28 | 21.566 | mW | tt | 21.566 | 21.566 | met on the schematic |
 
 ## Every figure
 
 ### amam
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| err_db | 0.382508 | 0.661804 | 0.733382 | 0.234982 |
-| pm_deg | 0.756683 | 2.46188 | 2.85312 | 0.125185 |
-| gate_edge_ps | 63.0133 | 80.6906 | 79.4929 | 51.5896 |
-| am_35_db | -0.147165 | -0.258332 | -0.287401 | -0.0841516 |
-| pm_35_deg | -0.173215 | -0.845713 | -0.919538 | 0.0569726 |
-| am_50_db | -0.249327 | -0.428914 | -0.480611 | -0.142781 |
-| pm_50_deg | -0.482373 | -1.64981 | -1.85684 | -0.0730146 |
-| am_60_db | -0.325541 | -0.539133 | -0.60924 | -0.186225 |
-| pm_60_deg | -0.661561 | -2.14832 | -2.44401 | -0.125185 |
-| am_70_db | -0.382508 | -0.661804 | -0.733382 | -0.234982 |
-| pm_70_deg | -0.756683 | -2.46188 | -2.85312 | -0.120644 |
-| pa_0_mw | 9.79598 | 7.46491 | 7.3758 | 12.6396 |
-| de_0_pct | 50.1372 | 49.6286 | 50.7876 | 49.8887 |
-| h2_0_dbc | -33.2643 | -34.9186 | -24.5254 | -34.728 |
-| h3_0_dbc | -17.8761 | -18.6569 | -18.8837 | -17.1117 |
-| pa_35_mw | 7.34802 | 5.64353 | 5.56669 | 9.51268 |
-| de_35_pct | 43.3561 | 41.5051 | 42.2629 | 43.6261 |
-| h2_35_dbc | -40.5192 | -42.8697 | -33.1382 | -41.3755 |
-| h3_35_dbc | -25.7155 | -25.1773 | -25.0012 | -25.778 |
-| pa_50_mw | 5.62493 | 4.41069 | 4.33901 | 7.24206 |
-| de_50_pct | 34.0638 | 31.4407 | 31.9338 | 34.8121 |
-| h2_50_dbc | -41.4735 | -39.0742 | -33.0885 | -45.8391 |
-| h3_50_dbc | -14.6859 | -15.0064 | -15.059 | -14.167 |
-| pa_60_mw | 4.53973 | 3.65566 | 3.5871 | 5.80885 |
-| de_60_pct | 25.0936 | 22.3778 | 22.6902 | 25.9994 |
-| h2_60_dbc | -32.4759 | -31.5163 | -23.6428 | -35.3622 |
-| h3_60_dbc | -11.5152 | -11.9885 | -12.0847 | -10.8962 |
-| pa_70_mw | 3.64477 | 3.02677 | 2.96707 | 4.61326 |
-| de_70_pct | 14.4341 | 12.2942 | 12.4739 | 15.1472 |
-| h2_70_dbc | -25.5779 | -25.0833 | -16.7516 | -28.0514 |
-| h3_70_dbc | -9.63566 | -10.1712 | -10.3001 | -8.94715 |
-| edge_a_0_ps | -36.8199 | 93.7932 | 130.166 | -128.831 |
-| edge_a_35_ps | -38.8208 | 90.8876 | 128.037 | -130.371 |
-| edge_a_50_ps | -38.3353 | 92.058 | 129.177 | -130.124 |
-| edge_a_60_ps | -37.8853 | 93.3875 | 130.17 | -129.851 |
-| edge_a_70_ps | -37.2663 | 94.5718 | 131.333 | -129.63 |
-| shift_a_ps | -0.446367 | 0.778619 | 1.16772 | -0.799004 |
-| gate_a_rise_0_ps | 61.9196 | 78.8832 | 77.2911 | 51.093 |
-| gate_a_fall_0_ps | 57.1681 | 74.2038 | 64.844 | 46.4714 |
-| gate_a_rise_35_ps | 61.0232 | 77.8678 | 75.7849 | 50.5736 |
-| gate_a_fall_35_ps | 57.4865 | 74.7111 | 66.1265 | 46.6722 |
-| gate_a_rise_50_ps | 61.2463 | 78.3308 | 76.4657 | 50.6291 |
-| gate_a_fall_50_ps | 57.547 | 74.8382 | 65.6419 | 46.7053 |
-| gate_a_rise_60_ps | 61.3679 | 78.7377 | 76.9048 | 50.7796 |
-| gate_a_fall_60_ps | 57.406 | 74.7466 | 65.288 | 46.7274 |
-| gate_a_rise_70_ps | 61.4764 | 79.1199 | 77.4526 | 50.7967 |
-| gate_a_fall_70_ps | 57.2503 | 74.5851 | 64.6768 | 46.6686 |
-| edge_b_0_ps | -36.6348 | 94.0021 | 130.337 | -128.699 |
-| edge_b_35_ps | -33.9482 | 99.3633 | 135.951 | -127.307 |
-| edge_b_50_ps | -33.3908 | 100.386 | 137.221 | -127.078 |
-| edge_b_60_ps | -33.4389 | 100.508 | 137.314 | -127.177 |
-| edge_b_70_ps | -33.9352 | 100.04 | 136.857 | -127.482 |
-| shift_b_ps | 2.69962 | 6.03745 | 6.51963 | 1.21634 |
-| gate_b_rise_0_ps | 61.935 | 78.8829 | 77.3389 | 51.1055 |
-| gate_b_fall_0_ps | 57.1731 | 74.1956 | 64.8381 | 46.4766 |
-| gate_b_rise_35_ps | 62.7829 | 80.2115 | 79.0441 | 51.3724 |
-| gate_b_fall_35_ps | 56.5124 | 73.0965 | 63.777 | 46.1657 |
-| gate_b_rise_50_ps | 62.8497 | 80.2762 | 79.3978 | 51.5619 |
-| gate_b_fall_50_ps | 56.457 | 72.7671 | 63.5575 | 46.2611 |
-| gate_b_rise_60_ps | 63.0133 | 80.482 | 79.4481 | 51.5896 |
-| gate_b_fall_60_ps | 56.6318 | 72.8848 | 63.614 | 46.1717 |
-| gate_b_rise_70_ps | 62.9151 | 80.6906 | 79.4929 | 51.565 |
-| gate_b_fall_70_ps | 56.7885 | 73.3205 | 63.75 | 46.3872 |
-| cpu_s | 41.3434 | 34.4981 | 33.169 | 41.6991 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| err_db | 0.285789 | 0.463053 | 0.480639 | 0.181673 | 0.628494 |
+| pm_deg | 1.33261 | 3.50415 | 3.96912 | 0.44911 | 2.8557 |
+| gate_edge_ps | 61.8082 | 78.9453 | 76.5188 | 50.4812 | 76.5727 |
+| am_35_db | -0.111367 | -0.192815 | -0.199402 | -0.0614293 | -0.248375 |
+| pm_35_deg | -0.462511 | -1.30696 | -1.50652 | -0.121566 | -0.990956 |
+| am_50_db | -0.190994 | -0.325828 | -0.332382 | -0.114167 | -0.416641 |
+| pm_50_deg | -0.886142 | -2.40313 | -2.70769 | -0.307909 | -1.90538 |
+| am_60_db | -0.25119 | -0.400869 | -0.405 | -0.150293 | -0.519133 |
+| pm_60_deg | -1.1435 | -3.02797 | -3.41601 | -0.388587 | -2.44798 |
+| am_70_db | -0.285789 | -0.463053 | -0.480639 | -0.181673 | -0.628494 |
+| pm_70_deg | -1.33261 | -3.50415 | -3.96912 | -0.44911 | -2.8557 |
+| pa_0_mw | 9.23678 | 7.15568 | 7.07657 | 11.7284 | 6.97786 |
+| de_0_pct | 48.853 | 48.1722 | 49.4589 | 48.7209 | 51.8379 |
+| h2_0_dbc | -34.4422 | -34.1879 | -35.7388 | -31.2235 | -36.0269 |
+| h3_0_dbc | -20.27 | -21.1362 | -21.1849 | -19.4273 | -19.3246 |
+| pa_35_mw | 7.19797 | 5.73314 | 5.66275 | 9.05544 | 5.25621 |
+| de_35_pct | 41.001 | 38.5924 | 39.6121 | 41.7477 | 43.6102 |
+| h2_35_dbc | -41.3118 | -42.0409 | -49.77 | -38.3669 | -52.4189 |
+| h3_35_dbc | -28.5289 | -28.3324 | -28.2102 | -28.4113 | -25.8542 |
+| pa_50_mw | 5.72499 | 4.7461 | 4.68678 | 7.06582 | 4.07881 |
+| de_50_pct | 31.1654 | 27.8396 | 28.5818 | 32.5471 | 33.2895 |
+| h2_50_dbc | -42.6831 | -39.6746 | -41.3192 | -42.7674 | -39.904 |
+| h3_50_dbc | -17.1834 | -17.6543 | -17.5994 | -16.5441 | -15.6367 |
+| pa_60_mw | 4.80245 | 4.14641 | 4.09706 | 5.81272 | 3.3606 |
+| de_60_pct | 22.1702 | 18.9508 | 19.4552 | 23.7404 | 23.877 |
+| h2_60_dbc | -33.0806 | -31.0421 | -34.89 | -31.3214 | -34.2156 |
+| h3_60_dbc | -13.9517 | -14.5388 | -14.4822 | -13.2419 | -12.6064 |
+| pa_70_mw | 4.04594 | 3.65406 | 3.61329 | 4.77598 | 2.76491 |
+| de_70_pct | 12.2156 | 9.91903 | 10.1439 | 13.4224 | 13.2417 |
+| h2_70_dbc | -26.1144 | -24.4945 | -29.5492 | -24.0743 | -29.1741 |
+| h3_70_dbc | -12.0366 | -12.6586 | -12.5899 | -11.2768 | -10.7762 |
+| edge_a_0_ps | -127.04 | -34.7764 | -2.94859 | -195.298 | -5.78069 |
+| edge_a_35_ps | -128.234 | -36.0393 | -4.78858 | -196.122 | -9.24921 |
+| edge_a_50_ps | -127.568 | -34.3643 | -2.99101 | -195.881 | -7.9624 |
+| edge_a_60_ps | -127.016 | -32.9243 | -1.52428 | -195.768 | -6.67773 |
+| edge_a_70_ps | -126.247 | -31.5318 | -0.159454 | -195.413 | -5.34459 |
+| shift_a_ps | 0.793569 | 3.24454 | 2.78913 | -0.115685 | 0.436105 |
+| gate_a_rise_0_ps | 60.5695 | 77.4397 | 74.2119 | 49.6906 | 74.1415 |
+| gate_a_fall_0_ps | 55.8607 | 72.862 | 63.2012 | 45.1744 | 63.2055 |
+| gate_a_rise_35_ps | 59.9637 | 77.0666 | 73.9732 | 49.3514 | 73.3301 |
+| gate_a_fall_35_ps | 56.1943 | 73.2905 | 64.2627 | 45.3086 | 65.0838 |
+| gate_a_rise_50_ps | 60.3868 | 77.6911 | 74.5817 | 49.6604 | 73.8609 |
+| gate_a_fall_50_ps | 56.2264 | 73.4599 | 63.6977 | 45.4522 | 64.7462 |
+| gate_a_rise_60_ps | 60.5315 | 78.1673 | 75.0933 | 49.7664 | 74.1891 |
+| gate_a_fall_60_ps | 56.171 | 73.2461 | 63.0289 | 45.3512 | 64.1435 |
+| gate_a_rise_70_ps | 60.704 | 78.4292 | 75.4632 | 49.686 | 74.5517 |
+| gate_a_fall_70_ps | 55.8567 | 72.7617 | 62.5121 | 45.2348 | 63.3353 |
+| edge_b_0_ps | -127.209 | -35.011 | -3.30366 | -195.43 | -6.1997 |
+| edge_b_35_ps | -124.583 | -29.7221 | 1.88856 | -193.95 | -1.37236 |
+| edge_b_50_ps | -123.831 | -28.1328 | 3.14878 | -193.421 | -0.449812 |
+| edge_b_60_ps | -123.567 | -27.6636 | 3.48848 | -193.455 | -0.387581 |
+| edge_b_70_ps | -123.708 | -27.6921 | 3.47138 | -193.661 | -0.724541 |
+| shift_b_ps | 3.50135 | 7.31888 | 6.77504 | 1.76956 | 5.47516 |
+| gate_b_rise_0_ps | 60.5868 | 77.4615 | 74.2401 | 49.6907 | 74.1449 |
+| gate_b_fall_0_ps | 55.8762 | 72.8812 | 63.2102 | 45.1932 | 63.2273 |
+| gate_b_rise_35_ps | 61.4515 | 78.4881 | 75.7549 | 50.1797 | 75.9116 |
+| gate_b_fall_35_ps | 55.2711 | 71.4622 | 62.1606 | 45.081 | 62.3368 |
+| gate_b_rise_50_ps | 61.6013 | 78.6686 | 76.1842 | 50.426 | 76.1828 |
+| gate_b_fall_50_ps | 55.05 | 71.0026 | 62.0487 | 44.9336 | 62.3696 |
+| gate_b_rise_60_ps | 61.7094 | 78.7419 | 76.3388 | 50.4812 | 76.3578 |
+| gate_b_fall_60_ps | 55.1326 | 70.8998 | 62.063 | 44.9154 | 62.4158 |
+| gate_b_rise_70_ps | 61.8082 | 78.9453 | 76.5188 | 50.4555 | 76.5727 |
+| gate_b_fall_70_ps | 55.1261 | 71.0602 | 62.1356 | 44.9497 | 62.5228 |
+| cpu_s | 30.6453 | 27.568 | 23.922 | 34.7277 | 25.6537 |
+
+30 mismatch samples at ss_cold_low.
+
+| Figure | Least | Greatest |
+|---|---|---|
+| err_db | 0.432473 | 0.948935 |
+| pm_deg | 2.8128 | 2.91024 |
+| gate_edge_ps | 76.279 | 76.9363 |
+| am_35_db | -0.336198 | -0.200083 |
+| pm_35_deg | -1.04937 | -0.918891 |
+| am_50_db | -0.559223 | -0.338926 |
+| pm_50_deg | -1.97469 | -1.85234 |
+| am_60_db | -0.719947 | -0.399062 |
+| pm_60_deg | -2.50115 | -2.3875 |
+| am_70_db | -0.948935 | -0.432473 |
+| pm_70_deg | -2.91024 | -2.8128 |
+| pa_0_mw | 6.9726 | 6.98082 |
+| de_0_pct | 51.8104 | 51.8829 |
+| h2_0_dbc | -40.9821 | -31.9374 |
+| h3_0_dbc | -19.3514 | -19.3104 |
+| pa_35_mw | 5.19851 | 5.2877 |
+| de_35_pct | 43.205 | 43.8443 |
+| h2_35_dbc | -69.4808 | -42.2147 |
+| h3_35_dbc | -26.4075 | -24.9497 |
+| pa_50_mw | 4.02327 | 4.10839 |
+| de_50_pct | 32.6541 | 33.6546 |
+| h2_50_dbc | -42.7359 | -35.8914 |
+| h3_50_dbc | -15.7997 | -15.3545 |
+| pa_60_mw | 3.31227 | 3.38847 |
+| de_60_pct | 23.1273 | 24.3494 |
+| h2_60_dbc | -39.3456 | -30.8395 |
+| h3_60_dbc | -12.7139 | -12.438 |
+| pa_70_mw | 2.72925 | 2.78752 |
+| de_70_pct | 12.4586 | 13.7435 |
+| h2_70_dbc | -35.4069 | -25.3045 |
+| h3_70_dbc | -10.8449 | -10.6774 |
+| edge_a_0_ps | -8.63625 | -3.35227 |
+| edge_a_35_ps | -11.9288 | -7.11438 |
+| edge_a_50_ps | -10.5133 | -5.78438 |
+| edge_a_60_ps | -9.35045 | -4.44793 |
+| edge_a_70_ps | -7.98343 | -3.12885 |
+| shift_a_ps | 0.210847 | 0.79788 |
+| gate_a_rise_0_ps | 73.8918 | 74.5221 |
+| gate_a_fall_0_ps | 62.914 | 63.6755 |
+| gate_a_rise_35_ps | 73.1064 | 73.6811 |
+| gate_a_fall_35_ps | 64.7924 | 65.4267 |
+| gate_a_rise_50_ps | 73.6172 | 74.1776 |
+| gate_a_fall_50_ps | 64.3831 | 65.2476 |
+| gate_a_rise_60_ps | 73.9406 | 74.5006 |
+| gate_a_fall_60_ps | 63.7359 | 64.6246 |
+| gate_a_rise_70_ps | 74.3188 | 74.8435 |
+| gate_a_fall_70_ps | 63.0081 | 63.8144 |
+| edge_b_0_ps | -8.82123 | -3.58748 |
+| edge_b_35_ps | -3.91112 | 1.11815 |
+| edge_b_50_ps | -2.95728 | 2.02354 |
+| edge_b_60_ps | -2.94907 | 2.03423 |
+| edge_b_70_ps | -3.19341 | 1.70848 |
+| shift_b_ps | 5.08664 | 5.6312 |
+| gate_b_rise_0_ps | 74.0229 | 74.6027 |
+| gate_b_fall_0_ps | 62.8184 | 63.5541 |
+| gate_b_rise_35_ps | 75.6413 | 76.2141 |
+| gate_b_fall_35_ps | 61.9905 | 62.7472 |
+| gate_b_rise_50_ps | 75.9306 | 76.6807 |
+| gate_b_fall_50_ps | 62.0264 | 62.7345 |
+| gate_b_rise_60_ps | 76.1125 | 76.8127 |
+| gate_b_fall_60_ps | 62.0243 | 62.7613 |
+| gate_b_rise_70_ps | 76.279 | 76.9363 |
+| gate_b_fall_70_ps | 61.98 | 62.8387 |
+| cpu_s | 16.993 | 30.5117 |
+
+30 mismatch samples at tt.
+
+| Figure | Least | Greatest |
+|---|---|---|
+| err_db | 0.217516 | 0.406305 |
+| pm_deg | 1.30826 | 1.35703 |
+| gate_edge_ps | 61.7117 | 62.0555 |
+| am_35_db | -0.143903 | -0.0938001 |
+| pm_35_deg | -0.488607 | -0.446528 |
+| am_50_db | -0.244233 | -0.15983 |
+| pm_50_deg | -0.90652 | -0.868632 |
+| am_60_db | -0.329121 | -0.2117 |
+| pm_60_deg | -1.15885 | -1.1244 |
+| am_70_db | -0.406305 | -0.217516 |
+| pm_70_deg | -1.35703 | -1.30826 |
+| pa_0_mw | 9.23244 | 9.24172 |
+| de_0_pct | 48.8285 | 48.8695 |
+| h2_0_dbc | -36.3096 | -33.1242 |
+| h3_0_dbc | -20.2819 | -20.2565 |
+| pa_35_mw | 7.17174 | 7.21224 |
+| de_35_pct | 40.8485 | 41.0883 |
+| h2_35_dbc | -43.1794 | -39.5045 |
+| h3_35_dbc | -28.7809 | -28.1091 |
+| pa_50_mw | 5.69672 | 5.73785 |
+| de_50_pct | 30.9435 | 31.3217 |
+| h2_50_dbc | -45.6098 | -39.5167 |
+| h3_50_dbc | -17.264 | -17.0746 |
+| pa_60_mw | 4.77702 | 4.81338 |
+| de_60_pct | 21.8982 | 22.3303 |
+| h2_60_dbc | -35.0094 | -31.5881 |
+| h3_60_dbc | -13.9995 | -13.8894 |
+| pa_70_mw | 4.02677 | 4.0578 |
+| de_70_pct | 11.9413 | 12.3737 |
+| h2_70_dbc | -27.8594 | -24.958 |
+| h3_70_dbc | -12.0733 | -11.9956 |
+| edge_a_0_ps | -128.112 | -126.05 |
+| edge_a_35_ps | -129.283 | -127.294 |
+| edge_a_50_ps | -128.626 | -126.657 |
+| edge_a_60_ps | -128.074 | -126.079 |
+| edge_a_70_ps | -127.296 | -125.29 |
+| shift_a_ps | 0.689949 | 0.874336 |
+| gate_a_rise_0_ps | 60.3712 | 60.7317 |
+| gate_a_fall_0_ps | 55.7181 | 56.1498 |
+| gate_a_rise_35_ps | 59.7674 | 60.188 |
+| gate_a_fall_35_ps | 55.9858 | 56.4067 |
+| gate_a_rise_50_ps | 60.1616 | 60.6287 |
+| gate_a_fall_50_ps | 56.0736 | 56.5312 |
+| gate_a_rise_60_ps | 60.3348 | 60.7841 |
+| gate_a_fall_60_ps | 56.0417 | 56.4665 |
+| gate_a_rise_70_ps | 60.5248 | 60.8885 |
+| gate_a_fall_70_ps | 55.693 | 56.1128 |
+| edge_b_0_ps | -128.215 | -126.301 |
+| edge_b_35_ps | -125.512 | -123.63 |
+| edge_b_50_ps | -124.779 | -122.9 |
+| edge_b_60_ps | -124.515 | -122.635 |
+| edge_b_70_ps | -124.629 | -122.821 |
+| shift_b_ps | 3.42517 | 3.58598 |
+| gate_b_rise_0_ps | 60.3058 | 60.7739 |
+| gate_b_fall_0_ps | 55.6816 | 56.0742 |
+| gate_b_rise_35_ps | 61.3395 | 61.6788 |
+| gate_b_fall_35_ps | 55.0569 | 55.4595 |
+| gate_b_rise_50_ps | 61.5279 | 61.8939 |
+| gate_b_fall_50_ps | 54.8844 | 55.3627 |
+| gate_b_rise_60_ps | 61.62 | 62.0555 |
+| gate_b_fall_60_ps | 54.9159 | 55.3768 |
+| gate_b_rise_70_ps | 61.6481 | 61.9685 |
+| gate_b_fall_70_ps | 54.9244 | 55.3575 |
+| cpu_s | 18.6369 | 30.4485 |
 
 ### det
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| err_db | 0.310083 | 0.113116 | 0.25771 | 0.652613 |
-| err_total_db | 0.382774 | 0.174098 | 0.237041 | 0.741179 |
-| tau_ns | 12.8015 | 18.3096 | 14.7379 | 9.86971 |
-| zero_v | 0.926208 | 0.877558 | 0.908727 | 0.967218 |
-| dv_normal_0_mv | 53.8441 | 42.5143 | 45.294 | 63.8762 |
-| err_normal_0_db | -0.310083 | -0.113116 | 0.115133 | -0.652613 |
-| dv_normal_35_mv | 35.7743 | 27.5426 | 29.3436 | 43.1057 |
-| err_normal_35_db | -0.20513 | -0.00232522 | 0.25771 | -0.54538 |
-| cpu_s | 432.566 | 387.464 | 390.997 | 470.511 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| err_db | 0.285208 | 0.0928013 | 0.262304 | 0.626847 | 0.164171 |
+| err_total_db | 0.329035 | 0.127368 | 0.254507 | 0.681678 | 0.150849 |
+| tau_ns | 12.799 | 18.234 | 14.5969 | 9.82273 | 13.408 |
+| zero_v | 0.926211 | 0.877542 | 0.908745 | 0.967213 | 0.92668 |
+| dv_normal_0_mv | 49.7408 | 39.7368 | 42.3593 | 58.2429 | 43.0488 |
+| err_normal_0_db | -0.285208 | -0.0928013 | 0.117776 | -0.626847 | 0.0456637 |
+| dv_normal_35_mv | 33.2748 | 26.1368 | 28.0419 | 39.3255 | 28.0023 |
+| err_normal_35_db | -0.1852 | 0.0165162 | 0.262304 | -0.532775 | 0.164171 |
+| cpu_s | 313.161 | 268.446 | 274.509 | 351.717 | 251.394 |
 
 ### det_backoff
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| err_db | 0.107542 | 0.248228 | 0.523598 | 0.35345 |
-| err_total_db | 0.194243 | 0.0263171 | 0.262276 | 0.520979 |
-| tau_ns | 13.7245 | 18.9173 | 15.3691 | 10.515 |
-| zero_v | 0.926212 | 0.877537 | 0.908746 | 0.967213 |
-| dv_normal_50_mv | 22.3741 | 16.8415 | 17.8761 | 27.3435 |
-| err_normal_50_db | -0.0319805 | 0.138669 | 0.400769 | -0.35345 |
-| dv_normal_60_mv | 13.7384 | 10.1892 | 10.8002 | 17.0652 |
-| err_normal_60_db | 0.107542 | 0.248228 | 0.523598 | -0.176117 |
-| cpu_s | 76.5992 | 69.474 | 62.0453 | 79.3123 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| err_db | 0.0584982 | 0.197146 | 0.481592 | 0.389444 | 0.461769 |
+| err_total_db | 0.141556 | 0.0425073 | 0.326793 | 0.486874 | 0.225639 |
+| tau_ns | 13.673 | 18.6648 | 15.0105 | 10.4841 | 13.7869 |
+| zero_v | 0.926212 | 0.877537 | 0.908746 | 0.967213 | 0.926677 |
+| dv_normal_50_mv | 20.7096 | 15.9662 | 17.2173 | 24.7353 | 17.2083 |
+| err_normal_50_db | -0.0584982 | 0.116077 | 0.384357 | -0.389444 | 0.323226 |
+| dv_normal_60_mv | 12.6429 | 9.66884 | 10.4758 | 15.2574 | 10.499 |
+| err_normal_60_db | 0.0403127 | 0.197146 | 0.481592 | -0.269676 | 0.461769 |
+| cpu_s | 64.4621 | 58.201 | 54.8672 | 70.0742 | 56.5761 |
 
 ### det_mode
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| err_db | 0.31 | 0.160827 | 0.452209 | 0.653043 |
-| err_total_db | 0.382692 | 0.173698 | 0.37895 | 0.741597 |
-| tau_ns | 12.8014 | 18.3127 | 14.7371 | 9.86852 |
-| zero_v | 0.926208 | 0.877558 | 0.908727 | 0.967218 |
-| dv_normal_0_mv | 53.8439 | 42.52 | 45.2921 | 63.8703 |
-| err_normal_0_db | -0.31 | -0.112696 | 0.114717 | -0.653043 |
-| dv_a_only_mv | 14.5254 | 11.4091 | 12.4351 | 17.282 |
-| err_a_only_db | -0.00669819 | 0.157665 | 0.448225 | -0.335224 |
-| dv_b_only_mv | 14.504 | 11.4143 | 12.4405 | 17.3203 |
-| err_b_only_db | -0.0140313 | 0.160827 | 0.452209 | -0.32679 |
-| a_only_level_db | -5.99337 | -5.98377 | -5.94722 | -5.99488 |
-| a_only_phase_deg | 34.6791 | 33.8093 | 33.5911 | 34.9976 |
-| a_only_gate_db | -67.7739 | -63.3558 | -64.9043 | -71.2969 |
-| b_only_level_db | -5.99246 | -5.98494 | -5.94934 | -5.99369 |
-| b_only_phase_deg | -35.4518 | -36.2695 | -36.5343 | -35.0835 |
-| b_only_gate_db | -67.8685 | -63.3881 | -64.9108 | -71.3781 |
-| cpu_s | 537.442 | 500.505 | 492.766 | 574.01 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| err_db | 0.285208 | 0.157564 | 0.422283 | 0.627434 | 0.326201 |
+| err_total_db | 0.329034 | 0.127359 | 0.387377 | 0.682285 | 0.273306 |
+| tau_ns | 12.799 | 18.2341 | 14.5969 | 9.82072 | 13.4094 |
+| zero_v | 0.926211 | 0.877542 | 0.908745 | 0.967213 | 0.92668 |
+| dv_normal_0_mv | 49.7408 | 39.7369 | 42.3593 | 58.2339 | 43.0522 |
+| err_normal_0_db | -0.285208 | -0.0927927 | 0.117799 | -0.627434 | 0.0460185 |
+| dv_a_only_mv | 13.3109 | 10.6106 | 11.5369 | 15.5469 | 11.6522 |
+| err_a_only_db | -0.014974 | 0.157564 | 0.422283 | -0.365097 | 0.326201 |
+| dv_b_only_mv | 13.2765 | 10.6001 | 11.53 | 15.5556 | 11.6466 |
+| err_b_only_db | -0.0264984 | 0.152524 | 0.418126 | -0.36018 | 0.32301 |
+| a_only_level_db | -5.9953 | -5.98489 | -5.95306 | -5.99765 | -5.95606 |
+| a_only_phase_deg | 34.2428 | 33.1295 | 32.7497 | 34.6785 | 33.5271 |
+| a_only_gate_db | -68.0733 | -63.3769 | -64.9068 | -71.8884 | -65.1808 |
+| b_only_level_db | -5.99502 | -5.98415 | -5.95152 | -6.00013 | -5.95495 |
+| b_only_phase_deg | -35.7337 | -36.8491 | -37.1518 | -35.1832 | -36.3814 |
+| b_only_gate_db | -68.1777 | -63.4515 | -64.9561 | -71.9741 | -65.2615 |
+| cpu_s | 403.652 | 358.476 | 345.861 | 402.941 | 344.307 |
 
 ### dr
 
@@ -155,75 +296,220 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 
 | Figure | Least | Greatest |
 |---|---|---|
-| range_db | 32.9137 | 57.0158 |
-| pa_0_mw | 9.76386 | 9.80623 |
-| pa_90_mw | 2.8005 | 2.82731 |
-| pa_ratio_pct | 28.6823 | 28.8317 |
-| current_a_pct | 11.5662 | 14.3505 |
-| current_b_pct | 11.4405 | 14.1832 |
-| cpu_s | 19.5442 | 26.8753 |
+| range_db | 47.7805 | 85.583 |
+| pa_0_mw | 9.22638 | 9.23368 |
+| pa_90_mw | 3.34624 | 3.34963 |
+| pa_ratio_pct | 36.2661 | 36.2908 |
+| current_a_pct | 12.1312 | 12.61 |
+| current_b_pct | 12.0965 | 12.5652 |
+| cpu_s | 16.5144 | 22.4819 |
+
+### flow
+
+| Figure | tt |
+|---|---|
+| violations | 0 |
+| route_drc | 0 |
+| antenna_nets | 0 |
+| klayout_drc | 0 |
+| electrical | 0 |
+| slack_slow_ns | 0.1452 |
+| setup_slow_ns | 13.4173 |
+| hold_slow_ns | 0.1452 |
+| slack_fast_ns | 0.2512 |
+| setup_fast_ns | 14.9492 |
+| hold_fast_ns | 0.2512 |
+| cells | 31 |
+| area_um2 | 245.235 |
+
+### logic
+
+| Figure | tt |
+|---|---|
+| failures | 0 |
+| unknown_outputs | 0 |
+| failures_rtl | 0 |
+| unknown_outputs_rtl | 0 |
+| checks_rtl | 62157 |
+| failures_gates | 0 |
+| unknown_outputs_gates | 0 |
+| checks_gates | 62157 |
+
+### model
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| peak_err_db | 0.00248211 | 0.00242974 | 0.00588434 | 0.00252108 | 0.00607004 |
+| peak_diff_db | -0.00248211 | -0.00242974 | -0.00588434 | -0.00252108 | -0.00607004 |
+| peak_dbm | 6.54163 | 5.37204 | 5.43478 | 7.56704 | 5.57763 |
+| transistor_peak_dbm | 6.54412 | 5.37447 | 5.44067 | 7.56956 | 5.5837 |
+| amam_err_db | 0.0175595 | 0.0142642 | 0.0214392 | 0.00249529 | 0.0199419 |
+| pm_err_deg | 0.30029 | 0.770925 | 0.841583 | 0.163949 | 0.665429 |
+| amam_db | 0.303349 | 0.477317 | 0.495297 | 0.184169 | 0.627098 |
+| pm_deg | 1.50571 | 3.95343 | 4.50541 | 0.569678 | 3.26074 |
+| am_35_db | -0.109839 | -0.184597 | -0.189695 | -0.0626809 | -0.240203 |
+| transistor_am_35_db | -0.111367 | -0.192815 | -0.199402 | -0.0614293 | -0.248375 |
+| pm_35_deg | -0.762801 | -2.07788 | -2.3481 | -0.285515 | -1.65638 |
+| transistor_pm_35_deg | -0.462511 | -1.30696 | -1.50652 | -0.121566 | -0.990956 |
+| am_50_db | -0.194938 | -0.319236 | -0.333757 | -0.114141 | -0.421773 |
+| transistor_am_50_db | -0.190994 | -0.325828 | -0.332382 | -0.114167 | -0.416641 |
+| pm_50_deg | -1.07838 | -2.89773 | -3.29139 | -0.40354 | -2.34815 |
+| transistor_pm_50_deg | -0.886142 | -2.40313 | -2.70769 | -0.307909 | -1.90538 |
+| am_60_db | -0.252721 | -0.407223 | -0.426439 | -0.150231 | -0.539075 |
+| transistor_am_60_db | -0.25119 | -0.400869 | -0.405 | -0.150293 | -0.519133 |
+| pm_60_deg | -1.28893 | -3.42673 | -3.90146 | -0.48398 | -2.80344 |
+| transistor_pm_60_deg | -1.1435 | -3.02797 | -3.41601 | -0.388587 | -2.44798 |
+| am_70_db | -0.303349 | -0.477317 | -0.495297 | -0.184169 | -0.627098 |
+| transistor_am_70_db | -0.285789 | -0.463053 | -0.480639 | -0.181673 | -0.628494 |
+| pm_70_deg | -1.50571 | -3.95343 | -4.50541 | -0.569678 | -3.26074 |
+| transistor_pm_70_deg | -1.33261 | -3.50415 | -3.96912 | -0.44911 | -2.8557 |
+| de_pct | 47.0558 | 44.822 | 45.7352 | 47.8768 | 49.3579 |
+| transistor_de_pct | 48.853 | 48.1722 | 49.4589 | 48.7209 | 51.8379 |
+| avg_eff_pct | 16.7751 | 14.531 | 15.0043 | 17.7154 | 18.793 |
+| papr_db | 8 | 8 | 8 | 8 | 8 |
+| acp_dbc | -47.0601 | -44.667 | -44.083 | -47.9192 | -44.1297 |
+| null_db | -55.5323 | -48.1077 | -45.5546 | -64.771 | -43.7829 |
+| acp_median_dbc | -47.0379 | -43.2423 | -42.296 | -47.6261 | -43.8137 |
+| null_median_db | -56.0673 | -50.7776 | -48.1638 | -60.9621 | -48.3623 |
+| imbalance_median_pct | -0.00644231 | -0.0107001 | -0.0114645 | -0.00577466 | 0.00746861 |
+| skew_median_ps | -0.0246911 | -1.52059 | -2.06215 | -0.322772 | -0.602111 |
+| seed_median | 1 | 3 | 3 | 3 | 5 |
+| acp_worst_dbc | -47.2353 | -44.5902 | -43.2613 | -47.4213 | -43.4593 |
+| null_worst_db | -48.2162 | -40.8212 | -37.4429 | -55.8736 | -36.8401 |
+| imbalance_worst_pct | 0.0329748 | 0.0604744 | -0.0128233 | 0.00480495 | -0.00438673 |
+| skew_worst_ps | 0.508827 | 1.18327 | 1.84728 | -0.488861 | 1.79604 |
+| seed_worst | 8 | 8 | 8 | 7 | 8 |
+| mismatch_samples | 9 | 9 | 9 | 9 | 9 |
+| imbalance_sigma_pct | 0.0173643 | 0.0353082 | 0.023845 | 0.012928 | 0.0210824 |
+| skew_sigma_ps | 0.495371 | 0.982814 | 1.44304 | 0.229442 | 1.45483 |
+| mismatch_cpu_s | 44.7998 | 39.4178 | 42.4578 | 45.7015 | 33.8692 |
+| pa_err_pct | 6.67834 | 10.9819 | 11.9735 | 3.40914 | 9.15842 |
+| pa_err_signed_pct | -6.67834 | -10.9819 | -11.9735 | -3.40914 | -9.15842 |
+| avg_eff_low_pct | 15.6548 | 12.9353 | 13.2078 | 17.1114 | 17.0719 |
+| avg_eff_high_pct | 17.4058 | 15.6084 | 16.204 | 18.0173 | 19.7097 |
+| pa_0_mw | 9.58408 | 7.68621 | 7.64238 | 11.9283 | 7.31823 |
+| transistor_pa_0_mw | 9.23678 | 7.15568 | 7.07657 | 11.7284 | 6.97786 |
+| pa_err_0_pct | 3.7599 | 7.41421 | 7.99554 | 1.70405 | 4.87787 |
+| pa_35_mw | 7.31258 | 5.90698 | 5.84955 | 9.11581 | 5.35429 |
+| transistor_pa_35_mw | 7.19797 | 5.73314 | 5.66275 | 9.05544 | 5.25621 |
+| pa_err_35_pct | 1.59234 | 3.03232 | 3.29875 | 0.666756 | 1.86585 |
+| pa_50_mw | 5.63863 | 4.6347 | 4.56696 | 7.00239 | 3.97573 |
+| transistor_pa_50_mw | 5.72499 | 4.7461 | 4.68678 | 7.06582 | 4.07881 |
+| pa_err_50_pct | -1.50847 | -2.34715 | -2.55651 | -0.897675 | -2.52726 |
+| pa_60_mw | 4.60667 | 3.8644 | 3.79323 | 5.68411 | 3.15493 |
+| transistor_pa_60_mw | 4.80245 | 4.14641 | 4.09706 | 5.81272 | 3.3606 |
+| pa_err_60_pct | -4.07678 | -6.80141 | -7.41565 | -2.21251 | -6.11997 |
+| pa_70_mw | 3.77574 | 3.25277 | 3.18066 | 4.61316 | 2.51169 |
+| transistor_pa_70_mw | 4.04594 | 3.65406 | 3.61329 | 4.77598 | 2.76491 |
+| pa_err_70_pct | -6.67834 | -10.9819 | -11.9735 | -3.40914 | -9.15842 |
+| acp_clip_dbc | -48.366 | -48.366 | -48.366 | -48.366 | -48.366 |
+| channel_spacing_mhz | 1 | 1 | 1 | 1 | 1 |
+| channel_bandwidth_mhz | 1 | 1 | 1 | 1 | 1 |
+| signal_bandwidth_mhz | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
+| jitter_a_fs | 32.4536 | 52.7832 | 47.0387 | 23.4978 | 42.9323 |
+| noise_a_uv | 885.445 | 958.735 | 673.469 | 735.967 | 624.566 |
+| slope_a_v_per_ns | 27.2834 | 18.1637 | 14.3173 | 31.3207 | 14.5477 |
+| jitter_b_fs | 32.6847 | 52.4068 | 46.741 | 23.5146 | 43.4091 |
+| noise_b_uv | 885.627 | 958.764 | 673.472 | 736.359 | 624.566 |
+| slope_b_v_per_ns | 27.096 | 18.2946 | 14.4086 | 31.315 | 14.3879 |
+| jitter_fs | 32.6847 | 52.7832 | 47.0387 | 23.5146 | 43.4091 |
+| on_resistance_ohm | 11.6909 | 15.6897 | 14.2186 | 9.27681 | 14.1421 |
+| edge_ps | 13.5778 | 15.0261 | 0 | 18.4253 | 10.3465 |
+| third_over_first | 0.33175 | 0.331395 | 0.334129 | 0.330421 | 0.332414 |
+| loss_mw | 2.0045 | 1.59427 | 1.51738 | 2.654 | 1.26805 |
+| loss_spread_mw | 0.628434 | 0.969893 | 1.04351 | 0.363373 | 0.592926 |
+| gain_a_10 | 1.00049 | 1.00038 | 0.999431 | 0.999705 | 0.998813 |
+| phase_a_10_deg | 62.2824 | 15.8188 | 3.49728 | 96.1188 | 4.99228 |
+| gain_a_25 | 1.00074 | 1.00083 | 0.999908 | 1.00001 | 0.999125 |
+| phase_a_25_deg | 62.556 | 15.988 | 3.69691 | 96.3308 | 5.64559 |
+| gain_a_45 | 1.00059 | 1.00073 | 1.00059 | 0.999997 | 0.999752 |
+| phase_a_45_deg | 62.2466 | 14.9164 | 2.53795 | 96.2475 | 4.95525 |
+| gain_a_65 | 1.00002 | 1.00041 | 1.00132 | 0.999535 | 1.00024 |
+| phase_a_65_deg | 61.51 | 13.2862 | 0.68817 | 95.9602 | 3.3201 |
+| gain_a_80 | 0.99975 | 1.00061 | 1.00221 | 0.999198 | 1.00097 |
+| phase_a_80_deg | 60.8599 | 12.0636 | -0.677475 | 95.5728 | 1.94002 |
+| gain_b_10 | 1.00002 | 0.999867 | 0.999487 | 0.999238 | 0.999526 |
+| phase_b_10_deg | 61.5168 | 14.3285 | 1.98281 | 95.718 | 3.05672 |
+| gain_b_25 | 0.999769 | 0.999759 | 1.00023 | 0.999007 | 1.00055 |
+| phase_b_25_deg | 60.8556 | 12.9245 | 0.377757 | 95.3799 | 1.54374 |
+| gain_b_45 | 0.999794 | 1.0004 | 1.00195 | 0.998972 | 1.00212 |
+| phase_b_45_deg | 60.1043 | 11.3889 | -1.36557 | 94.9945 | 0.145474 |
+| gain_b_65 | 0.999883 | 1.00118 | 1.00338 | 0.998987 | 1.00292 |
+| phase_b_65_deg | 59.8392 | 10.631 | -2.14926 | 94.9145 | -0.220667 |
+| gain_b_80 | 0.999777 | 1.00115 | 1.00333 | 0.998993 | 1.00239 |
+| phase_b_80_deg | 60.1303 | 10.9407 | -1.87278 | 95.1193 | 0.489008 |
+| cpu_s | 108.136 | 90.4436 | 100.114 | 106.99 | 84.7106 |
 
 ### pout
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| peak_dbm | 6.91204 | 5.68751 | 5.73578 | 7.99734 |
-| de_pct | 50.1419 | 49.627 | 50.7889 | 49.8878 |
-| pdc_mw | 21.0247 | 16.1343 | 15.693 | 27.097 |
-| pa_mw | 9.79499 | 7.46506 | 7.3758 | 12.6398 |
-| drv_mw | 10.7583 | 8.39093 | 7.99451 | 13.7048 |
-| analog_mw | 0.471386 | 0.278279 | 0.322638 | 0.752439 |
-| za_re_ohm | 149.128 | 149.53 | 149.558 | 147.418 |
-| za_im_ohm | 31.6886 | 32.2449 | 32.2348 | 28.9387 |
-| zb_re_ohm | 149.198 | 149.581 | 149.609 | 147.483 |
-| zb_im_ohm | 31.4489 | 31.9383 | 31.8856 | 28.7753 |
-| comb_eff_pct | 67.3705 | 66.0202 | 66.0379 | 68.3975 |
-| cpu_s | 9.68193 | 9.60862 | 8.9813 | 13.9547 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| peak_dbm | 6.54398 | 5.37453 | 5.44069 | 7.56956 | 5.5838 |
+| de_pct | 48.8534 | 48.173 | 49.4609 | 48.7209 | 51.8417 |
+| pdc_mw | 21.5611 | 16.6875 | 16.3154 | 29.1126 | 16.2949 |
+| pa_mw | 9.23642 | 7.15564 | 7.07631 | 11.7284 | 6.97751 |
+| drv_mw | 11.8616 | 9.25723 | 8.92143 | 16.6478 | 8.95644 |
+| analog_mw | 0.463108 | 0.274619 | 0.317687 | 0.736373 | 0.360942 |
+| ivdd_pa_avg_ma | 5.13134 | 4.41706 | 4.36809 | 5.92346 | 4.3071 |
+| ivdd_pa_rms_ma | 8.93248 | 7.12672 | 7.18371 | 10.9535 | 7.07355 |
+| ivdd_pa_peak_ma | 27.8876 | 17.3225 | 17.3457 | 40.508 | 17.1402 |
+| ivdd_drv_avg_ma | 6.58976 | 5.71434 | 5.50706 | 8.40797 | 5.52867 |
+| ivdd_drv_rms_ma | 10.8257 | 8.31283 | 8.07098 | 14.2945 | 8.08127 |
+| ivdd_drv_peak_ma | 38.2284 | 25.3352 | 24.2253 | 55.6466 | 24.3116 |
+| ivss_avg_ma | 11.7214 | 10.1313 | 9.8752 | 14.3314 | 9.83576 |
+| ivss_rms_ma | 15.3912 | 12.3406 | 12.1169 | 19.7258 | 12.0759 |
+| ivss_peak_ma | 39.7817 | 26.8349 | 27.9616 | 57.4239 | 27.9076 |
+| za_re_ohm | 151.54 | 149.959 | 149.992 | 151.361 | 151.451 |
+| za_im_ohm | 47.7269 | 45.5066 | 45.3933 | 48.4517 | 48.2598 |
+| zb_re_ohm | 151.495 | 149.946 | 149.972 | 151.303 | 151.272 |
+| zb_im_ohm | 47.9458 | 45.8318 | 45.862 | 48.6149 | 48.7756 |
+| comb_eff_pct | 65.5611 | 63.7907 | 63.801 | 66.9658 | 66.9589 |
+| cpu_s | 6.66199 | 7.65557 | 6.92014 | 4.92408 | 6.24241 |
 
 ### stab
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| bias_a_pct | -3.79626 | -1.90057 | -7.26383 | -4.15993 |
-| pm_a_deg | 78.3579 | 74.6157 | 76.757 | 85.8516 |
-| unity_a_mhz | 211.791 | 150.808 | 106.429 | 250.773 |
-| dc_gain_a | 11.4812 | 15.0655 | 15.1706 | 8.40203 |
-| bias_b_pct | -3.79626 | -1.90057 | -7.26383 | -4.15993 |
-| pm_b_deg | 78.3609 | 74.6181 | 76.7552 | 85.8511 |
-| unity_b_mhz | 211.791 | 150.824 | 106.443 | 250.767 |
-| dc_gain_b | 11.4812 | 15.0655 | 15.1706 | 8.40203 |
-| pm_deg | 78.3579 | 74.6157 | 76.7552 | 85.8511 |
-| cpu_s | 1.04368 | 0.938621 | 0.962998 | 0.946554 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| bias_a_pct | -4.29703 | -1.85246 | -7.24421 | -6.78429 | -7.24421 |
+| pm_a_deg | 90.9636 | 84.1524 | 83.5749 | 98.1526 | 83.0377 |
+| unity_a_mhz | 175.656 | 149.547 | 109.389 | 157.726 | 151.338 |
+| dc_gain_a | 11.9145 | 17.2325 | 16.8394 | 7.28089 | 16.9184 |
+| bias_b_pct | -4.29703 | -1.85246 | -7.24421 | -6.78429 | -7.24421 |
+| pm_b_deg | 90.9659 | 84.1529 | 83.5721 | 98.1586 | 83.032 |
+| unity_b_mhz | 175.964 | 149.772 | 109.558 | 158.052 | 151.629 |
+| dc_gain_b | 11.9146 | 17.2328 | 16.8399 | 7.28092 | 16.9188 |
+| pm_deg | 90.9636 | 84.1524 | 83.5721 | 98.1526 | 83.032 |
+| cpu_s | 0.953381 | 0.989069 | 0.771708 | 0.71301 | 0.786326 |
 
 ### start
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| gate_a_ns | 3.73809 | 3.23957 | 2.38028 | 3.3684 |
-| drain_a_ns | 4.59926 | 4.94973 | 4.03691 | 3.88481 |
-| gate_b_ns | 3.7375 | 3.23846 | 2.37983 | 3.3681 |
-| drain_b_ns | 4.59922 | 4.94915 | 4.03633 | 3.88481 |
-| vb_det_ns | 72.9221 | 107.105 | 108.368 | 47.8175 |
-| powerup_ns | 72.9221 | 107.105 | 108.368 | 47.8175 |
-| normal_ns | 3.64523 | 4.37159 | 3.96665 | 3.74034 |
-| swap_a_ns | 2.55684 | 2.92903 | 2.94248 | 1.51696 |
-| swap_b_ns | 2.36272 | 3.02338 | 3.25762 | 1.7043 |
-| settle_ns | 72.9221 | 107.105 | 108.368 | 47.8175 |
-| gate_a_v | 0.866604 | 0.781242 | 0.735871 | 0.962828 |
-| drain_a_v | 0.867146 | 0.781814 | 0.736481 | 0.963046 |
-| gate_b_v | 0.8666 | 0.781239 | 0.735863 | 0.962825 |
-| drain_b_v | 0.867142 | 0.781811 | 0.736473 | 0.963043 |
-| vb_det_v | 0.889417 | 0.84938 | 0.891498 | 0.919258 |
-| dv_normal_mv | 53.8441 | 42.9097 | 45.3555 | 63.8813 |
-| err_normal_db | -0.309722 | -0.0729054 | 0.120462 | -0.653052 |
-| cpu_s | 399.018 | 389.909 | 374.159 | 450.678 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| gate_a_ns | 8.03097 | 8.91523 | 6.78456 | 5.90512 | 4.13293 |
+| drain_a_ns | 7.78312 | 9.2422 | 8.7931 | 6.37308 | 5.28601 |
+| gate_b_ns | 8.03029 | 8.91615 | 6.78971 | 5.90535 | 4.13961 |
+| drain_b_ns | 7.77865 | 9.23569 | 8.69459 | 6.3449 | 5.28403 |
+| vb_det_ns | 72.918 | 107.104 | 108.358 | 47.814 | 61.1055 |
+| powerup_ns | 72.918 | 107.104 | 108.358 | 47.814 | 61.1055 |
+| normal_ns | 3.2144 | 3.85621 | 3.88116 | 3.73365 | 3.94549 |
+| swap_a_ns | 3.71091 | 2.11359 | 2.11758 | 2.28369 | 2.11443 |
+| swap_b_ns | 3.72332 | 2.93206 | 2.77462 | 2.96246 | 2.77279 |
+| settle_ns | 72.918 | 107.104 | 108.358 | 47.814 | 61.1055 |
+| gate_a_v | 0.876378 | 0.790908 | 0.754962 | 0.955163 | 0.75303 |
+| drain_a_v | 0.877086 | 0.79174 | 0.756178 | 0.955955 | 0.753756 |
+| gate_b_v | 0.876405 | 0.790924 | 0.755027 | 0.955236 | 0.753112 |
+| drain_b_v | 0.877114 | 0.791757 | 0.756245 | 0.956027 | 0.753839 |
+| vb_det_v | 0.889427 | 0.849396 | 0.891503 | 0.91925 | 0.910083 |
+| dv_normal_mv | 49.7419 | 40.1138 | 42.4413 | 58.2272 | 43.0558 |
+| err_normal_db | -0.285514 | -0.0511637 | 0.126834 | -0.628695 | 0.0470645 |
+| cpu_s | 329.771 | 273.728 | 259.044 | 335.043 | 272.619 |
 
 ### tx
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| off_db | -156.848 | -146.413 | -151.345 | -164.703 |
-| pout_dbm | 6.9158 | 5.69275 | 5.73939 | 8.00022 |
-| pdc_mw | 21.3066 | 16.3503 | 15.8933 | 27.3916 |
-| analog_mw | 0.734197 | 0.49177 | 0.517349 | 1.03125 |
-| cpu_s | 79.1884 | 73.2037 | 70.8033 | 75.5725 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| off_db | -155.461 | -145.293 | -149.834 | -161.042 | -150.612 |
+| pout_dbm | 6.54673 | 5.37892 | 5.44593 | 7.57343 | 5.58804 |
+| pdc_mw | 21.5657 | 16.6985 | 16.3229 | 29.1126 | 16.2996 |
+| analog_mw | 0.463296 | 0.274822 | 0.317864 | 0.736485 | 0.361145 |
+| cpu_s | 50.7009 | 35.1738 | 46.0578 | 59.4147 | 46.7379 |
