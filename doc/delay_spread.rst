@@ -3,8 +3,9 @@ Delay spread between the branches
 
 A random delay between the two driver chains adds to or takes from the outphasing angle, so at
 phi = 70 deg it moves AM-AM by about 0.42 dB a degree. The spread is worst at ss_cold_low (ss,
-1.62 V, 0 C, low passives), where the self-biased inverter sits at its lowest overdrive and each
-device's threshold spread costs the most delay. The drivers are sized from the table below, which
+1.62 V, 0 C, low passives), where each device's threshold spread costs the most delay: a 10 mV step
+on the first inverter's nfet moved its branch by 3.2 ps there and by 1.1 ps at tt (scratch runs of
+the spread testbench on the schematic of commit e341e64). The drivers are sized from the table below, which
 gives each device's share of that spread.
 
 Method
@@ -243,8 +244,8 @@ signoff/outphase.toml amam pout --schematic``, and the extracted ones are named.
      - 0.95
      - as attempt 2, vdd_drv power 11.9 mW at tt
 
-The nominal budget is missed after three attempts, by 0.12 dB, and the sigma meets its budget with
-no margin. The rows that they protect hold, with AM-AM of 0.95 dB at worst over 30 samples at
+The nominal budget is missed after three attempts, by 0.12 to 0.13 dB, and the sigma meets its
+budget with no margin. The rows that they protect hold, with AM-AM of 0.95 dB at worst over 30 samples at
 ss_cold_low and 0.41 dB at tt. Attempt 3 was not taken, because 1.45 mW of driver power bought
 0.035 dB. The drivers' power misses its own budget (no more than the 10.8 mW of the former design
 at tt) by 1.1 mW, most of it the larger inverter's bias current.
