@@ -257,7 +257,12 @@ The resized design was run once more on the resistance and capacitance extractio
 benches/rc.toml pout --corner ff_cold`` on commit f0ed8e0, the design of the ``.ci/run`` above):
 7.30 dBm and 45.4 % drain efficiency, against 7.57 dBm and 48.7 % on the capacitance-only
 extraction, so the wire resistance costs 0.27 dB there. Its pin currents were 5.97, 8.38 and
-14.4 mA average and 9.42, 12.1 and 17.4 mA rms for vdd_pa, vdd_drv and vss.
+14.4 mA average and 9.42, 12.1 and 17.4 mA rms for vdd_pa, vdd_drv and vss. amam on the same
+extraction (``signoff sim benches/rc.toml amam --corner ff_cold`` on commit f0ed8e0) gave AM-AM of
+0.265 dB, AM-PM of 0.73 deg, a slowest stage-gate edge of 81.6 ps and 20.8 % drain efficiency at
+60 deg, against 0.182 dB, 0.45 deg, 50.5 ps and 23.7 % on the capacitance-only extraction in the
+``.ci/run`` of commit ebcb9cd. The ngspice time was 1,230 s for pout and 6,090 s for amam, which was held stopped while the
+``.ci/run`` of ebcb9cd had the machine.
 
 The pin currents have lower rms and peak values on this extraction (vss peaks at 42.1 mA against
 56.1 mA), because the wiring's resistance spreads the charge of each edge over time, while their
