@@ -261,8 +261,8 @@ extraction, so the wire resistance costs 0.27 dB there. Its pin currents were 5.
 extraction (``signoff sim benches/rc.toml amam --corner ff_cold`` on commit f0ed8e0) gave AM-AM of
 0.265 dB, AM-PM of 0.73 deg, a slowest stage-gate edge of 81.6 ps and 20.8 % drain efficiency at
 60 deg, against 0.182 dB, 0.45 deg, 50.5 ps and 23.7 % on the capacitance-only extraction in the
-``.ci/run`` of commit ebcb9cd. The ngspice time was 1,230 s for pout and 6,090 s for amam, which was held stopped while the
-``.ci/run`` of ebcb9cd had the machine.
+``.ci/run`` of commit ebcb9cd. ngspice's analysis time was 1,230 s for pout and 6,090 s for amam, and about 25 minutes of the
+latter passed with the run held stopped while the ``.ci/run`` of ebcb9cd had the machine.
 
 The pin currents have lower rms and peak values on this extraction (vss peaks at 42.1 mA against
 56.1 mA), because the wiring's resistance spreads the charge of each edge over time, while their
