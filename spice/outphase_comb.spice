@@ -2,8 +2,8 @@
 .subckt outphase_comb pa_a pa_b rfout vss
 * kc of a stacked transformer
 * lp over ls sets about 150 ohm at each primary once tuned
-* lh restores the third-harmonic load that the shunt capacitors pull down, and at 4.5 nH holds the
-* stage current smooth across its edges, which lowers am-am at ss_cold_low
+* lh restores the third-harmonic load that the shunt capacitors pull down, and at 4.5 nH it also
+* lowers am-am at ss_cold_low
 * winding and inductor resistance from q = 10 at f0
 .param f0=1.4g q=10 kc=0.85 lp=26n ls=3.9n lh=4.5n
 .param rp={2*3.14159265*f0*lp/q} rs={2*3.14159265*f0*ls/q} rh={2*3.14159265*f0*lh/q}
@@ -14,7 +14,7 @@
 * branch a: harmonic inductor, series tuning and dc block, primary, secondary from vss to mid
 lha pa_a ha {lh}
 rha ha ja {rh}
-* 1.7 pF, leaves about +j55 ohm at phi = 0, so the delayed branch turns capacitive later in phi
+* 1.7 pF, leaves about +j48 ohm at phi = 0, so the delayed branch turns capacitive later in phi
 xca ja ta sky130_fd_pr__cap_mim_m3_1 w=29 l=29 mult=1
 rpa ta ua {rp}
 lpa ua vss {lp}
