@@ -154,7 +154,11 @@ det_mode at tt with 404 s. The fifth corner, the 60 amam runs of the two mismatc
 model's own mismatch runs added about 2,700 s to the 5,520 s of the run before them. logic and flow run no ngspice, so `meas.cpu`
 lists them as not counted. A first run of the same design a commit earlier, with two resistance and
 capacitance runs sharing the machine, summed 9,809 s, so the figure rises by a fifth when the
-machine is oversubscribed. The register is still most of the cost of det, det_mode and start.
+machine is oversubscribed. The `.ci/run` of commit ae0fb37 on a clean clone, whose circuits are
+those of ebcb9cd and which also ended SIGNOFF PASS for both configurations, summed 9,182 s with
+nothing else on the machine (longest run det_mode at tt, 453 s). That is over the 9,000 s budget,
+so the budget is not held with margin, and the cost of det, det_mode and start, most of it the
+idle register, must come down before more testbenches are added. It stands in `signoff/pending`.
 
 ## Ports, modes and register protocol
 
