@@ -4,7 +4,9 @@ ennor-outphase amam: amplitude and phase against phi, normal mode
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 pwl(0 0 0.5n {vdd})
+vena ena_s 0 pwl(0 0 0.5n {vdd})
+venb enb_s 0 pwl(0 0 0.5n {vdd})
+vpd pd_s 0 0
 
 * phi steps 0, 35, 50, 60, 70 deg, each ramped over 1 ns and held for 34 ns
 vphi phi 0 pwl(0 0 45n 0 46n 35 80n 35 81n 50 115n 50 116n 60 150n 60 151n 70)

@@ -6,7 +6,9 @@ vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
 
 * both branches enabled at 150 ns; the register would hold still through the run, so it is left out
-ven en_s 0 pwl(0 0 150n 0 150.5n {vdd})
+vena ena_s 0 pwl(0 0 150n 0 150.5n {vdd})
+venb enb_s 0 pwl(0 0 150n 0 150.5n {vdd})
+vpd pd_s 0 0
 
 * segments of 150 ns as in det: 1 both off, 2 and 3 normal at 50 and 60 deg; the drives start
 * at phi = 0, at a zero crossing, and turn to 50 deg while both branches are off

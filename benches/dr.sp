@@ -4,7 +4,9 @@ ennor-outphase dr: outphasing range, phi = 0 against phi = 90 deg
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 pwl(0 0 0.5n {vdd})
+vena ena_s 0 pwl(0 0 0.5n {vdd})
+venb enb_s 0 pwl(0 0 0.5n {vdd})
+vpd pd_s 0 0
 
 vphi phi 0 pwl(0 0 45n 0 46n 90)
 vseg seg 0 pwl(0 0 1n 0 1.1n 1 45n 1 45.1n 0 46n 0 46.1n 2)

@@ -4,7 +4,9 @@ ennor-outphase model: each branch with its real load at five phi, for the model'
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 pwl(0 0 0.5n {vdd})
+vena ena_s 0 pwl(0 0 0.5n {vdd})
+venb enb_s 0 pwl(0 0 0.5n {vdd})
+vpd pd_s 0 0
 
 * phi steps 10, 25, 45, 65, 80 deg, none of them an angle of the transistor sweep that the
 * model is compared with

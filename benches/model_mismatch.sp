@@ -4,7 +4,9 @@ ennor-outphase model_mismatch: both branches at phi = 0 for one mismatch sample
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 pwl(0 0 0.5n {vdd})
+vena ena_s 0 pwl(0 0 0.5n {vdd})
+venb enb_s 0 pwl(0 0 0.5n {vdd})
+vpd pd_s 0 0
 vphi phi 0 0
 
 * the settling test compares the last two 16-period windows, from 13 ns to the end

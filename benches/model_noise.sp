@@ -5,7 +5,9 @@ ennor-outphase model_noise: noise at each driver's inverter output at its self-b
 vpa vdd_pa 0 dc {vdd} ac 1
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 {vdd}
+vena ena_s 0 {vdd}
+venb enb_s 0 {vdd}
+vpd pd_s 0 0
 vphi phi 0 0
 
 .control

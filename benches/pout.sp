@@ -4,7 +4,9 @@ ennor-outphase pout: output, drain efficiency and supply power at phi = 0
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 pwl(0 0 0.5n {vdd})
+vena ena_s 0 pwl(0 0 0.5n {vdd})
+venb enb_s 0 pwl(0 0 0.5n {vdd})
+vpd pd_s 0 0
 vphi phi 0 0
 
 * segment 1 normal, from the start of the drives

@@ -9,11 +9,12 @@ beb eb 0 v = 0.3*min(max((1-4*abs(time*f0-v(phi)/360-floor(time*f0-v(phi)/360+0.
 rsa ea ina 50
 rsb eb inb 50
 
-* enables through 100 ohm, from the source en_s of each deck
-rena en_s en_a 100
-renb en_s en_b 100
+* enables and sleep through 100 ohm, from the sources ena_s, enb_s and pd_s of each deck
+rena ena_s en_a 100
+renb enb_s en_b 100
+rpd pd_s pd 100
 
-xdut ina inb rfout test en_a en_b vdd_pa vdd_drv vdd_a 0 outphase_rf
+xdut ina inb rfout test en_a en_b pd vdd_pa vdd_drv vdd_a 0 outphase_rf
 
 * loads
 rload rfout 0 50

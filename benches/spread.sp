@@ -4,7 +4,9 @@ ennor-outphase spread: one branch's delay and the output at phi = 0 and 70 deg
 vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
-ven en_s 0 pwl(0 0 0.5n {vdd})
+vena ena_s 0 pwl(0 0 0.5n {vdd})
+venb enb_s 0 pwl(0 0 0.5n {vdd})
+vpd pd_s 0 0
 
 * phi 0 then 70 deg, as the first and last angles of amam
 vphi phi 0 pwl(0 0 45n 0 46n 70)

@@ -2,7 +2,7 @@
 .include outphase_core.spice
 .include outphase_comb.spice
 
-.subckt outphase_rf ina inb rfout test en_a en_b vdd_pa vdd_drv vdd_a vss
+.subckt outphase_rf ina inb rfout test en_a en_b pd vdd_pa vdd_drv vdd_a vss
 xbias en_a en_b en_a_drv en_b_drv vb_det vdd_a vss outphase_bias
 xcore ina inb en_a_drv en_b_drv pa_a pa_b vdd_pa vdd_drv vss outphase_core
 xcomb pa_a pa_b rfout vss outphase_comb
@@ -19,6 +19,7 @@ cw_pa_b pa_b vss 30f
 * enables, bias and outputs
 cw_en_a en_a vss 20f
 cw_en_b en_b vss 20f
+cw_pd pd vss 20f
 cw_en_a_drv en_a_drv vss 40f
 cw_en_b_drv en_b_drv vss 40f
 cw_vb_det vb_det vss 20f
