@@ -18,12 +18,12 @@ C {lab_pin.sym} -420 -260 0 0 {name=l2 sig_type=std_logic lab=en_a}
 C {lab_pin.sym} -380 -290 0 1 {name=l3 sig_type=std_logic lab=vdd_a}
 C {lab_pin.sym} -380 -260 0 1 {name=l4 sig_type=std_logic lab=vdd_a}
 T {twice the nfet} -340 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -140 0 0 {name=MNA1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -140 0 0 {name=MNA1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -170 0 1 {name=l5 sig_type=std_logic lab=en_a_b}
 C {lab_pin.sym} -420 -140 0 0 {name=l6 sig_type=std_logic lab=en_a}
-C {lab_pin.sym} -380 -110 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -110 0 1 {name=l7 sig_type=std_logic lab=na}
 C {lab_pin.sym} -380 -140 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {light load on the register output} -340 -160 0 0 0.2 0.2 {}
+T {nand with wake, twice the width in series} -340 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -260 0 0 {name=MPA2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -230 0 1 {name=l9 sig_type=std_logic lab=en_a_drv}
 C {lab_pin.sym} -120 -260 0 0 {name=l10 sig_type=std_logic lab=en_a_b}
@@ -42,12 +42,12 @@ C {lab_pin.sym} -420 -10 0 0 {name=l18 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} -380 -40 0 1 {name=l19 sig_type=std_logic lab=vdd_a}
 C {lab_pin.sym} -380 -10 0 1 {name=l20 sig_type=std_logic lab=vdd_a}
 T {twice the nfet} -340 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 110 0 0 {name=MNB1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 110 0 0 {name=MNB1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 80 0 1 {name=l21 sig_type=std_logic lab=en_b_b}
 C {lab_pin.sym} -420 110 0 0 {name=l22 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} -380 140 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 140 0 1 {name=l23 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -380 110 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {light load on the register output} -340 90 0 0 0.2 0.2 {}
+T {nand with wake, twice the width in series} -340 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -10 0 0 {name=MPB2 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 20 0 1 {name=l25 sig_type=std_logic lab=en_b_drv}
 C {lab_pin.sym} -120 -10 0 0 {name=l26 sig_type=std_logic lab=en_b_b}
@@ -62,7 +62,7 @@ C {lab_pin.sym} -80 110 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {drives about 20 fF in well under 1 ns} -40 90 0 0 0.2 0.2 {}
 T {overdrive reference} 300 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R1 W=0.69 L=87.93 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -330 0 1 {name=l33 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} 300 -330 0 1 {name=l33 sig_type=std_logic lab=vdd_bias}
 C {lab_pin.sym} 300 -270 0 1 {name=l34 sig_type=std_logic lab=ztc}
 C {lab_pin.sym} 280 -300 0 0 {name=l35 sig_type=std_logic lab=vss}
 T {42 k, about 23 uA, 7 uA of it for MZ and the rest for the divider} 330 -320 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 650 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 630 -150 0 0 {name=l45 sig_type=std_logic lab=vss}
 T {7.45 k, tap near 0.16 V; with the MT current it sets the detector overdrive} 680 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 950 -300 0 0 {name=R2 W=0.35 L=149.56 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 950 -330 0 1 {name=l46 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} 950 -330 0 1 {name=l46 sig_type=std_logic lab=vdd_bias}
 C {lab_pin.sym} 950 -270 0 1 {name=l47 sig_type=std_logic lab=vb_det}
 C {lab_pin.sym} 930 -300 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {150 k, about 6 uA, MT near weak inversion; also charges vb_det at power-up} 980 -320 0 0 0.2 0.2 {}
@@ -93,3 +93,63 @@ C {lab_pin.sym} 910 -150 0 0 {name=l50 sig_type=std_logic lab=vb_det}
 C {lab_pin.sym} 950 -120 0 1 {name=l51 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 950 -150 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {same fingers as the detector nfet, adds its threshold to tap} 990 -170 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -430 0 0 {name=p_pd lab=pd}
+C {opin.sym} -400 -190 0 0 {name=p_pd_drv lab=pd_drv}
+T {enables held low in sleep} -400 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -260 0 0 {name=MPA3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -290 0 1 {name=l1001 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -230 -230 0 1 {name=l1002 sig_type=std_logic lab=en_a_b}
+C {lab_pin.sym} -270 -260 0 0 {name=l1003 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -230 -260 0 1 {name=l1004 sig_type=std_logic lab=vdd_a}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -60 0 0 {name=MNA3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -90 0 1 {name=l1005 sig_type=std_logic lab=na}
+C {lab_pin.sym} -230 -30 0 1 {name=l1006 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -270 -60 0 0 {name=l1007 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -230 -60 0 1 {name=l1008 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -10 0 0 {name=MPB3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 -40 0 1 {name=l1009 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -230 20 0 1 {name=l1010 sig_type=std_logic lab=en_b_b}
+C {lab_pin.sym} -270 -10 0 0 {name=l1011 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -230 -10 0 1 {name=l1012 sig_type=std_logic lab=vdd_a}
+C {sky130_fd_pr/nfet_01v8.sym} -250 190 0 0 {name=MNB3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -230 160 0 1 {name=l1013 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -230 220 0 1 {name=l1014 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -270 190 0 0 {name=l1015 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -230 190 0 1 {name=l1016 sig_type=std_logic lab=vss}
+T {sleep buffer} -400 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 320 0 0 {name=MPW L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 290 0 1 {name=l1017 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -380 350 0 1 {name=l1018 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -420 320 0 0 {name=l1019 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -380 320 0 1 {name=l1020 sig_type=std_logic lab=vdd_a}
+T {light load on the register output} -340 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 440 0 0 {name=MNW L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 410 0 1 {name=l1021 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -380 470 0 1 {name=l1022 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -420 440 0 0 {name=l1023 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -380 440 0 1 {name=l1024 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -100 320 0 0 {name=MPD L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 290 0 1 {name=l1025 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} -80 350 0 1 {name=l1026 sig_type=std_logic lab=pd_drv}
+C {lab_pin.sym} -120 320 0 0 {name=l1027 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -80 320 0 1 {name=l1028 sig_type=std_logic lab=vdd_a}
+T {twice the nfet} -40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 440 0 0 {name=MND L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 410 0 1 {name=l1029 sig_type=std_logic lab=pd_drv}
+C {lab_pin.sym} -80 470 0 1 {name=l1030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 440 0 0 {name=l1031 sig_type=std_logic lab=wake}
+C {lab_pin.sym} -80 440 0 1 {name=l1032 sig_type=std_logic lab=vss}
+T {both drivers' switches and about 40 fF of route} -40 420 0 0 0.2 0.2 {}
+T {sleep cut-off} 300 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MH L=0.15 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -510 0 1 {name=l1033 sig_type=std_logic lab=vdd_a}
+C {lab_pin.sym} 320 -450 0 1 {name=l1034 sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} 280 -480 0 0 {name=l1035 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 320 -480 0 1 {name=l1036 sig_type=std_logic lab=vdd_a}
+T {header of both divider legs, under 10 mV at 29 uA} 360 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -180 0 1 {name=l1037 sig_type=std_logic lab=vb_det}
+C {lab_pin.sym} 1220 -120 0 1 {name=l1038 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 -150 0 0 {name=l1039 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1220 -150 0 1 {name=l1040 sig_type=std_logic lab=vss}
+T {holds the detector gate off in sleep} 1260 -170 0 0 0.2 0.2 {}

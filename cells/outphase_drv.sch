@@ -27,7 +27,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=g}
 C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1 W=0.35 L=5.25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 -30 0 0 {name=l3 sig_type=std_logic lab=d}
+C {lab_pin.sym} 150 -30 0 0 {name=l3 sig_type=std_logic lab=f}
 C {lab_pin.sym} 150 30 0 0 {name=l4 sig_type=std_logic lab=g}
 C {lab_pin.sym} 130 0 0 0 {name=l5 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M1 L=0.15 W=48 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.00604 nrs=0.00604 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -80,3 +80,33 @@ C {lab_pin.sym} 820 70 0 1 {name=l42 sig_type=std_logic lab=y}
 C {lab_pin.sym} 780 100 0 0 {name=l43 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 130 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {ipin.sym} -200 -110 0 0 {name=p6 lab=pd}
+T {sleep cut-off, out of the inverter's current path} -20 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 350 0 1 {name=l1001 sig_type=std_logic lab=d}
+C {lab_pin.sym} 20 410 0 1 {name=l1002 sig_type=std_logic lab=f}
+C {lab_pin.sym} -20 380 0 0 {name=l1003 sig_type=std_logic lab=wake}
+C {lab_pin.sym} 20 380 0 1 {name=l1004 sig_type=std_logic lab=vss}
+T {feedback switch with M12, a few k at mid-rail in series with R1} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 150 380 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 170 350 0 1 {name=l1005 sig_type=std_logic lab=f}
+C {lab_pin.sym} 170 410 0 1 {name=l1006 sig_type=std_logic lab=d}
+C {lab_pin.sym} 130 380 0 0 {name=l1007 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 170 380 0 1 {name=l1008 sig_type=std_logic lab=vdd_drv}
+C {sky130_fd_pr/nfet_01v8.sym} 300 380 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 350 0 1 {name=l1009 sig_type=std_logic lab=g}
+C {lab_pin.sym} 320 410 0 1 {name=l1010 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 380 0 0 {name=l1011 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 320 380 0 1 {name=l1012 sig_type=std_logic lab=vss}
+T {holds g at vss in sleep, so M2 is off and d sits at vdd_drv} 360 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 380 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 350 0 1 {name=l1013 sig_type=std_logic lab=vdd_drv}
+C {lab_pin.sym} 470 410 0 1 {name=l1014 sig_type=std_logic lab=wake}
+C {lab_pin.sym} 430 380 0 0 {name=l1015 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 470 380 0 1 {name=l1016 sig_type=std_logic lab=vdd_drv}
+T {wake for M11} 510 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 500 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 470 470 0 1 {name=l1017 sig_type=std_logic lab=wake}
+C {lab_pin.sym} 470 530 0 1 {name=l1018 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 430 500 0 0 {name=l1019 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 470 500 0 1 {name=l1020 sig_type=std_logic lab=vss}
