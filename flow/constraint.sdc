@@ -2,7 +2,7 @@ current_design outphase_reg
 
 set period 20.0
 set inputs [get_ports {tdi tld rst_n}]
-set outputs [get_ports {en_a en_b tdo}]
+set outputs [get_ports {en_a en_b pd tdo}]
 
 create_clock -name tck -period $period [get_ports tck]
 set_clock_uncertainty -setup 0.2 tck

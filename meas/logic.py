@@ -17,8 +17,8 @@ TOOLS = ["iverilog", "vvp", "yosys"]
 SUMMARY = ["cycles", "checks", "failures", "reset_cases", "unknown_outputs"]
 COUNT = re.compile(r"[0-9]+")
 
-# power-up, and the 16 states of the shift and update registers reset with tck low and with tck high
-RESET_CASES = 33
+# power-up, and the 64 states of the shift and update registers reset with tck low and with tck high
+RESET_CASES = 129
 REPORTED = 5
 
 

@@ -6,7 +6,7 @@ import re
 import sys
 
 TOP = "outphase_reg"
-PORTS = ["tck", "tdi", "tld", "rst_n", "en_a", "en_b", "tdo"]
+PORTS = ["tck", "tdi", "tld", "rst_n", "en_a", "en_b", "pd", "tdo"]
 SUPPLY = "vdd_a"
 GROUND = "vss"
 POWER_PINS = {"VPWR": SUPPLY, "VPB": SUPPLY, "VGND": GROUND, "VNB": GROUND}

@@ -15,11 +15,11 @@ def case(name):
     return (CASES / f"logic_{name}.log").read_text()
 
 
-@pytest.mark.parametrize("name, failures, unknown", [("pass", 0, 0), ("fault", 9281, 0), ("unknown", 3336, 4)])
+@pytest.mark.parametrize("name, failures, unknown", [("pass", 0, 0), ("fault", 15542, 0), ("unknown", 6817, 9)])
 def test_known_output_parses(name, failures, unknown):
     counts = logic.parse(case(name))
-    assert counts == {"cycles": 20663, "checks": 62157, "failures": failures,
-                      "reset_cases": 33, "unknown_outputs": unknown}
+    assert counts == {"cycles": 22531, "checks": 91832, "failures": failures,
+                      "reset_cases": 129, "unknown_outputs": unknown}
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -33,8 +33,8 @@ def test_known_output_parses(name, failures, unknown):
     ("summary end\n", "", "no summary end"),
     ("summary end\n", "summary end\nsummary failures 0\n", "after the end"),
     ("summary unknown_outputs 0\n", "summary unknown_outputs 0\nsummary unknown_outputs 0\n", "given twice"),
-    ("summary checks 62157", "summary checks 0", "checked no output"),
-    ("summary reset_cases 33", "summary reset_cases 17", "17 reset cases"),
+    ("summary checks 91832", "summary checks 0", "checked no output"),
+    ("summary reset_cases 129", "summary reset_cases 33", "33 reset cases"),
 ])
 def test_garbled_summary_fails(old, new, message):
     text = case("pass")

@@ -13,11 +13,18 @@ module outphase_reg_tb;
     localparam int unsigned SEED = 32'h2f6c_9e35;
     localparam int REPORTED = 10;
 
+    // a frame is pd, en_b and en_a in the order shifted in; reset gives sleep
+    localparam bit [2:0] SLEEP = 3'b100;
+    localparam bit [2:0] OFF = 3'b000;
+    localparam bit [2:0] A_ONLY = 3'b001;
+    localparam bit [2:0] B_ONLY = 3'b010;
+    localparam bit [2:0] NORMAL = 3'b011;
+
     logic tck = 1'b0;
     logic tdi = 1'b0;
     logic tld = 1'b0;
     logic rst_n = 1'b1;
-    wire en_a, en_b, tdo;
+    wire en_a, en_b, pd, tdo;
 
     outphase_reg dut (
         .tck(tck),
@@ -26,11 +33,14 @@ module outphase_reg_tb;
         .rst_n(rst_n),
         .en_a(en_a),
         .en_b(en_b),
+        .pd(pd),
         .tdo(tdo)
     );
 
-    // reference model: the bits shifted in since reset, newest last, and the mode last written
+    // reference model: the bits shifted in since reset, newest last, after the sleep frame that
+    // reset stands for, and the mode last written
     bit history[$];
+    bit mode_pd;
     bit mode_a;
     bit mode_b;
     bit known = 1'b0;
@@ -44,31 +54,35 @@ module outphase_reg_tb;
 
     function automatic bit shifted(int age);
         if (history.size() <= age)
-            return 1'b0;
+            $fatal(1, "model: no bit of age %0d since reset", age);
         return history[history.size() - 1 - age];
     endfunction
 
     function automatic void model_reset();
         history.delete();
-        mode_a = 1'b0;
-        mode_b = 1'b0;
+        for (int index = 2; index >= 0; index--)
+            history.push_back(SLEEP[index]);
+        mode_pd = SLEEP[2];
+        mode_b = SLEEP[1];
+        mode_a = SLEEP[0];
         known = 1'b1;
     endfunction
 
-    // the older of the last two bits shifted in selects branch B
+    // of the last three bits shifted in, the oldest is pd, the next en_b and the newest en_a
     function automatic void model_edge(bit data, bit load);
         if (load) begin
             mode_a = shifted(0);
             mode_b = shifted(1);
+            mode_pd = shifted(2);
         end else begin
             history.push_back(data);
-            if (history.size() > 4)
+            if (history.size() > 6)
                 void'(history.pop_front());
         end
     endfunction
 
     function automatic bit model_tdo();
-        return shifted(1);
+        return shifted(2);
     endfunction
 
     function automatic int unsigned next_random();
@@ -93,6 +107,7 @@ module outphase_reg_tb;
             return;
         expect_output("en_a", en_a, mode_a);
         expect_output("en_b", en_b, mode_b);
+        expect_output("pd", pd, mode_pd);
         expect_output("tdo", tdo, model_tdo());
     endtask
 
@@ -101,10 +116,13 @@ module outphase_reg_tb;
             unknown_outputs++;
         if ($isunknown(en_b))
             unknown_outputs++;
+        if ($isunknown(pd))
+            unknown_outputs++;
         if ($isunknown(tdo))
             unknown_outputs++;
-        if ($isunknown({en_a, en_b, tdo}))
-            $display("unknown output cycle %0d at %0t: en_a %b en_b %b tdo %b", cycle, $time, en_a, en_b, tdo);
+        if ($isunknown({en_a, en_b, pd, tdo}))
+            $display("unknown output cycle %0d at %0t: en_a %b en_b %b pd %b tdo %b", cycle, $time,
+                     en_a, en_b, pd, tdo);
     endtask
 
     // one tck period: inputs at DRIVE, rising edge at RISE, an optional reset asserted while tck is
@@ -144,23 +162,31 @@ module outphase_reg_tb;
         clock(next_random() & 1, 1'b1);
     endtask
 
-    // a mode is written by shifting en_b, then en_a, then one update
-    task automatic write_mode(bit b, bit a);
-        shift(b);
-        shift(a);
+    // a mode is written as one whole frame, pd first, then en_b, then en_a, and one update
+    task automatic write_mode(bit [2:0] frame);
+        shift(frame[2]);
+        shift(frame[1]);
+        shift(frame[0]);
         update();
     endtask
 
-    task automatic expect_mode(bit b, bit a);
-        expect_output("en_a", en_a, a);
-        expect_output("en_b", en_b, b);
+    task automatic expect_mode(bit [2:0] frame);
+        expect_output("pd", pd, frame[2]);
+        expect_output("en_b", en_b, frame[1]);
+        expect_output("en_a", en_a, frame[0]);
     endtask
 
-    // reset test, where the first shift after release brings the hidden shift stage to tdo
+    // reset test, where the two shifts after release bring the hidden shift stages to tdo
     task automatic after_reset();
         count_unknown();
+        expect_mode(SLEEP);
+        expect_output("tdo", tdo, SLEEP[2]);
         shift(1'b0);
         count_unknown();
+        expect_output("tdo", tdo, SLEEP[1]);
+        shift(1'b0);
+        count_unknown();
+        expect_output("tdo", tdo, SLEEP[0]);
         reset_cases++;
     endtask
 
@@ -173,21 +199,22 @@ module outphase_reg_tb;
         after_reset();
     endtask
 
-    // each state is reset once with tck low and held across an edge, and once with tck high just
-    // after the edge that made it
+    // each of the 64 states of the update and shift registers is reset once with tck low and held
+    // across an edge, and once with tck high just after the edge that made it
     task automatic reset_every_state();
-        for (int state = 0; state < 32; state++) begin
-            bit [1:0] mode = state[3:2];
-            bit [1:0] stages = state[1:0];
+        for (int state = 0; state < 128; state++) begin
+            bit [2:0] mode = state[5:3];
+            bit [2:0] stages = state[2:0];
             clock(1'b0, 1'b0, 1'b1);
-            write_mode(mode[1], mode[0]);
+            write_mode(mode);
+            shift(stages[2]);
             shift(stages[1]);
-            if (state[4]) begin
+            if (state[6]) begin
                 clock(stages[0], 1'b0, 1'b0, 1'b1);
             end else begin
                 shift(stages[0]);
-                expect_mode(mode[1], mode[0]);
-                expect_output("tdo", tdo, stages[1]);
+                expect_mode(mode);
+                expect_output("tdo", tdo, stages[2]);
                 clock(1'b0, 1'b0, 1'b1);
             end
             after_reset();
@@ -196,25 +223,63 @@ module outphase_reg_tb;
 
     // directed sequences
     task automatic every_mode();
-        for (int mode = 0; mode < 4; mode++) begin
-            write_mode(mode[1], mode[0]);
-            expect_mode(mode[1], mode[0]);
+        for (int frame = 0; frame < 8; frame++) begin
+            write_mode(frame[2:0]);
+            expect_mode(frame[2:0]);
         end
 
-        // branch A only is shifted in as 0 then 1
+        // the modes by name: A only is shifted in as 0, 0, 1 and B only as 0, 1, 0
+        write_mode(OFF);
+        expect_output("pd", pd, 1'b0);
+        expect_output("en_b", en_b, 1'b0);
+        expect_output("en_a", en_a, 1'b0);
+        shift(1'b0);
         shift(1'b0);
         shift(1'b1);
         update();
-        expect_mode(1'b0, 1'b1);
+        expect_output("pd", pd, 1'b0);
+        expect_output("en_b", en_b, 1'b0);
+        expect_output("en_a", en_a, 1'b1);
+        shift(1'b0);
+        shift(1'b1);
+        shift(1'b0);
+        update();
+        expect_output("pd", pd, 1'b0);
+        expect_output("en_b", en_b, 1'b1);
+        expect_output("en_a", en_a, 1'b0);
+        write_mode(NORMAL);
+        expect_output("pd", pd, 1'b0);
+        expect_output("en_b", en_b, 1'b1);
+        expect_output("en_a", en_a, 1'b1);
+        write_mode(SLEEP);
+        expect_output("pd", pd, 1'b1);
+
+        // only the last three bits before an update count
+        shift(1'b1);
+        shift(1'b1);
+        write_mode(A_ONLY);
+        expect_mode(A_ONLY);
+    endtask
+
+    // an update straight after reset, held or with tck high, writes the reset frame: sleep
+    task automatic update_after_reset();
+        write_mode(NORMAL);
+        clock(1'b0, 1'b0, 1'b1);
+        update();
+        expect_mode(SLEEP);
+        write_mode(B_ONLY);
+        clock(1'b1, 1'b0, 1'b0, 1'b1);
+        update();
+        expect_mode(SLEEP);
     endtask
 
     task automatic back_to_back();
-        for (int first = 0; first < 4; first++)
-            for (int second = 0; second < 4; second++) begin
-                write_mode(first[1], first[0]);
-                expect_mode(first[1], first[0]);
-                write_mode(second[1], second[0]);
-                expect_mode(second[1], second[0]);
+        for (int first = 0; first < 8; first++)
+            for (int second = 0; second < 8; second++) begin
+                write_mode(first[2:0]);
+                expect_mode(first[2:0]);
+                write_mode(second[2:0]);
+                expect_mode(second[2:0]);
             end
     endtask
 
@@ -227,46 +292,67 @@ module outphase_reg_tb;
             shift(next_random() & 1);
     endtask
 
+    // updates held over several edges neither shift nor change the mode, and tdo then gives the
+    // frame oldest bit first
     task automatic updates_hold_the_shift();
-        for (int stages = 0; stages < 4; stages++) begin
+        for (int stages = 0; stages < 8; stages++) begin
+            shift(stages[2]);
             shift(stages[1]);
             shift(stages[0]);
             clock(1'b0, 1'b1);
             clock(1'b1, 1'b1);
             clock(1'b0, 1'b1);
-            expect_mode(stages[1], stages[0]);
-            expect_output("tdo", tdo, stages[1]);
+            expect_mode(stages[2:0]);
+            expect_output("tdo", tdo, stages[2]);
             shift(1'b1);
+            expect_output("tdo", tdo, stages[1]);
+            shift(1'b0);
             expect_output("tdo", tdo, stages[0]);
         end
     endtask
 
+    // resets in the middle of a frame and at an update, each of which leaves sleep
     task automatic interrupted_writes();
-        for (int mode = 0; mode < 4; mode++) begin
-            write_mode(1'b1, 1'b1);
+        for (int mode = 0; mode < 8; mode++) begin
+            // reset with tck high just after the edge of the first bit
+            write_mode(NORMAL);
+            clock(mode[2], 1'b0, 1'b0, 1'b1);
+            expect_mode(SLEEP);
+            write_mode(mode[2:0]);
+            expect_mode(mode[2:0]);
 
-            // reset after the first bit, with tck high and then low
-            shift(mode[1]);
-            clock(mode[0], 1'b0, 1'b0, 1'b1);
-            expect_mode(1'b0, 1'b0);
-            write_mode(1'b1, 1'b1);
+            // reset with tck high just after the edge of the second bit
+            write_mode(NORMAL);
+            shift(mode[2]);
+            clock(mode[1], 1'b0, 1'b0, 1'b1);
+            expect_mode(SLEEP);
+            write_mode(mode[2:0]);
+            expect_mode(mode[2:0]);
+
+            // reset held across the edge of the third bit
+            write_mode(NORMAL);
+            shift(mode[2]);
             shift(mode[1]);
             clock(mode[0], 1'b0, 1'b1);
-            write_mode(mode[1], mode[0]);
-            expect_mode(mode[1], mode[0]);
+            expect_mode(SLEEP);
+            write_mode(mode[2:0]);
+            expect_mode(mode[2:0]);
 
             // reset held through the update edge, then asserted just after one
+            shift(1'b0);
             shift(1'b1);
             shift(1'b1);
             clock(1'b0, 1'b1, 1'b1);
-            expect_mode(1'b0, 1'b0);
-            write_mode(mode[1], mode[0]);
+            expect_mode(SLEEP);
+            write_mode(mode[2:0]);
+            shift(1'b0);
             shift(1'b1);
             shift(1'b1);
             clock(1'b0, 1'b1, 1'b0, 1'b1);
-            expect_mode(1'b0, 1'b0);
-            shift(1'b0);
-            expect_output("tdo", tdo, 1'b0);
+            expect_mode(SLEEP);
+            expect_output("tdo", tdo, SLEEP[2]);
+            shift(1'b1);
+            expect_output("tdo", tdo, SLEEP[1]);
         end
     endtask
 
@@ -283,6 +369,7 @@ module outphase_reg_tb;
         powerup();
         reset_every_state();
         every_mode();
+        update_after_reset();
         back_to_back();
         streams();
         updates_hold_the_shift();
