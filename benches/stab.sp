@@ -12,17 +12,20 @@ vphi phi 0 0
 
 * normal mode held in the update register, tck idle low
 * ngspice's operating point forgets a latch state that a transient wrote, so each update
-* flop's slave latch is started at 1 by a nodeset and holds it through its own feedback
+* enable flop's slave latch is started at 1 by a nodeset and holds it through its own feedback
 .nodeset v(<reg>.xdfrtp_1_1.a_1108_47#)={vdd} v(<reg>.xdfrtp_1_1.a_1283_21#)=0
 .nodeset v(<reg>.xdfrtp_1_2.a_1108_47#)={vdd} v(<reg>.xdfrtp_1_2.a_1283_21#)=0
+* pd's update flop resets to 1 through its set input, and its slave latch is started at 0
+.nodeset v(<reg>.xdfstp_1_1.a_1032_413#)=0 v(<reg>.xdfstp_1_1.a_1182_261#)={vdd}
 
 * tian's double injection: the body of each driver's feedback resistor is opened by alter,
-* and an equal kit resistor in series with the probe takes its place; meas.stab fills in the
+* and an equal kit resistor in series with the probe takes its place, so the sleep switch stays
+* in the loop; meas.stab fills in the
 * names in angle brackets from the netlist, schematic or extracted, that signoff supplies
-xrepa <drain_a> brka 0 sky130_fd_pr__res_high_po w=<width_a> l=<length_a> mult=1
+xrepa <feed_a> brka 0 sky130_fd_pr__res_high_po w=<width_a> l=<length_a> mult=1
 via <gate_a> brka dc 0 ac 0
 iia 0 <gate_a> dc 0 ac 0
-xrepb <drain_b> brkb 0 sky130_fd_pr__res_high_po w=<width_b> l=<length_b> mult=1
+xrepb <feed_b> brkb 0 sky130_fd_pr__res_high_po w=<width_b> l=<length_b> mult=1
 vib <gate_b> brkb dc 0 ac 0
 iib 0 <gate_b> dc 0 ac 0
 

@@ -1,4 +1,4 @@
-ennor-outphase tx: reset to both off, then normal mode written through the register
+ennor-outphase tx: reset to sleep, then both off and normal mode written through the register
 .include env.inc
 
 * bypass and a 16 ps maximum step, because the idle register is most of the cost of each step;
@@ -9,19 +9,22 @@ vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
 
-* reset until 5 ns, then shift 1, 1 on the edges at 10 and 30 ns and update at 50 ns
-vtck tck_s 0 pwl(0 0 10n 0 10.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0 50n 0
-+ 50.5n {vdd} 60n {vdd} 60.5n 0)
+* reset until 5 ns; frame 0, 0, 0 (both off) shifted on the edges at 40, 60 and 80 ns and updated
+* at 100 ns, then frame 0, 1, 1 (normal) on the edges at 120, 140 and 160 ns, updated at 180 ns
+vtck tck_s 0 pwl(0 0 40n 0 40.5n {vdd} 50n {vdd} 50.5n 0 60n 0 60.5n {vdd} 70n {vdd} 70.5n 0
++ 80n 0 80.5n {vdd} 90n {vdd} 90.5n 0 100n 0 100.5n {vdd} 110n {vdd} 110.5n 0 120n 0 120.5n {vdd}
++ 130n {vdd} 130.5n 0 140n 0 140.5n {vdd} 150n {vdd} 150.5n 0 160n 0 160.5n {vdd} 170n {vdd} 170.5n 0
++ 180n 0 180.5n {vdd} 190n {vdd} 190.5n 0)
 vrst rst_s 0 pwl(0 0 5n 0 5.5n {vdd})
-vtdi tdi_s 0 pwl(0 0 1n 0 1.5n {vdd} 40n {vdd} 40.5n 0)
-vtld tld_s 0 pwl(0 0 40n 0 40.5n {vdd} 60n {vdd} 60.5n 0)
+vtdi tdi_s 0 pwl(0 0 130n 0 130.5n {vdd})
+vtld tld_s 0 pwl(0 0 85n 0 85.5n {vdd} 105n {vdd} 105.5n 0 165n 0 165.5n {vdd} 185n {vdd} 185.5n 0)
 vphi phi 0 0
 
-* segments: 1 both off, 2 normal
-vseg seg 0 pwl(0 0 1n 0 1.1n 1 49n 1 49.1n 0 50n 0 50.1n 2)
+* segments: 1 sleep, 2 both off, 3 normal; the both-off segment ends before the shift edge at 160 ns
+vseg seg 0 pwl(0 0 1n 0 1.1n 1 39n 1 39.1n 0 100n 0 100.1n 2 159n 2 159.1n 0 180n 0 180.1n 3)
 
 .control
-tran 2p 100n 0 16p
+tran 2p 230n 0 16p
 linearize v(seg) v(ea) v(eb) v(rfout) v(vdd_pa) i(vpa) v(vdd_drv) i(vdrv) v(vdd_a) i(va)
 set wr_singlescale
 set wr_vecnames

@@ -14,25 +14,26 @@ ENABLED = 0.9
 
 
 def feedback(cells, core, branch):
-    """Gate, drain and resistor of driver `branch`, from the driver schematic or the extracted core."""
+    """Gate, drain, and the resistor from the gate to the sleep switch, of driver `branch`, from the
+    driver schematic or the extracted core."""
     ports, members = cells["outphase_core"]
     driver = [name for name, _, model, _ in members if model == "outphase_drv" and name.endswith(branch)]
     if driver:
         place, members = f"{core}.{driver[0]}", cells["outphase_drv"][1]
-        gate, drain = f"{place}.g", f"{place}.d"
-        nets = {"g", "d"}
+        gate, drain, feed = f"{place}.g", f"{place}.d", f"{place}.f"
+        nets = {"g", "f"}
     else:
         place = core
-        gate, drain = f"{core}.xdrv{branch}_g", f"{core}.xdrv{branch}_d"
-        nets = {f"xdrv{branch}_g", f"xdrv{branch}_d"}
+        gate, drain, feed = (f"{core}.xdrv{branch}_{net}" for net in ("g", "d", "f"))
+        nets = {f"xdrv{branch}_g", f"xdrv{branch}_f"}
     found = [(name, model, params) for name, nodes, model, params in members
              if RESISTOR.match(model) and set(nodes[:2]) == nets]
     if len(found) != 1:
-        raise MeasureError(f"driver {branch}: {len(found)} feedback resistors between gate and drain, not one")
+        raise MeasureError(f"driver {branch}: {len(found)} feedback resistors between gate and switch, not one")
     name, model, params = found[0]
     width = RESISTOR.match(model)
     body = f"r.{place}.{name}.rbody" if not width[1] else f"r.{place}.{name}.x0.rbody"
-    return {"gate": gate, "drain": drain, "body": body, "length": params["l"],
+    return {"gate": gate, "drain": drain, "feed": feed, "body": body, "length": params["l"],
             "width": params.get("w") or f"{width[1]}.{width[2]}"}
 
 

@@ -50,11 +50,28 @@ def swap_settle(t, stages, start, end):
     return times
 
 
-def powerup_bias(data, start, end):
-    """One-period means of the driver nodes and vb_det at the end of power-up.
+def sleep_held(data, end):
+    """One-period means of the stage outputs at the end of sleep, in volts.
+
+    Raises MeasureError unless each sits within 10 % of vdd of vss, so a stage left floating or
+    switching in sleep fails here.
+    """
+    t = data["time"]
+    vdd = data["v(vdd_a)"][(t >= end - WINDOW) & (t <= end)].mean()
+    levels = []
+    for stage in STAGES:
+        _, means = period_mean(t, data[stage], end - 1 / F0, end)
+        if abs(means[-1]) > BIAS_TOLERANCE * vdd:
+            raise MeasureError(f"in sleep {name(stage)} is at {means[-1]:.3f} V, not held at vss")
+        levels.append(means[-1])
+    return levels
+
+
+def wake_bias(data, start, end):
+    """One-period means of the driver nodes and vb_det at the end of the segment after the wake write.
 
     Raises MeasureError unless each driver's gate and drain are within 10 % of vdd/2 and vb_det is
-    within 10 % of its design value, so a cell that powers up dead fails here.
+    within 10 % of its design value, so a cell that wakes dead fails here.
     """
     t = data["time"]
     vdd = data["v(vdd_a)"][(t >= end - WINDOW) & (t <= end)].mean()
@@ -65,16 +82,27 @@ def powerup_bias(data, start, end):
     for branch, nodes in DRIVERS.items():
         for node in nodes:
             if abs(result[node] - vdd / 2) > BIAS_TOLERANCE * vdd / 2:
-                raise MeasureError(f"after power-up {name(node)} is at {result[node]:.3f} V, "
+                raise MeasureError(f"after the wake write {name(node)} is at {result[node]:.3f} V, "
                                    f"not within 10 % of vdd/2 = {vdd / 2:.3f} V")
     if abs(result[VB_DET] - VB_DET_DESIGN) > BIAS_TOLERANCE * VB_DET_DESIGN:
-        raise MeasureError(f"after power-up vb_det is at {result[VB_DET]:.3f} V, "
+        raise MeasureError(f"after the wake write vb_det is at {result[VB_DET]:.3f} V, "
                            f"not within 10 % of its design value {VB_DET_DESIGN} V")
     return vdd, result
 
 
+def node_settle(data, nodes, start, end, vdd):
+    """Time from `start` until each node's one-period mean stays within 2 % of vdd of its final
+    value, by node, in seconds."""
+    t = data["time"]
+    times = {}
+    for node in nodes:
+        starts, means = period_mean(t, data[node], start, end)
+        times[node] = settle_time(starts + 1 / F0, means, start, BAND_OF_VDD * vdd, final=means[-1])
+    return times
+
+
 def normal_reading(data, zero_end, normal_end):
-    """The test pin's dV in normal mode over the both-off reading after power-up, and its error in dB.
+    """The test pin's dV in normal mode over the both-off reading after the wake, and its error in dB.
 
     Raises MeasureError unless K * dV reads the output power within 2 dB.
     """
@@ -96,27 +124,31 @@ def main():
     data, table = load("start", COLUMNS)
     t, out = data["time"], data["v(rfout)"]
 
-    # power-up, from the supply's 90 % point
+    # power-up into sleep, from the supply's 90 % point
     start, end = segment(table, 1)
-    vdd, bias = powerup_bias(data, start, end)
-    powerup = 0.0
-    for node in NODES:
-        starts, means = period_mean(t, data[node], start, end)
-        node_time = settle_time(starts + 1 / F0, means, start, BAND_OF_VDD * vdd, final=means[-1])
-        figure(f"{name(node)}_ns", 1e9 * node_time)
-        powerup = max(powerup, node_time)
+    sleep_held(data, end)
+    vdd = data["v(vdd_a)"][(t >= end - WINDOW) & (t <= end)].mean()
+    powerup = max(node_settle(data, NODES, start, end, vdd).values())
 
-    normal_start, normal_end = segment(table, 2)
+    # the wake write, then the checks of a live bias
+    wake_start, wake_end = segment(table, 2)
+    vdd, bias = wake_bias(data, wake_start, wake_end)
+    wake = node_settle(data, NODES, wake_start, wake_end, vdd)
+    for node in NODES:
+        figure(f"{name(node)}_ns", 1e9 * wake[node])
+
+    normal_start, normal_end = segment(table, 3)
     normal = tone_settle(t, out, normal_start, normal_end)
-    dv, error = normal_reading(data, end, normal_end)
-    segment(table, 3)
-    swap = swap_settle(t, [data[stage] for stage in STAGES], *segment(table, 4))
+    dv, error = normal_reading(data, wake_end, normal_end)
+    segment(table, 4)
+    swap = swap_settle(t, [data[stage] for stage in STAGES], *segment(table, 5))
 
     figure("powerup_ns", 1e9 * powerup)
+    figure("wake_ns", 1e9 * max(wake.values()))
     figure("normal_ns", 1e9 * normal)
     figure("swap_a_ns", 1e9 * swap[0])
     figure("swap_b_ns", 1e9 * swap[1])
-    figure("settle_ns", 1e9 * max(powerup, normal, *swap))
+    figure("settle_ns", 1e9 * max(powerup, *wake.values(), normal, *swap))
     for node in NODES:
         figure(f"{name(node)}_v", bias[node])
     figure("dv_normal_mv", 1e3 * dv)

@@ -29,19 +29,19 @@ def test_missing_enable_fails():
         own_bias(text)
 
 
-SCHEMATIC = """.subckt outphase_drv in out en vdd_drv vss
-XR1 d g vss sky130_fd_pr__res_high_po W=0.35 L=21 mult=1
+SCHEMATIC = """.subckt outphase_drv in out en pd vdd_drv vss
+XR1 g f vss sky130_fd_pr__res_high_po W=0.35 L=21 mult=1
 XM1 d g vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 L=0.15 W=8
 .ends
-.subckt outphase_core ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss
-xdrva ina ga en_a vdd_drv vss outphase_drv
-xdrvb inb gb en_b vdd_drv vss outphase_drv
+.subckt outphase_core ina inb en_a en_b pd pa_a pa_b vdd_pa vdd_drv vss
+xdrva ina ga en_a pd vdd_drv vss outphase_drv
+xdrvb inb gb en_b pd vdd_drv vss outphase_drv
 .ends
 """
 
-EXTRACTED = """.subckt outphase_core ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss
-X93 xdrvb_g xdrvb_d vss sky130_fd_pr__res_high_po_0p35 l=21
-X143 xdrva_g xdrva_d vss sky130_fd_pr__res_high_po_0p35 l=21
+EXTRACTED = """.subckt outphase_core ina inb en_a en_b pd pa_a pa_b vdd_pa vdd_drv vss
+X93 xdrvb_g xdrvb_f vss sky130_fd_pr__res_high_po_0p35 l=21
+X143 xdrva_g xdrva_f vss sky130_fd_pr__res_high_po_0p35 l=21
 X7 xdrva_d xdrva_g vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 .ends
 """
@@ -52,6 +52,7 @@ def test_feedback_resistor_of_the_driver_schematic():
     from meas.stab import feedback
     found = feedback(subcircuits(SCHEMATIC), "xdut.xrf.xcore", "b")
     assert found == {"gate": "xdut.xrf.xcore.xdrvb.g", "drain": "xdut.xrf.xcore.xdrvb.d",
+                     "feed": "xdut.xrf.xcore.xdrvb.f",
                      "body": "r.xdut.xrf.xcore.xdrvb.xr1.rbody", "length": "21", "width": "0.35"}
 
 
@@ -60,12 +61,13 @@ def test_feedback_resistor_of_the_extracted_core():
     from meas.stab import feedback
     found = feedback(subcircuits(EXTRACTED), "xdut.xrf.xcore", "a")
     assert found == {"gate": "xdut.xrf.xcore.xdrva_g", "drain": "xdut.xrf.xcore.xdrva_d",
+                     "feed": "xdut.xrf.xcore.xdrva_f",
                      "body": "r.xdut.xrf.xcore.x143.x0.rbody", "length": "21", "width": "0.35"}
 
 
 @pytest.mark.parametrize("text", [EXTRACTED.replace("X143 xdrva_g", "X143 xdrva_x"),
                                   EXTRACTED.replace("X7 xdrva_d xdrva_g vss vss sky130_fd_pr__nfet_01v8",
-                                                    "X7 xdrva_d xdrva_g vss sky130_fd_pr__res_high_po_0p35")])
+                                                    "X7 xdrva_f xdrva_g vss sky130_fd_pr__res_high_po_0p35")])
 def test_feedback_resistor_must_be_one(text):
     from meas.netlist import subcircuits
     from meas.stab import feedback

@@ -7,7 +7,7 @@ from conftest import flat_record
 from meas import MeasureError, Unsettled
 from meas import start
 from meas.det import K_MW_PER_V
-from meas.start import DRIVERS, VB_DET, VB_DET_DESIGN, normal_reading, powerup_bias, swap_settle
+from meas.start import DRIVERS, VB_DET, VB_DET_DESIGN, normal_reading, wake_bias, swap_settle
 from meas.tone import F0
 
 OMEGA = 2 * np.pi * F0
@@ -26,7 +26,7 @@ def powered_record(levels=None, stop=40e-9):
 
 
 def test_healthy_bias_passes():
-    vdd, found = powerup_bias(powered_record(), 0.0, 30e-9)
+    vdd, found = wake_bias(powered_record(), 0.0, 30e-9)
     assert vdd == pytest.approx(VDD)
     assert found[VB_DET] == pytest.approx(VB_DET_DESIGN, abs=1e-9)
     assert found[DRIVERS["a"][0]] == pytest.approx(VDD / 2, abs=1e-3)
@@ -34,29 +34,29 @@ def test_healthy_bias_passes():
 
 def test_dead_bias_fails():
     with pytest.raises(MeasureError, match="vb_det is at 0.000 V"):
-        powerup_bias(powered_record({VB_DET: 0.0}), 0.0, 30e-9)
+        wake_bias(powered_record({VB_DET: 0.0}), 0.0, 30e-9)
 
 
 @pytest.mark.parametrize("node", [pair[index] for pair in DRIVERS.values() for index in (0, 1)])
 @pytest.mark.parametrize("level", [0.79, 1.01])
 def test_driver_off_its_bias_fails(node, level):
     with pytest.raises(MeasureError, match="not within 10 % of vdd/2"):
-        powerup_bias(powered_record({node: level}), 0.0, 30e-9)
+        wake_bias(powered_record({node: level}), 0.0, 30e-9)
 
 
 @pytest.mark.parametrize("level", [0.82, 0.98])
 def test_driver_within_its_band_passes(level):
-    powerup_bias(powered_record({DRIVERS["b"][1]: level}), 0.0, 30e-9)
+    wake_bias(powered_record({DRIVERS["b"][1]: level}), 0.0, 30e-9)
 
 
 @pytest.mark.parametrize("factor, passes", [(0.89, False), (0.91, True), (1.09, True), (1.11, False)])
 def test_vb_det_band(factor, passes):
     data = powered_record({VB_DET: factor * VB_DET_DESIGN})
     if passes:
-        powerup_bias(data, 0.0, 30e-9)
+        wake_bias(data, 0.0, 30e-9)
     else:
         with pytest.raises(MeasureError, match="vb_det"):
-            powerup_bias(data, 0.0, 30e-9)
+            wake_bias(data, 0.0, 30e-9)
 
 
 def reading_record(reading_db, amplitude=0.7, zero=0.5):
@@ -129,3 +129,32 @@ def test_record_without_vb_det_fails(tmp_path, monkeypatch):
     flat_record(tmp_path / "start.dat", ["v(seg)", *[column for column in start.COLUMNS if column != VB_DET]])
     with pytest.raises(MeasureError, match="no column v\\(xdut.xrf.vb_det\\)"):
         start.main()
+
+
+def sleeping_record(stage_levels, stop=20.002e-9):
+    t = np.arange(0, stop, 2e-12)
+    data = {"time": t, "v(vdd_a)": np.full_like(t, VDD)}
+    for stage, level in zip(start.STAGES, stage_levels):
+        data[stage] = level + 0.01 * np.cos(OMEGA * t)
+    return data
+
+
+def test_stages_held_at_vss_in_sleep_pass():
+    levels = start.sleep_held(sleeping_record([0.002, 0.0]), 20e-9)
+    assert levels == pytest.approx([0.002, 0.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("levels", [[0.9, 0.0], [0.0, 0.19], [0.0, -0.19]])
+def test_stage_off_vss_in_sleep_fails(levels):
+    with pytest.raises(MeasureError, match="not held at vss"):
+        start.sleep_held(sleeping_record(levels), 20e-9)
+
+
+def test_node_settle_times_each_node():
+    t = np.arange(0, 60.002e-9, 2e-12)
+    fast = 0.9 * (1 - np.exp(-t / 2e-9)) + 0.2 * np.cos(OMEGA * t)
+    slow = 0.9 * (1 - np.exp(-t / 8e-9)) + 0.2 * np.cos(OMEGA * t)
+    times = start.node_settle({"time": t, "fast": fast, "slow": slow}, ["fast", "slow"], 0.0, 60e-9, VDD)
+    # within 2 % of 1.8 V of 0.9 V: exp(-t / tau) = 0.04, so t = 3.2 tau, to a period
+    assert times["fast"] == pytest.approx(3.2 * 2e-9, abs=1 / F0)
+    assert times["slow"] == pytest.approx(3.2 * 8e-9, abs=1 / F0)
