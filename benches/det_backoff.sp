@@ -5,7 +5,7 @@ vpa vdd_pa 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 va vdd_a 0 {vdd}
 
-* both branches enabled at 150 ns; the register would hold still through the run, so it is left out
+* both branches enabled at 150 ns, as a write to normal mode would do
 vena ena_s 0 pwl(0 0 150n 0 150.5n {vdd})
 venb enb_s 0 pwl(0 0 150n 0 150.5n {vdd})
 vpd pd_s 0 0

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from meas import MeasureError
+from meas import MeasureError, within
 from meas.bench import WINDOW, cpu_seconds, drive_phase, load, segment, supply_mw, worst, wrap
 from meas.comb import LOAD_OHM
 from meas.edges import edge_offset, transition_time
@@ -12,8 +12,14 @@ from meas.tone import F0, phasor
 
 ANGLES = {1: 0, 2: 35, 3: 50, 4: 60, 5: 70}
 GATES = {"a": "v(xdut.xcore.ga)", "b": "v(xdut.xcore.gb)"}
+TAPERS = {"a": "v(xdut.xcore.xdrva_y)", "b": "v(xdut.xcore.xdrvb_y)"}
 COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(xdut.pa_a)", "v(xdut.pa_b)", *GATES.values(),
-           "v(vdd_pa)", "i(vpa)", "v(vdd_drv)"]
+           *TAPERS.values(), "v(vdd_pa)", "i(vpa)", "v(vdd_drv)"]
+
+# input, output and supply of each inverter; every nfet source is the testbench's ground
+INVERTERS = {("stage", branch): (GATES[branch], f"v(xdut.pa_{branch})", "v(vdd_pa)") for branch in "ab"}
+INVERTERS.update({("taper", branch): (TAPERS[branch], GATES[branch], "v(vdd_drv)") for branch in "ab"})
+QUANTITIES = ("vds", "vgs", "vgd")
 
 
 def branch_delay(data, branch, rail, start, end):
@@ -60,6 +66,40 @@ def gate_edges(t, v, rail, start, end):
             "fall": transition_time(t, v, low, high, False, start, end)}
 
 
+def peak(v):
+    return float(np.max(np.abs(v)))
+
+
+def inverter_stress(data, gate, drain, supply, start, end):
+    """Worst |Vds|, |Vgs| and |Vgd| of an inverter's pfet (source on `supply`) and nfet within [start, end]."""
+    t = data["time"]
+    within(t, start, end, "stress")
+    inside = (t >= start) & (t <= end)
+    g, d, s = (data[name][inside] for name in (gate, drain, supply))
+    return {"pfet": {"vds": peak(d - s), "vgs": peak(g - s), "vgd": peak(g - d)},
+            "nfet": {"vds": peak(d), "vgs": peak(g), "vgd": peak(g - d)}}
+
+
+def device_stress(data, start, end):
+    """Terminal stress of each branch's stage and last taper, keyed by (part, branch, device)."""
+    found = {}
+    for (part, branch), nodes in INVERTERS.items():
+        for device, values in inverter_stress(data, *nodes, start, end).items():
+            found[part, branch, device] = values
+    return found
+
+
+def worst_stress(found):
+    """Worst of each quantity over both branches and both devices of each part, and the worst of all."""
+    summary = {}
+    for part in ("stage", "taper"):
+        for quantity in QUANTITIES:
+            values = [values[quantity] for (name, _, _), values in found.items() if name == part]
+            summary[f"{part}_{quantity}"] = worst(values)
+    summary["stress"] = worst(summary.values())
+    return summary
+
+
 def main():
     data, table = load("amam", COLUMNS)
     t = data["time"]
@@ -84,6 +124,9 @@ def main():
             delay[branch, phi] = branch_delay(data, branch, rail, end - WINDOW, end)
             gate[branch, phi] = gate_edges(t, data[GATES[branch]], gate_rail, end - WINDOW, end)
 
+    # stress over the sweep, from the first segment on, so phi's ramps are included
+    stress = device_stress(data, segment(table, 1)[0], segment(table, max(ANGLES))[1])
+
     am, pm = deviations(amplitude, phase)
     figure("err_db", worst(am.values()))
     figure("pm_deg", worst(pm.values()))
@@ -103,6 +146,11 @@ def main():
         for phi in ANGLES.values():
             for sense, value in gate[branch, phi].items():
                 figure(f"gate_{branch}_{sense}_{phi}_ps", 1e12 * value)
+    for name, value in worst_stress(stress).items():
+        figure(f"{name}_v", value)
+    for (part, branch, device), values in stress.items():
+        for quantity, value in values.items():
+            figure(f"{part}_{branch}_{device}_{quantity}_v", value)
     figure("cpu_s", cpu_seconds())
 
 

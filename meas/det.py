@@ -13,7 +13,7 @@ from meas.tone import F0
 K_MW_PER_V = 85.0
 LOAD_OHM = 50.0
 WAITS = 6
-ENABLE = "v(xdut.en_a)"
+ENABLE = "v(en_a)"
 COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(test)", ENABLE, "v(vdd_a)"]
 CASES = {2: "normal_0", 3: "normal_35"}
 
@@ -42,7 +42,7 @@ def enable_edge(data, start, end):
     """The time at which en_a rises through half the supply within [start, end]."""
     t = data["time"]
     half = 0.5 * data["v(vdd_a)"][-1]
-    rising = crossings(t, data["en_a"], half, True, start, end)
+    rising = crossings(t, data[ENABLE], half, True, start, end)
     if rising.size != 1:
         raise MeasureError(f"en_a rises {rising.size} times between {start * 1e9:.3f} and {end * 1e9:.3f} ns, once expected")
     return float(rising[0])
@@ -69,7 +69,7 @@ def readings(data, table, cases):
 
 
 def detector_figures(data, table, cases):
-    """Zero, readings, errors and the time constant from the update to normal mode, checked against the waits."""
+    """Zero, readings, errors and the time constant from the enable edge to normal mode, checked against the waits."""
     t = data["time"]
     zero, reading, tone = readings(data, table, cases)
     error = {case: reading_error(reading[case], 1e3 * abs(tone[case]) ** 2 / (2 * LOAD_OHM)) for case in cases.values()}
@@ -96,10 +96,9 @@ def output_phase(data, table, number, tone):
     return wrap(math.degrees(np.angle(tone)) - drive_phase(data, segment(table, number)[1]))
 
 
-def report(bench, cases, enable=ENABLE, extra=()):
+def report(bench, cases, extra=()):
     """Print the detector figures of one run, and return its record, segments and tones."""
-    data, table = load(bench, [column for column in COLUMNS if column != ENABLE] + [enable, *extra])
-    data["en_a"] = data[enable]
+    data, table = load(bench, [*COLUMNS, *extra])
     zero, reading, tone, error, total_error, tau = detector_figures(data, table, cases)
 
     figure("err_db", worst(error.values()))

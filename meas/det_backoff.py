@@ -6,7 +6,7 @@ CASES = {2: "normal_50", 3: "normal_60"}
 
 
 def main():
-    report("det_backoff", CASES, enable="v(en_a)")
+    report("det_backoff", CASES)
     figure("cpu_s", cpu_seconds())
 
 

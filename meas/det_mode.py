@@ -7,7 +7,7 @@ from meas.report import figure, run
 from meas.tone import phasor
 
 CASES = {2: "normal_0", 3: "a_only", 4: "b_only"}
-GATES = {"a": "v(xdut.xrf.xcore.ga)", "b": "v(xdut.xrf.xcore.gb)"}
+GATES = {"a": "v(xdut.xcore.ga)", "b": "v(xdut.xcore.gb)"}
 
 # single-branch modes at phi = 35 deg against normal mode at phi = 0
 LEVEL_DB, LEVEL_TOLERANCE_DB = -6.0, 1.5

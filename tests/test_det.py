@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -11,6 +12,7 @@ from meas.det_mode import single_branch
 from meas.tone import F0
 
 OMEGA = 2 * np.pi * F0
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 SEGMENT = 30e-9
 TABLE = {2: (0.0, SEGMENT), 3: (SEGMENT, 2 * SEGMENT), 4: (2 * SEGMENT, 3 * SEGMENT)}
 
@@ -28,7 +30,7 @@ def modes_record(a_gate=(True, False), b_gate=(False, True)):
             "v(eb)": 0.3 * np.cos(OMEGA * t - np.radians(phi))}
     for gate, (in_a, in_b) in (("ga", a_gate), ("gb", b_gate)):
         on = (t < SEGMENT) | ((t >= SEGMENT) & (t < 2 * SEGMENT) & in_a) | ((t >= 2 * SEGMENT) & in_b)
-        data[f"v(xdut.xrf.xcore.{gate})"] = np.where(on, square(t, 0), 1e-4 * np.cos(OMEGA * t))
+        data[f"v(xdut.xcore.{gate})"] = np.where(on, square(t, 0), 1e-4 * np.cos(OMEGA * t))
     return data
 
 
@@ -109,7 +111,7 @@ def test_phase_is_referred_to_the_drives():
 
 def test_dead_gate_fails():
     data = modes_record()
-    data["v(xdut.xrf.xcore.ga)"] = np.zeros_like(data["time"])
+    data["v(xdut.xcore.ga)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError, match="no tone on the enabled stage gate ga"):
         single_branch(data, TABLE, correct_tones())
 
@@ -123,7 +125,7 @@ def test_missing_record_fails(tmp_path, monkeypatch):
 def test_record_without_gates_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     flat_record(tmp_path / "det_mode.dat", ["v(seg)", *COLUMNS])
-    with pytest.raises(MeasureError, match="no column v\\(xdut.xrf.xcore.ga\\)"):
+    with pytest.raises(MeasureError, match="no column v\\(xdut.xcore.ga\\)"):
         det_mode.main()
 
 
@@ -153,3 +155,16 @@ def test_time_constant_needs_the_step():
     t, test = step_record(5e-9, 20e-9, 0.5, 0.5)
     with pytest.raises(MeasureError, match="never reaches"):
         time_constant(t, test, 20e-9, 0.5, 0.56, t[-1])
+
+
+def written_columns(bench):
+    """The vectors that a deck's wrdata line writes to its record."""
+    with open(os.path.join(BENCHES, f"{bench}.sp")) as deck:
+        lines = [line.split()[2:] for line in deck if line.startswith(f"wrdata {bench}.dat ")]
+    assert len(lines) == 1, f"{bench}.sp has {len(lines)} wrdata lines for its record"
+    return lines[0]
+
+
+@pytest.mark.parametrize("bench, extra", [("det", []), ("det_backoff", []), ("det_mode", list(det_mode.GATES.values()))])
+def test_decks_write_what_the_scripts_read(bench, extra):
+    assert set(["v(seg)", *COLUMNS, *extra]) <= set(written_columns(bench))
