@@ -5,7 +5,7 @@ radio, delivered as a hard macro on SKY130. Two constant-envelope drives, one ad
 by the outphasing angle phi, each pass through a self-biased inverter driver and a class-D inverter
 stage. A series-transformer combiner adds the two stage voltages into a 50 ohm load, so the output
 amplitude follows cos(phi) while both stages stay saturated. A square-law detector on the output
-drives one analog test pin, and a two-bit test register selects the operating mode.
+drives one analog test pin, and a three-bit test register selects the operating mode or sleep.
 
 ## Features
 
@@ -15,7 +15,7 @@ drives one analog test pin, and a two-bit test register selects the operating mo
   mismatch samples at the slow cold corner, with less than 4 deg of AM-PM
 - Uncompensated series-transformer combiner (a lumped model with Q = 10, outside the drawn core)
 - Test pin that reads the output power within 0.7 dB with one fixed constant, in every mode
-- Serial test register, reset to both branches off, that selects normal, A only, B only or off
+- Serial test register, reset to sleep, that selects normal, A only, B only, both off or sleep
 - A numpy model of the transmitter, fitted at each corner from transistor runs, for long records
 
 ## Block diagram
@@ -68,23 +68,31 @@ output phase is referred to the mean phase of the two drives.
 
 ## Modes and register protocol
 
-| en_b | en_a | Mode | Behaviour |
-|---|---|---|---|
-| 0 | 0 | both off (reset) | both stage outputs held at vss, no RF output, the test pin gives the zero reading |
-| 0 | 1 | branch A only | branch B held at vss, output 6 dB below peak |
-| 1 | 0 | branch B only | branch A held at vss, output 6 dB below peak |
-| 1 | 1 | normal | both branches switch and the output follows cos(phi) |
+| pd | en_b | en_a | Mode | Behaviour |
+|---|---|---|---|---|
+| 1 | x | x | sleep (reset) | no static current in any block, both stage outputs held at vss, no RF output |
+| 0 | 0 | 0 | both off | awake, both stage outputs held at vss, no RF output, the test pin gives the zero reading |
+| 0 | 0 | 1 | branch A only | branch B held at vss, output 6 dB below peak |
+| 0 | 1 | 0 | branch B only | branch A held at vss, output 6 dB below peak |
+| 0 | 1 | 1 | normal | both branches switch and the output follows cos(phi) |
 
-The register is a two-bit shift register followed by a two-bit update register. tdi is shifted in
-on each rising edge of tck while tld is low. On a rising edge of tck while tld is high the shift
-register is copied to the update register, and nothing shifts. The first bit shifted in ends in
-en_b, so A only is written by shifting 0, then 1, then one update edge. tdo is the last stage of
-the shift register. rst_n is asynchronous and clears both registers, so no RF leaves the IP until
-normal mode is written.
+The register is a three-bit shift register followed by a three-bit update register. tdi is shifted
+in on each rising edge of tck while tld is low. On a rising edge of tck while tld is high the shift
+register is copied to the update register, and nothing shifts. A frame is pd, en_b and en_a in the
+order shifted in, so A only is written by shifting 0, 0, then 1, then one update edge. Every write
+must be a whole three-bit frame, because a shorter one leaves an old bit in pd. tdo is the last
+stage of the shift register, which holds the oldest bit. rst_n is asynchronous and sets both
+registers to sleep, so no RF leaves the IP and no block draws static current until a mode is
+written. The register has no power-on reset, so rst_n must be held low until vdd_a is up.
+
+In sleep each driver's self-biased inverter has its feedback switch open and its gate held at vss,
+the bias cell's divider is cut off by its header and vb_det is held at vss, which turns the
+detector off, and the enables are held low whatever the register's enable bits hold. A wake write
+(pd = 0) brings the self-biased nodes and vb_det back within the start-up limit.
 
 A disabled branch has its taper gated, so its stage output stays at the rail while its self-biased
 inverter stays biased and switches again within a few periods. The bias cell and the detector stay
-on in every mode.
+on in every awake mode.
 
 ## Test pin
 
