@@ -17,7 +17,11 @@ ven en_s 0 pwl(0 0 0.5n {vdd})
 rena en_s en_a 100
 renb en_s en_b 100
 
-xcore ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv 0 outphase_core
+* awake: pd low through 100 ohm
+vpd pd_s 0 0
+rpd pd_s pd 100
+
+xcore ina inb en_a en_b pd pa_a pa_b vdd_pa vdd_drv 0 outphase_core
 xcomb pa_a pa_b rfout 0 outphase_comb
 rload rfout 0 50
 

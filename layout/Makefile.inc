@@ -27,4 +27,4 @@ build/pex/outphase_core.spice: build/layout/outphase_core.gds build/netlist/outp
 		< /dev/null > extract.log 2>&1
 	cd build/pex && PDK_ROOT=$(PDK_ROOT) netgen -batch source ../../layout/names.tcl \
 		< /dev/null > names.log 2>&1
-	grep -q '^\.subckt outphase_core ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss$$' $@
+	grep -q '^\.subckt outphase_core ina inb en_a en_b pd pa_a pa_b vdd_pa vdd_drv vss$$' $@

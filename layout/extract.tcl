@@ -8,7 +8,7 @@ if {[catch {
     # pins as ports, in the schematic's order
     port makeall
     set i 0
-    foreach name {ina inb en_a en_b pa_a pa_b vdd_pa vdd_drv vss} {
+    foreach name {ina inb en_a en_b pd pa_a pa_b vdd_pa vdd_drv vss} {
         port $name index [incr i]
     }
     extract no resistance

@@ -12,6 +12,11 @@ set taper2_p {168 28}
 set taper2_n {56 14}
 set stage_p  {280 40}
 set stage_n  {72 18}
+set switch_p {2 1}
+set switch_n {2 1}
+set wake_p   {0.84 1}
+set wake_n   {0.42 1}
+set clamp_n  {1 1}
 set cap_side 24
 set res_length 5.25
 
@@ -62,7 +67,7 @@ set low [expr {$yn - $wn / 2}]
 set drv [list [expr {$yp + $wp / 2 + 5.5}] [expr {$yp + $wp / 2 + 5.5 + $drv_rail}]]
 set vss [list [expr {$low - 5.0}] [expr {$low - 5.0 - $vss_rail}]]
 
-# feedback resistor hung from the vss rail: its substrate tie on the rail, d contact under the
+# feedback resistor hung from the vss rail: its substrate tie on the rail, f contact under the
 # n row and g contact above; the input capacitor beside the g contact
 set yres [expr {$low - 2.5 + $res_length / 2.0}]
 set yd [expr {$yres - $res_length / 2.0 - 0.65}]
@@ -82,7 +87,14 @@ set u1 [expr {$bar2 + $gap / 2 + $r2}]
 set bar1 [expr {$u1 + $r2 + $gap / 2}]
 set u0 [expr {$bar1 + $gap / 2 + $r0}]
 set bar0 [expr {$u0 + $r0 + 0.6}]
-set ures [expr {$u0 + $r0 + 2.0 + 0.825}]
+# sleep devices between the inverter's gate bar and the resistor: the feedback switch, with f
+# running down its inner side, the inverter that makes wake, and the clamp on g
+set uswitch [expr {$bar0 + 1.6}]
+set barswitch [expr {$uswitch + [ring $switch_p] + 0.6}]
+set uwake [expr {$barswitch + $gap / 2 + [column wake]}]
+set barwake [expr {$uwake + [column wake] + 0.6}]
+set uclamp [expr {$barwake + $gap / 2 + [ring $clamp_n]}]
+set ures [expr {$uclamp + [ring $clamp_n] + 2.0 + 0.825}]
 set ustack [expr {$ures + 1.5}]
 # the input capacitor stands on the vss rail's outer edge, beside the resistor
 set cap_half [expr {$cap_side / 2.0 + 0.93}]
@@ -105,6 +117,11 @@ foreach name $names {
     fet core_${name}_p pfet [set ${name}_p]
     fet core_${name}_n nfet [set ${name}_n]
 }
+foreach name {switch wake} {
+    fet core_${name}_p pfet [set ${name}_p]
+    fet core_${name}_n nfet [set ${name}_n]
+}
+fet core_clamp_n nfet $clamp_n
 load core_cap -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
@@ -155,6 +172,24 @@ proc tie {u y size toward} {
     set h [span $size]
     r m2 [expr {$u - $h - 0.13}] [expr {$y + $toward * ($w / 2 + 0.6)}] [expr {$u + $h + 0.13}] [rail $toward]
     via1 [expr {$u - $h}] [expr {$y + $toward * ($w / 2 + 0.70)}] [expr {$u + $h}] [expr {$y + $toward * ($w / 2 + 0.96)}]
+}
+
+# a device of one finger too short for split vias: a via across the middle of each column, the
+# source column's met2 out to the ring's tie (side named by toward), the drain column's met2 the
+# other way to end, and the gate straps to ubar on either side
+proc single {u y size toward end ubar} {
+    set w [finger $size]
+    foreach x [list [expr {$u - 0.22}] [expr {$u + 0.22}]] {
+        r m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        r m2c [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    r m2 [expr {$u - 0.35}] [expr {$y - $toward * 0.16}] [expr {$u - 0.09}] [expr {$y + $toward * ($w / 2 + 0.7)}]
+    r m2 [expr {$u + 0.09}] [expr {$y + $toward * 0.16}] [expr {$u + 0.35}] $end
+    tie $u $y $size $toward
+    foreach sign {1 -1} {
+        r m1 [expr {min($u - 0.145, $ubar)}] [expr {$y + $sign * ($w / 2 + 0.16)}] \
+            [expr {max($u + 0.145, $ubar)}] [expr {$y + $sign * ($w / 2 + 0.435)}]
+    }
 }
 
 # gate bar of a column, and the via from the band that feeds it
@@ -224,7 +259,7 @@ proc branch {side} {
     r m2 [expr {$bar2 - 0.45}] [expr {$yn - $wn / 2 + 0.05}] [expr {$bar2 - 0.85}] [expr {$yn + $wn / 2 - 0.05}]
     r m2 [expr {$bar2 - 0.45}] [expr {$yn + 0.15}] [expr {$u2 - 0.25}] [expr {$yn + $wn / 2 - 0.05}]
     set top [expr {$yp + $wp / 2 + 0.435}]
-    bar $bar1 $top $yd
+    bar $bar1 $top [expr {$yn - $wn / 2 - 0.435}]
     bar $bar2 $top [expr {$low - 1.75}]
     r m2 $u0 $b0 [expr {$bar1 - 0.15}] $b1
     feed $bar1 $b0 $b1
@@ -235,20 +270,72 @@ proc branch {side} {
     r m3c [expr {$bar2 - 0.2}] [expr {$low - 2.4}] [expr {$bar2 + 0.2}] [expr {$low - 2.0}]
     r m3 [expr {$bar2 - 0.3}] [lindex $::vss 1] [expr {$bar2 + 0.3}] [expr {$low - 1.95}]
 
-    # feedback resistor from g (top) to d (bottom), its substrate tie on the vss rail
+    # sleep devices
+    global switch_p switch_n wake_p wake_n clamp_n uswitch barswitch uwake barwake uclamp
+    set bottom [lindex $::vss 1]
+
+    # feedback switch: d on the inner halves, joined to the band; f down its inner side on met1;
+    # pd on the upper bar and wake on the lower
+    place core_switch_p $uswitch $yp
+    place core_switch_n $uswitch $yn
+    foreach y [list $yp $yn] size [list $switch_p $switch_n] toward {1 -1} {
+        set w [finger $size]
+        via1 [expr {$uswitch + 0.09}] [expr {$y - $toward * 0.2}] [expr {$uswitch + 0.35}] [expr {$y - $toward * ($w / 2 - 0.05)}]
+        r m1 [expr {$uswitch - 1.2}] [expr {$y - $w / 2 + 0.2}] [expr {$uswitch - 0.105}] [expr {$y + $w / 2 - 0.2}]
+        foreach sign {1 -1} {
+            r m1 [expr {$uswitch - 0.145}] [expr {$y + $sign * ($w / 2 + 0.16)}] $barswitch [expr {$y + $sign * ($w / 2 + 0.435)}]
+        }
+        tie $uswitch $y $size $toward
+    }
+    r m2 [expr {$uswitch - 0.35}] [expr {$yn + 0.15}] [expr {$uswitch + 0.35}] [expr {$yp - 0.15}]
+    r m2 $u0 $b0 $uswitch $b1
+    r m1 [expr {$uswitch - 1.2}] $yd [expr {$uswitch - 0.92}] [expr {$yp + [finger $switch_p] / 2 - 0.2}]
+    bar $barswitch [expr {$yp + [finger $switch_p] / 2 + 0.435}] $b1
+    bar $barswitch [expr {$yn + [finger $switch_n] / 2 + 0.435}] [expr {$yn - [finger $switch_n] / 2 - 0.435}]
+
+    # wake inverter, its output across to the switch's lower bar, its bar joined to the upper one
+    # between the rows and fed with pd from the met4 line along the bottom edge
+    place core_wake_p $uwake $yp
+    place core_wake_n $uwake $yn
+    single $uwake $yp $wake_p 1 $yn $barwake
+    single $uwake $yn $wake_n -1 $yp $barwake
+    r m2 [expr {$barswitch - 0.15}] [expr {$yn + 0.3}] [expr {$uwake + 0.35}] [expr {$yn + 0.8}]
+    feed $barswitch [expr {$yn + 0.3}] [expr {$yn + 0.8}]
+    r m1 $barswitch $b1 $barwake [expr {$b1 + 0.3}]
+    bar $barwake [expr {$yp + [finger $wake_p] / 2 + 0.435}] [expr {$low - 1.75}]
+    via1 [expr {$barwake - 0.15}] [expr {$low - 1.75}] [expr {$barwake + 0.15}] [expr {$low - 1.45}]
+    r m2 [expr {$barwake - 0.2}] [expr {$low - 2.4}] [expr {$barwake + 0.2}] [expr {$low - 1.4}]
+    r m3c [expr {$barwake - 0.2}] [expr {$low - 2.4}] [expr {$barwake + 0.2}] [expr {$low - 2.0}]
+    r m3 [expr {$barwake - 0.3}] $bottom [expr {$barwake + 0.3}] [expr {$low - 1.95}]
+    r via3 [expr {$barwake - 0.2}] [expr {$bottom + 0.2}] [expr {$barwake + 0.2}] [expr {$bottom + 0.6}]
+
+    # clamp: gate strapped in from the wake inverter's bar, drain up to g's met3, source to vss
+    place core_clamp_n $uclamp $yn
+    single $uclamp $yn $clamp_n -1 [expr {$yn + 1.05}] $barwake
+    r m3c [expr {$uclamp - 0.2}] [expr {$yn + 0.65}] [expr {$uclamp + 0.2}] [expr {$yn + 1.05}]
+
+    # the vdd_drv rail out over the sleep devices, and their well joined to the drivers'
+    r m2 [expr {$u0 + $r0}] [lindex $drv 0] [expr {$uwake + [column wake] + 0.5}] [lindex $drv 1]
+    set top [expr {[finger $switch_p] / 2 + 1.095}]
+    r nwell [expr {$u0 + $r0}] [expr {$yp - $top}] [expr {$uwake + [column wake] + 0.18}] [expr {$yp + $top}]
+
+    # feedback resistor from g (top) to f (bottom), its substrate tie on the vss rail
     place core_res $ures $yres
-    r m1 $bar0 $yg [expr {$ustack + 0.2}] [expr {$yg + 0.3}]
-    bar $bar0 [expr {max($yg + 0.3, $yp + [finger $inv_p] / 2 + 0.435)}] \
-        [expr {min($yg, $yn - [finger $inv_n] / 2 - 0.435)}]
-    r m1 $ures $yd [expr {$bar1 - 0.15}] [expr {$yd + 0.3}]
+    r m1 $ures $yg [expr {$ustack + 0.2}] [expr {$yg + 0.3}]
+    bar $bar0 [expr {$yp + [finger $inv_p] / 2 + 0.435}] [expr {$yn - [finger $inv_n] / 2 - 0.435}]
+    r m1 [expr {$uswitch - 1.2}] $yd $ures [expr {$yd + 0.3}]
     via1 [expr {$ures - 0.55}] [expr {$yd - 2.125}] [expr {$ures + 0.55}] [expr {$yd - 1.865}]
 
-    # input capacitor, bottom plate to g, top plate up to the input pin
+    # input capacitor, bottom plate to g, top plate up to the input pin; g crosses the sleep
+    # devices on met3 from the inverter's gate bar
     place core_cap $ucap $ycap
+    via1 [expr {$bar0 - 0.15}] [expr {$yn + 0.55}] [expr {$bar0 + 0.15}] [expr {$yn + 0.85}]
+    r m2 [expr {$bar0 - 0.2}] [expr {$yn + 0.5}] [expr {$bar0 + 0.2}] [expr {$yn + 1.55}]
+    r m3c [expr {$bar0 - 0.2}] [expr {$yn + 1.05}] [expr {$bar0 + 0.2}] [expr {$yn + 1.45}]
     via1 [expr {$ustack - 0.15}] $yg [expr {$ustack + 0.15}] [expr {$yg + 0.3}]
     r m2 [expr {$ustack - 0.2}] [expr {$yg - 0.05}] [expr {$ustack + 0.2}] [expr {$yg + 1.0}]
     r m3c [expr {$ustack - 0.2}] [expr {$yg + 0.5}] [expr {$ustack + 0.2}] [expr {$yg + 0.9}]
-    r m3 [expr {$ustack - 0.3}] $ycap $ucap [expr {$yg + 1.0}]
+    r m3 [expr {$bar0 - 0.3}] [expr {$yn + 0.5}] $ucap [expr {$yg + 1.0}]
     r m4 [expr {$ucap - 1.5}] [expr {$ycap + 4.0}] [expr {$ucap + 1.5}] [lindex $drv 1]
 
     # stage output down to the bottom edge
@@ -297,6 +384,10 @@ set ::side 1
 # vss: the rail along the bottom edge, and its pin between the two stage outputs
 r m2 -$edge $bottom0 $edge $bottom1
 pin vss m2 -[expr {$uout - 0.5}] $bottom1 [expr {$uout - 0.5}] $bottom0
+
+# pd: a line of met4 over the vss rail to both branches' sleep devices, its pin at the centre
+r m4 -[expr {$barwake + 0.3}] $bottom1 [expr {$barwake + 0.3}] [expr {$bottom1 + 0.8}]
+pin pd m4 -0.5 $bottom1 0.5 [expr {$bottom1 + 0.8}]
 
 pin ina m4 [expr {-$ucap - 1.5}] [expr {$top1 - 1.0}] [expr {-$ucap + 1.5}] $top1
 pin inb m4 [expr {$ucap - 1.5}] [expr {$top1 - 1.0}] [expr {$ucap + 1.5}] $top1
