@@ -115,7 +115,7 @@ def test_combiner_from_netlist_reads_every_element():
     network = combiner(COMBINER, mim)
     assert set(network.inductors) == {"lha", "lhb", "lpa", "lpb", "lsa", "lsb"}
     assert network.inductors["lpa"][2] == pytest.approx(26e-9)
-    assert len(network.capacitors) == 6
+    assert len(network.capacitors) == 8
     assert {k for _, _, k in network.couplings} == {0.85}
     assert wire_loads(TRANSMITTER, ["pa_a", "rfout"]) == {"pa_a": pytest.approx(30e-15), "rfout": pytest.approx(40e-15)}
 
@@ -224,7 +224,7 @@ def test_branch_points_recover_gain_and_phase():
 
 def test_mim_sizes_of_the_combiner():
     from meas.model import mim_sizes
-    assert mim_sizes(COMBINER) == [(29.0, 29.0), (29.5, 29.5)]
+    assert mim_sizes(COMBINER) == [(29.0, 29.0), (29.5, 29.5), (22.0, 22.0)]
 
 
 def test_driver_jitter_from_noise_and_slope(tmp_path):
