@@ -203,19 +203,18 @@ The violation count adds the detailed router's DRC violations, nets with antenna
 KLayout DRC markers and the slew, capacitance and fanout violations at either corner. Each corner's
 slack is the worse of its setup and hold slack (recovery and removal included). A `check_setup`
 warning fails the run, because an endpoint without constraints would have no slack. The figures
-below are from `signoff sim signoff/outphase.toml flow --corner tt` on commit 2f97d52 in the work
-tree, which took 2.3 minutes of wall time on one thread. The `.ci/run` of commits c36cec0 and
-ebcb9cd gave the same figures.
+below are from `make flow` on commit 4795b5e (the three-bit register), which took 3.3 minutes of wall
+time on one thread.
 
 | Figure | Value |
 |---|---|
 | flow.violations | 0 |
-| flow.slack_slow_ns (the removal check of rst_n) | 0.145 |
-| flow.setup_slow_ns | 13.42 |
-| flow.slack_fast_ns (hold) | 0.251 |
-| flow.setup_fast_ns | 14.95 |
-| flow.cells (4 flip-flops, 4 gates, 3 clock buffers, 6 repair buffers and 14 tap cells) | 31 |
-| flow.area_um2 | 245 |
+| flow.slack_slow_ns (the removal check of rst_n) | 0.148 |
+| flow.setup_slow_ns | 12.99 |
+| flow.slack_fast_ns (hold) | 0.256 |
+| flow.setup_fast_ns | 14.83 |
+| flow.cells (6 flip-flops, 6 multiplexers, 4 clock buffers, 7 repair buffers and 14 tap cells) | 37 |
+| flow.area_um2 | 357 |
 
 ## Tests
 
@@ -249,25 +248,26 @@ in `doc/model_imbalance.rst`.
 ## Test register
 
 The register has its own testbench in Icarus Verilog, `tests/logic/outphase_reg_tb.sv`, built around a
-model of the protocol in the section Modes that is written apart from the RTL. Each tck period is
-20 ns (50 MHz), and en_a, en_b and tdo are compared with the model 18 ns into every period. The
-directed part writes each mode, writes all 16 pairs of modes back to back, shifts long streams
-through to tdo, holds tld high over several edges, and asserts rst_n in the middle of a write and at
-an update. It is followed by 20,000 cycles of shifts, updates and resets drawn from a fixed seed. The
-reset test starts with every flop unknown, then resets each of the 16 states of the shift and update
-registers, once with tck low and held across an edge and once with tck high. After each reset and
-after the next shift it counts the outputs that are x or z.
+model of the protocol in the datasheet's section Modes and register protocol that is written apart
+from the RTL. The model takes reset as the sleep frame shifted in, and takes pd, en_b and en_a from
+the last three bits shifted in. Each tck period is 20 ns (50 MHz), and en_a, en_b, pd and tdo are
+compared with the model 18 ns into every period. The directed part writes all eight frames and the
+five named modes, a frame longer than three bits, all 64 pairs of frames back to back, long streams
+through to tdo, held updates, and resets after the first and second bit, across the third and at
+the update edge. It is followed by 20,000 cycles of shifts, updates and resets drawn from a fixed
+seed. The reset test starts with every flop unknown, then resets each of the 64 states of the shift
+and update registers, once with tck low and once with tck high, and after each reset and the two
+shifts that bring both hidden shift stages out to tdo it counts the outputs that are x or z.
 
 The command testbench logic (`python3 -m meas.logic`) runs this testbench on the RTL and on the
 synthesised netlist, written by Yosys from `build/rtl/outphase_reg.json` and simulated with the kit's
 functional cell models. It prints the sums as logic.failures and logic.unknown_outputs, and each
 netlist's counts apart. A missing tool, a failed compile or a testbench that ends without its summary
-fails the run. In `signoff sim signoff/outphase.toml logic --corner tt` on commit 4a91f12, both counts
-were 0 on each netlist over 62,157 comparisons. The planted fault `tests/faults/reg_update_shifts.patch`
-lets an update edge shift as well. signoff's fault check, run on the same commit from a configuration
-that holds only this testbench and the fault, caught it with 9,281 failures on each netlist. In the
-`.ci/run` of commits c36cec0 and ebcb9cd both counts were again 0, and the fault check of the whole
-configuration caught the fault.
+fails the run. In a run of `python3 -m meas.logic` on the three-bit register (commit 4795b5e), both
+counts were 0 on each netlist over 91,832 comparisons (22,531 cycles and 129 reset cases). The
+planted fault `tests/faults/reg_update_shifts.patch` lets an update edge shift as well. Applied by
+hand to a copy of that commit, it gave 15,542 failures on each netlist. Its catch by signoff's
+fault check is in the CI run given under Results.
 
 ## Tools
 
