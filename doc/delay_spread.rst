@@ -200,6 +200,138 @@ signoff/outphase.toml amam --corner tt,ss_cold_low`` on commit 1993fc1, extracte
 extracted inverter is slower to the step than the schematic one (1.5 ps for the nfet's step on the
 schematic), because its drain and the nand's gate carry the wiring of the drawn core.
 
+With the sleep cut-off
+----------------------
+
+Sleep added a feedback switch (M11 and M12, 2 um each) between the feedback resistor and the
+inverter's drain, a clamp (M13, 1 um) from the inverter's gate to vss and a small inverter (M14 and
+M15) that makes the switch's wake signal. None of them is in the inverter's current path. The
+switch carries no d.c. current, but at 1.4 GHz the feedback path passes a small part of the
+drain's swing back to the gate, so its on-resistance moves the delay a little. The table below is
+``make spread`` at ss_cold_low on commit 405c962 (extracted core with the sleep devices, combiner
+with 4.5 pF across each secondary). It predicts a branch sigma of 1.18 ps and a sigma of AM-AM at
+70 deg of 0.195 dB, against 0.122 dB over the 30 samples of amam at ss_cold_low on the same design
+before the combiner's last change (scratch run ``signoff sim signoff/outphase.toml amam --corner
+ss_cold_low`` on commit e82b0d2). The step method overstates the sigma, as it did before. The
+switch holds 4.5 % of the variance and the rest of the cut-off under 1 %, so it was left at its
+first size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 14 14 14 16
+
+   * - Device
+     - Size (um)
+     - Kit sigma
+     - Shift for the step (ps)
+     - Shift at sigma (ps)
+     - AM-AM at sigma (dB)
+     - Share of variance (%)
+   * - inverter nfet M2
+     - 18
+     - 3.20 mV
+     - -2.73
+     - -0.87
+     - 0.102
+     - 54.7
+
+   * - inverter pfet M1
+     - 48
+     - 2.18 mV
+     - -2.42
+     - -0.53
+     - 0.060
+     - 19.0
+
+   * - nand pfet M3
+     - 16
+     - 3.78 mV
+     - -0.95
+     - -0.36
+     - 0.045
+     - 10.6
+
+   * - nand nfet M5
+     - 10
+     - 4.23 mV
+     - -0.59
+     - -0.25
+     - 0.028
+     - 4.2
+
+   * - taper1 nfet M10
+     - 16
+     - 3.45 mV
+     - -0.64
+     - -0.22
+     - 0.027
+     - 3.9
+
+   * - feedback switch pfet M12
+     - 2
+     - 10.7 mV
+     - -0.19
+     - -0.20
+     - 0.025
+     - 3.3
+
+   * - taper1 pfet M9
+     - 48
+     - 2.18 mV
+     - -0.78
+     - -0.17
+     - 0.018
+     - 1.8
+
+   * - feedback switch nfet M11
+     - 2
+     - 11.2 mV
+     - +0.13
+     - +0.14
+     - -0.015
+     - 1.2
+
+   * - taper2 nfet M8
+     - 56
+     - 1.84 mV
+     - -0.42
+     - -0.08
+     - 0.009
+     - 0.4
+
+   * - wake inverter nfet M15
+     - 0.42
+     - 55.4 mV
+     - +0.02
+     - +0.09
+     - -0.008
+     - 0.3
+
+   * - wake inverter pfet M14
+     - 0.84
+     - 16.5 mV
+     - +0.01
+     - +0.02
+     - -0.007
+     - 0.2
+
+   * - gate clamp M13
+     - 1
+     - 20.4 mV
+     - +0.00
+     - +0.00
+     - 0.001
+     - 0.0
+
+   * - feedback resistor R1
+     - 0.35 x 5.25
+     - 1.52 %
+     - +0.01
+     - +0.01
+     - -0.001
+     - 0.0
+
+
 Attempts on AM-AM at ss_cold_low
 --------------------------------
 
