@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := outphase_drv outphase_pa outphase_bias outphase_det
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
-.PHONY: all test signoff table datasheet crossings mismatch spread rc flow clean
+.PHONY: all test signoff table datasheet crossings mismatch spread rc rc-slow flow clean
 
 all: $(NETLISTS) build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
 
@@ -60,6 +60,13 @@ rc-%: all
 	mkdir -p build
 	signoff sim benches/rc.toml $* --corner ff_cold --out build/rc/$* > build/rc.$*.log 2>&1; \
 		status=$$?; cat build/rc.$*.log; exit $$status
+
+# outside ci: amam at the slow corners on the same extraction, the wiring's share of AM-AM against
+# the capacitance-only figures of the same corners; doc/wiring_share.rst keeps the last run
+rc-slow: all
+	mkdir -p build
+	signoff sim benches/rc.toml amam --corner ss_cold_low,ss_hot -j 2 --out build/rc/slow > build/rc.slow.log 2>&1; \
+		status=$$?; cat build/rc.slow.log; exit $$status
 
 # the register's OpenROAD flow by hand, as the flow testbench runs it in ci
 flow:
