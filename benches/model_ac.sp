@@ -2,7 +2,8 @@ ennor-outphase model_ac: the detector's input and the kit's MIM capacitors, smal
 
 va vdd_a 0 {vdd}
 ven en 0 {vdd}
-xbias en en en_a_drv en_b_drv vb_det vdd_a 0 outphase_bias
+vpd pd 0 0
+xbias en en pd en_a_drv en_b_drv pd_drv vb_det vdd_a 0 outphase_bias
 xdet rfout vb_det test vdd_a 0 outphase_det
 vin rfout 0 dc 0 ac 1
 rtest test 0 1meg

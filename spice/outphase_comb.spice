@@ -8,7 +8,7 @@
 .param f0=1.4g q=10 kc=0.85 lp=26n ls=3.9n lh=4.5n
 .param rp={2*3.14159265*f0*lp/q} rs={2*3.14159265*f0*ls/q} rh={2*3.14159265*f0*lh/q}
 
-* Each secondary's shunt capacitor is two kit devices of 1.75 pF and one of 1.0 pF, because a MIM
+* Each secondary's shunt capacitor is two kit devices of 1.75 pF and one of 0.5 pF, because a MIM
 * capacitor stops at 30 um a side and ngspice does not scale the kit's subcircuit by mult.
 
 * branch a: harmonic inductor, series tuning and dc block, primary, secondary from vss to mid
@@ -21,11 +21,11 @@ lpa ua vss {lp}
 lsa sa vss {ls}
 rsa mid sa {rs}
 ka lpa lsa {kc}
-* 4.5 pF, differential-mode resonance with the magnetizing inductance; above 3 pF it trades
-* back-off efficiency for am-am at ss_cold_low, and 4.5 pF holds am-am over mismatch there with margin
+* 4.0 pF, differential-mode resonance with the magnetizing inductance; above 3 pF it trades
+* back-off efficiency for am-am at ss_cold_low, and 4.5 pF lifts branch b's overshoot past 1.95 V at tt
 xsa1 mid vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 mult=1
 xsa2 mid vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 mult=1
-xsa3 mid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
+xsa3 mid vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1
 
 * branch b: secondary from mid to rfout, in series with a
 lhb pa_b hb {lh}
@@ -38,5 +38,5 @@ rsb rfout sb {rs}
 kb lpb lsb {kc}
 xsb1 rfout mid sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 mult=1
 xsb2 rfout mid sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 mult=1
-xsb3 rfout mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
+xsb3 rfout mid sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mult=1
 .ends

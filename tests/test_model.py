@@ -224,7 +224,7 @@ def test_branch_points_recover_gain_and_phase():
 
 def test_mim_sizes_of_the_combiner():
     from meas.model import mim_sizes
-    assert mim_sizes(COMBINER) == [(29.0, 29.0), (29.5, 29.5), (22.0, 22.0)]
+    assert mim_sizes(COMBINER) == [(29.0, 29.0), (29.5, 29.5), (15.5, 15.5)]
 
 
 def test_driver_jitter_from_noise_and_slope(tmp_path):
