@@ -77,3 +77,39 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# outside ci: the wiring's share of AM-AM, on copies of signoff's resistance and capacitance
+# extraction of the core with one group of nets shorted at a time, beside the unshorted copy and
+# the capacitance-only extraction, with the short deck at phi 0 and 70 deg; make -j 4 wiring runs
+# four at once, and doc/wiring_share.rst keeps the table of the last run
+WIRING_GROUPS := supplies stage_gates taper_gates stage_outputs driver_inputs all
+WIRING_VARIANTS := conly rc $(WIRING_GROUPS)
+WIRING_CORNER ?= ss_cold_low
+WIRING_BENCH ?= wiring
+
+.PHONY: wiring
+wiring: $(WIRING_VARIANTS:%=build/wiring/%.log)
+	python3 -m meas.wiring --table build/wiring $(WIRING_BENCH) $(WIRING_VARIANTS)
+
+build/wiring/extracted/outphase_core.spice: build/layout/outphase_core.gds build/netlist/outphase_core.spice
+	mkdir -p build/wiring
+	signoff extract benches/rc.toml outphase_core --out build/wiring/extract --to build/wiring/extracted \
+		> build/wiring/extract.log 2>&1
+
+build/wiring/conly/outphase_core.spice: build/pex/outphase_core.spice layout/wiring.py
+	mkdir -p build/wiring
+	python3 layout/wiring.py $< $@ > build/wiring/conly.probes
+
+build/wiring/rc/outphase_core.spice: build/wiring/extracted/outphase_core.spice layout/wiring.py
+	mkdir -p build/wiring
+	python3 layout/wiring.py $< $@ > build/wiring/rc.probes
+
+$(WIRING_GROUPS:%=build/wiring/%/outphase_core.spice): build/wiring/%/outphase_core.spice: \
+		build/wiring/extracted/outphase_core.spice layout/wiring.py
+	mkdir -p build/wiring
+	python3 layout/wiring.py $< $@ --short $* --probes-from $< > build/wiring/$*.probes
+
+build/wiring/%.log: build/wiring/%/outphase_core.spice benches/wiring.toml
+	signoff sim benches/wiring.toml $(WIRING_BENCH) --corner $(WIRING_CORNER) -D variant=$* -j 1 \
+		--out build/wiring/$*/run > $@.part 2>&1; status=$$?; cat $@.part; \
+		if [ $$status = 0 ]; then mv $@.part $@; fi; exit $$status
