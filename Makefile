@@ -82,7 +82,7 @@ clean:
 # extraction of the core with one group of nets shorted at a time, beside the unshorted copy and
 # the capacitance-only extraction, with the short deck at phi 0 and 70 deg; make -j 4 wiring runs
 # four at once, and doc/wiring_share.rst keeps the table of the last run
-WIRING_GROUPS := supplies stage_gates taper_gates stage_outputs driver_inputs all
+WIRING_GROUPS := supplies stage_gates taper_gates stage_outputs driver_inputs self_bias nand_series all
 WIRING_VARIANTS := conly rc $(WIRING_GROUPS)
 WIRING_CORNER ?= ss_cold_low
 WIRING_BENCH ?= wiring
@@ -109,7 +109,7 @@ $(WIRING_GROUPS:%=build/wiring/%/outphase_core.spice): build/wiring/%/outphase_c
 	mkdir -p build/wiring
 	python3 layout/wiring.py $< $@ --short $* --probes-from $< > build/wiring/$*.probes
 
-build/wiring/%.log: build/wiring/%/outphase_core.spice benches/wiring.toml
+build/wiring/%.log: build/wiring/%/outphase_core.spice benches/wiring.toml | $(NETLISTS)
 	signoff sim benches/wiring.toml $(WIRING_BENCH) --corner $(WIRING_CORNER) -D variant=$* -j 1 \
 		--out build/wiring/$*/run > $@.part 2>&1; status=$$?; cat $@.part; \
 		if [ $$status = 0 ]; then mv $@.part $@; fi; exit $$status

@@ -1,7 +1,6 @@
 import argparse
 import heapq
 import os
-import re
 import sys
 
 GROUPS = {
@@ -10,6 +9,8 @@ GROUPS = {
     "taper_gates": ["xdrva_d", "xdrva_x", "xdrva_y", "xdrvb_d", "xdrvb_x", "xdrvb_y"],
     "stage_outputs": ["pa_a", "pa_b"],
     "driver_inputs": ["ina", "inb", "en_a", "en_b", "xdrva_g", "xdrva_m", "xdrvb_g", "xdrvb_m"],
+    "self_bias": ["xdrva_g", "xdrvb_g"],
+    "nand_series": ["xdrva_m", "xdrvb_m"],
 }
 BRANCHES = {"a": ("ga", "pa_a", "xdrva_y"), "b": ("gb", "pa_b", "xdrvb_y")}
 PROBES = ["taper", "pfet_near", "pfet_far", "nfet_near", "nfet_far", "taper_gate"]

@@ -6,7 +6,7 @@ import pytest
 
 from meas import MeasureError
 from meas.tone import F0
-from meas.wiring import duty, lag
+from meas.wiring import duty, lag, table
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 import wiring  # noqa: E402
@@ -68,3 +68,18 @@ def test_probes_hang_on_shorts_inside_the_subcircuit(tmp_path):
     assert "Rprobe_a_pfet_far ga probe_a_pfet_far 0.001" in text
     assert "Rprobe_b_taper gb probe_b_taper 0.001" in text
     assert text[-1].startswith(".ends")
+
+
+def test_table_sets_each_variant_against_the_capacitance_only_one(tmp_path):
+    for variant, err in (("conly", 0.6), ("rc", 0.85)):
+        folder = tmp_path / variant / "run" / "spec" / "wiring" / "ss_cold_low"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"err_db = {err}\npm_deg = 2.5\nb_taper_duty_0_pct = 50.4\n")
+    lines = table(str(tmp_path), ["conly", "rc"]).splitlines()
+    assert lines[2].split()[:3] == ["rc", "0.850", "0.250"]
+    assert "rc" in lines[-12] and "50.4" in lines[-12]
+
+
+def test_table_needs_every_run(tmp_path):
+    with pytest.raises(MeasureError, match="0 post.log"):
+        table(str(tmp_path), ["rc"])
