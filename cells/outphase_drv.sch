@@ -82,13 +82,13 @@ C {lab_pin.sym} 820 130 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {ipin.sym} -200 -110 0 0 {name=p6 lab=pd}
 T {sleep cut-off, out of the inverter's current path} -20 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 380 0 0 {name=M11 L=0.15 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l1001 sig_type=std_logic lab=d}
 C {lab_pin.sym} 20 410 0 1 {name=l1002 sig_type=std_logic lab=f}
 C {lab_pin.sym} -20 380 0 0 {name=l1003 sig_type=std_logic lab=wake}
 C {lab_pin.sym} 20 380 0 1 {name=l1004 sig_type=std_logic lab=vss}
-T {feedback switch with M12, a few k at mid-rail in series with R1} 60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 380 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {low-vt switch with M12, both ends at mid-rail: 1.6 k at ss and 0 C, where 2 um of standard devices gave 52 k} 60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 380 0 0 {name=M12 L=0.35 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.04143 nrs=0.04143 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 170 350 0 1 {name=l1005 sig_type=std_logic lab=f}
 C {lab_pin.sym} 170 410 0 1 {name=l1006 sig_type=std_logic lab=d}
 C {lab_pin.sym} 130 380 0 0 {name=l1007 sig_type=std_logic lab=pd}

@@ -1,7 +1,7 @@
 # outphase_core: branch A left of x = 0, branch B its mirror image, each running from its input
 # capacitor at the outer edge to its stage at the centre line, p devices above n devices
 
-# sizes from the schematics: total width and fingers, l = 0.15 um throughout
+# sizes from the schematics: total width and fingers, and l where it is not 0.15 um
 set inv_p    {48 8}
 set inv_n    {18 4}
 set nand_p   {16 4}
@@ -12,8 +12,8 @@ set taper2_p {168 28}
 set taper2_n {56 14}
 set stage_p  {280 40}
 set stage_n  {72 18}
-set switch_p {2 1}
-set switch_n {2 1}
+set switch_p {7 1 0.35}
+set switch_n {5 1}
 set wake_p   {0.84 1}
 set wake_n   {0.42 1}
 set clamp_n  {1 1}
@@ -48,8 +48,9 @@ proc place {cell u y} {
     if {$::side < 0} {getcell $cell h child 0 0} else {getcell $cell child 0 0}
 }
 
-# finger geometry of the kit's procedures at l = 0.15
-proc pitch {size} {expr {[lindex $size 1] == 1 ? 0.44 : 0.48}}
+# finger geometry of the kit's procedures, l = 0.15 unless a size gives its own
+proc length {size} {expr {[llength $size] > 2 ? [lindex $size 2] : 0.15}}
+proc pitch {size} {expr {([lindex $size 1] == 1 ? 0.44 : 0.48) + [length $size] - 0.15}}
 proc finger {size} {expr {[lindex $size 0] / double([lindex $size 1])}}
 proc span {size} {expr {[lindex $size 1] * [pitch $size] / 2.0}}
 proc ring {size} {expr {[span $size] + 0.655}}
@@ -105,22 +106,22 @@ set edge [expr {$ucap + $cap_half}]
 set uout [expr {$u5 + [span $stage_p] - 1.8}]
 
 # device cells, each with its own guard ring tapped on the side facing its rail
-proc fet {name type size} {
+proc fet {name type size {flavour ""}} {
     load $name -silent
     box values 0 0 0 0
     set tie [expr {$type eq "pfet" ? "viagt" : "viagb"}]
-    set values [list w [finger $size] l 0.15 nf [lindex $size 1] guard 1 $tie 100]
-    sky130::sky130_fd_pr__${type}_01v8_draw \
-        [dict merge [sky130::sky130_fd_pr__${type}_01v8_defaults] $values]
+    set values [list w [finger $size] l [length $size] nf [lindex $size 1] guard 1 $tie 100]
+    sky130::sky130_fd_pr__${type}_01v8${flavour}_draw \
+        [dict merge [sky130::sky130_fd_pr__${type}_01v8${flavour}_defaults] $values]
 }
 foreach name $names {
     fet core_${name}_p pfet [set ${name}_p]
     fet core_${name}_n nfet [set ${name}_n]
 }
-foreach name {switch wake} {
-    fet core_${name}_p pfet [set ${name}_p]
-    fet core_${name}_n nfet [set ${name}_n]
-}
+fet core_switch_p pfet $switch_p _lvt
+fet core_switch_n nfet $switch_n _lvt
+fet core_wake_p pfet $wake_p
+fet core_wake_n nfet $wake_n
 fet core_clamp_n nfet $clamp_n
 load core_cap -silent
 box values 0 0 0 0
@@ -280,14 +281,15 @@ proc branch {side} {
     place core_switch_n $uswitch $yn
     foreach y [list $yp $yn] size [list $switch_p $switch_n] toward {1 -1} {
         set w [finger $size]
-        via1 [expr {$uswitch + 0.09}] [expr {$y - $toward * 0.2}] [expr {$uswitch + 0.35}] [expr {$y - $toward * ($w / 2 - 0.05)}]
-        r m1 [expr {$uswitch - 1.2}] [expr {$y - $w / 2 + 0.2}] [expr {$uswitch - 0.105}] [expr {$y + $w / 2 - 0.2}]
+        set off [expr {[length $size] / 2 + 0.145}]
+        via1 [expr {$uswitch + $off - 0.13}] [expr {$y - $toward * 0.2}] [expr {$uswitch + $off + 0.13}] [expr {$y - $toward * ($w / 2 - 0.05)}]
+        r m1 [expr {$uswitch - 1.2}] [expr {$y - $w / 2 + 0.2}] [expr {$uswitch - $off + 0.115}] [expr {$y + $w / 2 - 0.2}]
         foreach sign {1 -1} {
             r m1 [expr {$uswitch - 0.145}] [expr {$y + $sign * ($w / 2 + 0.16)}] $barswitch [expr {$y + $sign * ($w / 2 + 0.435)}]
         }
         tie $uswitch $y $size $toward
     }
-    r m2 [expr {$uswitch - 0.35}] [expr {$yn + 0.15}] [expr {$uswitch + 0.35}] [expr {$yp - 0.15}]
+    r m2 [expr {$uswitch - 0.35}] [expr {$yn + 0.15}] [expr {$uswitch + 0.45}] [expr {$yp - 0.15}]
     r m2 $u0 $b0 $uswitch $b1
     r m1 [expr {$uswitch - 1.2}] $yd [expr {$uswitch - 0.92}] [expr {$yp + [finger $switch_p] / 2 - 0.2}]
     bar $barswitch [expr {$yp + [finger $switch_p] / 2 + 0.435}] $b1

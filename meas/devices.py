@@ -5,7 +5,9 @@ import re
 from meas import MeasureError
 from meas.netlist import logical_lines, subcircuits
 
-MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")
+PFETS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+MOS = NFETS + PFETS
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 SUPPLIES = ("vdd_drv", "vdd_pa", "vss")
@@ -146,11 +148,12 @@ def kit_sigma(device, coefficients):
     l, w, mult = device.number("l"), device.number("w"), device.number("mult", 1.0)
     kind = device.kind
     try:
-        if kind == MOS[0]:
+        if kind == "sky130_fd_pr__nfet_01v8":
             shape = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
             return coefficients["sw_mm_vth0_sky130_fd_pr__nfet_01v8"] * shape / math.sqrt(l * w * mult)
-        if kind == MOS[1]:
-            return coefficients["sw_mm_vth0_sky130_fd_pr__pfet_01v8"] / math.sqrt(l * w * mult)
+        if kind in MOS:
+            # the other fets' subcircuits scale the global threshold, not its mismatch term
+            return coefficients[f"sw_mm_vth0_{kind}"] / math.sqrt(l * w * mult)
         if kind == RESISTOR:
             return coefficients["sw_mm_sky130_fd_pr__res_high_po"] / math.sqrt(l * w * mult)
         return coefficients["sw_mm_cmim"] / math.sqrt(l * w * mult)

@@ -6,7 +6,7 @@ import numpy as np
 
 from meas import MeasureError, netlist, record, segments
 from meas.bench import WINDOW, wrap
-from meas.devices import MOS, RESISTOR, extracted, flat_schematic, global_parameters, kit_sigma, paired
+from meas.devices import MOS, NFETS, RESISTOR, extracted, flat_schematic, global_parameters, kit_sigma, paired
 from meas.report import figure, run
 from meas.settle import settled_phasor
 from meas.tone import F0, phasor
@@ -34,7 +34,7 @@ def stepped(text, device, pieces):
         elif head == ".ends" and inside:
             if device.kind in MOS:
                 # a gate source of -dv on an nfet or +dv on a pfet acts as a threshold dv higher
-                sign = -1 if device.kind == MOS[0] else 1
+                sign = -1 if device.kind in NFETS else 1
                 lines.append(f"vstep step_gate {device.key[1]} {sign * THRESHOLD_STEP_V}")
             inside = False
         elif inside and head in names:

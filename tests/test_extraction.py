@@ -52,6 +52,14 @@ def test_kit_sigma_scales_with_area():
         global_parameters("/nonexistent")
 
 
+@pytest.mark.parametrize("model, coefficient", [("sky130_fd_pr__pfet_01v8_lvt", 1.089e-2),
+                                                ("sky130_fd_pr__nfet_01v8_lvt", 5.456e-3)])
+def test_kit_sigma_of_the_low_threshold_switch(model, coefficient):
+    coefficients = global_parameters(PDK_ROOT)
+    switch = extracted(f".subckt outphase_core a b c d\nX0 a b c d {model} w=7 l=0.35 M=1 mult=1\n.ends\n")[0]
+    assert kit_sigma(switch, coefficients) == pytest.approx(coefficient / (7 * 0.35) ** 0.5, rel=1e-3)
+
+
 def test_built_core_extraction_keeps_every_device_area():
     # reads the build: make all runs before the tests
     schematic = os.path.join(ROOT, "build", "netlist", "outphase_core.spice")
