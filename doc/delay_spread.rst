@@ -389,6 +389,58 @@ at 60 deg at tt is 22.2 %, combining efficiency at ss_hot and ss_cold is 63.8 % 
 budget, and the model's average efficiency is 14.5 % at ss_hot, under the specification's 15 %
 stretch row, which is listed in ``signoff/pending``.
 
+Margin for the wiring, with the sleep cut-off
+---------------------------------------------
+
+The row ``am_am_mismatch_slow`` now holds the worst of 30 samples at ss_cold_low to 0.9 dB on the
+capacitance-only extraction, so that it carries the 0.1 dB that the wiring's resistance is allowed
+(see the note on the wiring's share). Every figure below is from amam at ss_cold_low on the
+extracted core with the sleep cut-off drawn, in scratch runs of ``signoff sim
+signoff/outphase.toml amam --corner ss_cold_low`` (30 samples) and, for stress, of amam at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Design
+     - Nominal (dB)
+     - Sigma at 70 deg (dB)
+     - Worst of 30 (dB)
+     - Cost
+   * - 4. feedback switch of 2 um standard devices, combiner as before (3.5 pF) (commit e82b0d2)
+     - 0.616
+     - 0.122
+     - 0.93
+     -
+   * - 5. the same with 4.5 pF across each secondary
+     - 0.496
+     - 0.123
+     - 0.81
+     - branch B's stage output overshoots to 1.955 V at tt, over the kit's 1.95 V; drain efficiency
+       at 60 deg at tt 18.0 %
+   * - 6. the same with 4.0 pF across each secondary (commit f01990c)
+     - 0.549
+     - 0.122
+     - 0.85
+     - overshoot 1.940 V at tt, drain efficiency at 60 deg at tt 19.9 %; the switch's 17 k at
+       ss_hot and 52 k at ss and 0 C slowed the self-bias loop, and the model testbench's settling
+       test failed at tt and ss_hot
+   * - 7. switch of low-threshold devices (5 um nfet, 7 by 0.35 um pfet), 4.0 pF (commit dc7e477,
+       taken)
+     - 0.687
+     - 0.141
+     - 1.04
+     - none in power; the row is missed
+
+The switch's own capacitance on the inverter's drain costs what the combiner gained. The same
+extraction with its netlist edited in four ways (nominal amam at ss_cold_low, scratch runs on
+commit dc7e477) gave 0.606 dB with no switch and the resistor on the drain, 0.687 dB as drawn,
+0.702 dB with a 10 k resistor, 0.524 dB with the 2 um standard switch, and 0.562 dB with the
+low-threshold switch moved to the gate side of the resistor, where its capacitance loads the gate
+through the 1.2 pF input capacitor rather than the inverter's output. That last change needs the
+resistor's upper end rerouted to the drain in the layout script and has not been drawn, so the row
+stands in ``signoff/pending`` with its figure of 1.04 dB.
+
 The nominal error comes from branch B, the branch whose load turns capacitive as phi grows. Its
 stage output edge moves 5.5 ps later from phi = 0 to 70 deg at ss_cold_low, while branch A's moves
 0.5 ps (``amam.shift_b_ps`` and ``amam.shift_a_ps`` of the extracted run of commit 1993fc1). The
