@@ -133,12 +133,12 @@ which gave D1 to D5.
    * - C3
      - The serial protocol was not stated, so a tester that shifts en_a first selects B.
      - moderate
-     - The protocol is stated in the README and the plan as the register implements it: the first
-       bit shifted in lands in en_b, data shifts on rising tck while tld is low, and the update
+     - The protocol is stated in the datasheet as the register implements it: a frame is pd, en_b
+       and en_a in the order shifted in, data shifts on rising tck while tld is low, and the update
        register loads on rising tck while tld is high, without shifting.
-     - The register's own self-checking testbench (``logic``), which writes A only as 0 then 1 and
-       checks the mode table directly. ``det_mode`` writes A only the same way and fails if branch
-       B runs.
+     - The register's own self-checking testbench (``logic``), which writes A only as 0, 0, then 1
+       and checks the mode table directly. ``start`` writes A only and B only through the register
+       on transistors and times the swap.
    * - C4
      - A model with one gain and one delay a branch gives exactly cos(phi) and no AM-PM, so its
        adjacent-channel power misses the stage's main distortion.
@@ -179,9 +179,9 @@ which gave D1 to D5.
      - About 15,500 s of ngspice time in one CI run, 40 minutes on 8 cores and over the 120 minute
        limit on 2 cores.
      - serious
-     - pout, amam and dr run on ``outphase_rf`` without the register, det is split into runs of
-       900 s or less, fixed waits stay only before test-pin readings, and the sum of ``cpu_s``
-       over the whole run is held to 9,000 s.
+     - pout, amam, dr, det and det_mode run on ``outphase_rf`` without the register, det was
+       first split into runs of 900 s or less, fixed waits stay only before test-pin readings, and
+       the sum of ``cpu_s`` over the whole run is held to 9,000 s.
      - The CPU table of the README, from the CI run.
    * - L5
      - det read 43 mV at ss_hot at peak, under its 50 mV budget, and its time constant, power and
@@ -276,8 +276,10 @@ records.
    * - N4
      - Both off is the only idle state, and it draws 0.77 mW at tt and 1.30 mW at ff_cold.
      - serious
-     - A sleep mode in the register, with every static current cut, is planned and not built.
-     - Not yet covered. Listed in ``signoff/pending`` as ``sleep_mode``.
+     - A sleep mode: a third register bit, pd, reset to sleep, in which every static current is
+       cut (``doc/sleep_mode.rst``).
+     - The rows ``sleep_power`` and ``sleep_power_enables_set`` at every corner, the wake from
+       sleep in ``start``, and the register's testbench.
    * - N5
      - Load mismatch is never run, and the detector reads voltage squared, so it misreads power
        into a mismatched load.
@@ -300,3 +302,115 @@ records.
      - The supply-current table is in the datasheet. Overall efficiency, the DC power at the fast
        hot crossing, the power-up order and the input-skew figures are planned and not built.
      - Not yet covered. Listed in ``signoff/pending`` as ``datasheet_integration``.
+
+Review of the fourth landing and of the plan after it
+-----------------------------------------------------
+
+The landing that closed N1 to N7 was reviewed from its netlists, layout, notes and waveforms, with
+amam over 100 fixed-seed samples at ss_cold_low, every transmitter testbench at four crossings, and
+amam on a resistance and capacitance extraction of the core. The plan drawn from it was reviewed
+again before work began. Rows P3 to P5 are covered by the work that draws the bias cell and the
+detector and adds the load-mismatch testbench, and each stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - AM-AM over mismatch at ss_cold_low stood at 2.5 sigma of its limit: 0.63 dB nominal, a
+       sigma of 0.150 dB at 70 deg and 0.95 dB for the worst of 30 samples, with one of 100
+       held-out samples at 1.035 dB, all on the capacitance-only extraction. On a resistance and
+       capacitance extraction the nominal figure was 0.855 dB.
+     - serious
+     - The combiner took 4.0 pF across each secondary, and the row over 30 samples at
+       ss_cold_low was tightened to 0.9 dB on the capacitance-only extraction. Four redraws of the
+       wiring were tried on copies of the layout script and none lowered AM-AM on the resistance
+       and capacitance extraction (``doc/wiring_share.rst``). The sleep switch on the inverter's
+       drain then cost the margin again: the tightened row reads 1.04 dB and stands in
+       ``signoff/pending`` with its attempts (``doc/delay_spread.rst``).
+     - ``amam`` and the row ``am_am_mismatch_slow`` (0.9 dB) at ss_cold_low, and ``make rc-slow``
+       and ``make wiring`` outside CI (``doc/wiring_share.rst``).
+   * - P2
+     - The drivers drew 11.9 mW at tt against 5 mW a branch, and both off, the only idle state,
+       drew 1.63 mW at tt and 4.06 mW at ff_cold.
+     - serious
+     - A sleep mode (``doc/sleep_mode.rst``): pd in the register, reset to sleep, cuts each
+       self-biased inverter through a switch in its feedback path and a clamp on its gate, the bias
+       cell's divider through a header, and the detector through vb_det. tx prints the both-off
+       power. The drivers' budget of 5 mW a branch at tt is missed (see the README's budget
+       table), because the margin of AM-AM over mismatch holds over it.
+     - The rows ``sleep_power`` (tx) and ``sleep_power_enables_set`` (sleep) at every corner, the
+       planted fault ``bias_sleep_header.patch``, ``start`` from sleep, and the delay-spread table.
+   * - P3
+     - Back-off efficiency fell with the combiner's retune, and the datasheet gave drain efficiency
+       without output over all DC power.
+     - moderate
+     - The budgets stand and their misses are recorded. Where AM-AM margin and efficiency
+       conflict, the margin holds. The datasheet's statement of overall efficiency and of the
+       missed back-off budgets is not written yet.
+     - ``amam`` and the model. Listed in ``signoff/pending`` as ``datasheet_integration``.
+   * - P4
+     - No testbench printed device voltage stress. The stage outputs peaked at 2.08 V at ff_cold
+       and 1.93 V at tt, against the 1.95 V to which the kit models its 1.8 V devices.
+     - serious
+     - amam prints the worst |Vds|, |Vgs| and |Vgd| of each stage and last taper over its sweep of
+       phi, overshoot and undershoot both, and the row ``device_stress_typical`` holds them to
+       1.95 V at tt. The stress under load mismatch is not built yet.
+     - ``amam`` at every corner. The load-mismatch part is listed in ``signoff/pending`` as
+       ``load_mismatch``.
+   * - P5
+     - The model's worst mismatch sample is ranked by its null at 90 deg, not by its
+       adjacent-channel power.
+     - moderate
+     - The worst sample to be the one with the highest adjacent-channel power, and the null-ranked
+       one printed under its own name. Not built yet.
+     - Listed in ``signoff/pending`` as ``model_worst_sample``.
+   * - P6
+     - The CPU budget was listed as a stretch figure, its sum depended on the machine (4,844 and
+       9,182 s for the same design), and det ran the idle register for its whole run.
+     - moderate
+     - det and det_mode run on ``outphase_rf`` with their enables stepped directly, and the CPU
+       budget is a plan budget in its own section of ``signoff/pending`` while it is missed.
+     - The CPU table of the README, from the CI run.
+   * - Q1
+     - A trim of the skew between the branches, searched at each wake from the test pin, could not
+       resolve its step there: half a 0.5 ps step is about 83 uV on a pin near 0.9 V, under the
+       settling test and the detector's ripple.
+     - serious
+     - No trim.
+     - The plan.
+   * - Q2
+     - The specification's errors are untrimmed, so no trim could close P1, and a smaller inverter
+       behind one would break the untrimmed rows.
+     - serious
+     - Margin comes from the circuit and the layout, and where margin and the drivers' budget
+       conflict, the margin holds.
+     - The rows ``am_am_mismatch_slow`` and ``am_am_mismatch_typical``.
+   * - Q3
+     - The plan changed the driver and the register twice and listed no redraw for the sleep
+       cut-off, which no schematic patch reaches once the core is drawn.
+     - serious
+     - One redraw of the core for the sleep cut-off, with the wiring attempts made on copies of
+       the same script, and the cut-off kept out of the inverter's current path.
+     - ``signoff/outphase_core.toml`` (drc, lvs and the core's testbench), the sleep rows and the
+       resistance and capacitance runs.
+   * - Q4
+     - With the register at transistor level in det and det_mode, the additions of sleep and wake
+       would take the CPU sum past 13,000 s.
+     - serious
+     - det and det_mode on ``outphase_rf``, and each new testbench budgeted in the README before
+       it was written.
+     - The CPU table of the README.
+   * - Q5
+     - A nominal AM-AM budget on the resistance and capacitance extraction lay under the
+       capacitance-only figure of the same core, and the two extractions read the stage-gate edge
+       at different points.
+     - serious
+     - The budget is the wiring's share, 0.1 dB or less at ss_cold_low, and both extractions are
+       read at the last taper's output and the farthest stage finger.
+     - ``make wiring`` and ``make rc-slow`` outside CI (``doc/wiring_share.rst``).

@@ -418,11 +418,12 @@ not kept. Halving only the pfet or only the nfet fingers raised the capacitance-
 Layout as committed
 -------------------
 
-No attempt lowered AM-AM on the resistance and capacitance extraction, so ``layout/outphase_core.tcl``
-is left as drawn at commit 10e4147, which passes ``signoff run signoff/outphase_core.toml``
-(SIGNOFF PASS with drc, lvs, pex, the core testbench and the planted fault). The wiring's share
-stays at 0.227 dB at ss_cold_low, over the 0.1 dB aimed for, with the stage-gate edge at 111.9 ps against 76.6 ps when both are read at the last taper's output and
-the farthest stage finger.
+No attempt lowered AM-AM on the resistance and capacitance extraction, so no wiring change was
+kept. On the layout of commit 10e4147 the wiring's share stays at 0.227 dB at ss_cold_low, over
+the 0.1 dB aimed for, with the stage-gate edge at 111.9 ps against 76.6 ps when both are read at
+the last taper's output and the farthest stage finger. The core was then redrawn once for the
+sleep cut-off (see the note on sleep mode), and its figures on both extractions are in the section
+The core with the sleep cut-off below.
 
 The same layout through the five steps of amam with the same probes (``wiring_full``) on the
 capacitance-only extraction, beside the two-step testbench on both extractions:
@@ -481,3 +482,8 @@ extraction would need one of:
   not wiring.
 
 If a met4 strap is added over the vdd_drv rail later, the planted fault must cut it as well.
+
+The core with the sleep cut-off
+-------------------------------
+
+@RCSLOW@

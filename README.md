@@ -5,14 +5,14 @@ radio, delivered as a hard macro on SKY130. Two constant-envelope drives, one ad
 by the outphasing angle phi, each pass through a self-biased inverter driver and a class-D inverter
 stage. A series-transformer combiner adds the two stage voltages into a 50 ohm load, so the output
 amplitude follows cos(phi) while both stages stay saturated. A square-law detector on the output
-drives one analog test pin, and a two-bit test register selects the operating mode.
+drives one analog test pin, and a three-bit test register selects the operating mode or sleep.
 
 ```
           vdd_drv                   vdd_pa
 ina --+--[ drv_a ]--ga--[ pa_a ]--pa_a--+
       |                                 |   outphase_comb (lumped model, not drawn)
 inb --+--[ drv_b ]--gb--[ pa_b ]--pa_b--+-- two tuned transformers, secondaries in series --- rfout
-           ^ en_a_drv, en_b_drv                                                              |
+           ^ en_a_drv, en_b_drv, pd_drv                                                      |
 tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det ]--<----------+
                          |                                               |
                         tdo                                             test
@@ -20,10 +20,15 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
 
 The drivers and stages form `outphase_core`, the drawn block. `outphase_rf` adds the combiner model,
 the bias and enable cell and the detector, and the IP cell `outphase_tx` adds the register to it.
-The testbenches in which the register acts (tx, det, det_mode and start) instantiate
-`outphase_tx`, and so does stab, which takes its operating point with normal mode held in the
-register. pout, amam, dr and det_backoff instantiate `outphase_rf` with en_a and en_b driven
-at vdd through 100 ohm, because the idle register is most of the cost of each time step.
+The testbenches in which the register acts (tx and start) instantiate `outphase_tx`, and so does
+stab, which takes its operating point with normal mode held in the register. pout, amam, dr, sleep,
+det, det_backoff and det_mode instantiate `outphase_rf` with en_a, en_b and pd driven through
+100 ohm, because the idle register is most of the cost of each time step. det and det_mode step
+the enables directly with 0.5 ns edges.
+
+The register resets to sleep, in which each driver's self-biased inverter, the bias cell's divider
+and the detector are cut off and both stage outputs are held at vss (`doc/sleep_mode.rst`). A
+tester wakes the IP with a whole three-bit frame whose first bit, pd, is 0.
 
 The datasheet, `doc/datasheet.md`, gives the ports, modes, register protocol, electrical
 characteristics over the corners and the main curves, each figure with its source and run.
@@ -177,9 +182,10 @@ and the tests of the model and the measurement code, the command that `.ci/run` 
 
 `.ci/run` builds everything from source, runs `make test`, runs `signoff run` on every
 configuration in `signoff/`, prints the ngspice time of the run, and writes the datasheet's curves
-and characteristics from the run into `build/datasheet` (`make datasheet` writes them into `doc/`). Figures that are not met yet,
-and parts not built yet, are listed in `signoff/pending`, which CI prints. `make crossings`,
-`make mismatch`, `make spread` and `make -j 2 rc` run the longer sweeps outside CI.
+and characteristics from the run into `build/datasheet` (`make datasheet` writes them into `doc/`).
+Figures that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI
+prints. `make crossings`, `make mismatch`, `make spread`, `make -j 2 rc`, `make rc-slow` and
+`make -j 4 wiring` run the longer sweeps outside CI.
 
 ## Register flow
 
@@ -222,19 +228,17 @@ time on one thread.
 xfail: a record written with 8 decimals hides a time-step error under 0.6 % beyond 2 us, so the
 reader cannot catch it there. The testbenches write 10 significant digits, which it does catch.
 
-Four planted faults are patches that signoff applies to a copy of the project.
+Five planted faults are patches that signoff applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `bias_enable_label.patch` | a mistyped label in the bias cell leaves branch B's enable undriven | pout, row peak_output |
-| `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at tt, ss_hot, ss_cold and ss_cold_low (2.35 dBm at worst) |
+| `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at the slow corners |
+| `bias_sleep_header.patch` | the gate of the bias cell's sleep header is labelled vss, so its divider stays on in sleep | sleep, row sleep_power_enables_set |
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
 | `core_drv_strap_open.patch` | branch A's vdd_drv rail is left open in the layout script | the core's LVS |
 
-In the `.ci/run` of commit ebcb9cd signoff's fault check caught all four: pout fell to 1.57 dBm or
-less at every corner under the bias-cell fault, the logic testbench counted 18,562 failures under
-the register fault, and the core's LVS found five pfets of branch A's drivers on a well net of their own, apart from
-vdd_drv.
+@FAULTS@
 
 `tests/test_extraction.py` reads the built extraction and the core's schematic and fails if a
 merged device's l·w·mult differs from its schematic device's, and `tests/test_spread.py` holds the
