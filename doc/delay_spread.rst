@@ -425,14 +425,14 @@ signoff/outphase.toml amam --corner ss_cold_low`` (30 samples) and, for stress, 
      - overshoot 1.940 V at tt, drain efficiency at 60 deg at tt 19.9 %; the switch's 17 k at
        ss_hot and 52 k at ss and 0 C slowed the self-bias loop, and the model testbench's settling
        test failed at tt and ss_hot
-   * - 7. switch of low-threshold devices (5 um nfet, 7 by 0.35 um pfet), 4.0 pF (commit dc7e477,
-       taken)
+   * - 7. switch of low-threshold devices (5 um nfet, 7 by 0.35 um pfet), 4.0 pF (taken; the
+       ``.ci/run`` of commit 7860130)
      - 0.687
-     - 0.141
+     - 0.138
      - 1.04
      - none in power; the row is missed
 
-The switch's own capacitance on the inverter's drain costs what the combiner gained. The same
+On the inverter's drain the switch costs what the combiner gained. The same
 extraction with its netlist edited in four ways (nominal amam at ss_cold_low, scratch runs on
 commit dc7e477) gave 0.606 dB with no switch and the resistor on the drain, 0.687 dB as drawn,
 0.702 dB with a 10 k resistor, 0.524 dB with the 2 um standard switch, and 0.562 dB with the

@@ -50,3 +50,76 @@ loop, and the model testbench's settling test on the stage output's harmonics fa
 of its first 45 ns segment at tt and ss_hot, as it had with a 20 k resistor before (see the note on
 the delay spread). A reltol of 1e-5 did not clear it. Low-threshold devices of 5 and 7 um bring
 the switch to 1.6 k at the slow cold corner.
+
+Figures
+-------
+
+Every figure below is from the ``.ci/run`` of commit 7860130 on a clean clone, on the extracted
+core with the bias cell, detector and register as schematics. tx takes sleep over the 16 periods
+before its first write, with both drives running, and sleep takes it with pd and both enables
+high. At the cold corners the figure is within the numerical noise of the mean (a few tens of nW
+either way). start times the wake from the update edge of the wake write until every self-biased
+node's one-period mean stays within 2 % of vdd of its final value. vb_det is the slowest, because
+it charges through the bias cell's 150 k. The drivers settle in the time shown in the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_cold_low
+   * - sleep after reset, all supplies (uW), tx.sleep_uw
+     - 0.20
+     - 0.13
+     - -0.02
+     - 1.14
+     - -0.01
+   * - of it from vdd_drv (uW), tx.sleep_drv_uw
+     - 0.07
+     - 0.06
+     - -0.02
+     - 0.29
+     - -0.01
+   * - sleep with both enables high, all supplies (uW), sleep.power_uw
+     - 0.17
+     - 0.14
+     - 0.03
+     - 1.14
+     - 0.00
+   * - both off, all supplies (mW), tx.both_off_mw
+     - 1.59
+     - 1.06
+     - 0.98
+     - 4.12
+     - 1.01
+   * - of it from vdd_drv (mW), tx.both_off_drv_mw
+     - 1.53
+     - 1.02
+     - 0.93
+     - 3.72
+     - 0.95
+   * - normal mode at phi = 0, all supplies (mW), tx.pdc_mw
+     - 22.2
+     - 17.2
+     - 16.8
+     - 29.7
+     - 16.7
+   * - wake to every self-biased node settled (ns), start.wake_ns
+     - 82
+     - 117
+     - 118
+     - 56
+     - 71
+   * - the drivers' nodes alone (ns), start.gate_a_ns
+     - 13
+     - 14
+     - 12
+     - 10
+     - 8
+
+The planted fault ``tests/faults/bias_sleep_header.patch`` ties the header's gate to vss, and the
+sleep testbench catches it at every corner in the same run.

@@ -486,4 +486,59 @@ If a met4 strap is added over the vdd_drv rail later, the planted fault must cut
 The core with the sleep cut-off
 -------------------------------
 
-@RCSLOW@
+The core drawn with the sleep cut-off (commit 7860130, the low-threshold switch and the combiner
+with 4.0 pF across each secondary) was run through amam at ss_cold_low and ss_hot on signoff's
+resistance and capacitance extraction by ``make rc-slow`` (4,799 and 4,585 s of ngspice time, with
+the CI run sharing the machine). The capacitance-only figures are those of the ``.ci/run`` of the
+same commit. amam reads the stage-gate edge at the net ga, which on the resistance and capacitance
+extraction is one finger's gate behind its wiring, so that row is not read at the same points on
+both extractions. The ``wiring`` testbench above reads both at the last taper's output and the
+farthest stage finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss_cold_low, capacitance only
+     - ss_cold_low, resistance and capacitance
+     - ss_hot, capacitance only
+     - ss_hot, resistance and capacitance
+   * - AM-AM (dB)
+     - 0.687
+     - 0.877
+     - 0.458
+     - 0.597
+   * - AM-PM (deg)
+     - 3.70
+     - 5.00
+     - 4.38
+     - 5.91
+   * - stage-gate edge, amam.gate_edge_ps (ps)
+     - 76.6
+     - 104.3
+     - 78.8
+     - 111.9
+   * - branch B's edge shift, 0 to 70 deg (ps)
+     - 10.4
+     - 11.8
+     - 10.8
+     - 13.5
+   * - second harmonic at 0 deg (dBc)
+     - -29.0
+     - -26.6
+     - -27.4
+     - -34.9
+   * - drain efficiency at 60 deg (%)
+     - 21.6
+     - 20.1
+     - 16.5
+     - 15.2
+   * - worst device stress (V)
+     - 1.802
+     - 1.756
+     - 1.796
+     - 1.744
+
+The wiring's share of AM-AM is 0.190 dB at ss_cold_low and 0.139 dB at ss_hot, over the 0.1 dB
+aimed for. It stands in ``signoff/pending`` as ``wiring_share``.

@@ -35,9 +35,10 @@ characteristics over the corners and the main curves, each figure with its sourc
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit ebcb9cd on a clean clone on 2026-12-21,
-which ended SIGNOFF PASS for both configurations and exited 0. The drawn core is simulated from its
-own extraction (capacitance only, with each merged device's mismatch over its whole area), the bias
+Every figure below was made by the `.ci/run` of commit 7860130 on a clean clone on 2026-12-21, which
+exited 0 with SIGNOFF PASS for outphase_core and SIGNOFF OPEN for outphase, whose one failing row,
+am_am_mismatch_slow, is listed in `signoff/pending`. The drawn core is simulated from its own
+extraction (capacitance only, with each merged device's mismatch over its whole area), the bias
 cell, detector and register from their schematics, and the combiner as its lumped model. The
 model's figures come from the model, fitted at each corner in the same run. `spec/table.md` holds
 every figure of the run and is written by `make table`, and the datasheet's characteristics are
@@ -45,125 +46,123 @@ written from the same run by `make datasheet`.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Source |
 |---|---|---|---|---|---|---|---|---|
-| peak_output | pout.peak_dbm | at least 4 dBm | 6.54 | 5.37 | 5.44 | 7.57 | 5.58 | extracted core |
-| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 6.55 | 5.41 | 5.47 | 7.57 | 5.59 | extracted core |
-| drain_efficiency | pout.de_pct | at least 25 % | 48.9 | 48.2 | 49.5 | 48.7 | 51.8 | extracted core |
-| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 48.9 | | | | | extracted core |
-| am_am | amam.err_db | at most 1 dB | 0.29 | 0.46 | 0.48 | 0.18 | 0.63 | extracted core |
-| am_pm | amam.pm_deg | at most 8 deg | 1.33 | 3.50 | 3.97 | 0.45 | 2.86 | extracted core |
-| am_am_mismatch_typical (project) | amam.err_db, worst of 30 samples | at most 1 dB | 0.41 | | | | | extracted core, mismatch |
-| am_am_mismatch_slow (project) | amam.err_db, worst of 30 samples | at most 1 dB | | | | | 0.95 | extracted core, mismatch |
-| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 47.8 | | | | | extracted core, mismatch |
-| dc_power | pout.pdc_mw | at most 28 mW | 21.6 | | | | | extracted core |
-| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 21.6 | | | | | extracted core |
-| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.55 | 5.38 | 5.45 | 7.57 | 5.59 | extracted core |
-| (reset check of tx) | tx.off_db | at most -30 dB | -155 | -145 | -150 | -161 | -151 | extracted core |
-| detector | det.err_db | at most 2 dB | 0.29 | 0.09 | 0.26 | 0.63 | 0.16 | transistors |
-| detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.06 | 0.20 | 0.48 | 0.39 | 0.46 | transistors |
-| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.29 | 0.16 | 0.42 | 0.63 | 0.33 | transistors |
-| startup | start.settle_ns | at most 1000 ns | 73 | 107 | 108 | 48 | 61 | extracted core |
-| stability | stab.pm_deg | at least 45 deg | 91.0 | 84.2 | 83.6 | 98.2 | 83.0 | extracted core |
-| model_agreement | model.peak_err_db | at most 0.5 dB | 0.002 | 0.002 | 0.006 | 0.003 | 0.006 | model against extracted core |
-| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 16.8 | 14.5 (missed) | 15.0 | 17.7 | 18.8 | model |
-| (model AM-AM against transistors) | model.amam_err_db | | 0.018 | 0.014 | 0.021 | 0.003 | 0.020 | model against extracted core |
-| (model AM-PM against transistors) | model.pm_err_deg | | 0.30 | 0.77 | 0.84 | 0.16 | 0.67 | model against extracted core |
-| (model vdd_pa power against transistors, worst) | model.pa_err_pct | | 6.7 | 11.0 | 12.0 | 3.4 | 9.2 | model against extracted core |
-| (adjacent-channel power, 1 MHz spacing and channel) | model.acp_dbc | | -47.1 | -44.7 | -44.1 | -47.9 | -44.1 | model |
-| (the same, worst of 9 mismatch samples) | model.acp_worst_dbc | | -47.2 | -44.6 | -43.3 | -47.4 | -43.5 | model, mismatch |
+| peak_output | pout.peak_dbm | at least 4 dBm | 6.60 | 5.42 | 5.51 | 7.61 | 5.62 | extracted core |
+| peak_output (core alone) | core.peak_dbm | at least 4 dBm | 6.62 | 5.48 | 5.56 | 7.62 | 5.64 | extracted core |
+| drain_efficiency | pout.de_pct | at least 25 % | 47.7 | 46.5 | 47.8 | 48.0 | 50.6 | extracted core |
+| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 47.7 |  |  |  |  | extracted core |
+| am_am | amam.err_db | at most 1 dB | 0.32 | 0.46 | 0.54 | 0.21 | 0.69 | extracted core |
+| am_pm | amam.pm_deg | at most 8 deg | 1.82 | 4.38 | 5.03 | 0.67 | 3.70 | extracted core |
+| am_am_mismatch_typical (project) | amam.err_db, worst of 30 samples | at most 1 dB | 0.43 | | | | | extracted core, mismatch |
+| am_am_mismatch_slow (project, pending) | amam.err_db, worst of 30 samples | at most 0.9 dB | | | | | 1.04 (missed) | extracted core, mismatch |
+| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 47.0 | | | | | extracted core, mismatch |
+| dc_power | pout.pdc_mw | at most 28 mW | 22.2 |  |  |  |  | extracted core |
+| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 22.2 |  |  |  |  | extracted core |
+| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.60 | 5.43 | 5.52 | 7.61 | 5.62 | extracted core |
+| (sleep after reset, checked by tx) | tx.off_db | at most -30 dB | -132 | -128 | -130 | -136 | -130 | extracted core |
+| sleep_power (project) | tx.sleep_uw | at most 5 uW | 0.20 | 0.13 | -0.02 | 1.14 | -0.01 | extracted core, register |
+| sleep_power_enables_set (project) | sleep.power_uw | at most 5 uW | 0.17 | 0.14 | 0.03 | 1.14 | 0.00 | extracted core |
+| (both off, printed by tx) | tx.both_off_mw |  | 1.59 | 1.06 | 0.98 | 4.12 | 1.01 | extracted core, register |
+| detector | det.err_db | at most 2 dB | 0.26 | 0.05 | 0.29 | 0.60 | 0.22 | transistors |
+| detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.06 | 0.23 | 0.51 | 0.37 | 0.48 | transistors |
+| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.26 | 0.20 | 0.46 | 0.60 | 0.38 | transistors |
+| startup | start.settle_ns | at most 1000 ns | 82 | 117 | 118 | 56 | 71 | extracted core |
+| stability | stab.pm_deg | at least 45 deg | 88.3 | 79.9 | 79.9 | 96.9 | 78.8 | extracted core |
+| device_stress_typical (project) | amam.stress_v | at most 1.95 V at tt | 1.942 | 1.796 | 1.834 | 2.090 | 1.802 | extracted core |
+| model_agreement | model.peak_err_db | at most 0.5 dB | 0.002 | 0.002 | 0.004 | 0.002 | 0.006 | model against extracted core |
+| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 15.0 | 12.3 | 12.7 | 16.5 | 16.7 | model |
+| (model AM-AM against transistors) | model.amam_err_db |  | 0.010 | 0.022 | 0.020 | 0.005 | 0.022 | model against extracted core |
+| (adjacent-channel power, 1 MHz spacing and channel) | model.acp_dbc |  | -46.7 | -43.9 | -43.0 | -47.8 | -43.2 | model |
 | logic_bench | logic.failures | at most 0 | 0 | | | | | RTL and synthesised netlist |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | | | | | RTL and synthesised netlist |
 | flow_violations | flow.violations | at most 0 | 0 | | | | | routed register |
-| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.145 | | | | | routed register, ss 1.60 V 100 C |
-| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.251 | | | | | routed register, ff 1.95 V -40 C |
+| flow_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.148 | | | | | routed register, ss 1.60 V 100 C |
+| flow_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.256 | | | | | routed register, ff 1.95 V -40 C |
 
-The flow's corners are its own (see Register flow), so its rows sit in the tt column. The stretch
-row average_efficiency is missed at ss_hot and stands in `signoff/pending`. The drawn core passes
-DRC in KLayout and Magic and LVS against its schematic with zero errors (28 devices, 9 ports,
-6624.4 um2). Its rails and pins are sized for the supply currents at ff_cold against the kit's
-limits (`doc/supply_currents.rst`). Its picture is `doc/outphase_core.png`, and the datasheet
-gives each supply pin's current against its width.
+The flow's corners are its own (see Register flow), so its rows sit in the tt column. The sleep
+power is the mean of every supply's power over 16 periods with both drives running, and at the
+cold corners it is within the numerical noise of that mean (a few tens of nW either way). The
+drawn core passes DRC in KLayout and Magic and LVS against its schematic with zero errors (38
+devices, 10 ports, 7292.2 um2). Its picture is `doc/outphase_core.png`.
 
-The two AM-AM rows over 30 fixed-seed mismatch samples hold AM-AM to the specification's 1 dB at
-ss_cold_low, where it is worst, and at tt. The drivers were sized for them from a table of each
-device's share of the delay spread between the branches (`make spread`, `doc/delay_spread.rst`),
-which moved the worst sample at ss_cold_low from 2.31 to 0.95 dB, and the combiner was retuned for
-the nominal error there. The mismatch of merged fingers is kept through the extraction
-(`tests/test_extraction.py`, `doc/mismatch.rst`).
+The row am_am_mismatch_slow now holds the worst of 30 samples at ss_cold_low to 0.9 dB on the
+capacitance-only extraction, so that 0.1 dB of the 1 dB limit is left for the wiring's resistance.
+It reads 1.04 dB and is missed. The combiner's shunt capacitors went from 3.5 to 4.0 pF for it,
+which reached 0.85 dB with the first sleep switch, but that switch of standard devices had 52 k at
+mid-rail at ss and 0 C and slowed the self-bias loop past the model testbench's settling test. The
+low-threshold switch that replaced it loads the inverter's drain and costs the margin again
+(`doc/delay_spread.rst`). Moving it to the gate side of the feedback resistor gave 0.56 dB nominal
+in a netlist trial and is the next change to the layout.
 
 Budgets of the blocks, from the same run (extracted core, and the model for the average
 efficiency):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Budget |
 |---|---|---|---|---|---|---|
-| nominal AM-AM, amam.err_db (dB) | 0.29 | 0.46 | 0.48 | 0.18 | 0.63 | 0.5 or less at ss_cold_low (missed) |
-| sigma of amam.am_70_db over 30 samples (dB) | 0.054 | | | | 0.150 | 0.15 or less at ss_cold_low |
-| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 65.6 | 63.8 | 63.8 | 67.0 | 67.0 | 65 or more (missed at ss_hot and ss_cold) |
-| branch A impedance at phi = 0, pout.za_re_ohm + j pout.za_im_ohm | 152 + j48 | 150 + j46 | 150 + j45 | 151 + j49 | 151 + j48 | about 150 resistive |
-| branch current at 90 deg over phi = 0, dr.current_a_pct (%) | 12.1 to 12.6 | | | | | 25 or less |
-| vdd_pa power at 90 deg over phi = 0, dr.pa_ratio_pct (%) | 36.3 | | | | | 20 or less (missed) |
-| drain efficiency at 60 deg, amam.de_60_pct (%) | 22.2 | 19.0 | 19.5 | 23.7 | 23.9 | 35 or more at tt (missed) |
-| average drain efficiency, model.avg_eff_pct (%) | 16.8 | 14.5 | 15.0 | 17.7 | 18.8 | 25 or more (missed) |
-| slowest stage-gate edge, amam.gate_edge_ps (ps) | 61.8 | 78.9 | 76.5 | 50.5 | 76.6 | 80 or less at ss_hot |
-| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 3.5 | 7.3 | 6.8 | 1.8 | 5.5 | 1.4 or less at ss_hot (missed) |
-| vdd_drv power, pout.drv_mw (mW) | 11.9 | 9.3 | 8.9 | 16.6 | 9.0 | 10.8 or less at tt (missed) |
-| detector time constant, det.tau_ns (ns) | 12.8 | 18.2 | 14.6 | 9.8 | 13.4 | 15 or less (missed at ss_hot) |
-| detector reading at peak, det.dv_normal_0_mv (mV) | 49.7 | 39.7 | 42.4 | 58.2 | 43.0 | 50 or more (missed) |
-| single-branch output against normal, det_mode.a_only_level_db (dB) | -6.00 | -5.98 | -5.95 | -6.00 | -5.96 | -6 +- 1.5 (run fails otherwise) |
-| driver gate mean after power-up, start.gate_a_v (V) | 0.876 | 0.791 | 0.755 | 0.955 | 0.753 | vdd/2 +- 10 % (run fails otherwise) |
-| vb_det after power-up, start.vb_det_v (V) | 0.889 | 0.849 | 0.892 | 0.919 | 0.910 | 0.89 +- 10 % (run fails otherwise) |
+| nominal AM-AM, amam.err_db (dB) | 0.32 | 0.46 | 0.54 | 0.21 | 0.69 | 0.5 or less at ss_cold_low (missed) |
+| sigma of amam.am_70_db over 30 samples (dB) | 0.047 | | | | 0.138 | 0.15 or less at ss_cold_low |
+| worst device stress, amam.stress_v (V) | 1.942 | 1.796 | 1.834 | 2.090 | 1.802 | 1.95 or less at tt (1.98 V corner stated, not held) |
+| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 64.1 | 61.9 | 61.9 | 65.9 | 65.9 | 65 or more (missed) |
+| drain efficiency at 60 deg, amam.de_60_pct (%) | 20.1 | 16.5 | 16.8 | 22.3 | 21.6 | 35 or more at tt (missed) |
+| slowest stage-gate edge, amam.gate_edge_ps (ps) | 61.9 | 78.8 | 76.1 | 50.5 | 76.6 | 80 or less at ss_hot |
+| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 5.5 | 10.8 | 11.7 | 2.9 | 10.4 | 1.4 or less at ss_hot (missed) |
+| vdd_drv power, pout.drv_mw (mW) | 12.1 | 9.4 | 9.1 | 16.9 | 9.1 | 5 a branch (10 in all) or less at tt (missed) |
+| power of every supply in sleep, tx.sleep_uw (uW) | 0.20 | 0.13 | -0.02 | 1.14 | -0.01 | 5 or less |
+| power of every supply with both off, tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 4.12 | 1.01 |  |
+| wake from sleep to every self-biased node settled, start.wake_ns (ns) | 82 | 117 | 118 | 56 | 71 | within the start-up limit |
+| driver gate mean after the wake, start.gate_a_v (V) | 0.861 | 0.777 | 0.742 | 0.941 | 0.737 | vdd/2 +- 10 % (run fails otherwise) |
+| vb_det after the wake, start.vb_det_v (V) | 0.887 | 0.847 | 0.889 | 0.917 | 0.907 | 0.89 +- 10 % (run fails otherwise) |
+| detector time constant, det.tau_ns (ns) | 13.2 | 18.3 | 14.6 | 10.0 | 13.4 | 15 or less (missed at ss_hot) |
+| detector reading at peak, det.dv_normal_0_mv (mV) | 50.7 | 40.5 | 43.4 | 59.1 | 43.9 | 50 or more (missed) |
+| average drain efficiency, model.avg_eff_pct (%) | 15.0 | 12.3 | 12.7 | 16.5 | 16.7 | 25 or more (missed) |
 
-The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`:
-the nominal AM-AM, the drivers' power and the combiner's retune in the note on the delay spread, the
-back-off figures and the average efficiency in the note on the combiner's differential mode, the
-edges in the note on the stage-gate edges, and the detector in the note on its topology. The
-combiner's retune for AM-AM at ss_cold_low cost back-off efficiency: drain efficiency at 60 deg at
-tt fell from 25.1 to 22.2 %, vdd_pa power at 90 deg rose from 28.7 to 36.3 % of peak, and
-combining efficiency fell under its 65 % budget at the high-capacitance corners. pout runs without
-the register, so pout.pdc_mw leaves the register's idle draw out. tx measures the power of every
-supply with the register written to normal mode, and the project row dc_power_with_register holds
-tx.pdc_mw to the same 28 mW at tt.
+The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`.
+The drivers draw 12.1 mW at tt against 5 mW a branch, because the self-biased inverter was made six
+times larger for the spread of AM-AM over mismatch, and that margin holds over the drivers' budget.
+The combiner's 4.0 pF shunt capacitors lowered AM-AM at ss_cold_low and cost back-off efficiency
+and combining efficiency. pout runs without the register, so pout.pdc_mw leaves the register's idle
+draw out. tx measures the power of every supply with the register written to sleep, both off and
+normal, and the project row dc_power_with_register holds tx.pdc_mw to the same 28 mW at tt.
 
-Outside CI, `make mismatch` ran amam over the same 30 seeds at ss_hot, ss_cold and ff_cold, with
-AM-AM of 0.80 dB and AM-PM of 4.05 deg at worst (`doc/mismatch.rst`). `make spread` gives the
-delay-spread table (`doc/delay_spread.rst`). `make -j 2 rc` runs pout and amam at ff_cold on a
-resistance and capacitance extraction of the core, and `doc/supply_currents.rst` gives their
-figures beside the capacitance-only ones. `make crossings` ran the shortest testbench of each
-block at ff with 1.62 V and 70 C and with the passives against the transistors, and every row held
-(`doc/crossings.rst`). Those runs were made before the model, logic and flow testbenches existed
-and before the fifth corner, the drivers' resize and the combiner's retune, and have not been
-repeated since.
+Outside CI, `make rc-slow` runs amam at ss_cold_low and ss_hot on signoff's resistance and
+capacitance extraction of the core, and `make -j 4 wiring` runs the study of where the wiring's
+resistance costs AM-AM (`doc/wiring_share.rst`). The wiring's share at ss_cold_low is over its
+0.1 dB budget after four redraw attempts and stands in `signoff/pending`. `make spread` gives the
+delay-spread table with the sleep devices (`doc/delay_spread.rst`). `make mismatch`, `make -j 2 rc`
+and `make crossings` were not repeated for this design, and their notes (`doc/mismatch.rst`,
+`doc/supply_currents.rst`, `doc/crossings.rst`) give the figures of earlier designs.
 
 ### CPU time
 
 ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbench and corner,
-in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit ebcb9cd on a
-clean clone, with eight runs sharing 8 cores. That run took 19.8 minutes of wall time. The budget
-is 9,000 s over the whole run, with 6,000 s as the aim and no run over 900 s.
+in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit 7860130 on a
+clean clone. That run took about 27 minutes of wall time on 8 cores, and two resistance and
+capacitance runs of `make rc-slow` shared the machine with it, so each figure is higher than on an
+idle machine: pout, unchanged since the run of commit ebcb9cd, took 10 to 14 s a corner against 5 to
+8 s there. The budget is 9,000 s over the whole run on the slower machine, with 6,000 s as the aim
+and no run over 900 s. The budget column is each testbench's plan for the whole run.
 
-| Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Samples | Faults | Sum |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tx | outphase_tx | 100 ns | 51 | 35 | 46 | 59 | 47 | | | 238 |
-| pout | outphase_rf | 60 ns | 7 | 8 | 7 | 5 | 6 | | 62 | 94 |
-| amam | outphase_rf | 185 ns | 31 | 28 | 24 | 35 | 26 | 1530 (60) | | 1672 |
-| dr | outphase_rf | 106 ns, 4 ps step | | | | | | 576 (30) | | 576 |
-| det | outphase_tx | 450 ns | 313 | 268 | 275 | 352 | 251 | | | 1459 |
-| det_backoff | outphase_rf | 450 ns | 64 | 58 | 55 | 70 | 57 | | | 304 |
-| det_mode | outphase_tx | 600 ns | 404 | 358 | 346 | 403 | 344 | | | 1855 |
-| start | outphase_tx | 580 ns | 330 | 274 | 259 | 335 | 273 | | | 1470 |
-| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | 1 | | | 4 |
-| model | outphase_rf | 2 x 185 ns, 10 x 36 ns, noise, ac | 108 | 90 | 100 | 107 | 85 | | | 490 |
-| core | outphase_core | 60 ns | 4 | 4 | 3 | 5 | 4 | | | 20 |
+| Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Samples | Faults | Sum | Budget |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tx | outphase_tx | 195 ns | 163 | 153 | 148 | 165 | 141 | | | 770 | 600 |
+| start | outphase_tx | 730 ns | 753 | 690 | 707 | 859 | 697 | | | 3706 | 2,500 |
+| stab | outphase_tx | op and ac | 1 | 1 | 4 | 1 | 2 | | | 9 | 10 |
+| pout | outphase_rf | 60 ns | 14 | 12 | 10 | 12 | 10 | | 78 | 136 | 100 |
+| amam | outphase_rf | 185 ns | 44 | 39 | 40 | 49 | 42 | 2430 (60) | | 2643 | 1,800 |
+| dr | outphase_rf | 106 ns, 2 ps step, reltol 1e-5 | | | | | | 1988 (30) | | 1988 | 1,000 |
+| sleep | outphase_rf | 30 ns | 2 | 2 | 2 | 2 | 2 | | 11 | 21 | 30 |
+| det | outphase_rf | 450 ns | 94 | 85 | 91 | 105 | 86 | | | 461 | 350 |
+| det_backoff | outphase_rf | 450 ns | 130 | 116 | 82 | 110 | 101 | | | 539 | 350 |
+| det_mode | outphase_rf | 600 ns | 105 | 83 | 104 | 92 | 85 | | | 470 | 450 |
+| model | outphase_rf | 200 and 185 ns, 10 x 36 ns, noise, ac | 177 | 153 | 174 | 184 | 157 | | | 845 | 600 |
+| core | outphase_core | 60 ns | 6 | 5 | 4 | 4 | 4 | | | 23 | 25 |
 
-The sum is 8,185 s over 150 runs, within the budget and above the aim, and the longest run is
-det_mode at tt with 404 s. The fifth corner, the 60 amam runs of the two mismatch rows and the
-model's own mismatch runs added about 2,700 s to the 5,520 s of the run before them. logic and flow run no ngspice, so `meas.cpu`
-lists them as not counted. A first run of the same design a commit earlier, with two resistance and
-capacitance runs sharing the machine, summed 9,809 s, so the figure rises by a fifth when the
-machine is oversubscribed. The `.ci/run` of commit ae0fb37 on a clean clone, whose circuits are
-those of ebcb9cd and which also ended SIGNOFF PASS for both configurations, summed 9,182 s with
-nothing else on the machine (longest run det_mode at tt, 453 s). That is over the 9,000 s budget,
-so the budget is not held with margin, and the cost of det, det_mode and start, most of it the
-idle register, must come down before more testbenches are added. It stands in `signoff/pending`.
+The sum is 11,612 s over 160 runs, over the 9,000 s budget, and the longest run is start at ff_cold
+with 859 s, under the 900 s limit of one run. Moving det and det_mode to `outphase_rf` took them
+from 3,314 s to 931 s. The three-bit register is larger (6 flip-flops against 4), and tx and start
+now also write sleep, both off and the wake, so start alone is about a third of the sum. dr needs a
+2 ps step and a reltol of 1e-5 for its deepest nulls, which doubled its cost. The budget stands in
+`signoff/pending` as `cpu_budget`, in its own section, until a run on an idle machine of the
+slower kind shows it held. logic and flow run no ngspice, so `meas.cpu` lists them as not counted.
 
 ## Ports, modes and register protocol
 
@@ -238,7 +237,8 @@ Five planted faults are patches that signoff applies to a copy of the project.
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
 | `core_drv_strap_open.patch` | branch A's vdd_drv rail is left open in the layout script | the core's LVS |
 
-@FAULTS@
+In the `.ci/run` of commit 7860130 signoff's fault check caught all five: the four of
+`signoff/outphase.toml` in its faults check and the layout fault in the core's LVS.
 
 `tests/test_extraction.py` reads the built extraction and the core's schematic and fails if a
 merged device's l·w·mult differs from its schematic device's, and `tests/test_spread.py` holds the

@@ -9,12 +9,14 @@ drives one analog test pin, and a three-bit test register selects the operating 
 
 ## Features
 
-- Peak output of 5.37 dBm or more into 50 ohm at every corner, with the core drawn and extracted
-- Drain efficiency of about 50 % at peak output
-- Output amplitude that follows cos(phi) within 0.63 dB from 0 to 70 deg, and within 0.95 dB over 30
-  mismatch samples at the slow cold corner, with less than 4 deg of AM-PM
+- Peak output of 5.42 dBm or more into 50 ohm at every corner, with the core drawn and extracted
+- Drain efficiency of about 48 % at peak output
+- Output amplitude that follows cos(phi) within 0.69 dB from 0 to 70 deg at every corner, with less
+  than 5.1 deg of AM-PM; over 30 mismatch samples at the slow cold corner the worst sample is
+  1.04 dB off, outside the 1 dB of the specification's row for the nominal part
+- Sleep mode, the reset mode, with 1.2 uW or less from all supplies with the drives running
 - Uncompensated series-transformer combiner (a lumped model with Q = 10, outside the drawn core)
-- Test pin that reads the output power within 0.7 dB with one fixed constant, in every mode
+- Test pin that reads the output power within 0.6 dB with one fixed constant, in every active mode
 - Serial test register, reset to sleep, that selects normal, A only, B only, both off or sleep
 - A numpy model of the transmitter, fitted at each corner from transistor runs, for long records
 
@@ -31,10 +33,10 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
                         tdo                                             test
 ```
 
-The drivers and stages form the drawn core, `outphase_core` (6624.4 um2 in the `.ci/run` of
-commit ebcb9cd, branch B mirrored about the centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
+The drivers and stages form the drawn core, `outphase_core` (7292.2 um2 in the `.ci/run` of
+commit 7860130, branch B mirrored about the centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
 sees a primary of 26 nH in series with 4.5 nH and 1.7 pF, coupled at k = 0.85 to a 3.9 nH secondary
-with 3.5 pF across it, and the two secondaries are in series between vss and rfout.
+with 4.0 pF across it, and the two secondaries are in series between vss and rfout.
 
 ![layout of outphase_core](outphase_core.png)
 
@@ -104,50 +106,50 @@ test-pin time constants after a change of mode or phi.
 
 <!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Figures of the `.ci/run` of commit ebcb9cd on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
+Figures of the `.ci/run` of commit 7860130 on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
 
 | Characteristic | Min | Typ | Max | Unit | Figure | Source |
 |---|---|---|---|---|---|---|
-| Peak output power at phi = 0 | 5.37 | 6.54 | 7.57 | dBm | pout.peak_dbm | extracted core |
-| Peak output power, core alone with the combiner | 5.41 | 6.55 | 7.57 | dBm | core.peak_dbm | extracted core |
-| Drain efficiency at phi = 0 | 48.2 | 48.9 | 51.8 | % | pout.de_pct | extracted core |
-| Drain efficiency at phi = 35 deg | 38.6 | 41 | 43.6 | % | amam.de_35_pct | extracted core |
-| Drain efficiency at phi = 60 deg | 19 | 22.2 | 23.9 | % | amam.de_60_pct | extracted core |
-| vdd_pa power at phi = 0 | 6.98 | 9.24 | 11.7 | mW | pout.pa_mw | extracted core |
-| vdd_drv power | 8.92 | 11.9 | 16.6 | mW | pout.drv_mw | extracted core |
-| vdd_a power | 0.275 | 0.463 | 0.736 | mW | pout.analog_mw | extracted core |
-| DC power from every supply at phi = 0, register in normal mode | 16.3 | 21.6 | 29.1 | mW | tx.pdc_mw | extracted core |
-| AM-AM against cos(phi), worst of 35 to 70 deg | 0.182 | 0.286 | 0.628 | dB | amam.err_db | extracted core |
-| AM-PM against phi = 0, worst of 35 to 70 deg | 0.449 | 1.33 | 3.97 | deg | amam.pm_deg | extracted core |
-| Second harmonic at rfout, phi = 0 deg | -36 | -34.4 | -31.2 | dBc | amam.h2_0_dbc | extracted core |
-| Second harmonic at rfout, phi = 35 deg | -52.4 | -41.3 | -38.4 | dBc | amam.h2_35_dbc | extracted core |
-| Second harmonic at rfout, phi = 50 deg | -42.8 | -42.7 | -39.7 | dBc | amam.h2_50_dbc | extracted core |
-| Second harmonic at rfout, phi = 60 deg | -34.9 | -33.1 | -31 | dBc | amam.h2_60_dbc | extracted core |
-| Second harmonic at rfout, phi = 70 deg | -29.5 | -26.1 | -24.1 | dBc | amam.h2_70_dbc | extracted core |
-| Third harmonic at rfout, phi = 0 deg | -21.2 | -20.3 | -19.3 | dBc | amam.h3_0_dbc | extracted core |
-| Third harmonic at rfout, phi = 35 deg | -28.5 | -28.5 | -25.9 | dBc | amam.h3_35_dbc | extracted core |
-| Third harmonic at rfout, phi = 50 deg | -17.7 | -17.2 | -15.6 | dBc | amam.h3_50_dbc | extracted core |
-| Third harmonic at rfout, phi = 60 deg | -14.5 | -14 | -12.6 | dBc | amam.h3_60_dbc | extracted core |
-| Third harmonic at rfout, phi = 70 deg | -12.7 | -12 | -10.8 | dBc | amam.h3_70_dbc | extracted core |
-| Output at reset (both off) against peak | -161 | -155 | -145 | dB | tx.off_db | extracted core |
-| Single-branch output against normal mode at phi = 0 | -6 | -6 | -5.95 | dB | det_mode.a_only_level_db | extracted core |
-| Test-pin reading error, normal mode, phi = 0 and 35 deg | 0.0928 | 0.285 | 0.627 | dB | det.err_db | extracted core |
-| Test-pin reading error, normal mode, phi = 50 and 60 deg | 0.0585 | 0.0585 | 0.482 | dB | det_backoff.err_db | extracted core |
-| Test-pin reading error, single-branch modes | 0.158 | 0.285 | 0.627 | dB | det_mode.err_db | extracted core |
-| Test-pin reading dV at peak output | 39.7 | 49.7 | 58.2 | mV | det.dv_normal_0_mv | extracted core |
-| Test-pin level with both branches off | 0.878 | 0.926 | 0.967 | V | det.zero_v | extracted core |
-| Test-pin time constant into 10 pF and 1 Mohm | 9.82 | 12.8 | 18.2 | ns | det.tau_ns | extracted core |
-| Start-up and mode-change settling, worst case | 47.8 | 72.9 | 108 | ns | start.settle_ns | extracted core |
-| Phase margin of each driver's self-bias loop | 83 | 91 | 98.2 | deg | stab.pm_deg | extracted core |
-| Model peak output against transistors | 0.00243 | 0.00248 | 0.00607 | dB | model.peak_err_db | model and extracted core |
-| Model AM-AM against transistors, worst | 0.0025 | 0.0176 | 0.0214 | dB | model.amam_err_db | model and extracted core |
-| Model AM-PM against transistors, worst | 0.164 | 0.3 | 0.842 | deg | model.pm_err_deg | model and extracted core |
-| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 14.5 | 16.8 | 18.8 | % | model.avg_eff_pct | model |
-| Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.9 | -47.1 | -44.1 | dBc | model.acp_dbc | model |
-| Driver jitter used by the model, from .noise | 23.5 | 32.7 | 52.8 | fs | model.jitter_fs | model, estimate |
-| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 47.8 | 53.9 | 85.6 | dB | dr.range_db | extracted core, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.218 | 0.307 | 0.406 | dB | amam.err_db | extracted core, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.432 | 0.713 | 0.949 | dB | amam.err_db | extracted core, mismatch |
+| Peak output power at phi = 0 | 5.42 | 6.6 | 7.61 | dBm | pout.peak_dbm | extracted core |
+| Peak output power, core alone with the combiner | 5.48 | 6.62 | 7.62 | dBm | core.peak_dbm | extracted core |
+| Drain efficiency at phi = 0 | 46.5 | 47.7 | 50.6 | % | pout.de_pct | extracted core |
+| Drain efficiency at phi = 35 deg | 35.9 | 39 | 41.6 | % | amam.de_35_pct | extracted core |
+| Drain efficiency at phi = 60 deg | 16.5 | 20.1 | 22.3 | % | amam.de_60_pct | extracted core |
+| vdd_pa power at phi = 0 | 7.2 | 9.58 | 12 | mW | pout.pa_mw | extracted core |
+| vdd_drv power | 9.09 | 12.1 | 16.9 | mW | pout.drv_mw | extracted core |
+| vdd_a power | 0.272 | 0.46 | 0.732 | mW | pout.analog_mw | extracted core |
+| DC power from every supply at phi = 0, register in normal mode | 16.7 | 22.2 | 29.7 | mW | tx.pdc_mw | extracted core |
+| AM-AM against cos(phi), worst of 35 to 70 deg | 0.207 | 0.316 | 0.687 | dB | amam.err_db | extracted core |
+| AM-PM against phi = 0, worst of 35 to 70 deg | 0.669 | 1.82 | 5.03 | deg | amam.pm_deg | extracted core |
+| Second harmonic at rfout, phi = 0 deg | -36.1 | -28.8 | -27.4 | dBc | amam.h2_0_dbc | extracted core |
+| Second harmonic at rfout, phi = 35 deg | -38.8 | -36.8 | -35.2 | dBc | amam.h2_35_dbc | extracted core |
+| Second harmonic at rfout, phi = 50 deg | -38.8 | -37.5 | -33.6 | dBc | amam.h2_50_dbc | extracted core |
+| Second harmonic at rfout, phi = 60 deg | -35.5 | -29 | -27 | dBc | amam.h2_60_dbc | extracted core |
+| Second harmonic at rfout, phi = 70 deg | -33.5 | -22.7 | -21.2 | dBc | amam.h2_70_dbc | extracted core |
+| Third harmonic at rfout, phi = 0 deg | -22.4 | -21.5 | -20.4 | dBc | amam.h3_0_dbc | extracted core |
+| Third harmonic at rfout, phi = 35 deg | -29.6 | -29.5 | -26.7 | dBc | amam.h3_35_dbc | extracted core |
+| Third harmonic at rfout, phi = 50 deg | -18.9 | -18.3 | -16.6 | dBc | amam.h3_50_dbc | extracted core |
+| Third harmonic at rfout, phi = 60 deg | -15.7 | -15.1 | -13.6 | dBc | amam.h3_60_dbc | extracted core |
+| Third harmonic at rfout, phi = 70 deg | -13.8 | -13.2 | -11.7 | dBc | amam.h3_70_dbc | extracted core |
+| Output at reset (both off) against peak | -136 | -132 | -128 | dB | tx.off_db | extracted core |
+| Single-branch output against normal mode at phi = 0 | -6 | -5.99 | -5.95 | dB | det_mode.a_only_level_db | extracted core |
+| Test-pin reading error, normal mode, phi = 0 and 35 deg | 0.0541 | 0.256 | 0.596 | dB | det.err_db | extracted core |
+| Test-pin reading error, normal mode, phi = 50 and 60 deg | 0.0577 | 0.0577 | 0.507 | dB | det_backoff.err_db | extracted core |
+| Test-pin reading error, single-branch modes | 0.203 | 0.256 | 0.596 | dB | det_mode.err_db | extracted core |
+| Test-pin reading dV at peak output | 40.5 | 50.7 | 59.1 | mV | det.dv_normal_0_mv | extracted core |
+| Test-pin level with both branches off | 0.875 | 0.924 | 0.965 | V | det.zero_v | extracted core |
+| Test-pin time constant into 10 pF and 1 Mohm | 9.95 | 13.2 | 18.3 | ns | det.tau_ns | extracted core |
+| Start-up and mode-change settling, worst case | 56.4 | 82 | 118 | ns | start.settle_ns | extracted core |
+| Phase margin of each driver's self-bias loop | 78.8 | 88.3 | 96.9 | deg | stab.pm_deg | extracted core |
+| Model peak output against transistors | 0.00154 | 0.00209 | 0.00573 | dB | model.peak_err_db | model and extracted core |
+| Model AM-AM against transistors, worst | 0.00533 | 0.01 | 0.0219 | dB | model.amam_err_db | model and extracted core |
+| Model AM-PM against transistors, worst | 0.0545 | 0.22 | 0.925 | deg | model.pm_err_deg | model and extracted core |
+| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 12.3 | 15 | 16.7 | % | model.avg_eff_pct | model |
+| Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.8 | -46.7 | -43 | dBc | model.acp_dbc | model |
+| Driver jitter used by the model, from .noise | 24 | 36 | 64 | fs | model.jitter_fs | model, estimate |
+| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 47 | 58.6 | 70.1 | dB | dr.range_db | extracted core, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.228 | 0.331 | 0.431 | dB | amam.err_db | extracted core, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.413 | 0.71 | 1.04 | dB | amam.err_db | extracted core, mismatch |
 
 <!-- end of characteristics -->
 
@@ -165,13 +167,13 @@ at one pin of met2 on the bottom edge between the two stage outputs.
 
 <!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit ebcb9cd on a clean clone, on 2026-12-21, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
+Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit 7860130 on a clean clone, on 2026-12-21, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
 
 | Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | rms limit (mA) | Average over its limit | rms over its limit |
 |---|---|---|---|---|---|---|---|---|---|
-| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 5.92 | 11 | 40.5 | 239 | 524 | 2 % | 2 % |
-| vdd_drv | met3 | 6.0 | 8.41 | 14.3 | 55.6 | 40.8 | 89.4 | 21 % | 16 % |
-| vss | met2 | 37.1 | 14.3 | 19.7 | 57.4 | 104 | 226 | 14 % | 9 % |
+| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.07 | 11.2 | 41 | 239 | 524 | 3 % | 2 % |
+| vdd_drv | met3 | 6.0 | 8.53 | 14.4 | 55.8 | 40.8 | 89.4 | 21 % | 16 % |
+| vss | met2 | 37.1 | 14.6 | 19.9 | 58.1 | 104 | 226 | 14 % | 9 % |
 
 <!-- end of supply currents -->
 

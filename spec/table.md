@@ -1,35 +1,38 @@
 # Figures of the last sign-off run
 
-Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was PASS. The drawn core (drivers and stages) is simulated from its extracted layout, capacitance only, and the bias cell, detector and register from their schematics, with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.
+Written by `python3 -m meas.table` from `/work/ci/build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was OPEN. The drawn core (drivers and stages) is simulated from its extracted layout, capacitance only, and the bias cell, detector and register from their schematics, with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.
 
 ## Rows
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak output into 50 ohm at phi 0, every corner, extracted | at least 4 | 5.3745 | dBm | ss_hot | 5.3745 | 7.5696 | met on the schematic |
-| Drain efficiency of the class-D stages at phi 0, every corner, extracted | at least 25 | 48.173 | % | ss_hot | 48.173 | 51.842 | met on the schematic |
-| AM-AM: normalised amplitude against cos(phi) at phi 0, 35, 50, 60, 70 deg, worst error, every corner, extracted | at most 1 | 0.62849 | dB | ss_cold_low | 0.18167 | 0.62849 | met on the schematic |
-| AM-PM: output phase movement from phi 0 over phi 35, 50, 60, 70 deg, every corner, extracted | at most 8 | 3.9691 | deg | ss_cold | 0.44911 | 3.9691 | met on the schematic |
-| Outphasing dynamic range: output at phi 90 below peak, worst of 30 fixed-seed mismatch samples, typical, schematic | at least 25 | 47.781 | dB | tt sample 15 | 47.781 | 85.583 | met on the schematic |
-| DC power from every supply of the IP at peak output, typical, schematic | at most 28 | 21.561 | mW | tt | 21.561 | 21.561 | met on the schematic |
-| Test-pin reading against output power in the three active modes over phi 0 to 60 deg, one fixed conversion constant, every corner, transistors | at most 2 | 0.62685 | dB | ff_cold | 0.092801 | 0.62685 | met on the schematic |
-| Drain efficiency at typical, extracted (stretch) | at least 38 | 48.853 | % | tt | 48.853 | 48.853 | met on the schematic (stretch) |
-| Average efficiency over a Rayleigh envelope with 8 dB peak-to-average ratio, model (stretch) | at least 15 | 14.531 | % | ss_hot | 14.531 | 18.793 | missed on the schematic (stretch) |
-| Whole transmitter on transistors, register set to normal: output at phi 0, typical | at least 4 | 6.5467 | dBm | tt | 6.5467 | 6.5467 | met on the schematic |
-| Whole transmitter on transistors, register set to normal: output at phi 0, every corner | at least 4 | 5.3789 | dBm | ss_hot | 5.3789 | 7.5734 | met on the schematic |
-| Start-up: every self-biased node (each driver's gate and drain, the bias cell) settles after power-up, every corner | at most 1000 | 108.36 | ns | ss_cold | 47.814 | 108.36 | met on the schematic |
-| Phase margin of each feedback loop (each driver's self-bias loop, any amplifier in bias or detector), worst, every corner | at least 45 | 83.032 | deg | ss_cold_low | 83.032 | 98.153 | met on the schematic |
-| Model against transistors on peak output, parameters from block simulations at the same corner, every corner | at most 0.5 | 0.00607 | dB | ss_cold_low | 0.0024297 | 0.00607 | met on the schematic |
+| Peak output into 50 ohm at phi 0, every corner, extracted | at least 4 | 5.4211 | dBm | ss_hot | 5.4211 | 7.6078 | met on the schematic |
+| Drain efficiency of the class-D stages at phi 0, every corner, extracted | at least 25 | 46.468 | % | ss_hot | 46.468 | 50.648 | met on the schematic |
+| AM-AM: normalised amplitude against cos(phi) at phi 0, 35, 50, 60, 70 deg, worst error, every corner, extracted | at most 1 | 0.68694 | dB | ss_cold_low | 0.20721 | 0.68694 | met on the schematic |
+| AM-PM: output phase movement from phi 0 over phi 35, 50, 60, 70 deg, every corner, extracted | at most 8 | 5.0321 | deg | ss_cold | 0.6689 | 5.0321 | met on the schematic |
+| Outphasing dynamic range: output at phi 90 below peak, worst of 30 fixed-seed mismatch samples, typical, schematic | at least 25 | 47.031 | dB | tt sample 10 | 47.031 | 70.136 | met on the schematic |
+| DC power from every supply of the IP at peak output, typical, schematic | at most 28 | 22.168 | mW | tt | 22.168 | 22.168 | met on the schematic |
+| Test-pin reading against output power in the three active modes over phi 0 to 60 deg, one fixed conversion constant, every corner, transistors | at most 2 | 0.59558 | dB | ff_cold | 0.054114 | 0.59558 | met on the schematic |
+| Drain efficiency at typical, extracted (stretch) | at least 38 | 47.679 | % | tt | 47.679 | 47.679 | met on the schematic (stretch) |
+| Average efficiency over a Rayleigh envelope with 8 dB peak-to-average ratio, model (stretch) | at least 15 | 12.341 | % | ss_hot | 12.341 | 16.72 | missed on the schematic (stretch) |
+| Whole transmitter on transistors, register set to normal: output at phi 0, typical | at least 4 | 6.5995 | dBm | tt | 6.5995 | 6.5995 | met on the schematic |
+| Whole transmitter on transistors, register set to normal: output at phi 0, every corner | at least 4 | 5.4256 | dBm | ss_hot | 5.4256 | 7.6118 | met on the schematic |
+| Start-up: every self-biased node (each driver's gate and drain, the bias cell) settles after power-up, every corner | at most 1000 | 118.13 | ns | ss_cold | 56.441 | 118.13 | met on the schematic |
+| Phase margin of each feedback loop (each driver's self-bias loop, any amplifier in bias or detector), worst, every corner | at least 45 | 78.762 | deg | ss_cold_low | 78.762 | 96.897 | met on the schematic |
+| Model against transistors on peak output, parameters from block simulations at the same corner, every corner | at most 0.5 | 0.0057254 | dB | ss_cold_low | 0.0015351 | 0.0057254 | met on the schematic |
 | Test register: failures of the self-checking bench around its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Test register: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Test register through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Test register, routed: worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.1452 | ns | tt | 0.1452 | 0.1452 | met |
-| Test register, routed: worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.2512 | ns | tt | 0.2512 | 0.2512 | met |
-| Test-pin reading against output power in normal mode at phi 50 and 60, one fixed conversion constant, every corner, transistors | at most 2 | 0.48159 | dB | ss_cold | 0.058498 | 0.48159 | met on the schematic |
-| Test-pin reading against output power in normal mode at phi 0 and in each single-branch mode at phi 35, one fixed conversion constant, every corner, transistors | at most 2 | 0.62743 | dB | ff_cold | 0.15756 | 0.62743 | met on the schematic |
-| AM-AM, worst of 30 fixed-seed mismatch samples at ss_cold_low, extracted core | at most 1 | 0.94893 | dB | ss_cold_low sample 25 | 0.43247 | 0.94893 | met on the schematic |
-| AM-AM, worst of 30 fixed-seed mismatch samples at tt, extracted core | at most 1 | 0.40631 | dB | tt sample 15 | 0.21752 | 0.40631 | met on the schematic |
-| DC power from every supply of the IP, register included and written to normal mode, at peak output, typical | at most 28 | 21.566 | mW | tt | 21.566 | 21.566 | met on the schematic |
+| Test register, routed: worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.148 | ns | tt | 0.148 | 0.148 | met |
+| Test register, routed: worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.2563 | ns | tt | 0.2563 | 0.2563 | met |
+| Test-pin reading against output power in normal mode at phi 50 and 60, one fixed conversion constant, every corner, transistors | at most 2 | 0.50692 | dB | ss_cold | 0.057698 | 0.50692 | met on the schematic |
+| Test-pin reading against output power in normal mode at phi 0 and in each single-branch mode at phi 35, one fixed conversion constant, every corner, transistors | at most 2 | 0.59558 | dB | ff_cold | 0.20291 | 0.59558 | met on the schematic |
+| AM-AM, worst of 30 fixed-seed mismatch samples at ss_cold_low, capacitance-only extraction of the core, with 0.1 dB of the 1 dB limit kept for the wiring's resistance | at most 0.9 | 1.0387 | dB | ss_cold_low sample 24 | 0.41316 | 1.0387 | missed on the schematic |
+| AM-AM, worst of 30 fixed-seed mismatch samples at tt, extracted core | at most 1 | 0.43124 | dB | tt sample 10 | 0.22815 | 0.43124 | met on the schematic |
+| Worst \|Vds\|, \|Vgs\| or \|Vgd\| of each stage and last taper over the amam sweep of phi, overshoot and undershoot both, typical, extracted core | at most 1.95 | 1.9419 | V | tt | 1.9419 | 1.9419 | met on the schematic |
+| DC power from every supply of the IP, register included and written to normal mode, at peak output, typical | at most 28 | 22.191 | mW | tt | 22.191 | 22.191 | met on the schematic |
+| Power from every supply of the IP in sleep, the register's reset mode, with both drives running, every corner | at most 5 | 1.1406 | uW | ff_cold | -0.024592 | 1.1406 | met on the schematic |
+| Power from every supply of outphase_rf in sleep with both enables also high and both drives running, every corner | at most 5 | 1.1352 | uW | ff_cold | 0.0013719 | 1.1352 | met on the schematic |
 
 ## Every figure
 
@@ -37,258 +40,351 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| err_db | 0.285789 | 0.463053 | 0.480639 | 0.181673 | 0.628494 |
-| pm_deg | 1.33261 | 3.50415 | 3.96912 | 0.44911 | 2.8557 |
-| gate_edge_ps | 61.8082 | 78.9453 | 76.5188 | 50.4812 | 76.5727 |
-| am_35_db | -0.111367 | -0.192815 | -0.199402 | -0.0614293 | -0.248375 |
-| pm_35_deg | -0.462511 | -1.30696 | -1.50652 | -0.121566 | -0.990956 |
-| am_50_db | -0.190994 | -0.325828 | -0.332382 | -0.114167 | -0.416641 |
-| pm_50_deg | -0.886142 | -2.40313 | -2.70769 | -0.307909 | -1.90538 |
-| am_60_db | -0.25119 | -0.400869 | -0.405 | -0.150293 | -0.519133 |
-| pm_60_deg | -1.1435 | -3.02797 | -3.41601 | -0.388587 | -2.44798 |
-| am_70_db | -0.285789 | -0.463053 | -0.480639 | -0.181673 | -0.628494 |
-| pm_70_deg | -1.33261 | -3.50415 | -3.96912 | -0.44911 | -2.8557 |
-| pa_0_mw | 9.23678 | 7.15568 | 7.07657 | 11.7284 | 6.97786 |
-| de_0_pct | 48.853 | 48.1722 | 49.4589 | 48.7209 | 51.8379 |
-| h2_0_dbc | -34.4422 | -34.1879 | -35.7388 | -31.2235 | -36.0269 |
-| h3_0_dbc | -20.27 | -21.1362 | -21.1849 | -19.4273 | -19.3246 |
-| pa_35_mw | 7.19797 | 5.73314 | 5.66275 | 9.05544 | 5.25621 |
-| de_35_pct | 41.001 | 38.5924 | 39.6121 | 41.7477 | 43.6102 |
-| h2_35_dbc | -41.3118 | -42.0409 | -49.77 | -38.3669 | -52.4189 |
-| h3_35_dbc | -28.5289 | -28.3324 | -28.2102 | -28.4113 | -25.8542 |
-| pa_50_mw | 5.72499 | 4.7461 | 4.68678 | 7.06582 | 4.07881 |
-| de_50_pct | 31.1654 | 27.8396 | 28.5818 | 32.5471 | 33.2895 |
-| h2_50_dbc | -42.6831 | -39.6746 | -41.3192 | -42.7674 | -39.904 |
-| h3_50_dbc | -17.1834 | -17.6543 | -17.5994 | -16.5441 | -15.6367 |
-| pa_60_mw | 4.80245 | 4.14641 | 4.09706 | 5.81272 | 3.3606 |
-| de_60_pct | 22.1702 | 18.9508 | 19.4552 | 23.7404 | 23.877 |
-| h2_60_dbc | -33.0806 | -31.0421 | -34.89 | -31.3214 | -34.2156 |
-| h3_60_dbc | -13.9517 | -14.5388 | -14.4822 | -13.2419 | -12.6064 |
-| pa_70_mw | 4.04594 | 3.65406 | 3.61329 | 4.77598 | 2.76491 |
-| de_70_pct | 12.2156 | 9.91903 | 10.1439 | 13.4224 | 13.2417 |
-| h2_70_dbc | -26.1144 | -24.4945 | -29.5492 | -24.0743 | -29.1741 |
-| h3_70_dbc | -12.0366 | -12.6586 | -12.5899 | -11.2768 | -10.7762 |
-| edge_a_0_ps | -127.04 | -34.7764 | -2.94859 | -195.298 | -5.78069 |
-| edge_a_35_ps | -128.234 | -36.0393 | -4.78858 | -196.122 | -9.24921 |
-| edge_a_50_ps | -127.568 | -34.3643 | -2.99101 | -195.881 | -7.9624 |
-| edge_a_60_ps | -127.016 | -32.9243 | -1.52428 | -195.768 | -6.67773 |
-| edge_a_70_ps | -126.247 | -31.5318 | -0.159454 | -195.413 | -5.34459 |
-| shift_a_ps | 0.793569 | 3.24454 | 2.78913 | -0.115685 | 0.436105 |
-| gate_a_rise_0_ps | 60.5695 | 77.4397 | 74.2119 | 49.6906 | 74.1415 |
-| gate_a_fall_0_ps | 55.8607 | 72.862 | 63.2012 | 45.1744 | 63.2055 |
-| gate_a_rise_35_ps | 59.9637 | 77.0666 | 73.9732 | 49.3514 | 73.3301 |
-| gate_a_fall_35_ps | 56.1943 | 73.2905 | 64.2627 | 45.3086 | 65.0838 |
-| gate_a_rise_50_ps | 60.3868 | 77.6911 | 74.5817 | 49.6604 | 73.8609 |
-| gate_a_fall_50_ps | 56.2264 | 73.4599 | 63.6977 | 45.4522 | 64.7462 |
-| gate_a_rise_60_ps | 60.5315 | 78.1673 | 75.0933 | 49.7664 | 74.1891 |
-| gate_a_fall_60_ps | 56.171 | 73.2461 | 63.0289 | 45.3512 | 64.1435 |
-| gate_a_rise_70_ps | 60.704 | 78.4292 | 75.4632 | 49.686 | 74.5517 |
-| gate_a_fall_70_ps | 55.8567 | 72.7617 | 62.5121 | 45.2348 | 63.3353 |
-| edge_b_0_ps | -127.209 | -35.011 | -3.30366 | -195.43 | -6.1997 |
-| edge_b_35_ps | -124.583 | -29.7221 | 1.88856 | -193.95 | -1.37236 |
-| edge_b_50_ps | -123.831 | -28.1328 | 3.14878 | -193.421 | -0.449812 |
-| edge_b_60_ps | -123.567 | -27.6636 | 3.48848 | -193.455 | -0.387581 |
-| edge_b_70_ps | -123.708 | -27.6921 | 3.47138 | -193.661 | -0.724541 |
-| shift_b_ps | 3.50135 | 7.31888 | 6.77504 | 1.76956 | 5.47516 |
-| gate_b_rise_0_ps | 60.5868 | 77.4615 | 74.2401 | 49.6907 | 74.1449 |
-| gate_b_fall_0_ps | 55.8762 | 72.8812 | 63.2102 | 45.1932 | 63.2273 |
-| gate_b_rise_35_ps | 61.4515 | 78.4881 | 75.7549 | 50.1797 | 75.9116 |
-| gate_b_fall_35_ps | 55.2711 | 71.4622 | 62.1606 | 45.081 | 62.3368 |
-| gate_b_rise_50_ps | 61.6013 | 78.6686 | 76.1842 | 50.426 | 76.1828 |
-| gate_b_fall_50_ps | 55.05 | 71.0026 | 62.0487 | 44.9336 | 62.3696 |
-| gate_b_rise_60_ps | 61.7094 | 78.7419 | 76.3388 | 50.4812 | 76.3578 |
-| gate_b_fall_60_ps | 55.1326 | 70.8998 | 62.063 | 44.9154 | 62.4158 |
-| gate_b_rise_70_ps | 61.8082 | 78.9453 | 76.5188 | 50.4555 | 76.5727 |
-| gate_b_fall_70_ps | 55.1261 | 71.0602 | 62.1356 | 44.9497 | 62.5228 |
-| cpu_s | 30.6453 | 27.568 | 23.922 | 34.7277 | 25.6537 |
+| err_db | 0.31617 | 0.458154 | 0.542195 | 0.207213 | 0.686942 |
+| pm_deg | 1.81608 | 4.38485 | 5.03207 | 0.668903 | 3.70363 |
+| gate_edge_ps | 61.8711 | 78.8289 | 76.0969 | 50.5091 | 76.5585 |
+| am_35_db | -0.123392 | -0.18912 | -0.201273 | -0.0685656 | -0.261756 |
+| pm_35_deg | -0.776522 | -1.75131 | -1.95686 | -0.300404 | -1.33453 |
+| am_50_db | -0.209868 | -0.31689 | -0.337686 | -0.129428 | -0.437794 |
+| pm_50_deg | -1.22671 | -2.9631 | -3.37518 | -0.475097 | -2.43391 |
+| am_60_db | -0.264214 | -0.388471 | -0.425965 | -0.170311 | -0.551759 |
+| pm_60_deg | -1.51628 | -3.7083 | -4.27004 | -0.573745 | -3.12227 |
+| am_70_db | -0.31617 | -0.458154 | -0.542195 | -0.207213 | -0.686942 |
+| pm_70_deg | -1.81608 | -4.38485 | -5.03207 | -0.668903 | -3.70363 |
+| pa_0_mw | 9.58068 | 7.498 | 7.44991 | 12.02 | 7.19989 |
+| de_0_pct | 47.6729 | 46.4689 | 47.7699 | 47.959 | 50.6467 |
+| h2_0_dbc | -28.8287 | -27.411 | -36.0966 | -27.7963 | -28.9672 |
+| h3_0_dbc | -21.4518 | -22.429 | -22.3122 | -20.531 | -20.3831 |
+| pa_35_mw | 7.63156 | 6.23499 | 6.18779 | 9.39377 | 5.5413 |
+| de_35_pct | 39.0341 | 35.8996 | 36.8444 | 40.533 | 41.5737 |
+| h2_35_dbc | -36.7873 | -35.2786 | -38.776 | -35.6509 | -35.1997 |
+| h3_35_dbc | -29.5105 | -29.5671 | -29.3291 | -29.3634 | -26.7134 |
+| pa_50_mw | 6.22162 | 5.3618 | 5.32448 | 7.44448 | 4.40926 |
+| de_50_pct | 28.901 | 24.96 | 25.5502 | 31.0551 | 30.8935 |
+| h2_50_dbc | -37.5255 | -33.6489 | -36.8226 | -38.8248 | -34.8748 |
+| h3_50_dbc | -18.2885 | -18.8841 | -18.7051 | -17.5838 | -16.5938 |
+| pa_60_mw | 5.34616 | 4.83738 | 4.80678 | 6.20886 | 3.72305 |
+| de_60_pct | 20.0976 | 16.4661 | 16.7801 | 22.3189 | 21.5646 |
+| h2_60_dbc | -29.0448 | -26.9734 | -35.5461 | -28.4334 | -30.9871 |
+| h3_60_dbc | -15.0854 | -15.7492 | -15.5699 | -14.2967 | -13.5691 |
+| pa_70_mw | 4.62736 | 4.40972 | 4.38722 | 5.19598 | 3.16061 |
+| de_70_pct | 10.7355 | 8.31735 | 8.37528 | 12.3734 | 11.5217 |
+| h2_70_dbc | -22.6808 | -21.2036 | -33.4674 | -21.5288 | -26.1597 |
+| h3_70_dbc | -13.1622 | -13.8495 | -13.6687 | -12.3409 | -11.7405 |
+| edge_a_0_ps | -114.933 | -16.4588 | 19.5585 | -188.319 | 14.2738 |
+| edge_a_35_ps | -114.33 | -14.1727 | 21.959 | -188.261 | 15.0053 |
+| edge_a_50_ps | -113.442 | -11.6975 | 24.3243 | -187.878 | 16.8097 |
+| edge_a_60_ps | -112.498 | -9.84647 | 26.0612 | -187.474 | 18.4417 |
+| edge_a_70_ps | -111.308 | -7.9368 | 27.6573 | -186.997 | 20.0106 |
+| shift_a_ps | 3.6242 | 8.52201 | 8.09881 | 1.32219 | 5.73678 |
+| gate_a_rise_0_ps | 60.6756 | 77.7184 | 74.5273 | 49.7993 | 74.4546 |
+| gate_a_fall_0_ps | 55.8689 | 72.7579 | 63.1584 | 45.2868 | 63.2306 |
+| gate_a_rise_35_ps | 60.3107 | 77.5838 | 74.3558 | 49.6272 | 73.6148 |
+| gate_a_fall_35_ps | 56.245 | 73.2844 | 63.7135 | 45.4854 | 64.4833 |
+| gate_a_rise_50_ps | 60.697 | 78.2354 | 75.2289 | 49.6807 | 74.289 |
+| gate_a_fall_50_ps | 56.0556 | 73.2412 | 63.139 | 45.4846 | 64.0714 |
+| gate_a_rise_60_ps | 60.9268 | 78.6227 | 75.6862 | 49.7517 | 74.7447 |
+| gate_a_fall_60_ps | 56.0113 | 72.8919 | 62.6722 | 45.4083 | 63.4677 |
+| gate_a_rise_70_ps | 61.1663 | 78.8289 | 76.0082 | 49.8519 | 75.1427 |
+| gate_a_fall_70_ps | 55.7177 | 72.3805 | 62.3539 | 45.2398 | 62.8342 |
+| edge_b_0_ps | -114.931 | -16.4563 | 19.562 | -188.318 | 14.2779 |
+| edge_b_35_ps | -111.339 | -10.4494 | 25.5739 | -186.246 | 20.3491 |
+| edge_b_50_ps | -110.261 | -7.94594 | 28.3011 | -185.549 | 22.5756 |
+| edge_b_60_ps | -109.812 | -6.73276 | 29.9403 | -185.356 | 23.7541 |
+| edge_b_70_ps | -109.387 | -5.62869 | 31.2955 | -185.406 | 24.6832 |
+| shift_b_ps | 5.54371 | 10.8276 | 11.7335 | 2.91218 | 10.4053 |
+| gate_b_rise_0_ps | 60.6759 | 77.7188 | 74.5276 | 49.7994 | 74.4552 |
+| gate_b_fall_0_ps | 55.869 | 72.7581 | 63.1584 | 45.2869 | 63.2307 |
+| gate_b_rise_35_ps | 61.532 | 78.4927 | 76.0238 | 50.4489 | 76.022 |
+| gate_b_fall_35_ps | 55.2905 | 71.3936 | 62.1265 | 44.9991 | 62.3957 |
+| gate_b_rise_50_ps | 61.8113 | 78.3106 | 75.9671 | 50.5065 | 76.302 |
+| gate_b_fall_50_ps | 54.8372 | 70.5957 | 62.0997 | 44.8839 | 62.1802 |
+| gate_b_rise_60_ps | 61.8207 | 78.3611 | 76.0195 | 50.5091 | 76.4874 |
+| gate_b_fall_60_ps | 54.9017 | 70.3922 | 61.9211 | 44.8346 | 62.1966 |
+| gate_b_rise_70_ps | 61.8711 | 78.4537 | 76.0969 | 50.4977 | 76.5585 |
+| gate_b_fall_70_ps | 55.0217 | 70.4028 | 62.1189 | 44.8738 | 62.2992 |
+| stage_vds_v | 1.94187 | 1.79574 | 1.8337 | 2.08984 | 1.80222 |
+| stage_vgs_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
+| stage_vgd_v | 1.88109 | 1.69801 | 1.7157 | 2.05373 | 1.71599 |
+| taper_vds_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
+| taper_vgs_v | 1.86007 | 1.67953 | 1.68446 | 2.03573 | 1.68388 |
+| taper_vgd_v | 1.8592 | 1.67844 | 1.68303 | 2.03519 | 1.68275 |
+| stress_v | 1.94187 | 1.79574 | 1.8337 | 2.08984 | 1.80222 |
+| stage_a_pfet_vds_v | 1.86479 | 1.69522 | 1.73382 | 2.01593 | 1.73466 |
+| stage_a_pfet_vgs_v | 1.83136 | 1.65497 | 1.66869 | 2.00565 | 1.67027 |
+| stage_a_pfet_vgd_v | 1.87246 | 1.69801 | 1.71567 | 2.03116 | 1.70959 |
+| stage_a_nfet_vds_v | 1.88092 | 1.73123 | 1.75649 | 2.03623 | 1.69048 |
+| stage_a_nfet_vgs_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
+| stage_a_nfet_vgd_v | 1.87246 | 1.69801 | 1.71567 | 2.03116 | 1.70959 |
+| stage_b_pfet_vds_v | 1.87821 | 1.72897 | 1.78685 | 2.03453 | 1.75225 |
+| stage_b_pfet_vgs_v | 1.82928 | 1.65251 | 1.665 | 2.00455 | 1.66609 |
+| stage_b_pfet_vgd_v | 1.88109 | 1.69468 | 1.7157 | 2.05373 | 1.71599 |
+| stage_b_nfet_vds_v | 1.94187 | 1.79574 | 1.8337 | 2.08984 | 1.80222 |
+| stage_b_nfet_vgs_v | 1.8733 | 1.69553 | 1.7099 | 2.05012 | 1.71014 |
+| stage_b_nfet_vgd_v | 1.88109 | 1.69468 | 1.7157 | 2.05373 | 1.71599 |
+| taper_a_pfet_vds_v | 1.83136 | 1.65497 | 1.66869 | 2.00565 | 1.67027 |
+| taper_a_pfet_vgs_v | 1.82658 | 1.6466 | 1.65223 | 2.0045 | 1.65214 |
+| taper_a_pfet_vgd_v | 1.8592 | 1.67844 | 1.68303 | 2.03519 | 1.68275 |
+| taper_a_nfet_vds_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
+| taper_a_nfet_vgs_v | 1.86007 | 1.67953 | 1.68367 | 2.03573 | 1.6834 |
+| taper_a_nfet_vgd_v | 1.8592 | 1.67844 | 1.68303 | 2.03519 | 1.68275 |
+| taper_b_pfet_vds_v | 1.82928 | 1.65251 | 1.665 | 2.00455 | 1.66609 |
+| taper_b_pfet_vgs_v | 1.82658 | 1.64684 | 1.65257 | 2.00415 | 1.6523 |
+| taper_b_pfet_vgd_v | 1.85744 | 1.67772 | 1.68223 | 2.03366 | 1.68183 |
+| taper_b_nfet_vds_v | 1.8733 | 1.69553 | 1.7099 | 2.05012 | 1.71014 |
+| taper_b_nfet_vgs_v | 1.85969 | 1.67953 | 1.68446 | 2.03488 | 1.68388 |
+| taper_b_nfet_vgd_v | 1.85744 | 1.67772 | 1.68223 | 2.03366 | 1.68183 |
+| cpu_s | 43.8021 | 38.5547 | 39.8236 | 48.9713 | 42.0218 |
 
 30 mismatch samples at ss_cold_low.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| err_db | 0.432473 | 0.948935 |
-| pm_deg | 2.8128 | 2.91024 |
-| gate_edge_ps | 76.279 | 76.9363 |
-| am_35_db | -0.336198 | -0.200083 |
-| pm_35_deg | -1.04937 | -0.918891 |
-| am_50_db | -0.559223 | -0.338926 |
-| pm_50_deg | -1.97469 | -1.85234 |
-| am_60_db | -0.719947 | -0.399062 |
-| pm_60_deg | -2.50115 | -2.3875 |
-| am_70_db | -0.948935 | -0.432473 |
-| pm_70_deg | -2.91024 | -2.8128 |
-| pa_0_mw | 6.9726 | 6.98082 |
-| de_0_pct | 51.8104 | 51.8829 |
-| h2_0_dbc | -40.9821 | -31.9374 |
-| h3_0_dbc | -19.3514 | -19.3104 |
-| pa_35_mw | 5.19851 | 5.2877 |
-| de_35_pct | 43.205 | 43.8443 |
-| h2_35_dbc | -69.4808 | -42.2147 |
-| h3_35_dbc | -26.4075 | -24.9497 |
-| pa_50_mw | 4.02327 | 4.10839 |
-| de_50_pct | 32.6541 | 33.6546 |
-| h2_50_dbc | -42.7359 | -35.8914 |
-| h3_50_dbc | -15.7997 | -15.3545 |
-| pa_60_mw | 3.31227 | 3.38847 |
-| de_60_pct | 23.1273 | 24.3494 |
-| h2_60_dbc | -39.3456 | -30.8395 |
-| h3_60_dbc | -12.7139 | -12.438 |
-| pa_70_mw | 2.72925 | 2.78752 |
-| de_70_pct | 12.4586 | 13.7435 |
-| h2_70_dbc | -35.4069 | -25.3045 |
-| h3_70_dbc | -10.8449 | -10.6774 |
-| edge_a_0_ps | -8.63625 | -3.35227 |
-| edge_a_35_ps | -11.9288 | -7.11438 |
-| edge_a_50_ps | -10.5133 | -5.78438 |
-| edge_a_60_ps | -9.35045 | -4.44793 |
-| edge_a_70_ps | -7.98343 | -3.12885 |
-| shift_a_ps | 0.210847 | 0.79788 |
-| gate_a_rise_0_ps | 73.8918 | 74.5221 |
-| gate_a_fall_0_ps | 62.914 | 63.6755 |
-| gate_a_rise_35_ps | 73.1064 | 73.6811 |
-| gate_a_fall_35_ps | 64.7924 | 65.4267 |
-| gate_a_rise_50_ps | 73.6172 | 74.1776 |
-| gate_a_fall_50_ps | 64.3831 | 65.2476 |
-| gate_a_rise_60_ps | 73.9406 | 74.5006 |
-| gate_a_fall_60_ps | 63.7359 | 64.6246 |
-| gate_a_rise_70_ps | 74.3188 | 74.8435 |
-| gate_a_fall_70_ps | 63.0081 | 63.8144 |
-| edge_b_0_ps | -8.82123 | -3.58748 |
-| edge_b_35_ps | -3.91112 | 1.11815 |
-| edge_b_50_ps | -2.95728 | 2.02354 |
-| edge_b_60_ps | -2.94907 | 2.03423 |
-| edge_b_70_ps | -3.19341 | 1.70848 |
-| shift_b_ps | 5.08664 | 5.6312 |
-| gate_b_rise_0_ps | 74.0229 | 74.6027 |
-| gate_b_fall_0_ps | 62.8184 | 63.5541 |
-| gate_b_rise_35_ps | 75.6413 | 76.2141 |
-| gate_b_fall_35_ps | 61.9905 | 62.7472 |
-| gate_b_rise_50_ps | 75.9306 | 76.6807 |
-| gate_b_fall_50_ps | 62.0264 | 62.7345 |
-| gate_b_rise_60_ps | 76.1125 | 76.8127 |
-| gate_b_fall_60_ps | 62.0243 | 62.7613 |
-| gate_b_rise_70_ps | 76.279 | 76.9363 |
-| gate_b_fall_70_ps | 61.98 | 62.8387 |
-| cpu_s | 16.993 | 30.5117 |
+| err_db | 0.413163 | 1.0387 |
+| pm_deg | 3.6515 | 3.77483 |
+| gate_edge_ps | 76.3723 | 76.8181 |
+| am_35_db | -0.359302 | -0.185058 |
+| pm_35_deg | -1.39743 | -1.29507 |
+| am_50_db | -0.594695 | -0.3138 |
+| pm_50_deg | -2.48124 | -2.38029 |
+| am_60_db | -0.778046 | -0.377636 |
+| pm_60_deg | -3.18582 | -3.07697 |
+| am_70_db | -1.0387 | -0.413163 |
+| pm_70_deg | -3.77483 | -3.6515 |
+| pa_0_mw | 7.18896 | 7.20235 |
+| de_0_pct | 50.6008 | 50.6951 |
+| h2_0_dbc | -31.3274 | -26.8882 |
+| h3_0_dbc | -20.4367 | -20.3457 |
+| pa_35_mw | 5.47583 | 5.58939 |
+| de_35_pct | 41.079 | 41.9484 |
+| h2_35_dbc | -38.2058 | -31.7317 |
+| h3_35_dbc | -27.5697 | -25.7444 |
+| pa_50_mw | 4.34788 | 4.45566 |
+| de_50_pct | 30.1758 | 31.4557 |
+| h2_50_dbc | -40.1157 | -30.3779 |
+| h3_50_dbc | -16.8433 | -16.3052 |
+| pa_60_mw | 3.66908 | 3.76358 |
+| de_60_pct | 20.7419 | 22.2041 |
+| h2_60_dbc | -33.9664 | -27.3509 |
+| h3_60_dbc | -13.7168 | -13.3927 |
+| pa_70_mw | 3.12255 | 3.19178 |
+| de_70_pct | 10.7397 | 12.151 |
+| h2_70_dbc | -29.3908 | -22.443 |
+| h3_70_dbc | -11.8272 | -11.6373 |
+| edge_a_0_ps | 11.1447 | 17.444 |
+| edge_a_35_ps | 12.0159 | 18.1481 |
+| edge_a_50_ps | 13.7734 | 19.878 |
+| edge_a_60_ps | 15.4109 | 21.4946 |
+| edge_a_70_ps | 17.0077 | 23.0641 |
+| shift_a_ps | 5.4836 | 6.06652 |
+| gate_a_rise_0_ps | 74.2612 | 74.8437 |
+| gate_a_fall_0_ps | 62.913 | 63.5174 |
+| gate_a_rise_35_ps | 73.3844 | 74.0952 |
+| gate_a_fall_35_ps | 64.0897 | 64.7899 |
+| gate_a_rise_50_ps | 74.126 | 74.6751 |
+| gate_a_fall_50_ps | 63.593 | 64.3802 |
+| gate_a_rise_60_ps | 74.6014 | 75.1462 |
+| gate_a_fall_60_ps | 62.9711 | 63.7469 |
+| gate_a_rise_70_ps | 74.9286 | 75.5918 |
+| gate_a_fall_70_ps | 62.3821 | 63.1211 |
+| edge_b_0_ps | 11.9108 | 17.2775 |
+| edge_b_35_ps | 18.0858 | 23.2745 |
+| edge_b_50_ps | 20.2754 | 25.5415 |
+| edge_b_60_ps | 21.4353 | 26.7871 |
+| edge_b_70_ps | 22.3569 | 27.716 |
+| shift_b_ps | 10.1694 | 10.5779 |
+| gate_b_rise_0_ps | 74.2931 | 74.6965 |
+| gate_b_fall_0_ps | 62.9119 | 63.6263 |
+| gate_b_rise_35_ps | 75.8813 | 76.3713 |
+| gate_b_fall_35_ps | 62.1427 | 62.7697 |
+| gate_b_rise_50_ps | 76.065 | 76.5194 |
+| gate_b_fall_50_ps | 61.9256 | 62.5166 |
+| gate_b_rise_60_ps | 76.2178 | 76.7283 |
+| gate_b_fall_60_ps | 61.9386 | 62.5102 |
+| gate_b_rise_70_ps | 76.3723 | 76.8181 |
+| gate_b_fall_70_ps | 62.0273 | 62.6133 |
+| stage_vds_v | 1.79829 | 1.80314 |
+| stage_vgs_v | 1.71253 | 1.71389 |
+| stage_vgd_v | 1.71431 | 1.71738 |
+| taper_vds_v | 1.71253 | 1.71389 |
+| taper_vgs_v | 1.68312 | 1.68435 |
+| taper_vgd_v | 1.68215 | 1.68378 |
+| stress_v | 1.79829 | 1.80314 |
+| stage_a_pfet_vds_v | 1.73151 | 1.73679 |
+| stage_a_pfet_vgs_v | 1.6698 | 1.67084 |
+| stage_a_pfet_vgd_v | 1.70866 | 1.70992 |
+| stage_a_nfet_vds_v | 1.68898 | 1.69528 |
+| stage_a_nfet_vgs_v | 1.71253 | 1.71389 |
+| stage_a_nfet_vgd_v | 1.70866 | 1.70992 |
+| stage_b_pfet_vds_v | 1.75098 | 1.75509 |
+| stage_b_pfet_vgs_v | 1.66504 | 1.66634 |
+| stage_b_pfet_vgd_v | 1.71431 | 1.71738 |
+| stage_b_nfet_vds_v | 1.79829 | 1.80314 |
+| stage_b_nfet_vgs_v | 1.70922 | 1.71074 |
+| stage_b_nfet_vgd_v | 1.71431 | 1.71738 |
+| taper_a_pfet_vds_v | 1.6698 | 1.67084 |
+| taper_a_pfet_vgs_v | 1.65182 | 1.65258 |
+| taper_a_pfet_vgd_v | 1.68215 | 1.68378 |
+| taper_a_nfet_vds_v | 1.71253 | 1.71389 |
+| taper_a_nfet_vgs_v | 1.68282 | 1.68423 |
+| taper_a_nfet_vgd_v | 1.68215 | 1.68378 |
+| taper_b_pfet_vds_v | 1.66504 | 1.66634 |
+| taper_b_pfet_vgs_v | 1.65191 | 1.65267 |
+| taper_b_pfet_vgd_v | 1.68097 | 1.68223 |
+| taper_b_nfet_vds_v | 1.70922 | 1.71074 |
+| taper_b_nfet_vgs_v | 1.68312 | 1.68435 |
+| taper_b_nfet_vgd_v | 1.68097 | 1.68223 |
+| cpu_s | 32.3314 | 56.8889 |
 
 30 mismatch samples at tt.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| err_db | 0.217516 | 0.406305 |
-| pm_deg | 1.30826 | 1.35703 |
-| gate_edge_ps | 61.7117 | 62.0555 |
-| am_35_db | -0.143903 | -0.0938001 |
-| pm_35_deg | -0.488607 | -0.446528 |
-| am_50_db | -0.244233 | -0.15983 |
-| pm_50_deg | -0.90652 | -0.868632 |
-| am_60_db | -0.329121 | -0.2117 |
-| pm_60_deg | -1.15885 | -1.1244 |
-| am_70_db | -0.406305 | -0.217516 |
-| pm_70_deg | -1.35703 | -1.30826 |
-| pa_0_mw | 9.23244 | 9.24172 |
-| de_0_pct | 48.8285 | 48.8695 |
-| h2_0_dbc | -36.3096 | -33.1242 |
-| h3_0_dbc | -20.2819 | -20.2565 |
-| pa_35_mw | 7.17174 | 7.21224 |
-| de_35_pct | 40.8485 | 41.0883 |
-| h2_35_dbc | -43.1794 | -39.5045 |
-| h3_35_dbc | -28.7809 | -28.1091 |
-| pa_50_mw | 5.69672 | 5.73785 |
-| de_50_pct | 30.9435 | 31.3217 |
-| h2_50_dbc | -45.6098 | -39.5167 |
-| h3_50_dbc | -17.264 | -17.0746 |
-| pa_60_mw | 4.77702 | 4.81338 |
-| de_60_pct | 21.8982 | 22.3303 |
-| h2_60_dbc | -35.0094 | -31.5881 |
-| h3_60_dbc | -13.9995 | -13.8894 |
-| pa_70_mw | 4.02677 | 4.0578 |
-| de_70_pct | 11.9413 | 12.3737 |
-| h2_70_dbc | -27.8594 | -24.958 |
-| h3_70_dbc | -12.0733 | -11.9956 |
-| edge_a_0_ps | -128.112 | -126.05 |
-| edge_a_35_ps | -129.283 | -127.294 |
-| edge_a_50_ps | -128.626 | -126.657 |
-| edge_a_60_ps | -128.074 | -126.079 |
-| edge_a_70_ps | -127.296 | -125.29 |
-| shift_a_ps | 0.689949 | 0.874336 |
-| gate_a_rise_0_ps | 60.3712 | 60.7317 |
-| gate_a_fall_0_ps | 55.7181 | 56.1498 |
-| gate_a_rise_35_ps | 59.7674 | 60.188 |
-| gate_a_fall_35_ps | 55.9858 | 56.4067 |
-| gate_a_rise_50_ps | 60.1616 | 60.6287 |
-| gate_a_fall_50_ps | 56.0736 | 56.5312 |
-| gate_a_rise_60_ps | 60.3348 | 60.7841 |
-| gate_a_fall_60_ps | 56.0417 | 56.4665 |
-| gate_a_rise_70_ps | 60.5248 | 60.8885 |
-| gate_a_fall_70_ps | 55.693 | 56.1128 |
-| edge_b_0_ps | -128.215 | -126.301 |
-| edge_b_35_ps | -125.512 | -123.63 |
-| edge_b_50_ps | -124.779 | -122.9 |
-| edge_b_60_ps | -124.515 | -122.635 |
-| edge_b_70_ps | -124.629 | -122.821 |
-| shift_b_ps | 3.42517 | 3.58598 |
-| gate_b_rise_0_ps | 60.3058 | 60.7739 |
-| gate_b_fall_0_ps | 55.6816 | 56.0742 |
-| gate_b_rise_35_ps | 61.3395 | 61.6788 |
-| gate_b_fall_35_ps | 55.0569 | 55.4595 |
-| gate_b_rise_50_ps | 61.5279 | 61.8939 |
-| gate_b_fall_50_ps | 54.8844 | 55.3627 |
-| gate_b_rise_60_ps | 61.62 | 62.0555 |
-| gate_b_fall_60_ps | 54.9159 | 55.3768 |
-| gate_b_rise_70_ps | 61.6481 | 61.9685 |
-| gate_b_fall_70_ps | 54.9244 | 55.3575 |
-| cpu_s | 18.6369 | 30.4485 |
+| err_db | 0.228147 | 0.431236 |
+| pm_deg | 1.76906 | 1.8481 |
+| gate_edge_ps | 61.7692 | 62.0135 |
+| am_35_db | -0.153834 | -0.0975674 |
+| pm_35_deg | -0.79968 | -0.758634 |
+| am_50_db | -0.260231 | -0.170128 |
+| pm_50_deg | -1.24639 | -1.19766 |
+| am_60_db | -0.336054 | -0.209943 |
+| pm_60_deg | -1.54392 | -1.47921 |
+| am_70_db | -0.431236 | -0.228147 |
+| pm_70_deg | -1.8481 | -1.76906 |
+| pa_0_mw | 9.56855 | 9.58253 |
+| de_0_pct | 47.6633 | 47.7253 |
+| h2_0_dbc | -29.8594 | -27.9169 |
+| h3_0_dbc | -21.4792 | -21.4245 |
+| pa_35_mw | 7.60284 | 7.64885 |
+| de_35_pct | 38.8841 | 39.1824 |
+| h2_35_dbc | -37.5129 | -35.4094 |
+| h3_35_dbc | -29.8605 | -29.1088 |
+| pa_50_mw | 6.19453 | 6.24093 |
+| de_50_pct | 28.6839 | 29.0795 |
+| h2_50_dbc | -39.0185 | -34.9458 |
+| h3_50_dbc | -18.3746 | -18.1726 |
+| pa_60_mw | 5.32474 | 5.36193 |
+| de_60_pct | 19.8399 | 20.2927 |
+| h2_60_dbc | -29.8319 | -27.8015 |
+| h3_60_dbc | -15.1343 | -15.0148 |
+| pa_70_mw | 4.61044 | 4.64188 |
+| de_70_pct | 10.4941 | 10.9222 |
+| h2_70_dbc | -23.7497 | -21.5016 |
+| h3_70_dbc | -13.1975 | -13.1182 |
+| edge_a_0_ps | -116.253 | -113.621 |
+| edge_a_35_ps | -115.676 | -112.98 |
+| edge_a_50_ps | -114.761 | -112.15 |
+| edge_a_60_ps | -113.856 | -111.209 |
+| edge_a_70_ps | -112.684 | -110.048 |
+| shift_a_ps | 3.48369 | 3.71183 |
+| gate_a_rise_0_ps | 60.49 | 60.8457 |
+| gate_a_fall_0_ps | 55.6696 | 56.1581 |
+| gate_a_rise_35_ps | 60.0214 | 60.4957 |
+| gate_a_fall_35_ps | 55.9179 | 56.4698 |
+| gate_a_rise_50_ps | 60.471 | 60.9496 |
+| gate_a_fall_50_ps | 55.801 | 56.244 |
+| gate_a_rise_60_ps | 60.73 | 61.1832 |
+| gate_a_fall_60_ps | 55.7645 | 56.2337 |
+| gate_a_rise_70_ps | 60.8968 | 61.3544 |
+| gate_a_fall_70_ps | 55.4485 | 55.9114 |
+| edge_b_0_ps | -115.89 | -113.932 |
+| edge_b_35_ps | -112.325 | -110.377 |
+| edge_b_50_ps | -111.223 | -109.247 |
+| edge_b_60_ps | -110.792 | -108.809 |
+| edge_b_70_ps | -110.41 | -108.383 |
+| shift_b_ps | 5.44509 | 5.58729 |
+| gate_b_rise_0_ps | 60.4354 | 60.7922 |
+| gate_b_fall_0_ps | 55.7127 | 56.1733 |
+| gate_b_rise_35_ps | 61.4075 | 61.7567 |
+| gate_b_fall_35_ps | 55.0447 | 55.5117 |
+| gate_b_rise_50_ps | 61.6598 | 61.9299 |
+| gate_b_fall_50_ps | 54.6358 | 55.0893 |
+| gate_b_rise_60_ps | 61.6995 | 61.9491 |
+| gate_b_fall_60_ps | 54.7175 | 55.1303 |
+| gate_b_rise_70_ps | 61.7692 | 62.0135 |
+| gate_b_fall_70_ps | 54.7903 | 55.2442 |
+| stage_vds_v | 1.94078 | 1.9431 |
+| stage_vgs_v | 1.87461 | 1.8755 |
+| stage_vgd_v | 1.88003 | 1.88193 |
+| taper_vds_v | 1.87461 | 1.8755 |
+| taper_vgs_v | 1.85948 | 1.86095 |
+| taper_vgd_v | 1.85862 | 1.86007 |
+| stress_v | 1.94078 | 1.9431 |
+| stage_a_pfet_vds_v | 1.86243 | 1.86511 |
+| stage_a_pfet_vgs_v | 1.83115 | 1.83159 |
+| stage_a_pfet_vgd_v | 1.87218 | 1.87306 |
+| stage_a_nfet_vds_v | 1.88015 | 1.88279 |
+| stage_a_nfet_vgs_v | 1.87461 | 1.8755 |
+| stage_a_nfet_vgd_v | 1.87218 | 1.87306 |
+| stage_b_pfet_vds_v | 1.87735 | 1.87848 |
+| stage_b_pfet_vgs_v | 1.82895 | 1.82958 |
+| stage_b_pfet_vgd_v | 1.88003 | 1.88193 |
+| stage_b_nfet_vds_v | 1.94078 | 1.9431 |
+| stage_b_nfet_vgs_v | 1.87278 | 1.87388 |
+| stage_b_nfet_vgd_v | 1.88003 | 1.88193 |
+| taper_a_pfet_vds_v | 1.83115 | 1.83159 |
+| taper_a_pfet_vgs_v | 1.82639 | 1.82684 |
+| taper_a_pfet_vgd_v | 1.85862 | 1.86007 |
+| taper_a_nfet_vds_v | 1.87461 | 1.8755 |
+| taper_a_nfet_vgs_v | 1.85948 | 1.86095 |
+| taper_a_nfet_vgd_v | 1.85862 | 1.86007 |
+| taper_b_pfet_vds_v | 1.82895 | 1.82958 |
+| taper_b_pfet_vgs_v | 1.82632 | 1.82683 |
+| taper_b_pfet_vgd_v | 1.85701 | 1.8579 |
+| taper_b_nfet_vds_v | 1.87278 | 1.87388 |
+| taper_b_nfet_vgs_v | 1.85922 | 1.8602 |
+| taper_b_nfet_vgd_v | 1.85701 | 1.8579 |
+| cpu_s | 33.7418 | 54.7363 |
 
 ### det
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| err_db | 0.285208 | 0.0928013 | 0.262304 | 0.626847 | 0.164171 |
-| err_total_db | 0.329035 | 0.127368 | 0.254507 | 0.681678 | 0.150849 |
-| tau_ns | 12.799 | 18.234 | 14.5969 | 9.82273 | 13.408 |
-| zero_v | 0.926211 | 0.877542 | 0.908745 | 0.967213 | 0.92668 |
-| dv_normal_0_mv | 49.7408 | 39.7368 | 42.3593 | 58.2429 | 43.0488 |
-| err_normal_0_db | -0.285208 | -0.0928013 | 0.117776 | -0.626847 | 0.0456637 |
-| dv_normal_35_mv | 33.2748 | 26.1368 | 28.0419 | 39.3255 | 28.0023 |
-| err_normal_35_db | -0.1852 | 0.0165162 | 0.262304 | -0.532775 | 0.164171 |
-| cpu_s | 313.161 | 268.446 | 274.509 | 351.717 | 251.394 |
+| err_db | 0.25622 | 0.0541137 | 0.289993 | 0.59558 | 0.21508 |
+| err_total_db | 0.294204 | 0.0872479 | 0.283073 | 0.643895 | 0.20277 |
+| tau_ns | 13.2158 | 18.266 | 14.6228 | 9.95143 | 13.4473 |
+| zero_v | 0.924116 | 0.875388 | 0.906677 | 0.964997 | 0.923798 |
+| dv_normal_0_mv | 50.6566 | 40.4831 | 43.3761 | 59.1284 | 43.8887 |
+| err_normal_0_db | -0.25622 | -0.0541137 | 0.153657 | -0.59558 | 0.0989433 |
+| dv_normal_35_mv | 33.8773 | 26.6316 | 28.6737 | 39.9961 | 28.4773 |
+| err_normal_35_db | -0.147508 | 0.0489037 | 0.289993 | -0.492289 | 0.21508 |
+| cpu_s | 94.3581 | 85.0533 | 90.7706 | 104.825 | 86.4357 |
 
 ### det_backoff
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| err_db | 0.0584982 | 0.197146 | 0.481592 | 0.389444 | 0.461769 |
-| err_total_db | 0.141556 | 0.0425073 | 0.326793 | 0.486874 | 0.225639 |
-| tau_ns | 13.673 | 18.6648 | 15.0105 | 10.4841 | 13.7869 |
-| zero_v | 0.926212 | 0.877537 | 0.908746 | 0.967213 | 0.926677 |
-| dv_normal_50_mv | 20.7096 | 15.9662 | 17.2173 | 24.7353 | 17.2083 |
-| err_normal_50_db | -0.0584982 | 0.116077 | 0.384357 | -0.389444 | 0.323226 |
-| dv_normal_60_mv | 12.6429 | 9.66884 | 10.4758 | 15.2574 | 10.499 |
-| err_normal_60_db | 0.0403127 | 0.197146 | 0.481592 | -0.269676 | 0.461769 |
-| cpu_s | 64.4621 | 58.201 | 54.8672 | 70.0742 | 56.5761 |
+| err_db | 0.0576981 | 0.22692 | 0.506923 | 0.365941 | 0.484052 |
+| err_total_db | 0.096298 | 0.103342 | 0.385335 | 0.443466 | 0.291592 |
+| tau_ns | 13.7853 | 18.798 | 15.1214 | 10.5377 | 13.9003 |
+| zero_v | 0.924116 | 0.875388 | 0.906677 | 0.964997 | 0.923798 |
+| dv_normal_50_mv | 21.0061 | 16.3003 | 17.6179 | 25.0008 | 17.4291 |
+| err_normal_50_db | -0.0312163 | 0.150214 | 0.41696 | -0.365941 | 0.363849 |
+| dv_normal_60_mv | 12.8097 | 9.87216 | 10.6644 | 15.3548 | 10.5591 |
+| err_normal_60_db | 0.0576981 | 0.22692 | 0.506923 | -0.260076 | 0.484052 |
+| cpu_s | 130.284 | 116.436 | 81.577 | 109.798 | 101.403 |
 
 ### det_mode
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| err_db | 0.285208 | 0.157564 | 0.422283 | 0.627434 | 0.326201 |
-| err_total_db | 0.329034 | 0.127359 | 0.387377 | 0.682285 | 0.273306 |
-| tau_ns | 12.799 | 18.2341 | 14.5969 | 9.82072 | 13.4094 |
-| zero_v | 0.926211 | 0.877542 | 0.908745 | 0.967213 | 0.92668 |
-| dv_normal_0_mv | 49.7408 | 39.7369 | 42.3593 | 58.2339 | 43.0522 |
-| err_normal_0_db | -0.285208 | -0.0927927 | 0.117799 | -0.627434 | 0.0460185 |
-| dv_a_only_mv | 13.3109 | 10.6106 | 11.5369 | 15.5469 | 11.6522 |
-| err_a_only_db | -0.014974 | 0.157564 | 0.422283 | -0.365097 | 0.326201 |
-| dv_b_only_mv | 13.2765 | 10.6001 | 11.53 | 15.5556 | 11.6466 |
-| err_b_only_db | -0.0264984 | 0.152524 | 0.418126 | -0.36018 | 0.32301 |
-| a_only_level_db | -5.9953 | -5.98489 | -5.95306 | -5.99765 | -5.95606 |
-| a_only_phase_deg | 34.2428 | 33.1295 | 32.7497 | 34.6785 | 33.5271 |
-| a_only_gate_db | -68.0733 | -63.3769 | -64.9068 | -71.8884 | -65.1808 |
-| b_only_level_db | -5.99502 | -5.98415 | -5.95152 | -6.00013 | -5.95495 |
-| b_only_phase_deg | -35.7337 | -36.8491 | -37.1518 | -35.1832 | -36.3814 |
-| b_only_gate_db | -68.1777 | -63.4515 | -64.9561 | -71.9741 | -65.2615 |
-| cpu_s | 403.652 | 358.476 | 345.861 | 402.941 | 344.307 |
+| err_db | 0.25622 | 0.202909 | 0.464713 | 0.59558 | 0.383546 |
+| err_total_db | 0.294204 | 0.167689 | 0.435482 | 0.643895 | 0.336225 |
+| tau_ns | 13.2158 | 18.266 | 14.6228 | 9.95143 | 13.4473 |
+| zero_v | 0.924116 | 0.875388 | 0.906677 | 0.964997 | 0.923798 |
+| dv_normal_0_mv | 50.6566 | 40.4831 | 43.3761 | 59.1284 | 43.8887 |
+| err_normal_0_db | -0.25622 | -0.0541137 | 0.153657 | -0.59558 | 0.0989433 |
+| dv_a_only_mv | 13.5594 | 10.8533 | 11.8327 | 15.7988 | 11.9067 |
+| err_a_only_db | 0.010517 | 0.198304 | 0.460891 | -0.332208 | 0.378996 |
+| dv_b_only_mv | 13.5535 | 10.8316 | 11.8336 | 15.7952 | 11.8997 |
+| err_b_only_db | 0.0114739 | 0.202909 | 0.464713 | -0.331679 | 0.383546 |
+| a_only_level_db | -5.9907 | -5.96952 | -5.94889 | -5.9951 | -5.94565 |
+| a_only_phase_deg | 33.9633 | 32.6246 | 32.3217 | 34.5219 | 33.2212 |
+| a_only_gate_db | -67.842 | -63.1266 | -64.6335 | -71.7289 | -65.0512 |
+| b_only_level_db | -5.99353 | -5.98282 | -5.95239 | -5.99662 | -5.95276 |
+| b_only_phase_deg | -36.2652 | -37.6613 | -37.9642 | -35.5457 | -37.0773 |
+| b_only_gate_db | -67.945 | -63.1902 | -64.6686 | -71.8233 | -65.121 |
+| cpu_s | 104.708 | 83.483 | 103.95 | 92.387 | 85.2875 |
 
 ### dr
 
@@ -296,13 +392,13 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 
 | Figure | Least | Greatest |
 |---|---|---|
-| range_db | 47.7805 | 85.583 |
-| pa_0_mw | 9.22638 | 9.23368 |
-| pa_90_mw | 3.34624 | 3.34963 |
-| pa_ratio_pct | 36.2661 | 36.2908 |
-| current_a_pct | 12.1312 | 12.61 |
-| current_b_pct | 12.0965 | 12.5652 |
-| cpu_s | 16.5144 | 22.4819 |
+| range_db | 47.0312 | 70.1356 |
+| pa_0_mw | 9.55695 | 9.56952 |
+| pa_90_mw | 3.96758 | 3.97066 |
+| pa_ratio_pct | 41.4699 | 41.5193 |
+| current_a_pct | 23.932 | 24.7056 |
+| current_b_pct | 23.8576 | 24.6245 |
+| cpu_s | 53.4603 | 87.4346 |
 
 ### flow
 
@@ -313,14 +409,14 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | antenna_nets | 0 |
 | klayout_drc | 0 |
 | electrical | 0 |
-| slack_slow_ns | 0.1452 |
-| setup_slow_ns | 13.4173 |
-| hold_slow_ns | 0.1452 |
-| slack_fast_ns | 0.2512 |
-| setup_fast_ns | 14.9492 |
-| hold_fast_ns | 0.2512 |
-| cells | 31 |
-| area_um2 | 245.235 |
+| slack_slow_ns | 0.148 |
+| setup_slow_ns | 12.9942 |
+| hold_slow_ns | 0.148 |
+| slack_fast_ns | 0.2563 |
+| setup_fast_ns | 14.8295 |
+| hold_fast_ns | 0.2563 |
+| cells | 37 |
+| area_um2 | 356.592 |
 
 ### logic
 
@@ -330,186 +426,204 @@ Written by `python3 -m meas.table` from `build/signoff/outphase`, the output of 
 | unknown_outputs | 0 |
 | failures_rtl | 0 |
 | unknown_outputs_rtl | 0 |
-| checks_rtl | 62157 |
+| checks_rtl | 91832 |
 | failures_gates | 0 |
 | unknown_outputs_gates | 0 |
-| checks_gates | 62157 |
+| checks_gates | 91832 |
 
 ### model
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| peak_err_db | 0.00248211 | 0.00242974 | 0.00588434 | 0.00252108 | 0.00607004 |
-| peak_diff_db | -0.00248211 | -0.00242974 | -0.00588434 | -0.00252108 | -0.00607004 |
-| peak_dbm | 6.54163 | 5.37204 | 5.43478 | 7.56704 | 5.57763 |
-| transistor_peak_dbm | 6.54412 | 5.37447 | 5.44067 | 7.56956 | 5.5837 |
-| amam_err_db | 0.0175595 | 0.0142642 | 0.0214392 | 0.00249529 | 0.0199419 |
-| pm_err_deg | 0.30029 | 0.770925 | 0.841583 | 0.163949 | 0.665429 |
-| amam_db | 0.303349 | 0.477317 | 0.495297 | 0.184169 | 0.627098 |
-| pm_deg | 1.50571 | 3.95343 | 4.50541 | 0.569678 | 3.26074 |
-| am_35_db | -0.109839 | -0.184597 | -0.189695 | -0.0626809 | -0.240203 |
-| transistor_am_35_db | -0.111367 | -0.192815 | -0.199402 | -0.0614293 | -0.248375 |
-| pm_35_deg | -0.762801 | -2.07788 | -2.3481 | -0.285515 | -1.65638 |
-| transistor_pm_35_deg | -0.462511 | -1.30696 | -1.50652 | -0.121566 | -0.990956 |
-| am_50_db | -0.194938 | -0.319236 | -0.333757 | -0.114141 | -0.421773 |
-| transistor_am_50_db | -0.190994 | -0.325828 | -0.332382 | -0.114167 | -0.416641 |
-| pm_50_deg | -1.07838 | -2.89773 | -3.29139 | -0.40354 | -2.34815 |
-| transistor_pm_50_deg | -0.886142 | -2.40313 | -2.70769 | -0.307909 | -1.90538 |
-| am_60_db | -0.252721 | -0.407223 | -0.426439 | -0.150231 | -0.539075 |
-| transistor_am_60_db | -0.25119 | -0.400869 | -0.405 | -0.150293 | -0.519133 |
-| pm_60_deg | -1.28893 | -3.42673 | -3.90146 | -0.48398 | -2.80344 |
-| transistor_pm_60_deg | -1.1435 | -3.02797 | -3.41601 | -0.388587 | -2.44798 |
-| am_70_db | -0.303349 | -0.477317 | -0.495297 | -0.184169 | -0.627098 |
-| transistor_am_70_db | -0.285789 | -0.463053 | -0.480639 | -0.181673 | -0.628494 |
-| pm_70_deg | -1.50571 | -3.95343 | -4.50541 | -0.569678 | -3.26074 |
-| transistor_pm_70_deg | -1.33261 | -3.50415 | -3.96912 | -0.44911 | -2.8557 |
-| de_pct | 47.0558 | 44.822 | 45.7352 | 47.8768 | 49.3579 |
-| transistor_de_pct | 48.853 | 48.1722 | 49.4589 | 48.7209 | 51.8379 |
-| avg_eff_pct | 16.7751 | 14.531 | 15.0043 | 17.7154 | 18.793 |
+| peak_err_db | 0.00209369 | 0.00153507 | 0.00392493 | 0.00225402 | 0.00572538 |
+| peak_diff_db | -0.00209369 | -0.00153507 | -0.00392493 | -0.00225402 | -0.00572538 |
+| peak_dbm | 6.59459 | 5.41955 | 5.50913 | 7.60551 | 5.61305 |
+| transistor_peak_dbm | 6.59668 | 5.42108 | 5.51305 | 7.60776 | 5.61877 |
+| amam_err_db | 0.010038 | 0.0219144 | 0.0200281 | 0.00533067 | 0.02187 |
+| pm_err_deg | 0.220175 | 0.790349 | 0.925368 | 0.054506 | 0.6744 |
+| amam_db | 0.326208 | 0.480068 | 0.543044 | 0.201882 | 0.694302 |
+| pm_deg | 1.98302 | 4.92645 | 5.65137 | 0.723409 | 4.12217 |
+| am_35_db | -0.119457 | -0.180326 | -0.194566 | -0.0708038 | -0.250779 |
+| transistor_am_35_db | -0.123392 | -0.18912 | -0.201273 | -0.0685656 | -0.261756 |
+| pm_35_deg | -0.996697 | -2.54166 | -2.88223 | -0.343588 | -2.00893 |
+| transistor_pm_35_deg | -0.776522 | -1.75131 | -1.95686 | -0.300404 | -1.33453 |
+| am_50_db | -0.211436 | -0.314347 | -0.342964 | -0.127817 | -0.441929 |
+| transistor_am_50_db | -0.209868 | -0.31689 | -0.337686 | -0.129428 | -0.437794 |
+| pm_50_deg | -1.41489 | -3.56952 | -4.07672 | -0.498344 | -2.89486 |
+| transistor_pm_50_deg | -1.22671 | -2.9631 | -3.37518 | -0.475097 | -2.43391 |
+| am_60_db | -0.273305 | -0.403843 | -0.445993 | -0.166954 | -0.573629 |
+| transistor_am_60_db | -0.264214 | -0.388471 | -0.425965 | -0.170311 | -0.551759 |
+| pm_60_deg | -1.69518 | -4.24439 | -4.86277 | -0.606966 | -3.49753 |
+| transistor_pm_60_deg | -1.51628 | -3.7083 | -4.27004 | -0.573745 | -3.12227 |
+| am_70_db | -0.326208 | -0.480068 | -0.543044 | -0.201882 | -0.694302 |
+| transistor_am_70_db | -0.31617 | -0.458154 | -0.542195 | -0.207213 | -0.686942 |
+| pm_70_deg | -1.98302 | -4.92645 | -5.65137 | -0.723409 | -4.12217 |
+| transistor_pm_70_deg | -1.81608 | -4.38485 | -5.03207 | -0.668903 | -3.70363 |
+| de_pct | 45.6169 | 42.7887 | 43.6473 | 46.9275 | 47.7615 |
+| transistor_de_pct | 47.6729 | 46.4689 | 47.7699 | 47.959 | 50.6467 |
+| avg_eff_pct | 14.9898 | 12.3405 | 12.6675 | 16.5346 | 16.7201 |
 | papr_db | 8 | 8 | 8 | 8 | 8 |
-| acp_dbc | -47.0601 | -44.667 | -44.083 | -47.9192 | -44.1297 |
-| null_db | -55.5323 | -48.1077 | -45.5546 | -64.771 | -43.7829 |
-| acp_median_dbc | -47.0379 | -43.2423 | -42.296 | -47.6261 | -43.8137 |
-| null_median_db | -56.0673 | -50.7776 | -48.1638 | -60.9621 | -48.3623 |
-| imbalance_median_pct | -0.00644231 | -0.0107001 | -0.0114645 | -0.00577466 | 0.00746861 |
-| skew_median_ps | -0.0246911 | -1.52059 | -2.06215 | -0.322772 | -0.602111 |
-| seed_median | 1 | 3 | 3 | 3 | 5 |
-| acp_worst_dbc | -47.2353 | -44.5902 | -43.2613 | -47.4213 | -43.4593 |
-| null_worst_db | -48.2162 | -40.8212 | -37.4429 | -55.8736 | -36.8401 |
-| imbalance_worst_pct | 0.0329748 | 0.0604744 | -0.0128233 | 0.00480495 | -0.00438673 |
-| skew_worst_ps | 0.508827 | 1.18327 | 1.84728 | -0.488861 | 1.79604 |
-| seed_worst | 8 | 8 | 8 | 7 | 8 |
+| acp_dbc | -46.683 | -43.8696 | -42.9823 | -47.824 | -43.2074 |
+| null_db | -53.749 | -50.7253 | -57.2841 | -59.7954 | -51.9033 |
+| acp_median_dbc | -46.7841 | -43.9794 | -42.0036 | -47.2788 | -43.4045 |
+| null_median_db | -50.858 | -48.4376 | -48.6856 | -56.9399 | -49.1033 |
+| imbalance_median_pct | 0.0134089 | 0.0205794 | 0.0244312 | -0.0074395 | 0.0251642 |
+| skew_median_ps | 0.18744 | 0.208569 | -1.1035 | -0.550633 | 0.230036 |
+| seed_median | 6 | 6 | 4 | 9 | 6 |
+| acp_worst_dbc | -46.6499 | -43.5282 | -42.5469 | -47.9066 | -42.8083 |
+| null_worst_db | -44.516 | -39.4993 | -37.503 | -52.1111 | -36.338 |
+| imbalance_worst_pct | -0.0220707 | -0.0545046 | -0.0163903 | -0.0127065 | -0.0322457 |
+| skew_worst_ps | 0.887081 | 1.7538 | 2.73878 | 0.331802 | 2.89321 |
+| seed_worst | 2 | 2 | 2 | 2 | 2 |
 | mismatch_samples | 9 | 9 | 9 | 9 | 9 |
-| imbalance_sigma_pct | 0.0173643 | 0.0353082 | 0.023845 | 0.012928 | 0.0210824 |
-| skew_sigma_ps | 0.495371 | 0.982814 | 1.44304 | 0.229442 | 1.45483 |
-| mismatch_cpu_s | 44.7998 | 39.4178 | 42.4578 | 45.7015 | 33.8692 |
-| pa_err_pct | 6.67834 | 10.9819 | 11.9735 | 3.40914 | 9.15842 |
-| pa_err_signed_pct | -6.67834 | -10.9819 | -11.9735 | -3.40914 | -9.15842 |
-| avg_eff_low_pct | 15.6548 | 12.9353 | 13.2078 | 17.1114 | 17.0719 |
-| avg_eff_high_pct | 17.4058 | 15.6084 | 16.204 | 18.0173 | 19.7097 |
-| pa_0_mw | 9.58408 | 7.68621 | 7.64238 | 11.9283 | 7.31823 |
-| transistor_pa_0_mw | 9.23678 | 7.15568 | 7.07657 | 11.7284 | 6.97786 |
-| pa_err_0_pct | 3.7599 | 7.41421 | 7.99554 | 1.70405 | 4.87787 |
-| pa_35_mw | 7.31258 | 5.90698 | 5.84955 | 9.11581 | 5.35429 |
-| transistor_pa_35_mw | 7.19797 | 5.73314 | 5.66275 | 9.05544 | 5.25621 |
-| pa_err_35_pct | 1.59234 | 3.03232 | 3.29875 | 0.666756 | 1.86585 |
-| pa_50_mw | 5.63863 | 4.6347 | 4.56696 | 7.00239 | 3.97573 |
-| transistor_pa_50_mw | 5.72499 | 4.7461 | 4.68678 | 7.06582 | 4.07881 |
-| pa_err_50_pct | -1.50847 | -2.34715 | -2.55651 | -0.897675 | -2.52726 |
-| pa_60_mw | 4.60667 | 3.8644 | 3.79323 | 5.68411 | 3.15493 |
-| transistor_pa_60_mw | 4.80245 | 4.14641 | 4.09706 | 5.81272 | 3.3606 |
-| pa_err_60_pct | -4.07678 | -6.80141 | -7.41565 | -2.21251 | -6.11997 |
-| pa_70_mw | 3.77574 | 3.25277 | 3.18066 | 4.61316 | 2.51169 |
-| transistor_pa_70_mw | 4.04594 | 3.65406 | 3.61329 | 4.77598 | 2.76491 |
-| pa_err_70_pct | -6.67834 | -10.9819 | -11.9735 | -3.40914 | -9.15842 |
+| imbalance_sigma_pct | 0.0266637 | 0.0668494 | 0.0262645 | 0.0150724 | 0.0516119 |
+| skew_sigma_ps | 0.451422 | 0.850967 | 1.34499 | 0.274743 | 1.39462 |
+| mismatch_cpu_s | 68.3582 | 61.114 | 59.8966 | 75.7257 | 60.5502 |
+| pa_err_pct | 7.11758 | 11.1157 | 12.1704 | 3.81101 | 9.9844 |
+| pa_err_signed_pct | -7.11758 | -11.1157 | -12.1704 | -3.81101 | -9.9844 |
+| avg_eff_low_pct | 13.9229 | 10.9688 | 11.1258 | 15.9045 | 15.0507 |
+| avg_eff_high_pct | 15.6578 | 13.3972 | 13.8514 | 16.8893 | 17.7068 |
+| pa_0_mw | 10.0077 | 8.14003 | 8.1462 | 12.2779 | 7.62477 |
+| transistor_pa_0_mw | 9.58068 | 7.498 | 7.44991 | 12.02 | 7.19989 |
+| pa_err_0_pct | 4.45683 | 8.56267 | 9.34632 | 2.14507 | 5.90112 |
+| pa_35_mw | 7.7687 | 6.45025 | 6.42055 | 9.47131 | 5.66732 |
+| transistor_pa_35_mw | 7.63156 | 6.23499 | 6.18779 | 9.39377 | 5.5413 |
+| pa_err_35_pct | 1.79706 | 3.45237 | 3.76168 | 0.825482 | 2.27407 |
+| pa_50_mw | 6.12258 | 5.23694 | 5.1866 | 7.36847 | 4.29802 |
+| transistor_pa_50_mw | 6.22162 | 5.3618 | 5.32448 | 7.44448 | 4.40926 |
+| pa_err_50_pct | -1.5919 | -2.32873 | -2.58954 | -1.02108 | -2.52291 |
+| pa_60_mw | 5.11059 | 4.50221 | 4.44192 | 6.05952 | 3.48292 |
+| transistor_pa_60_mw | 5.34616 | 4.83738 | 4.80678 | 6.20886 | 3.72305 |
+| pa_err_60_pct | -4.40649 | -6.92871 | -7.59054 | -2.40533 | -6.44994 |
+| pa_70_mw | 4.29801 | 3.91955 | 3.85328 | 4.99796 | 2.84504 |
+| transistor_pa_70_mw | 4.62736 | 4.40972 | 4.38722 | 5.19598 | 3.16061 |
+| pa_err_70_pct | -7.11758 | -11.1157 | -12.1704 | -3.81101 | -9.9844 |
 | acp_clip_dbc | -48.366 | -48.366 | -48.366 | -48.366 | -48.366 |
 | channel_spacing_mhz | 1 | 1 | 1 | 1 | 1 |
 | channel_bandwidth_mhz | 1 | 1 | 1 | 1 | 1 |
 | signal_bandwidth_mhz | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| jitter_a_fs | 32.4536 | 52.7832 | 47.0387 | 23.4978 | 42.9323 |
-| noise_a_uv | 885.445 | 958.735 | 673.469 | 735.967 | 624.566 |
-| slope_a_v_per_ns | 27.2834 | 18.1637 | 14.3173 | 31.3207 | 14.5477 |
-| jitter_b_fs | 32.6847 | 52.4068 | 46.741 | 23.5146 | 43.4091 |
-| noise_b_uv | 885.627 | 958.764 | 673.472 | 736.359 | 624.566 |
-| slope_b_v_per_ns | 27.096 | 18.2946 | 14.4086 | 31.315 | 14.3879 |
-| jitter_fs | 32.6847 | 52.7832 | 47.0387 | 23.5146 | 43.4091 |
-| on_resistance_ohm | 11.6909 | 15.6897 | 14.2186 | 9.27681 | 14.1421 |
-| edge_ps | 13.5778 | 15.0261 | 0 | 18.4253 | 10.3465 |
-| third_over_first | 0.33175 | 0.331395 | 0.334129 | 0.330421 | 0.332414 |
-| loss_mw | 2.0045 | 1.59427 | 1.51738 | 2.654 | 1.26805 |
-| loss_spread_mw | 0.628434 | 0.969893 | 1.04351 | 0.363373 | 0.592926 |
-| gain_a_10 | 1.00049 | 1.00038 | 0.999431 | 0.999705 | 0.998813 |
-| phase_a_10_deg | 62.2824 | 15.8188 | 3.49728 | 96.1188 | 4.99228 |
-| gain_a_25 | 1.00074 | 1.00083 | 0.999908 | 1.00001 | 0.999125 |
-| phase_a_25_deg | 62.556 | 15.988 | 3.69691 | 96.3308 | 5.64559 |
-| gain_a_45 | 1.00059 | 1.00073 | 1.00059 | 0.999997 | 0.999752 |
-| phase_a_45_deg | 62.2466 | 14.9164 | 2.53795 | 96.2475 | 4.95525 |
-| gain_a_65 | 1.00002 | 1.00041 | 1.00132 | 0.999535 | 1.00024 |
-| phase_a_65_deg | 61.51 | 13.2862 | 0.68817 | 95.9602 | 3.3201 |
-| gain_a_80 | 0.99975 | 1.00061 | 1.00221 | 0.999198 | 1.00097 |
-| phase_a_80_deg | 60.8599 | 12.0636 | -0.677475 | 95.5728 | 1.94002 |
-| gain_b_10 | 1.00002 | 0.999867 | 0.999487 | 0.999238 | 0.999526 |
-| phase_b_10_deg | 61.5168 | 14.3285 | 1.98281 | 95.718 | 3.05672 |
-| gain_b_25 | 0.999769 | 0.999759 | 1.00023 | 0.999007 | 1.00055 |
-| phase_b_25_deg | 60.8556 | 12.9245 | 0.377757 | 95.3799 | 1.54374 |
-| gain_b_45 | 0.999794 | 1.0004 | 1.00195 | 0.998972 | 1.00212 |
-| phase_b_45_deg | 60.1043 | 11.3889 | -1.36557 | 94.9945 | 0.145474 |
-| gain_b_65 | 0.999883 | 1.00118 | 1.00338 | 0.998987 | 1.00292 |
-| phase_b_65_deg | 59.8392 | 10.631 | -2.14926 | 94.9145 | -0.220667 |
-| gain_b_80 | 0.999777 | 1.00115 | 1.00333 | 0.998993 | 1.00239 |
-| phase_b_80_deg | 60.1303 | 10.9407 | -1.87278 | 95.1193 | 0.489008 |
-| cpu_s | 108.136 | 90.4436 | 100.114 | 106.99 | 84.7106 |
+| jitter_a_fs | 35.6925 | 63.2174 | 55.7757 | 23.7405 | 52.4057 |
+| noise_a_uv | 758.743 | 847.873 | 611.879 | 633.461 | 577.508 |
+| slope_a_v_per_ns | 21.2578 | 13.412 | 10.9704 | 26.6827 | 11.0199 |
+| jitter_b_fs | 35.9842 | 64.0038 | 56.9645 | 23.9847 | 53.1061 |
+| noise_b_uv | 758.741 | 847.872 | 611.879 | 633.458 | 577.507 |
+| slope_b_v_per_ns | 21.0854 | 13.2472 | 10.7414 | 26.411 | 10.8746 |
+| jitter_fs | 35.9842 | 64.0038 | 56.9645 | 23.9847 | 53.1061 |
+| on_resistance_ohm | 11.7696 | 15.7787 | 14.5364 | 9.36124 | 14.2701 |
+| edge_ps | 20.2432 | 23.7068 | 0 | 23.9906 | 9.5853 |
+| third_over_first | 0.329819 | 0.328519 | 0.335762 | 0.328403 | 0.332544 |
+| loss_mw | 2.17204 | 1.78991 | 1.71115 | 2.79512 | 1.43929 |
+| loss_spread_mw | 0.783635 | 1.18721 | 1.29352 | 0.464398 | 0.755194 |
+| gain_a_10 | 1 | 0.999411 | 1.00162 | 0.99933 | 0.999523 |
+| phase_a_10_deg | 54.409 | 3.97921 | -11.0166 | 91.2507 | -9.3728 |
+| gain_a_25 | 1.00041 | 1.00041 | 1.0019 | 0.999631 | 1.00022 |
+| phase_a_25_deg | 54.5205 | 3.88803 | -11.08 | 91.4258 | -8.87878 |
+| gain_a_45 | 1.00018 | 1.00043 | 1.0021 | 0.9995 | 1.00064 |
+| phase_a_45_deg | 54.1557 | 2.57688 | -12.587 | 91.3276 | -9.85806 |
+| gain_a_65 | 0.999583 | 1.00026 | 1.00257 | 0.998959 | 1.0009 |
+| phase_a_65_deg | 53.2842 | 0.626876 | -14.6929 | 91.0077 | -11.7508 |
+| gain_a_80 | 0.999326 | 1.00042 | 1.00345 | 0.99863 | 1.00159 |
+| phase_a_80_deg | 52.3931 | -0.841989 | -16.2737 | 90.4682 | -13.3412 |
+| gain_b_10 | 0.998839 | 0.997126 | 1.00108 | 0.998462 | 0.998977 |
+| phase_b_10_deg | 53.587 | 2.56751 | -12.5898 | 90.8085 | -11.5364 |
+| gain_b_25 | 0.998535 | 0.996691 | 1.00143 | 0.99824 | 0.999888 |
+| phase_b_25_deg | 52.6642 | 0.912063 | -14.3582 | 90.3465 | -13.2451 |
+| gain_b_45 | 0.998718 | 0.997699 | 1.00301 | 0.998246 | 1.00172 |
+| phase_b_45_deg | 51.805 | -0.981863 | -16.4566 | 89.9455 | -14.8633 |
+| gain_b_65 | 0.998918 | 0.999304 | 1.00436 | 0.998232 | 1.00303 |
+| phase_b_65_deg | 51.5132 | -2.01068 | -17.6987 | 89.8531 | -15.5505 |
+| gain_b_80 | 0.999108 | 1.00021 | 1.00449 | 0.99833 | 1.0028 |
+| phase_b_80_deg | 51.6004 | -2.07034 | -17.7467 | 89.9948 | -15.1843 |
+| cpu_s | 176.844 | 153.212 | 173.582 | 184.004 | 156.959 |
 
 ### pout
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| peak_dbm | 6.54398 | 5.37453 | 5.44069 | 7.56956 | 5.5838 |
-| de_pct | 48.8534 | 48.173 | 49.4609 | 48.7209 | 51.8417 |
-| pdc_mw | 21.5611 | 16.6875 | 16.3154 | 29.1126 | 16.2949 |
-| pa_mw | 9.23642 | 7.15564 | 7.07631 | 11.7284 | 6.97751 |
-| drv_mw | 11.8616 | 9.25723 | 8.92143 | 16.6478 | 8.95644 |
-| analog_mw | 0.463108 | 0.274619 | 0.317687 | 0.736373 | 0.360942 |
-| ivdd_pa_avg_ma | 5.13134 | 4.41706 | 4.36809 | 5.92346 | 4.3071 |
-| ivdd_pa_rms_ma | 8.93248 | 7.12672 | 7.18371 | 10.9535 | 7.07355 |
-| ivdd_pa_peak_ma | 27.8876 | 17.3225 | 17.3457 | 40.508 | 17.1402 |
-| ivdd_drv_avg_ma | 6.58976 | 5.71434 | 5.50706 | 8.40797 | 5.52867 |
-| ivdd_drv_rms_ma | 10.8257 | 8.31283 | 8.07098 | 14.2945 | 8.08127 |
-| ivdd_drv_peak_ma | 38.2284 | 25.3352 | 24.2253 | 55.6466 | 24.3116 |
-| ivss_avg_ma | 11.7214 | 10.1313 | 9.8752 | 14.3314 | 9.83576 |
-| ivss_rms_ma | 15.3912 | 12.3406 | 12.1169 | 19.7258 | 12.0759 |
-| ivss_peak_ma | 39.7817 | 26.8349 | 27.9616 | 57.4239 | 27.9076 |
-| za_re_ohm | 151.54 | 149.959 | 149.992 | 151.361 | 151.451 |
-| za_im_ohm | 47.7269 | 45.5066 | 45.3933 | 48.4517 | 48.2598 |
-| zb_re_ohm | 151.495 | 149.946 | 149.972 | 151.303 | 151.272 |
-| zb_im_ohm | 47.9458 | 45.8318 | 45.862 | 48.6149 | 48.7756 |
-| comb_eff_pct | 65.5611 | 63.7907 | 63.801 | 66.9658 | 66.9589 |
-| cpu_s | 6.66199 | 7.65557 | 6.92014 | 4.92408 | 6.24241 |
+| peak_dbm | 6.59674 | 5.42106 | 5.51302 | 7.60781 | 5.61876 |
+| de_pct | 47.6793 | 46.4683 | 47.7694 | 47.9614 | 50.6476 |
+| pdc_mw | 22.1678 | 17.2178 | 16.8539 | 29.6477 | 16.6643 |
+| pa_mw | 9.57954 | 7.49806 | 7.44993 | 12.0196 | 7.19975 |
+| drv_mw | 12.128 | 9.44732 | 9.08837 | 16.8965 | 9.10779 |
+| analog_mw | 0.460243 | 0.272463 | 0.315589 | 0.731657 | 0.356734 |
+| ivdd_pa_avg_ma | 5.32197 | 4.62843 | 4.59872 | 6.07049 | 4.44429 |
+| ivdd_pa_rms_ma | 9.19375 | 7.41294 | 7.46562 | 11.1638 | 7.21774 |
+| ivdd_pa_peak_ma | 28.8284 | 17.5479 | 17.5791 | 40.9691 | 17.2048 |
+| ivdd_drv_avg_ma | 6.73778 | 5.83168 | 5.6101 | 8.53356 | 5.62209 |
+| ivdd_drv_rms_ma | 10.8722 | 8.43591 | 8.2245 | 14.3758 | 8.23752 |
+| ivdd_drv_peak_ma | 38.4545 | 25.8082 | 24.8657 | 55.8055 | 24.8769 |
+| ivss_avg_ma | 12.0598 | 10.4602 | 10.2088 | 14.6037 | 10.0664 |
+| ivss_rms_ma | 15.6711 | 12.6973 | 12.5638 | 19.9273 | 12.4364 |
+| ivss_peak_ma | 40.4003 | 27.5002 | 28.1996 | 58.0921 | 28.1193 |
+| za_re_ohm | 150.343 | 146.682 | 146.688 | 151.994 | 152.013 |
+| za_im_ohm | 37.3636 | 34.818 | 34.7986 | 39.015 | 39.0104 |
+| zb_re_ohm | 150.342 | 146.681 | 146.687 | 151.995 | 152.014 |
+| zb_im_ohm | 37.3612 | 34.8146 | 34.7938 | 39.0133 | 39.0046 |
+| comb_eff_pct | 64.1058 | 61.8778 | 61.8917 | 65.9253 | 65.9214 |
+| cpu_s | 13.9719 | 12.4804 | 9.50558 | 11.521 | 10.3738 |
+
+### sleep
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| power_uw | 0.174389 | 0.144312 | 0.0330076 | 1.13522 | 0.00137186 |
+| pa_uw | 0.114522 | 0.0602786 | 0.000349785 | 0.828581 | 0.000407541 |
+| drv_uw | 0.0518984 | 0.0747095 | 0.0325571 | 0.280815 | 0.00106214 |
+| analog_uw | 0.00796923 | 0.00932436 | 0.000100784 | 0.0258252 | -9.78274e-05 |
+| stage_v | 1.05952e-06 | 1.27842e-06 | 9.38767e-07 | 2.29434e-06 | 8.65471e-07 |
+| out_dbm | -125.687 | -122.904 | -124.495 | -128.017 | -124.226 |
+| cpu_s | 1.99099 | 2.07404 | 2.37844 | 1.77952 | 1.61109 |
 
 ### stab
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
 | bias_a_pct | -4.29703 | -1.85246 | -7.24421 | -6.78429 | -7.24421 |
-| pm_a_deg | 90.9636 | 84.1524 | 83.5749 | 98.1526 | 83.0377 |
-| unity_a_mhz | 175.656 | 149.547 | 109.389 | 157.726 | 151.338 |
-| dc_gain_a | 11.9145 | 17.2325 | 16.8394 | 7.28089 | 16.9184 |
+| pm_a_deg | 88.3195 | 79.9234 | 79.9071 | 96.8975 | 78.7624 |
+| unity_a_mhz | 162.64 | 131.455 | 99.2619 | 149.669 | 134.673 |
+| dc_gain_a | 11.9104 | 17.2067 | 16.8093 | 7.28006 | 16.8999 |
 | bias_b_pct | -4.29703 | -1.85246 | -7.24421 | -6.78429 | -7.24421 |
-| pm_b_deg | 90.9659 | 84.1529 | 83.5721 | 98.1586 | 83.032 |
-| unity_b_mhz | 175.964 | 149.772 | 109.558 | 158.052 | 151.629 |
-| dc_gain_b | 11.9146 | 17.2328 | 16.8399 | 7.28092 | 16.9188 |
-| pm_deg | 90.9636 | 84.1524 | 83.5721 | 98.1526 | 83.032 |
-| cpu_s | 0.953381 | 0.989069 | 0.771708 | 0.71301 | 0.786326 |
+| pm_b_deg | 88.3196 | 79.9234 | 79.9072 | 96.8975 | 78.7624 |
+| unity_b_mhz | 162.638 | 131.453 | 99.2608 | 149.666 | 134.671 |
+| dc_gain_b | 11.9104 | 17.2067 | 16.8093 | 7.28006 | 16.8999 |
+| pm_deg | 88.3195 | 79.9234 | 79.9071 | 96.8975 | 78.7624 |
+| cpu_s | 1.45275 | 1.26788 | 3.62588 | 1.43529 | 1.51487 |
 
 ### start
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| gate_a_ns | 8.03097 | 8.91523 | 6.78456 | 5.90512 | 4.13293 |
-| drain_a_ns | 7.78312 | 9.2422 | 8.7931 | 6.37308 | 5.28601 |
-| gate_b_ns | 8.03029 | 8.91615 | 6.78971 | 5.90535 | 4.13961 |
-| drain_b_ns | 7.77865 | 9.23569 | 8.69459 | 6.3449 | 5.28403 |
-| vb_det_ns | 72.918 | 107.104 | 108.358 | 47.814 | 61.1055 |
-| powerup_ns | 72.918 | 107.104 | 108.358 | 47.814 | 61.1055 |
-| normal_ns | 3.2144 | 3.85621 | 3.88116 | 3.73365 | 3.94549 |
-| swap_a_ns | 3.71091 | 2.11359 | 2.11758 | 2.28369 | 2.11443 |
-| swap_b_ns | 3.72332 | 2.93206 | 2.77462 | 2.96246 | 2.77279 |
-| settle_ns | 72.918 | 107.104 | 108.358 | 47.814 | 61.1055 |
-| gate_a_v | 0.876378 | 0.790908 | 0.754962 | 0.955163 | 0.75303 |
-| drain_a_v | 0.877086 | 0.79174 | 0.756178 | 0.955955 | 0.753756 |
-| gate_b_v | 0.876405 | 0.790924 | 0.755027 | 0.955236 | 0.753112 |
-| drain_b_v | 0.877114 | 0.791757 | 0.756245 | 0.956027 | 0.753839 |
-| vb_det_v | 0.889427 | 0.849396 | 0.891503 | 0.91925 | 0.910083 |
-| dv_normal_mv | 49.7419 | 40.1138 | 42.4413 | 58.2272 | 43.0558 |
-| err_normal_db | -0.285514 | -0.0511637 | 0.126834 | -0.628695 | 0.0470645 |
-| cpu_s | 329.771 | 273.728 | 259.044 | 335.043 | 272.619 |
+| gate_a_ns | 12.5475 | 14.342 | 11.7525 | 9.57951 | 7.89878 |
+| drain_a_ns | 13.015 | 15.9048 | 14.2158 | 10.1627 | 9.50752 |
+| gate_b_ns | 12.5475 | 14.342 | 11.7524 | 9.57953 | 7.89877 |
+| drain_b_ns | 13.015 | 15.9048 | 14.2159 | 10.1627 | 9.50756 |
+| vb_det_ns | 81.9523 | 116.744 | 118.131 | 56.4412 | 70.5224 |
+| powerup_ns | 1.95235 | 4.99263 | 4.56192 | 1.95148 | 4.12502 |
+| wake_ns | 81.9523 | 116.744 | 118.131 | 56.4412 | 70.5224 |
+| normal_ns | 3.24397 | 3.95869 | 3.96766 | 3.72599 | 3.95062 |
+| swap_a_ns | 3.71165 | 2.11736 | 2.12165 | 2.87349 | 2.12217 |
+| swap_b_ns | 4.29836 | 2.73358 | 2.81943 | 3.60247 | 2.81043 |
+| settle_ns | 81.9523 | 116.744 | 118.131 | 56.4412 | 70.5224 |
+| gate_a_v | 0.861106 | 0.777246 | 0.742207 | 0.941298 | 0.737404 |
+| drain_a_v | 0.888453 | 0.803051 | 0.765615 | 0.969982 | 0.771339 |
+| gate_b_v | 0.861106 | 0.777246 | 0.742207 | 0.941297 | 0.737404 |
+| drain_b_v | 0.888453 | 0.803052 | 0.765615 | 0.969982 | 0.771338 |
+| vb_det_v | 0.887296 | 0.847214 | 0.889364 | 0.917046 | 0.907103 |
+| dv_normal_mv | 50.7231 | 40.5984 | 43.4368 | 59.1377 | 43.9563 |
+| err_normal_db | -0.253446 | -0.0456987 | 0.154945 | -0.599782 | 0.101053 |
+| cpu_s | 753.499 | 690.469 | 706.87 | 859.06 | 696.582 |
 
 ### tx
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| off_db | -155.461 | -145.293 | -149.834 | -161.042 | -150.612 |
-| pout_dbm | 6.54673 | 5.37892 | 5.44593 | 7.57343 | 5.58804 |
-| pdc_mw | 21.5657 | 16.6985 | 16.3229 | 29.1126 | 16.2996 |
-| analog_mw | 0.463296 | 0.274822 | 0.317864 | 0.736485 | 0.361145 |
-| cpu_s | 50.7009 | 35.1738 | 46.0578 | 59.4147 | 46.7379 |
+| off_db | -132.214 | -128.326 | -130.055 | -135.615 | -129.924 |
+| both_off_db | -105.728 | -103.037 | -107.074 | -108.366 | -107.331 |
+| pout_dbm | 6.5995 | 5.42561 | 5.51848 | 7.61176 | 5.62412 |
+| sleep_uw | 0.195397 | 0.129987 | -0.0245924 | 1.14063 | -0.012584 |
+| sleep_drv_uw | 0.0694495 | 0.0605629 | -0.0240387 | 0.28559 | -0.0104008 |
+| both_off_mw | 1.59346 | 1.06334 | 0.977411 | 4.12057 | 1.01284 |
+| both_off_drv_mw | 1.52829 | 1.0199 | 0.933544 | 3.71724 | 0.951072 |
+| pdc_mw | 22.1908 | 17.1995 | 16.8246 | 29.6532 | 16.6893 |
+| analog_mw | 0.47466 | 0.242297 | 0.279069 | 0.733095 | 0.376933 |
+| cpu_s | 162.757 | 153.432 | 147.739 | 165.218 | 140.714 |
