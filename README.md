@@ -137,8 +137,8 @@ ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbe
 in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit 7860130 on a
 clean clone. That run took about 27 minutes of wall time on 8 cores, and two resistance and
 capacitance runs of `make rc-slow` shared the machine with it, so each figure is higher than on an
-idle machine: pout, unchanged since the run of commit ebcb9cd, took 10 to 14 s a corner against 5 to
-8 s there. The budget is 9,000 s over the whole run on the slower machine, with 6,000 s as the aim
+idle machine: pout, whose testbench is unchanged since the run of commit ebcb9cd, took 10 to 14 s
+a corner against 5 to 8 s there. The budget is 9,000 s over the whole run on the slower machine, with 6,000 s as the aim
 and no run over 900 s. The budget column is each testbench's plan for the whole run.
 
 | Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Samples | Faults | Sum | Budget |
