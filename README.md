@@ -134,35 +134,37 @@ and `make crossings` were not repeated for this design, and their notes (`doc/mi
 ### CPU time
 
 ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbench and corner,
-in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit 7860130 on a
-clean clone. That run took about 27 minutes of wall time on 8 cores, and two resistance and
-capacitance runs of `make rc-slow` shared the machine with it, so each figure is higher than on an
-idle machine: pout, whose testbench is unchanged since the run of commit ebcb9cd, took 10 to 14 s
-a corner against 5 to 8 s there. The budget is 9,000 s over the whole run on the slower machine, with 6,000 s as the aim
-and no run over 900 s. The budget column is each testbench's plan for the whole run.
+in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit 222263a on a
+clean clone, whose circuits are those of 7860130 and which also exited 0 with the same verdicts.
+That run had nothing else on the machine, eight runs sharing 8 cores, and took about 21 minutes
+of wall time. The run of 7860130 summed 11,612 s with two resistance and capacitance runs of
+`make rc-slow` sharing the machine. The budget is 9,000 s over the whole run on the slower
+machine, with 6,000 s as the aim and no run over 900 s. The budget column is each testbench's plan for the whole run.
 
 | Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Samples | Faults | Sum | Budget |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tx | outphase_tx | 195 ns | 163 | 153 | 148 | 165 | 141 | | | 770 | 600 |
-| start | outphase_tx | 730 ns | 753 | 690 | 707 | 859 | 697 | | | 3706 | 2,500 |
-| stab | outphase_tx | op and ac | 1 | 1 | 4 | 1 | 2 | | | 9 | 10 |
-| pout | outphase_rf | 60 ns | 14 | 12 | 10 | 12 | 10 | | 78 | 136 | 100 |
-| amam | outphase_rf | 185 ns | 44 | 39 | 40 | 49 | 42 | 2430 (60) | | 2643 | 1,800 |
-| dr | outphase_rf | 106 ns, 2 ps step, reltol 1e-5 | | | | | | 1988 (30) | | 1988 | 1,000 |
-| sleep | outphase_rf | 30 ns | 2 | 2 | 2 | 2 | 2 | | 11 | 21 | 30 |
-| det | outphase_rf | 450 ns | 94 | 85 | 91 | 105 | 86 | | | 461 | 350 |
-| det_backoff | outphase_rf | 450 ns | 130 | 116 | 82 | 110 | 101 | | | 539 | 350 |
-| det_mode | outphase_rf | 600 ns | 105 | 83 | 104 | 92 | 85 | | | 470 | 450 |
-| model | outphase_rf | 200 and 185 ns, 10 x 36 ns, noise, ac | 177 | 153 | 174 | 184 | 157 | | | 845 | 600 |
-| core | outphase_core | 60 ns | 6 | 5 | 4 | 4 | 4 | | | 23 | 25 |
+| tx | outphase_tx | 195 ns | 114 | 107 | 109 | 130 | 118 |  |  | 578 | 600 |
+| start | outphase_tx | 730 ns | 510 | 456 | 452 | 525 | 457 |  |  | 2401 | 2,500 |
+| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | 2 |  |  | 7 | 10 |
+| pout | outphase_rf | 60 ns | 10 | 10 | 7 | 10 | 7 |  | 67 | 111 | 100 |
+| amam | outphase_rf | 185 ns | 32 | 31 | 28 | 45 | 31 | 1693 |  | 1860 | 1,800 |
+| dr | outphase_rf | 106 ns, 2 ps step, reltol 1e-5 |  |  |  |  |  | 1549 |  | 1549 | 1,000 |
+| sleep | outphase_rf | 30 ns | 1 | 1 | 2 | 1 | 1 |  | 7 | 14 | 30 |
+| det | outphase_rf | 450 ns | 59 | 53 | 53 | 65 | 52 |  |  | 282 | 350 |
+| det_backoff | outphase_rf | 450 ns | 71 | 62 | 60 | 76 | 63 |  |  | 333 | 350 |
+| det_mode | outphase_rf | 600 ns | 73 | 71 | 70 | 76 | 63 |  |  | 353 | 450 |
+| model | outphase_rf | 200 and 185 ns, 10 x 36 ns, noise, ac | 115 | 105 | 104 | 129 | 116 |  |  | 569 | 600 |
+| core | outphase_core | 60 ns | 4 | 4 | 4 | 4 | 4 |  |  | 19 | 25 |
 
-The sum is 11,612 s over 160 runs, over the 9,000 s budget, and the longest run is start at ff_cold
-with 859 s, under the 900 s limit of one run. Moving det and det_mode to `outphase_rf` took them
-from 3,314 s to 931 s. The three-bit register is larger (6 flip-flops against 4), and tx and start
-now also write sleep, both off and the wake, so start alone is about a third of the sum. dr needs a
-2 ps step and a reltol of 1e-5 for its deepest nulls, which doubled its cost. The budget stands in
-`signoff/pending` as `cpu_budget`, in its own section, until a run on an idle machine of the
-slower kind shows it held. logic and flow run no ngspice, so `meas.cpu` lists them as not counted.
+The sum is 8,076 s over 160 runs, within the 9,000 s budget and above the aim, and the longest
+run is start at ff_cold with 525 s. Moving det and det_mode to `outphase_rf` took them
+from 3,314 s to 635 s. The three-bit register is larger (6 flip-flops against 4), and tx and start
+now also write sleep, both off and the wake, so start alone is 2,401 s, about a third of the sum.
+dr needs a 2 ps step and a reltol of 1e-5 for its deepest nulls, which doubled its cost. The
+previous design summed 8,185 s and 9,182 s on two machines, so on the slower kind this run would
+be about 9,000 s, and the budget stands in `signoff/pending` as `cpu_budget`, in its own section,
+until a run there shows it held. logic and flow run no ngspice, so `meas.cpu` lists them as not
+counted.
 
 ## Ports, modes and register protocol
 
