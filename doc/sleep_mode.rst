@@ -27,8 +27,9 @@ Cut-offs
      - A header pfet (MH, 8 um) between vdd_a and both divider legs turns off, an nfet (MD) holds
        vb_det at vss, and each enable buffer becomes a NAND gate of the enable and wake, so both
        enables reach the drivers low whatever the register's enable bits hold.
-     - The header drops under 10 mV at the legs' 29 uA, so the overdrive reference moves by about
-       1 %.
+     - The header is 8 um wide so that it moves the overdrive reference little. vb_det after the
+       wake reads 0.887 V at tt and 0.847 to 0.917 V over the corners in the ``.ci/run`` of commit
+       7860130, against 0.889 V and 0.849 to 0.919 V in that of commit ebcb9cd, before the header.
    * - detector
      - Its square-law device's gate follows vb_det to vss, so the device, the mirror and the
        load carry no current, and the test pin sits at vss.
