@@ -11,9 +11,9 @@ vpd pd_s 0 0
 vphi phi 0 pwl(0 0 45n 0 46n 90)
 vseg seg 0 pwl(0 0 1n 0 1.1n 1 45n 1 45.1n 0 46n 0 46.1n 2)
 * the opposed output is small and slow to settle, so its segment is 60 ns; the 2 ps step and a
-* reltol of 1e-5 keep the numerical noise of the null below the settling test, because the
+* reltol of 1e-6 keep the numerical noise of the null well below the settling test, because the
 * secondaries swing about 0.7 V while the deepest nulls leave a few hundred uV at rfout
-.option reltol=1e-5
+.option reltol=1e-6
 
 .control
 tran 2p 106n 0 2p

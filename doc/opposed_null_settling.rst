@@ -25,3 +25,56 @@ Fix
 
 The dr testbench runs with a 4 ps maximum step. Its segment at phi = 90 deg stays at 60 ns, and
 tck is clocked only while the register is written, in every testbench.
+
+Failure on another machine
+--------------------------
+
+With a 2 ps step and a reltol of 1e-5, the ``.ci/run`` of c99ef32 on the CI machine failed sample
+27 at tt by +0.057 dB, where the run of 222263a here had given +0.018 dB for the same sample. It
+has the deepest null of the 30, 70 dB below the peak (211 uV at rfout).
+
+Cause
+-----
+
+The one-period amplitude of that null scatters by 0.6 uV (0.3 %) from period to period with no
+trend, in a scratch rerun of the sample here. Interpolating the raw time points with cubics in
+place of straight lines left the scatter at 0.57 uV, so it sits in the solution itself and not
+in the resampling. The two machines round differently, so each draws its own scatter, and the
+deepest nulls sit at the settling test's 0.05 dB.
+
+Scratch reruns of sample 27, one ngspice each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Scatter, uV
+     - Change between the windows, dB
+     - ngspice, s
+   * - 2 ps step, reltol 1e-5
+     - 0.61
+     - +0.017
+     - 43
+   * - 2 ps step, reltol 3e-6
+     - 0.36
+     - +0.001
+     - 52
+   * - 1 ps step, reltol 1e-5
+     - 0.17
+     - +0.005
+     - 70
+   * - 2 ps step, reltol 1e-6
+     - 0.16
+     - -0.002
+     - 78
+
+Changing the reltol at 44 ns with ``option`` and ``resume``, to pay for the tighter setting over
+the opposed segment alone, did not take: the scatter and the count of points stayed those of
+1e-5.
+
+Fix
+---
+
+dr runs at a reltol of 1e-6 with the 2 ps step. Its 30 samples at tt (``signoff sim`` of dr here)
+then move by at most 0.0027 dB between the windows (sample 17), and the worst range is unchanged at
+47.04 dB (sample 10). They took 2,608 s of ngspice time against 1,549 s at 1e-5.
