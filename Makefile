@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/outphase_reg.spice
 
 .PHONY: all test signoff table datasheet crossings mismatch spread rc rc-slow flow clean
 
-all: $(NETLISTS) build/layout/outphase_core.gds build/netlist/outphase_core.spice build/pex/outphase_core.spice
+all: $(NETLISTS) build/netlist/outphase_core.spice layout
 
 # xschem needs its own folder under HOME, and undo in memory when several run at once
 build/netlist/%.spice: cells/%.sch cells/%.sym

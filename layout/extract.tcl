@@ -1,14 +1,19 @@
-# run in build/pex
+# run in build/pex/CELL with the cell's name in the environment
 crashbackups stop
 drc off
+set block $::env(CELL)
 if {[catch {
-    gds read ../layout/outphase_core.gds
-    load outphase_core
+    # pins as ports, in the order of the schematic's subcircuit line
+    set f [open ../../netlist/$block.spice]
+    regexp -line "^\\.subckt $block (\[^\n\]*)\$" [read $f] -> ports
+    close $f
+
+    gds read ../../layout/$block.gds
+    load $block
     select top cell
-    # pins as ports, in the schematic's order
     port makeall
     set i 0
-    foreach name {ina inb en_a en_b pd pa_a pa_b vdd_pa vdd_drv vss} {
+    foreach name $ports {
         port $name index [incr i]
     }
     extract no resistance

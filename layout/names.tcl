@@ -1,4 +1,5 @@
-# run in build/pex; the schematic's net names for probes, xdrva/g as xdrva_g
+# run in build/pex/CELL; the schematic's net names for probes, xdrva/g as xdrva_g
+set block $::env(CELL)
 set f [open merged.spice]
 set text [read $f]
 close $f
@@ -10,7 +11,7 @@ foreach line [split $text \n] {
     puts $f [string map {sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po} $line]
 }
 close $f
-lvs {match.spice outphase_core} {../netlist/outphase_core.spice outphase_core} \
+lvs [list match.spice $block] [list ../../netlist/$block.spice $block] \
     $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl names.out
 set f [open names.out]
 set unique [string match "*Final result: Circuits match uniquely.*" [read $f]]
@@ -42,7 +43,7 @@ foreach line [split $text \n] {
     }
     lappend lines [join $out " "]
 }
-set f [open outphase_core.spice w]
+set f [open ../$block.spice w]
 puts -nonewline $f [join $lines \n]
 close $f
 quit
