@@ -78,3 +78,9 @@ Fix
 dr runs at a reltol of 1e-6 with the 2 ps step. Its 30 samples at tt (``signoff sim`` of dr here)
 then move by at most 0.0027 dB between the windows (sample 17), and the worst range is unchanged at
 47.04 dB (sample 10). They took 2,608 s of ngspice time against 1,549 s at 1e-5.
+
+With the scatter gone, the same 30 records show how far each segment needs to run. The windows
+ending 30 ns into the peak segment move by 0.0024 dB at most, and those ending 40 and 50 ns after
+the step to 90 deg by 0.0105 and 0.0052 dB. The peak segment now ends at 30 ns and the opposed one
+lasts 45 ns. The rerun of the 30 samples moved by at most 0.0067 dB (sample 13) at 90 deg and
+0.0023 dB at the peak, gave the same worst range of 47.04 dB, and took 1,495 s.
