@@ -9,8 +9,9 @@ transmitter's own difference between the branches, so e and s describe only what
 A gain imbalance alone leaves an output at phi = 90 deg of 20·log10(e/2) dB against phi = 0, and a
 skew alone leaves 20·log10(tan(pi·f0·\|s\|)) dB. The tests of the model check both.
 
-The model testbench prints its adjacent-channel power and its null at phi = 90 deg three times:
-with e = s = 0, and with the imbalance and skew of the median and of the worst mismatch sample.
+The model testbench prints its adjacent-channel power and its null at phi = 90 deg four times:
+with e = s = 0, and with the imbalance and skew of the median sample, of the worst sample and of the
+sample with the highest null.
 
 Measurement
 -----------
@@ -32,14 +33,21 @@ same ratio in the nominal,
      - Figures
    * - imbalance e
      - 2·(\|r\| - 1) / (\|r\| + 1)
-     - ``model.imbalance_median_pct``, ``model.imbalance_worst_pct``
+     - ``model.imbalance_median_pct``, ``model.imbalance_worst_pct``,
+       ``model.imbalance_highest_null_pct``
    * - skew s (A's delay less B's)
      - -arg(r) / (2·pi·f0)
-     - ``model.skew_median_ps``, ``model.skew_worst_ps``
+     - ``model.skew_median_ps``, ``model.skew_worst_ps``, ``model.skew_highest_null_ps``
 
-Each sample's e and s are put into the model, and the samples are ranked by the model's null at
-phi = 90 deg. The median is the fifth of the nine, and the worst is the one with the highest null.
-The seeds of both are printed (``model.seed_median``, ``model.seed_worst``), together with the
+Each sample's e and s are put into the model, which gives its adjacent-channel power over the
+Rayleigh record and its null at phi = 90 deg. The samples are ranked by adjacent-channel power,
+because that is the figure the envelope sees. The median is the fifth of the nine, and the worst
+is the one with the highest adjacent-channel power. The sample with the highest null is printed as
+well, under ``highest_null``, because the two rankings differ. In a ``signoff sim`` of model at
+ss_hot after the change (extracted core), seed 7 gave the highest adjacent-channel power, -43.28 dBc,
+with a null of -57.7 dB, and seed 2 the highest null, -39.6 dB, with -43.55 dBc. The nominal gave
+-43.87 dBc. The seeds of all three are printed (``model.seed_median``, ``model.seed_worst``,
+``model.seed_highest_null``), together with the
 spread of e and s over the nine samples and the ngspice time of the ten runs
 (``model.mismatch_cpu_s``). The run fails if a sample repeats another or the nominal, because its
 seed or the switch would then not have reached the kit's draws. Seeds 1, 2 and 1 again at tt

@@ -167,16 +167,17 @@ def imbalance(sample, reference, f0=F0):
     return 2 * (abs(ratio) - 1) / (abs(ratio) + 1), -np.angle(ratio) / (2 * math.pi * f0)
 
 
-def median_and_worst(nulls_db):
-    """Indices of the median sample and of the worst (the highest null at phi = 90 deg)."""
+def median_and_worst(values):
+    """Indices of the median sample and of the worst, the one with the highest value (an
+    adjacent-channel power in dBc, or a null at phi = 90 deg in dB)."""
     try:
-        values = np.asarray(nulls_db, float)
+        figures = np.asarray(values, float)
     except (TypeError, ValueError):
-        raise MeasureError("the samples' nulls are not numbers") from None
-    if values.ndim != 1 or len(values) < 3 or not np.all(np.isfinite(values)):
-        raise MeasureError(f"the median and worst need three or more finite nulls, not {nulls_db!r}")
-    order = np.argsort(values, kind="stable")
-    return int(order[len(values) // 2]), int(order[-1])
+        raise MeasureError("the samples' figures are not numbers") from None
+    if figures.ndim != 1 or len(figures) < 3 or not np.all(np.isfinite(figures)):
+        raise MeasureError(f"the median and worst need three or more finite figures, not {values!r}")
+    order = np.argsort(figures, kind="stable")
+    return int(order[len(figures) // 2]), int(order[-1])
 
 
 def power_errors(model_mw, transistor_mw):
@@ -278,12 +279,11 @@ def main():
     transmitter = Transmitter(network, parameters)
     jitter = noise_jitter(folder, branch_data, branch_table)
 
-    # branch imbalance of the mismatch samples, each judged by the null it gives the model
+    # branch imbalance of the mismatch samples, each in the model
     offsets, mismatch_seconds = mismatch_runs(folder, header, cells_path, parameters["on_resistance"], wires)
     seconds += mismatch_seconds
     samples = [transmitter.imbalanced(*offset) for offset in offsets]
     nulls = [sample.null_db() for sample in samples]
-    median, worst_sample = median_and_worst(nulls)
 
     # the transistor transmitter: peak at phi = 0 and its sweep
     sweep, table = load("amam", SWEEP_COLUMNS)
@@ -314,8 +314,11 @@ def main():
         phase_noise.append(generator.standard_normal(len(phi)) * math.sqrt(density * envelope.RATE_HZ / 2))
     out = transmitter.output(phi, jitter=phase_noise) * np.exp(1j * carrier)
     average = 100 * np.mean(transmitter.output_mw(phi)) / np.mean(transmitter.supply_mw(phi))
-    acp = {kind: envelope.adjacent_dbc(samples[index].output(phi, jitter=phase_noise) * np.exp(1j * carrier))
-           for kind, index in (("median", median), ("worst", worst_sample))}
+
+    # samples ranked by their adjacent-channel power, and the one with the highest null beside them
+    acp = [envelope.adjacent_dbc(sample.output(phi, jitter=phase_noise) * np.exp(1j * carrier)) for sample in samples]
+    median, worst_sample = median_and_worst(acp)
+    ranked = (("median", median), ("worst", worst_sample), ("highest_null", median_and_worst(nulls)[1]))
 
     # vdd_pa power against the transistor sweep
     model_pa_mw = {angle: float(transmitter.supply_mw(math.radians(angle))) for angle in SWEEP_ANGLES.values()}
@@ -340,8 +343,8 @@ def main():
     figure("papr_db", envelope.papr_db(level))
     figure("acp_dbc", envelope.adjacent_dbc(out))
     figure("null_db", transmitter.null_db())
-    for kind, index in (("median", median), ("worst", worst_sample)):
-        figure(f"acp_{kind}_dbc", acp[kind])
+    for kind, index in ranked:
+        figure(f"acp_{kind}_dbc", acp[index])
         figure(f"null_{kind}_db", nulls[index])
         figure(f"imbalance_{kind}_pct", 100 * offsets[index][0])
         figure(f"skew_{kind}_ps", 1e12 * offsets[index][1])

@@ -324,7 +324,7 @@ def test_samples_that_repeat_or_match_the_nominal_fail():
             drawn(offsets)
 
 
-def test_median_and_worst_sample_by_the_null():
+def test_median_and_worst_sample_by_the_highest_figure():
     from meas.model import median_and_worst
     assert median_and_worst([-50.0, -38.0, -61.0]) == (0, 1)
     assert median_and_worst([-61.0, -38.0, -50.0]) == (2, 1)
@@ -332,13 +332,13 @@ def test_median_and_worst_sample_by_the_null():
     assert median_and_worst([-55.0, -44.0, -61.0, -50.0, -38.0]) == (3, 4)
 
 
-@pytest.mark.parametrize("nulls", [[-50.0, -40.0], [-50.0, float("nan"), -40.0], ["x", "y", "z"],
-                                   [[-50.0, -40.0, -45.0]], []])
-def test_median_and_worst_of_too_few_or_garbled_nulls_fails(nulls):
+@pytest.mark.parametrize("figures", [[-50.0, -40.0], [-50.0, float("nan"), -40.0], ["x", "y", "z"],
+                                     [[-50.0, -40.0, -45.0]], []])
+def test_median_and_worst_of_too_few_or_garbled_figures_fails(figures):
     from meas import MeasureError
     from meas.model import median_and_worst
     with pytest.raises(MeasureError):
-        median_and_worst(nulls)
+        median_and_worst(figures)
 
 
 def test_branch_sources_add_the_on_resistance_drop():
