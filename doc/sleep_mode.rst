@@ -122,5 +122,9 @@ it charges through the bias cell's 150 k. The drivers settle in the time shown i
      - 10
      - 8
 
-The planted fault ``tests/faults/bias_sleep_header.patch`` ties the header's gate to vss, and the
-sleep testbench catches it at every corner in the same run.
+The planted fault ``bias_sleep_header.patch`` tied the header's gate to vss, and the sleep
+testbench caught it at every corner in the same run. Once the bias cell is drawn, a patch to its
+schematic no longer reaches a simulated netlist, so the sleep fault is now
+``tests/faults/rf_sleep_pd_vss.patch``, which wires the core's pd pin to vss in ``outphase_rf``.
+The drivers then stay awake, and the sleep testbench read 943 uW at ss_cold and 3,718 uW at
+ff_cold on a patched copy (``signoff sim`` of sleep at tt, ss_cold and ff_cold).

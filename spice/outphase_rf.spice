@@ -8,15 +8,13 @@ xcore ina inb en_a_drv en_b_drv pd_drv pa_a pa_b vdd_pa vdd_drv vss outphase_cor
 xcomb pa_a pa_b rfout vss outphase_comb
 xdet rfout vb_det test vdd_a vss outphase_det
 
-* wire loads, 0.2 fF per um of estimated route
-
-* routes to and from the drawn core; its own wiring, stage gates included, comes with its extraction
+* routes between the blocks, 0.2 fF per um of estimated length; the wiring inside each drawn
+* block comes with its extraction
 cw_ina ina vss 30f
 cw_inb inb vss 30f
 cw_pa_a pa_a vss 30f
 cw_pa_b pa_b vss 30f
 
-* enables, bias and outputs
 cw_en_a en_a vss 20f
 cw_en_b en_b vss 20f
 cw_pd pd vss 20f

@@ -17,11 +17,11 @@ def test_runs_faults_and_samples_are_summed_apart(tmp_path):
     write(tmp_path, "spec/stab/tt/command.log", "pm_deg = 78\ncpu_s = 1\n")
     write(tmp_path, "spec/dr/tt_1/post.log", "cpu_s = 20\n")
     write(tmp_path, "spec/dr/tt_2/post.log", "cpu_s = 30\n")
-    write(tmp_path, "faults/bias_enable_label/run/spec/pout/tt/post.log", "cpu_s = 7\n")
+    write(tmp_path, "faults/rf_enable_b_vss/run/spec/pout/tt/post.log", "cpu_s = 7\n")
     times, silent = cpu_times(str(tmp_path))
     assert silent == []
     assert times[("pout", "tt", "")] == 9.4
-    assert times[("pout", "tt", "bias_enable_label")] == 7
+    assert times[("pout", "tt", "rf_enable_b_vss")] == 7
     text = table(times)
     assert "| pout | 9 | 13 |  |  | 3 |  | 7 | 32 |" in text
     assert "| dr |  |  |  |  |  | 50 |  | 50 |" in text

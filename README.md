@@ -234,9 +234,9 @@ Five planted faults are patches that signoff applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `bias_enable_label.patch` | a mistyped label in the bias cell leaves branch B's enable undriven | pout, row peak_output |
+| `rf_enable_b_vss.patch` | the core's en_b pin is wired to vss in `outphase_rf`, so branch B is never enabled | pout, row peak_output |
 | `comb_coupling_digits.patch` | the combiner's coupling is typed as 0.58 for 0.85, which also lowers the model's peak output | pout, row peak_output, at the slow corners |
-| `bias_sleep_header.patch` | the gate of the bias cell's sleep header is labelled vss, so its divider stays on in sleep | sleep, row sleep_power_enables_set |
+| `rf_sleep_pd_vss.patch` | the core's pd pin is wired to vss in `outphase_rf`, so the drivers never sleep | sleep, row sleep_power_enables_set |
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
 | `core_drv_strap_open.patch` | branch A's vdd_drv rail is left open in the layout script | the core's LVS |
 
