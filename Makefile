@@ -26,7 +26,7 @@ signoff: all
 # outside ci: the shortest testbench of each block at the crossings of the ranges, and amam
 # over 30 fixed-seed mismatch samples at the corners that ci does not sample; doc/crossings.rst
 # and doc/mismatch.rst keep the figures of the last runs
-CROSSINGS := ff_hot_low,ss_low_passives,ff_high_passives
+CROSSINGS := ff_hot_low,ss_low_passives,ff_high_passives,ff_hot_high
 CROSSING_BENCHES := pout stab start tx det det_backoff det_mode
 JOBS ?= 4
 
