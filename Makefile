@@ -27,7 +27,7 @@ signoff: all
 # over 30 fixed-seed mismatch samples at the corners that ci does not sample; doc/crossings.rst
 # and doc/mismatch.rst keep the figures of the last runs
 CROSSINGS := ff_hot_low,ss_low_passives,ff_high_passives,ff_hot_high
-CROSSING_BENCHES := pout stab start tx det det_backoff det_mode
+CROSSING_BENCHES := pout stab start tx det
 JOBS ?= 4
 
 crossings: all

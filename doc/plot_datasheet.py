@@ -91,8 +91,8 @@ def linearity(found, model, out):
 
 
 def detector(found, out):
-    cases = [("det", "normal_0", "o"), ("det", "normal_35", "o"), ("det_backoff", "normal_50", "o"),
-             ("det_backoff", "normal_60", "o"), ("det_mode", "a_only", "^"), ("det_mode", "b_only", "v")]
+    cases = [("det", "normal_0", "o"), ("det", "normal_35", "o"), ("det", "normal_50", "o"),
+             ("det", "normal_60", "o"), ("det", "a_only", "^"), ("det", "b_only", "v")]
     figure, axes = plt.subplots(figsize=(4.6, 3.4))
     top = 0.0
     for corner in CORNERS:
@@ -129,10 +129,8 @@ ROWS = [
     *[(f"Second harmonic at rfout, phi = {angle} deg", "dBc", "amam", f"h2_{angle}_dbc", EXTRACTED) for angle in ANGLES],
     *[(f"Third harmonic at rfout, phi = {angle} deg", "dBc", "amam", f"h3_{angle}_dbc", EXTRACTED) for angle in ANGLES],
     ("Output at reset (both off) against peak", "dB", "tx", "off_db", EXTRACTED),
-    ("Single-branch output against normal mode at phi = 0", "dB", "det_mode", "a_only_level_db", EXTRACTED),
-    ("Test-pin reading error, normal mode, phi = 0 and 35 deg", "dB", "det", "err_db", EXTRACTED),
-    ("Test-pin reading error, normal mode, phi = 50 and 60 deg", "dB", "det_backoff", "err_db", EXTRACTED),
-    ("Test-pin reading error, single-branch modes", "dB", "det_mode", "err_db", EXTRACTED),
+    ("Single-branch output against normal mode at phi = 0", "dB", "det", "a_only_level_db", EXTRACTED),
+    ("Test-pin reading error, every active mode, phi = 0 to 60 deg", "dB", "det", "err_db", EXTRACTED),
     ("Test-pin reading dV at peak output", "mV", "det", "dv_normal_0_mv", EXTRACTED),
     ("Test-pin level with both branches off", "V", "det", "zero_v", EXTRACTED),
     ("Test-pin time constant into 10 pF and 1 Mohm", "ns", "det", "tau_ns", EXTRACTED),

@@ -6,15 +6,15 @@ import pytest
 
 from conftest import flat_record
 from meas import MeasureError
-from meas import det_mode
-from meas.det import COLUMNS, time_constant
-from meas.det_mode import single_branch
+from meas import det
+from meas.det import COLUMNS, GATES, single_branch, time_constant
 from meas.tone import F0
 
 OMEGA = 2 * np.pi * F0
 BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
 SEGMENT = 30e-9
 TABLE = {2: (0.0, SEGMENT), 3: (SEGMENT, 2 * SEGMENT), 4: (2 * SEGMENT, 3 * SEGMENT)}
+SINGLE = {"a_only": 3, "b_only": 4}
 
 
 def square(t, phase_deg, rail=1.8):
@@ -44,7 +44,7 @@ def correct_tones():
 
 
 def test_correct_modes_pass():
-    found = single_branch(modes_record(), TABLE, correct_tones())
+    found = single_branch(modes_record(), TABLE, correct_tones(), SINGLE)
     assert found["a_only"]["level_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert found["a_only"]["phase_deg"] == pytest.approx(35, abs=0.01)
     assert found["b_only"]["phase_deg"] == pytest.approx(-35, abs=0.01)
@@ -56,24 +56,24 @@ def test_crossed_branches_fail():
     # a write of a only that enables branch b: the output turns the wrong way
     crossed = tones(0.35 * np.exp(-1j * math.radians(35)), 0.35 * np.exp(1j * math.radians(35)))
     with pytest.raises(MeasureError, match="a_only: output phase"):
-        single_branch(modes_record(a_gate=(False, True), b_gate=(True, False)), TABLE, crossed)
+        single_branch(modes_record(a_gate=(False, True), b_gate=(True, False)), TABLE, crossed, SINGLE)
 
 
 def test_crossed_gates_alone_fail():
     with pytest.raises(MeasureError, match="disabled stage gate gb"):
-        single_branch(modes_record(a_gate=(False, True), b_gate=(True, False)), TABLE, correct_tones())
+        single_branch(modes_record(a_gate=(False, True), b_gate=(True, False)), TABLE, correct_tones(), SINGLE)
 
 
 def test_both_branches_on_fail():
     # both on at phi = 35 deg gives cos(35 deg) of the peak at the normal-mode phase
     both = 0.7 * math.cos(math.radians(35))
     with pytest.raises(MeasureError, match="a_only: output -1.73 dB"):
-        single_branch(modes_record(a_gate=(True, True), b_gate=(True, True)), TABLE, tones(both, both))
+        single_branch(modes_record(a_gate=(True, True), b_gate=(True, True)), TABLE, tones(both, both), SINGLE)
 
 
 def test_both_gates_on_fail_with_right_tones():
     with pytest.raises(MeasureError, match="disabled stage gate gb is [+-]0.0 dB"):
-        single_branch(modes_record(a_gate=(True, True), b_gate=(True, True)), TABLE, correct_tones())
+        single_branch(modes_record(a_gate=(True, True), b_gate=(True, True)), TABLE, correct_tones(), SINGLE)
 
 
 @pytest.mark.parametrize("level_db, passes", [(-4.4, False), (-4.6, True), (-7.4, True), (-7.6, False)])
@@ -81,20 +81,20 @@ def test_level_limits(level_db, passes):
     half = 0.7 * 10 ** (level_db / 20)
     case = tones(half * np.exp(1j * math.radians(35)), 0.35 * np.exp(-1j * math.radians(35)))
     if passes:
-        single_branch(modes_record(), TABLE, case)
+        single_branch(modes_record(), TABLE, case, SINGLE)
     else:
         with pytest.raises(MeasureError, match="a_only: output"):
-            single_branch(modes_record(), TABLE, case)
+            single_branch(modes_record(), TABLE, case, SINGLE)
 
 
 @pytest.mark.parametrize("phase, passes", [(24.0, False), (26.0, True), (44.0, True), (46.0, False)])
 def test_phase_limits(phase, passes):
     case = tones(0.35 * np.exp(1j * math.radians(35)), 0.35 * np.exp(-1j * math.radians(phase)))
     if passes:
-        single_branch(modes_record(), TABLE, case)
+        single_branch(modes_record(), TABLE, case, SINGLE)
     else:
         with pytest.raises(MeasureError, match="b_only: output phase"):
-            single_branch(modes_record(), TABLE, case)
+            single_branch(modes_record(), TABLE, case, SINGLE)
 
 
 def test_phase_is_referred_to_the_drives():
@@ -105,7 +105,7 @@ def test_phase_is_referred_to_the_drives():
     data["v(ea)"] = 0.3 * np.cos(OMEGA * t + shift + np.radians(np.where(t < SEGMENT, 0, 35)))
     data["v(eb)"] = 0.3 * np.cos(OMEGA * t + shift - np.radians(np.where(t < SEGMENT, 0, 35)))
     case = {mode: value * np.exp(1j * shift) for mode, value in correct_tones().items()}
-    found = single_branch(data, TABLE, case)
+    found = single_branch(data, TABLE, case, SINGLE)
     assert found["a_only"]["phase_deg"] == pytest.approx(35, abs=0.01)
 
 
@@ -113,29 +113,29 @@ def test_dead_gate_fails():
     data = modes_record()
     data["v(xdut.xcore.ga)"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError, match="no tone on the enabled stage gate ga"):
-        single_branch(data, TABLE, correct_tones())
+        single_branch(data, TABLE, correct_tones(), SINGLE)
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="cannot read"):
-        det_mode.main()
+        det.main()
 
 
 def test_record_without_gates_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    flat_record(tmp_path / "det_mode.dat", ["v(seg)", *COLUMNS])
+    flat_record(tmp_path / "det.dat", ["v(seg)", *COLUMNS])
     with pytest.raises(MeasureError, match="no column v\\(xdut.xcore.ga\\)"):
-        det_mode.main()
+        det.main()
 
 
 def test_garbled_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    columns = ["time", "v(seg)", *COLUMNS, *det_mode.GATES.values()]
+    columns = ["time", "v(seg)", *COLUMNS, *GATES.values()]
     rows = [" ".join(["1e-12"] * len(columns)), " ".join(["2e-12"] + ["0.5"] * (len(columns) - 2) + ["x"])]
-    (tmp_path / "det_mode.dat").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
+    (tmp_path / "det.dat").write_text(" ".join(columns) + "\n" + "\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match="'x' is not a number"):
-        det_mode.main()
+        det.main()
 
 
 def step_record(tau, change, zero, final, stop=120e-9):
@@ -165,6 +165,5 @@ def written_columns(bench):
     return lines[0]
 
 
-@pytest.mark.parametrize("bench, extra", [("det", []), ("det_backoff", []), ("det_mode", list(det_mode.GATES.values()))])
-def test_decks_write_what_the_scripts_read(bench, extra):
-    assert set(["v(seg)", *COLUMNS, *extra]) <= set(written_columns(bench))
+def test_deck_writes_what_the_script_reads():
+    assert set(["v(seg)", *COLUMNS, *GATES.values()]) <= set(written_columns("det"))
