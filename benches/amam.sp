@@ -15,10 +15,10 @@ vseg seg 0 pwl(0 0 1n 0 1.1n 1 45n 1 45.1n 0 46n 0 46.1n 2 80n 2 80.1n 0 81n 0 8
 
 .control
 tran 2p 185n 0 8p
-linearize v(seg) v(phi) v(ea) v(eb) v(rfout) v(xdut.pa_a) v(xdut.pa_b) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.xdrva_y) v(xdut.xcore.xdrvb_y) v(vdd_pa) i(vpa) v(vdd_drv)
+linearize v(seg) v(phi) v(ea) v(eb) v(rfout) v(xdut.pa_a) v(xdut.pa_b) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.xdrva_y) v(xdut.xcore.xdrvb_y) v(vdd_pa) i(vpa) v(vdd_drv) i(vdrv) v(vdd_a) i(va)
 set wr_singlescale
 set wr_vecnames
-wrdata amam.dat v(seg) v(phi) v(ea) v(eb) v(rfout) v(xdut.pa_a) v(xdut.pa_b) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.xdrva_y) v(xdut.xcore.xdrvb_y) v(vdd_pa) i(vpa) v(vdd_drv)
+wrdata amam.dat v(seg) v(phi) v(ea) v(eb) v(rfout) v(xdut.pa_a) v(xdut.pa_b) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xcore.xdrva_y) v(xdut.xcore.xdrvb_y) v(vdd_pa) i(vpa) v(vdd_drv) i(vdrv) v(vdd_a) i(va)
 rusage time
 .endc
 .end

@@ -284,8 +284,11 @@ records.
      - Load mismatch is never run, and the detector reads voltage squared, so it misreads power
        into a mismatched load.
      - moderate
-     - A load-mismatch testbench at a VSWR of 2:1 and four phases is planned and not built.
-     - Not yet covered. Listed in ``signoff/pending`` as ``load_mismatch``.
+     - The testbench ``load`` puts ``outphase_rf`` into 50 ohm and a VSWR of 2:1 at four phases
+       of the reflection coefficient, at every corner, and prints peak output, drain efficiency,
+       AM-AM, AM-PM, the test-pin error and the device stress of each load, with no gate
+       (``doc/load_mismatch.rst``). The datasheet gives their table.
+     - ``load`` at every corner.
    * - N6
      - The model's branches matched exactly, so its adjacent-channel power missed mismatch, and its
        vdd_pa power was never compared with the transistors.
@@ -299,9 +302,12 @@ records.
      - The datasheet's headline was drain efficiency, it understated the DC power at the fast hot
        crossing, and it gave no power-up order and no tolerance to skew between ina and inb.
      - moderate
-     - The supply-current table is in the datasheet. Overall efficiency, the DC power at the fast
-       hot crossing, the power-up order and the input-skew figures are planned and not built.
-     - Not yet covered. Listed in ``signoff/pending`` as ``datasheet_integration``.
+     - The datasheet gives output over all DC power beside drain efficiency at peak, in back-off
+       and over the envelope, the DC power at the fast crossings from ``make crossings`` (with a
+       crossing at ff, 1.98 V and 70 C added), the power-up order, and the model's AM-AM, AM-PM and
+       range against skew between ina and inb.
+     - pout, amam and the model at every corner (``pout.overall_pct``, ``amam.overall_*_pct``,
+       ``model.avg_overall_pct``, ``model.skew_*``), and the crossing run.
 
 Review of the fourth landing and of the plan after it
 -----------------------------------------------------
@@ -345,31 +351,33 @@ detector and adds the load-mismatch testbench, and each stands in ``signoff/pend
        power. The drivers' budget of 5 mW a branch at tt is missed (see the README's budget
        table), because the margin of AM-AM over mismatch holds over it.
      - The rows ``sleep_power`` (tx) and ``sleep_power_enables_set`` (sleep) at every corner, the
-       planted fault ``bias_sleep_header.patch``, ``start`` from sleep, and the delay-spread table.
+       planted fault ``bias_sleep_header.patch`` (now ``rf_sleep_pd_vss.patch``, since the bias
+       cell is drawn), ``start`` from sleep, and the delay-spread table.
    * - P3
      - Back-off efficiency fell with the combiner's retune, and the datasheet gave drain efficiency
        without output over all DC power.
      - moderate
      - The budgets stand and their misses are recorded. Where AM-AM margin and efficiency
-       conflict, the margin holds. The datasheet's statement of overall efficiency and of the
-       missed back-off budgets is not written yet.
-     - ``amam`` and the model. Listed in ``signoff/pending`` as ``datasheet_integration``.
+       conflict, the margin holds. The datasheet states output over all DC power, each back-off
+       budget against its figure, and the stretch row's figure beside the model's error on vdd_pa
+       power.
+     - ``pout``, ``amam`` and the model at every corner, in the datasheet's tables.
    * - P4
      - No testbench printed device voltage stress. The stage outputs peaked at 2.08 V at ff_cold
        and 1.93 V at tt, against the 1.95 V to which the kit models its 1.8 V devices.
      - serious
      - amam prints the worst |Vds|, |Vgs| and |Vgd| of each stage and last taper over its sweep of
        phi, overshoot and undershoot both, and the row ``device_stress_typical`` holds them to
-       1.95 V at tt. The stress under load mismatch is not built yet.
-     - ``amam`` at every corner. The load-mismatch part is listed in ``signoff/pending`` as
-       ``load_mismatch``.
+       1.95 V at tt. The testbench ``load`` prints the same figures at 50 ohm and at a VSWR of
+       2:1, and the datasheet states them beside the kit's range.
+     - ``amam`` and ``load`` at every corner.
    * - P5
      - The model's worst mismatch sample is ranked by its null at 90 deg, not by its
        adjacent-channel power.
      - moderate
-     - The worst sample to be the one with the highest adjacent-channel power, and the null-ranked
-       one printed under its own name. Not built yet.
-     - Listed in ``signoff/pending`` as ``model_worst_sample``.
+     - The worst sample is the one with the highest adjacent-channel power, and the one with the
+       highest null is printed under ``highest_null`` (``doc/model_imbalance.rst``).
+     - ``model`` at every corner, and the tests of ``median_and_worst``.
    * - P6
      - The CPU budget was listed as a stretch figure, its sum depended on the machine (4,844 and
        9,182 s for the same design), and det ran the idle register for its whole run.

@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 os.chdir(ROOT)
 
 from meas.det import K_MW_PER_V
-from meas.model import rebuilt
+from meas.model import SKEWS_PS, rebuilt
 from meas.table import CORNERS, figures
 
 ANGLES = [0, 35, 50, 60, 70]
@@ -29,6 +29,19 @@ EXTRACTED = "extracted core"
 SIZE = (6.4, 3.4)
 CURRENTS_BEGIN = "<!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->"
 CURRENTS_END = "<!-- end of supply currents -->"
+BUDGETS_BEGIN = "<!-- budgets: written by doc/plot_datasheet.py, do not edit by hand -->"
+BUDGETS_END = "<!-- end of budgets -->"
+# back-off and power budgets of the design, each at the corner where the plan sets it
+BUDGETS = [
+    ("vdd_pa power at phi = 90 deg against phi = 0, median of 30 samples", "%", "dr", "pa_ratio_pct", "tt", 20, "max"),
+    ("Drain efficiency at phi = 60 deg", "%", "amam", "de_60_pct", "tt", 35, "min"),
+    ("Combining efficiency at phi = 0", "%", "pout", "comb_eff_pct", "tt", 65, "min"),
+    ("vdd_drv power, both branches", "mW", "pout", "drv_mw", "tt", 10, "max"),
+    ("Peak output on the extracted core", "dBm", "pout", "peak_dbm", "ss_hot", 5, "min"),
+    ("Average drain efficiency over the envelope, model", "%", "model", "avg_eff_pct", "ss_hot", 25, "min"),
+]
+SKEW_BEGIN = "<!-- skew: written by doc/plot_datasheet.py, do not edit by hand -->"
+SKEW_END = "<!-- end of skew -->"
 PINS = os.path.join(ROOT, "build", "layout", "outphase_core.pins")
 TECHLEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                        "techlef", "sky130_fd_sc_hd__nom.tlef")
@@ -118,8 +131,11 @@ ROWS = [
     ("Peak output power at phi = 0", "dBm", "pout", "peak_dbm", EXTRACTED),
     ("Peak output power, core alone with the combiner", "dBm", "core", "peak_dbm", EXTRACTED),
     ("Drain efficiency at phi = 0", "%", "pout", "de_pct", EXTRACTED),
+    ("Output over all DC power at phi = 0", "%", "pout", "overall_pct", EXTRACTED),
     ("Drain efficiency at phi = 35 deg", "%", "amam", "de_35_pct", EXTRACTED),
+    ("Output over all DC power at phi = 35 deg", "%", "amam", "overall_35_pct", EXTRACTED),
     ("Drain efficiency at phi = 60 deg", "%", "amam", "de_60_pct", EXTRACTED),
+    ("Output over all DC power at phi = 60 deg", "%", "amam", "overall_60_pct", EXTRACTED),
     ("vdd_pa power at phi = 0", "mW", "pout", "pa_mw", EXTRACTED),
     ("vdd_drv power", "mW", "pout", "drv_mw", EXTRACTED),
     ("vdd_a power", "mW", "pout", "analog_mw", EXTRACTED),
@@ -129,6 +145,11 @@ ROWS = [
     *[(f"Second harmonic at rfout, phi = {angle} deg", "dBc", "amam", f"h2_{angle}_dbc", EXTRACTED) for angle in ANGLES],
     *[(f"Third harmonic at rfout, phi = {angle} deg", "dBc", "amam", f"h3_{angle}_dbc", EXTRACTED) for angle in ANGLES],
     ("Output at reset (both off) against peak", "dB", "tx", "off_db", EXTRACTED),
+    ("Power from every supply in sleep, drives running", "uW", "tx", "sleep_uw", EXTRACTED),
+    ("Power from every supply in sleep with both enables set", "uW", "sleep", "power_uw", EXTRACTED),
+    ("Power from every supply with both branches off", "mW", "tx", "both_off_mw", EXTRACTED),
+    ("Wake from sleep until every self-biased node has settled", "ns", "start", "wake_ns", EXTRACTED),
+    ("Worst |Vds|, |Vgs| or |Vgd| of the stage and last taper over phi, 50 ohm", "V", "amam", "stress_v", EXTRACTED),
     ("Single-branch output against normal mode at phi = 0", "dB", "det", "a_only_level_db", EXTRACTED),
     ("Test-pin reading error, every active mode, phi = 0 to 60 deg", "dB", "det", "err_db", EXTRACTED),
     ("Test-pin reading dV at peak output", "mV", "det", "dv_normal_0_mv", EXTRACTED),
@@ -140,6 +161,8 @@ ROWS = [
     ("Model AM-AM against transistors, worst", "dB", "model", "amam_err_db", "model and extracted core"),
     ("Model AM-PM against transistors, worst", "deg", "model", "pm_err_deg", "model and extracted core"),
     ("Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio", "%", "model", "avg_eff_pct", "model"),
+    ("Average output over all DC power, same envelope", "%", "model", "avg_overall_pct", "model"),
+    ("Model vdd_pa power against transistors, worst of 0 to 70 deg", "%", "model", "pa_err_pct", "model and extracted core"),
     ("Adjacent-channel power of that envelope (1 MHz spacing and channel)", "dBc", "model", "acp_dbc", "model"),
     ("Driver jitter used by the model, from .noise", "fs", "model", "jitter_fs", "model, estimate"),
 ]
@@ -174,6 +197,54 @@ def characteristics(found, run):
                      f"{number(min(spread))} | {number(float(np.median(spread)))} | {number(max(spread))} | dB | "
                      "amam.err_db | extracted core, mismatch |")
     lines += ["", END]
+    return "\n".join(lines)
+
+
+def budgets(found, run):
+    """Each budget against its figure, and the stretch row of average efficiency beside the model's power error."""
+    lines = [BUDGETS_BEGIN, "",
+             f"From {run}.", "",
+             "| Budget | Corner | Figure | Budget | Value | Unit | Met |", "|---|---|---|---|---|---|---|"]
+    for text, unit, bench, name, corner, bound, sense in BUDGETS:
+        if bench == "dr":
+            samples = [figure for place, figure in found["dr"][name].items() if place.startswith(f"{corner}_sample_")]
+            if not samples:
+                raise SystemExit(f"the run gives no dr samples of {name} at {corner}")
+            figure = float(np.median(samples))
+        else:
+            figure = value(found, bench, name, corner)
+        met = figure <= bound if sense == "max" else figure >= bound
+        limit = f"{bound} or {'less' if sense == 'max' else 'more'}"
+        lines.append(f"| {text} | {corner} | {bench}.{name} | {limit} | {number(figure)} | {unit} | "
+                     f"{'yes' if met else 'no'} |")
+    lines += ["", "The stretch row average_efficiency (15 % or more at every corner) beside the model's error on "
+              "vdd_pa power, the worst over phi = 0 to 70 deg against the transistors. The last two columns scale "
+              "the model's average by its least and greatest power error.", "",
+              "| Corner | model.avg_eff_pct (%) | model.pa_err_signed_pct (%) | Low (%) | High (%) |",
+              "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {number(value(found, 'model', 'avg_eff_pct', corner))} | "
+                     f"{value(found, 'model', 'pa_err_signed_pct', corner):+.1f} | "
+                     f"{number(value(found, 'model', 'avg_eff_low_pct', corner))} | "
+                     f"{number(value(found, 'model', 'avg_eff_high_pct', corner))} |")
+    lines += ["", BUDGETS_END]
+    return "\n".join(lines)
+
+
+def skew(found, run):
+    """The model's AM-AM, AM-PM and outphasing range against skew between the drives, at tt and worst over the corners."""
+    lines = [SKEW_BEGIN, "",
+             f"From the model of {run}, with matched branches and drive A late by the skew. The worst is taken "
+             "over the five corners.", "",
+             "| Skew (ps) | AM-AM at tt (dB) | AM-AM, worst (dB) | AM-PM at tt (deg) | AM-PM, worst (deg) | "
+             "Range at tt (dB) | Range, least (dB) |", "|---|---|---|---|---|---|---|"]
+    for ps in SKEWS_PS:
+        cells = []
+        for name, pick in (("amam_db", max), ("pm_deg", lambda values: max(values, key=abs)), ("range_db", min)):
+            values = [value(found, "model", f"skew_{ps}ps_{name}", corner) for corner in CORNERS]
+            cells += [number(value(found, "model", f"skew_{ps}ps_{name}", "tt")), number(pick(values))]
+        lines.append(f"| {ps} | " + " | ".join(cells) + " |")
+    lines += ["", SKEW_END]
     return "\n".join(lines)
 
 
@@ -283,6 +354,8 @@ def main():
     run = os.environ.get("DATASHEET_RUN", "the sign-off run in " + folder)
     text = replace(text, BEGIN, END, characteristics(found, run), sheet)
     text = replace(text, CURRENTS_BEGIN, CURRENTS_END, supply_currents(found, run, drawn_pins(), current_limits()), sheet)
+    text = replace(text, SKEW_BEGIN, SKEW_END, skew(found, run), sheet)
+    text = replace(text, BUDGETS_BEGIN, BUDGETS_END, budgets(found, run), sheet)
     with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as handle:
         handle.write(text)
     print(f"wrote backoff.png, linearity.png, detector.png and datasheet.md in {out}")

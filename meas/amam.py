@@ -14,7 +14,7 @@ ANGLES = {1: 0, 2: 35, 3: 50, 4: 60, 5: 70}
 GATES = {"a": "v(xdut.xcore.ga)", "b": "v(xdut.xcore.gb)"}
 TAPERS = {"a": "v(xdut.xcore.xdrva_y)", "b": "v(xdut.xcore.xdrvb_y)"}
 COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(xdut.pa_a)", "v(xdut.pa_b)", *GATES.values(),
-           *TAPERS.values(), "v(vdd_pa)", "i(vpa)", "v(vdd_drv)"]
+           *TAPERS.values(), "v(vdd_pa)", "i(vpa)", "v(vdd_drv)", "i(vdrv)", "v(vdd_a)", "i(va)"]
 
 # input, output and supply of each inverter; every nfet source is the testbench's ground
 INVERTERS = {("stage", branch): (GATES[branch], f"v(xdut.pa_{branch})", "v(vdd_pa)") for branch in "ab"}
@@ -103,7 +103,7 @@ def worst_stress(found):
 def main():
     data, table = load("amam", COLUMNS)
     t = data["time"]
-    amplitude, phase, delay, gate, power, efficiency, harmonic = {}, {}, {}, {}, {}, {}, {}
+    amplitude, phase, delay, gate, power, efficiency, overall, harmonic = {}, {}, {}, {}, {}, {}, {}, {}
     for number, phi in ANGLES.items():
         _, end = segment(table, number)
         inside = (t >= end - WINDOW) & (t <= end)
@@ -116,6 +116,8 @@ def main():
 
         power[phi] = supply_mw(data, "vdd_pa", "vpa", end - WINDOW, end)
         efficiency[phi] = 100 * 1e3 * abs(out) ** 2 / (2 * LOAD_OHM) / power[phi]
+        other = supply_mw(data, "vdd_drv", "vdrv", end - WINDOW, end) + supply_mw(data, "vdd_a", "va", end - WINDOW, end)
+        overall[phi] = efficiency[phi] * power[phi] / (power[phi] + other)
         harmonic[phi] = harmonics_dbc(t, data["v(rfout)"], end)
 
         rail = data["v(vdd_pa)"][inside].mean()
@@ -137,6 +139,7 @@ def main():
     for phi in ANGLES.values():
         figure(f"pa_{phi}_mw", power[phi])
         figure(f"de_{phi}_pct", efficiency[phi])
+        figure(f"overall_{phi}_pct", overall[phi])
         figure(f"h2_{phi}_dbc", harmonic[phi][2])
         figure(f"h3_{phi}_dbc", harmonic[phi][3])
     for branch in ("a", "b"):

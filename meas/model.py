@@ -31,7 +31,10 @@ BRANCHES = {"a": 1, "b": -1}
 STAGE_CURRENT = "l.xdut.xcomb.lh{branch}#branch"
 BRANCH_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(xdut.pa_a)", "v(xdut.pa_b)", STAGE_CURRENT.format(branch="a"),
                   STAGE_CURRENT.format(branch="b"), "drain_a", "drain_b", "v(vdd_pa)", "i(vpa)"]
-SWEEP_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(vdd_pa)", "i(vpa)"]
+SWEEP_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(vdd_pa)", "i(vpa)", "v(vdd_drv)", "i(vdrv)", "v(vdd_a)",
+                 "i(va)"]
+# skew between ina and inb, A late for a positive skew
+SKEWS_PS = (0, 2, 5, 10, 20)
 MISMATCH_COLUMNS = ["v(xdut.pa_a)", "v(xdut.pa_b)", STAGE_CURRENT.format(branch="a"), STAGE_CURRENT.format(branch="b")]
 NOISE_BAND_HZ = (10e3, 20e9)
 RECORD_SAMPLES = 2 ** 18
@@ -287,7 +290,7 @@ def main():
 
     # the transistor transmitter: peak at phi = 0 and its sweep
     sweep, table = load("amam", SWEEP_COLUMNS)
-    amplitude, phase, pa_mw = {}, {}, {}
+    amplitude, phase, pa_mw, other_mw = {}, {}, {}, {}
     for number, angle in SWEEP_ANGLES.items():
         _, end = segment(table, number)
         held = sweep["v(phi)"][(sweep["time"] >= end - WINDOW) & (sweep["time"] <= end)].mean()
@@ -297,6 +300,8 @@ def main():
         amplitude[angle] = abs(out)
         phase[angle] = wrap(math.degrees(np.angle(out)) - drive_phase(sweep, end))
         pa_mw[angle] = supply_mw(sweep, "vdd_pa", "vpa", end - WINDOW, end)
+        other_mw[angle] = (supply_mw(sweep, "vdd_drv", "vdrv", end - WINDOW, end)
+                           + supply_mw(sweep, "vdd_a", "va", end - WINDOW, end))
     am, pm = deviations(amplitude, phase)
     angles = [angle for angle in SWEEP_ANGLES.values() if angle]
     model_am, model_pm = transmitter.sweep(angles)
@@ -314,6 +319,11 @@ def main():
         phase_noise.append(generator.standard_normal(len(phi)) * math.sqrt(density * envelope.RATE_HZ / 2))
     out = transmitter.output(phi, jitter=phase_noise) * np.exp(1j * carrier)
     average = 100 * np.mean(transmitter.output_mw(phi)) / np.mean(transmitter.supply_mw(phi))
+
+    # the drivers and the analog supply draw nearly the same at every angle, so their mean over the
+    # sweep stands in for the envelope's
+    other = float(np.mean(list(other_mw.values())))
+    overall = 100 * np.mean(transmitter.output_mw(phi)) / (np.mean(transmitter.supply_mw(phi)) + other)
 
     # samples ranked by their adjacent-channel power, and the one with the highest null beside them
     acp = [envelope.adjacent_dbc(sample.output(phi, jitter=phase_noise) * np.exp(1j * carrier)) for sample in samples]
@@ -340,6 +350,8 @@ def main():
     figure("de_pct", 100 * model_peak_mw / float(transmitter.supply_mw(0.0)))
     figure("transistor_de_pct", 100 * peak_mw / pa_mw[0])
     figure("avg_eff_pct", average)
+    figure("avg_overall_pct", overall)
+    figure("other_mw", other)
     figure("papr_db", envelope.papr_db(level))
     figure("acp_dbc", envelope.adjacent_dbc(out))
     figure("null_db", transmitter.null_db())
@@ -364,6 +376,12 @@ def main():
         figure(f"transistor_pa_{angle}_mw", pa_mw[angle])
         figure(f"pa_err_{angle}_pct", pa_err[angle])
     figure("acp_clip_dbc", envelope.adjacent_dbc(level * np.exp(1j * carrier)))
+    for skew in SKEWS_PS:
+        skewed = transmitter.imbalanced(0.0, skew * 1e-12)
+        skew_am, skew_pm = skewed.sweep(angles)
+        figure(f"skew_{skew}ps_amam_db", worst(skew_am))
+        figure(f"skew_{skew}ps_pm_deg", worst(skew_pm))
+        figure(f"skew_{skew}ps_range_db", -skewed.null_db())
     figure("channel_spacing_mhz", envelope.SPACING_HZ / 1e6)
     figure("channel_bandwidth_mhz", envelope.CHANNEL_HZ / 1e6)
     figure("signal_bandwidth_mhz", envelope.SIGNAL_HZ / 1e6)

@@ -36,6 +36,7 @@ def main():
 
     figure("peak_dbm", dbm(out))
     figure("de_pct", 100 * pout_mw / pa)
+    figure("overall_pct", 100 * pout_mw / (pa + drv + analog))
     figure("pdc_mw", pa + drv + analog)
     figure("pa_mw", pa)
     figure("drv_mw", drv)

@@ -85,7 +85,15 @@ order shifted in, so A only is written by shifting 0, 0, then 1, then one update
 must be a whole three-bit frame, because a shorter one leaves an old bit in pd. tdo is the last
 stage of the shift register, which holds the oldest bit. rst_n is asynchronous and sets both
 registers to sleep, so no RF leaves the IP and no block draws static current until a mode is
-written. The register has no power-on reset, so rst_n must be held low until vdd_a is up.
+written.
+
+### Power-up
+
+The register has no power-on reset. rst_n must be held low until vdd_a is up, and released only
+then, so the IP powers up in sleep whatever the order of the three supplies. A wake write (a frame
+with pd = 0) then brings the bias and the drivers up within the wake time of the characteristics
+table, before a mode is used. The start testbench ramps every supply over 20 ns, holds rst_n low
+until 25 ns, writes both off and then the three active modes.
 
 In sleep each driver's self-biased inverter has its feedback switch open and its gate held at vss,
 the bias cell's divider is cut off by its header and vb_det is held at vss, which turns the
@@ -176,6 +184,36 @@ Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi
 | vss | met2 | 37.1 | 14.6 | 19.9 | 58.1 | 104 | 226 | 14 % | 9 % |
 
 <!-- end of supply currents -->
+
+## Efficiency
+
+Drain efficiency counts vdd_pa alone. Output over all DC power also counts vdd_drv and vdd_a, whose
+draw hardly changes with phi, so it is about half the drain efficiency at peak and falls faster in
+back-off. The characteristics table gives both at phi = 0, 35 and 60 deg and over the Rayleigh
+envelope of the model. The model takes the drivers' and vdd_a's power as their mean over the
+transistor sweep of phi = 0 to 70 deg.
+
+The design's back-off and power budgets are below. Where the margin of AM-AM over mismatch and
+efficiency conflicted, the margin was kept, and the missed budgets stand.
+
+<!-- budgets: written by doc/plot_datasheet.py, do not edit by hand -->
+<!-- end of budgets -->
+
+## Device stress
+
+The kit models its 1.8 V devices for Vds and Vgs from 0 to 1.95 V. amam prints the worst |Vds|,
+|Vgs| and |Vgd| of each stage and last taper over phi = 0 to 70 deg, overshoot and undershoot both,
+as amam.stress_v in the characteristics table. At 1.8 V into 50 ohm the figure is within 1.95 V,
+and at the 1.98 V corners the swing is above it. The load-mismatch table below gives the same
+figure at a VSWR of 2:1.
+
+## Skew between the drives
+
+AM-AM, AM-PM and the outphasing range depend on the skew between ina and inb as the model gives
+them. The delay between the drives adds to the branch skew that mismatch leaves.
+
+<!-- skew: written by doc/plot_datasheet.py, do not edit by hand -->
+<!-- end of skew -->
 
 ## Curves
 
