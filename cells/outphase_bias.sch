@@ -61,32 +61,16 @@ C {lab_pin.sym} -80 140 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 110 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {drives about 20 fF in well under 1 ns} -40 90 0 0 0.2 0.2 {}
 T {overdrive reference} 300 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R1 W=0.69 L=87.93 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -330 0 1 {name=l33 sig_type=std_logic lab=vdd_bias}
-C {lab_pin.sym} 300 -270 0 1 {name=l34 sig_type=std_logic lab=ztc}
-C {lab_pin.sym} 280 -300 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {42 k, about 23 uA, 7 uA of it for MZ and the rest for the divider} 330 -320 0 0 0.2 0.2 {}
+T {42 k, about 23 uA, 7 uA of it for MZ and the rest for the divider} 1500 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -150 0 0 {name=MZ L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 -180 0 1 {name=l36 sig_type=std_logic lab=ztc}
 C {lab_pin.sym} 260 -150 0 0 {name=l37 sig_type=std_logic lab=ztc}
 C {lab_pin.sym} 300 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -150 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {near its zero-tc density, ztc stays within 7 mV of 0.84 V from 0 to 70 C} 340 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 650 -300 0 0 {name=RA W=0.69 L=90.05 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 650 -330 0 1 {name=l40 sig_type=std_logic lab=ztc}
-C {lab_pin.sym} 650 -270 0 1 {name=l41 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 630 -300 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {43 k} 680 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 650 -150 0 0 {name=RB W=0.69 L=14.68 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 650 -180 0 1 {name=l43 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 650 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 630 -150 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {7.45 k, tap near 0.16 V; with the MT current it sets the detector overdrive} 680 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 950 -300 0 0 {name=R2 W=0.35 L=149.56 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 950 -330 0 1 {name=l46 sig_type=std_logic lab=vdd_bias}
-C {lab_pin.sym} 950 -270 0 1 {name=l47 sig_type=std_logic lab=vb_det}
-C {lab_pin.sym} 930 -300 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {150 k, about 6 uA, MT near weak inversion; also charges vb_det at power-up} 980 -320 0 0 0.2 0.2 {}
+T {43 k} 1500 -200 0 0 0.2 0.2 {}
+T {7.45 k, tap near 0.16 V; with the MT current it sets the detector overdrive} 1500 0 0 0 0.2 0.2 {}
+T {150 k, about 6 uA, MT near weak inversion; also charges vb_det at power-up} 1500 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 930 -150 0 0 {name=MT L=1 W=4 nf=4 mult=1 ad=0.58 as=0.87 pd=5.16 ps=7.74 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 950 -180 0 1 {name=l49 sig_type=std_logic lab=vb_det}
 C {lab_pin.sym} 910 -150 0 0 {name=l50 sig_type=std_logic lab=vb_det}
@@ -153,3 +137,96 @@ C {lab_pin.sym} 1220 -120 0 1 {name=l1038 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 -150 0 0 {name=l1039 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 -150 0 1 {name=l1040 sig_type=std_logic lab=vss}
 T {holds the detector gate off in sleep} 1260 -170 0 0 0.2 0.2 {}
+T {each resistor in equal segments side by side, as drawn; a segment's length holds the resistor's value with its own two heads} 1500 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -300 0 0 {name=R1A W=0.69 L=13.71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -330 0 1 {name=l_r1a_t sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} 1500 -270 0 1 {name=l_r1a_b sig_type=std_logic lab=r1_1}
+C {lab_pin.sym} 1480 -300 0 0 {name=l_r1a_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=R1B W=0.69 L=13.71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -330 0 1 {name=l_r1b_t sig_type=std_logic lab=r1_1}
+C {lab_pin.sym} 1600 -270 0 1 {name=l_r1b_b sig_type=std_logic lab=r1_2}
+C {lab_pin.sym} 1580 -300 0 0 {name=l_r1b_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=R1C W=0.69 L=13.71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -330 0 1 {name=l_r1c_t sig_type=std_logic lab=r1_2}
+C {lab_pin.sym} 1700 -270 0 1 {name=l_r1c_b sig_type=std_logic lab=r1_3}
+C {lab_pin.sym} 1680 -300 0 0 {name=l_r1c_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R1D W=0.69 L=13.71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -330 0 1 {name=l_r1d_t sig_type=std_logic lab=r1_3}
+C {lab_pin.sym} 1800 -270 0 1 {name=l_r1d_b sig_type=std_logic lab=r1_4}
+C {lab_pin.sym} 1780 -300 0 0 {name=l_r1d_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 -300 0 0 {name=R1E W=0.69 L=13.71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 -330 0 1 {name=l_r1e_t sig_type=std_logic lab=r1_4}
+C {lab_pin.sym} 1900 -270 0 1 {name=l_r1e_b sig_type=std_logic lab=r1_5}
+C {lab_pin.sym} 1880 -300 0 0 {name=l_r1e_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=R1F W=0.69 L=13.71 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -330 0 1 {name=l_r1f_t sig_type=std_logic lab=r1_5}
+C {lab_pin.sym} 2000 -270 0 1 {name=l_r1f_b sig_type=std_logic lab=ztc}
+C {lab_pin.sym} 1980 -300 0 0 {name=l_r1f_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 -100 0 0 {name=RAA W=0.69 L=14.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -130 0 1 {name=l_raa_t sig_type=std_logic lab=ztc}
+C {lab_pin.sym} 1500 -70 0 1 {name=l_raa_b sig_type=std_logic lab=ra_1}
+C {lab_pin.sym} 1480 -100 0 0 {name=l_raa_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 -100 0 0 {name=RAB W=0.69 L=14.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -130 0 1 {name=l_rab_t sig_type=std_logic lab=ra_1}
+C {lab_pin.sym} 1600 -70 0 1 {name=l_rab_b sig_type=std_logic lab=ra_2}
+C {lab_pin.sym} 1580 -100 0 0 {name=l_rab_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 -100 0 0 {name=RAC W=0.69 L=14.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -130 0 1 {name=l_rac_t sig_type=std_logic lab=ra_2}
+C {lab_pin.sym} 1700 -70 0 1 {name=l_rac_b sig_type=std_logic lab=ra_3}
+C {lab_pin.sym} 1680 -100 0 0 {name=l_rac_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RAD W=0.69 L=14.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -130 0 1 {name=l_rad_t sig_type=std_logic lab=ra_3}
+C {lab_pin.sym} 1800 -70 0 1 {name=l_rad_b sig_type=std_logic lab=ra_4}
+C {lab_pin.sym} 1780 -100 0 0 {name=l_rad_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 -100 0 0 {name=RAE W=0.69 L=14.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 -130 0 1 {name=l_rae_t sig_type=std_logic lab=ra_4}
+C {lab_pin.sym} 1900 -70 0 1 {name=l_rae_b sig_type=std_logic lab=ra_5}
+C {lab_pin.sym} 1880 -100 0 0 {name=l_rae_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 -100 0 0 {name=RAF W=0.69 L=14.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -130 0 1 {name=l_raf_t sig_type=std_logic lab=ra_5}
+C {lab_pin.sym} 2000 -70 0 1 {name=l_raf_b sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1980 -100 0 0 {name=l_raf_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 100 0 0 {name=RB W=0.69 L=14.68 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 70 0 1 {name=l_rb_t sig_type=std_logic lab=tap}
+C {lab_pin.sym} 1500 130 0 1 {name=l_rb_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 100 0 0 {name=l_rb_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R2A W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 270 0 1 {name=l_r2a_t sig_type=std_logic lab=vdd_bias}
+C {lab_pin.sym} 1500 330 0 1 {name=l_r2a_b sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 1480 300 0 0 {name=l_r2a_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R2B W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 270 0 1 {name=l_r2b_t sig_type=std_logic lab=r2_1}
+C {lab_pin.sym} 1600 330 0 1 {name=l_r2b_b sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 1580 300 0 0 {name=l_r2b_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=R2C W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 270 0 1 {name=l_r2c_t sig_type=std_logic lab=r2_2}
+C {lab_pin.sym} 1700 330 0 1 {name=l_r2c_b sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 1680 300 0 0 {name=l_r2c_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=R2D W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 270 0 1 {name=l_r2d_t sig_type=std_logic lab=r2_3}
+C {lab_pin.sym} 1800 330 0 1 {name=l_r2d_b sig_type=std_logic lab=r2_4}
+C {lab_pin.sym} 1780 300 0 0 {name=l_r2d_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1900 300 0 0 {name=R2E W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 270 0 1 {name=l_r2e_t sig_type=std_logic lab=r2_4}
+C {lab_pin.sym} 1900 330 0 1 {name=l_r2e_b sig_type=std_logic lab=r2_5}
+C {lab_pin.sym} 1880 300 0 0 {name=l_r2e_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R2F W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 270 0 1 {name=l_r2f_t sig_type=std_logic lab=r2_5}
+C {lab_pin.sym} 2000 330 0 1 {name=l_r2f_b sig_type=std_logic lab=r2_6}
+C {lab_pin.sym} 1980 300 0 0 {name=l_r2f_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 300 0 0 {name=R2G W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 270 0 1 {name=l_r2g_t sig_type=std_logic lab=r2_6}
+C {lab_pin.sym} 2100 330 0 1 {name=l_r2g_b sig_type=std_logic lab=r2_7}
+C {lab_pin.sym} 2080 300 0 0 {name=l_r2g_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 300 0 0 {name=R2H W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 270 0 1 {name=l_r2h_t sig_type=std_logic lab=r2_7}
+C {lab_pin.sym} 2200 330 0 1 {name=l_r2h_b sig_type=std_logic lab=r2_8}
+C {lab_pin.sym} 2180 300 0 0 {name=l_r2h_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2300 300 0 0 {name=R2I W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 270 0 1 {name=l_r2i_t sig_type=std_logic lab=r2_8}
+C {lab_pin.sym} 2300 330 0 1 {name=l_r2i_b sig_type=std_logic lab=r2_9}
+C {lab_pin.sym} 2280 300 0 0 {name=l_r2i_s sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=R2J W=0.35 L=14.07 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 270 0 1 {name=l_r2j_t sig_type=std_logic lab=r2_9}
+C {lab_pin.sym} 2400 330 0 1 {name=l_r2j_b sig_type=std_logic lab=vb_det}
+C {lab_pin.sym} 2380 300 0 0 {name=l_r2j_s sig_type=std_logic lab=vss}
