@@ -61,10 +61,10 @@ kit's res_high_po model (42 k, 43 k, 7.45 k and 150 k as before). The sum of the
 therefore shorter than the old single length.
 
 Magic extracts a 0.69 um segment as sky130_fd_pr__res_high_po_0p69, whose model reads about 4 %
-higher than the res_high_po model of the schematic. ``layout/names.tcl`` maps only the 0.35 um name
-to the schematic's, so its netgen match fails on the wide resistors. The extraction then keeps
-Magic's internal net names and only the ports are named. signoff's lvs matches all 43 devices and
-9 ports.
+higher than the res_high_po model of the schematic. The vb_det tap moves by only a few mV, because
+the ratio holds. ``layout/names.tcl`` maps every width of the resistor to the schematic's name for
+its netgen match, which puts the schematic's net names on the extraction. signoff's lvs matches all
+43 devices and 9 ports.
 
 Runs
 ----

@@ -4,11 +4,11 @@ set f [open merged.spice]
 set text [read $f]
 close $f
 
-# the match sees no wiring capacitors and the kit's name of the resistor
+# the match sees no wiring capacitors and the kit's name of each resistor, whatever its width
 set f [open match.spice w]
 foreach line [split $text \n] {
     if {[string match {C*} $line]} continue
-    puts $f [string map {sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po} $line]
+    puts $f [regsub -all {sky130_fd_pr__res_high_po_[0-9p]+} $line sky130_fd_pr__res_high_po]
 }
 close $f
 lvs [list match.spice $block] [list ../../netlist/$block.spice $block] \
