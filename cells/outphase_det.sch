@@ -10,7 +10,7 @@ C {opin.sym} -400 -340 0 0 {name=p_test lab=test}
 C {iopin.sym} -400 -310 0 0 {name=p_vdd_a lab=vdd_a}
 C {iopin.sym} -400 -280 0 0 {name=p_vss lab=vss}
 T {input filter and divider} -100 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -100 -300 0 0 {name=RF W=2.85 L=1.46 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} -100 -300 0 0 {name=RF L=1.46 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -330 0 1 {name=l1 sig_type=std_logic lab=rfout}
 C {lab_pin.sym} -100 -270 0 1 {name=l2 sig_type=std_logic lab=filt}
 C {lab_pin.sym} -120 -300 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -23,7 +23,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -100 40 0 0 {name=CP model=cap_mim_m3_1 W=5 L=
 C {lab_pin.sym} -100 10 0 1 {name=l6 sig_type=std_logic lab=gate}
 C {lab_pin.sym} -100 70 0 1 {name=l7 sig_type=std_logic lab=vss}
 T {five units, 0.41 of rfout at the gate, about 120 fF on rfout} -70 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 -300 0 0 {name=RG W=0.69 L=9.49 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 250 -300 0 0 {name=RG L=9.49 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -330 0 1 {name=l8 sig_type=std_logic lab=vb_det}
 C {lab_pin.sym} 250 -270 0 1 {name=l9 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 230 -300 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -39,17 +39,17 @@ C {lab_pin.sym} 580 40 0 0 {name=l14 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 70 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 40 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {square-law device, 21 uA at 0.27 V overdrive} 660 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MP1 L=0.5 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MP1 L=0.5 W=5 nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=l17 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 620 -230 0 1 {name=l19 sig_type=std_logic lab=vdd_a}
 C {lab_pin.sym} 620 -200 0 1 {name=l20 sig_type=std_logic lab=vdd_a}
-T {lvt keeps fold above 0.75 V at 1.62 V and 0 C} 660 -220 0 0 0.2 0.2 {}
+T {lvt keeps fold above 0.75 V at 1.62 V and 0 C; two fingers so it sits at the centre of MP2} 660 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 1 {name=l21 sig_type=std_logic lab=vdd_a}
 C {lab_pin.sym} 900 -170 0 1 {name=l22 sig_type=std_logic lab=fold}
 T {rf ground on fold, MP2 copies only the mean} 930 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MP2 L=0.5 W=35 nf=7 mult=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nrd=0.0083 nrs=0.0083 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MP2 L=0.5 W=35 nf=14 mult=1 ad=5.075 as=5.8 pd=39.06 ps=44.64 nrd=0.0166 nrs=0.0166 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l23 sig_type=std_logic lab=test}
 C {lab_pin.sym} 1180 -200 0 0 {name=l24 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 1220 -230 0 1 {name=l25 sig_type=std_logic lab=vdd_a}

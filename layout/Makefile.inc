@@ -1,5 +1,5 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := outphase_core
+DRAWN := outphase_core outphase_det
 
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/pex/%.spice)
