@@ -137,8 +137,9 @@ KLayout and Magic and LVS matched.
 The extraction holds 120.6 fF of wiring. On the schematic at tt the same bench gives 0.223 dB and
 a reading of 51.0 mV at peak (``signoff sim signoff/outphase_det.toml detector --corner tt
 --schematic``). The wiring on gate adds to CP and lowers the divider's ratio, so the extracted
-reading is 0.22 dB lower at every case. Because K is centred on the schematic's spread, this moves
-the worst error at ff_cold from about 0.6 to 0.8 dB, well within the 2 dB limit.
+reading is 0.22 dB lower at every case. The worst error, at ff_cold, is 0.80 dB here
+against 0.60 dB in the det_mode run of the transmitter with the detector's schematic, within the
+2 dB limit.
 
 A run at tt with a maximum step of 8 ps gave the same worst error within 0.001 dB and each case
 within 0.013 dB, at 39.2 s against 26.9 s for the 10 ps step that the bench uses.
