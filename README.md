@@ -154,7 +154,7 @@ machine, with 6,000 s as the aim and no run over 900 s. The budget column is eac
 | det_backoff | outphase_rf | 450 ns | 71 | 62 | 60 | 76 | 63 |  |  | 333 | 350 |
 | det_mode | outphase_rf | 600 ns | 73 | 71 | 70 | 76 | 63 |  |  | 353 | 450 |
 | model | outphase_rf | 200 and 185 ns, 10 x 36 ns, noise, ac | 115 | 105 | 104 | 129 | 116 |  |  | 569 | 600 |
-| load | outphase_rf | five loads, one run each |  |  |  |  |  |  |  |  | 1,000 |
+| load | outphase_rf | 5 x 180 ns and 25 ns both off a corner, from `signoff sim` of 76cf34e with -j 2 on a shared machine | 229 | 181 | 176 | 203 | 165 |  |  | 954 | 1,000 |
 | core | outphase_core | 60 ns | 4 | 4 | 4 | 4 | 4 |  |  | 19 | 25 |
 
 The sum is 8,076 s over 160 runs, within the 9,000 s budget and above the aim, and the longest
