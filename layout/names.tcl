@@ -4,14 +4,22 @@ set f [open merged.spice]
 set text [read $f]
 close $f
 
-# the match sees no wiring capacitors and the kit's name of each resistor, whatever its width
+# the match sees no wiring capacitors, and one name for the resistor on both sides, whatever its
+# width, because the extraction names each width's model and a schematic may use either
+proc resistor {line} {regsub -all {sky130_fd_pr__res_high_po_[0-9p]+} $line sky130_fd_pr__res_high_po}
 set f [open match.spice w]
 foreach line [split $text \n] {
     if {[string match {C*} $line]} continue
-    puts $f [regsub -all {sky130_fd_pr__res_high_po_[0-9p]+} $line sky130_fd_pr__res_high_po]
+    puts $f [resistor $line]
 }
 close $f
-lvs [list match.spice $block] [list ../../netlist/$block.spice $block] \
+set f [open ../../netlist/$block.spice]
+set schematic [read $f]
+close $f
+set f [open schematic.spice w]
+puts $f [resistor $schematic]
+close $f
+lvs [list match.spice $block] [list schematic.spice $block] \
     $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl names.out
 set f [open names.out]
 set unique [string match "*Final result: Circuits match uniquely.*" [read $f]]

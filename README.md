@@ -18,13 +18,15 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
                         tdo                                             test
 ```
 
-The drivers and stages form `outphase_core`, the drawn block. `outphase_rf` adds the combiner model,
-the bias and enable cell and the detector, and the IP cell `outphase_tx` adds the register to it.
-The testbenches in which the register acts (tx and start) instantiate `outphase_tx`, and so does
-stab, which takes its operating point with normal mode held in the register. pout, amam, dr, sleep,
-det, det_backoff and det_mode instantiate `outphase_rf` with en_a, en_b and pd driven through
-100 ohm, because the idle register is most of the cost of each time step. det and det_mode step
-the enables directly with 0.5 ns edges.
+The drivers and stages form `outphase_core`, and the bias and enable cell `outphase_bias` and the
+detector `outphase_det` are drawn as well. Each drawn block has its own configuration in
+`signoff/`, with its drc, lvs, a testbench of the block alone and a planted layout fault, and every
+transmitter testbench simulates the three from their extractions. `outphase_rf` adds the combiner
+model to them, and the IP cell `outphase_tx` adds the register. The testbenches in which the
+register acts (tx and start) instantiate `outphase_tx`, and so does stab, which takes its
+operating point with normal mode held in the register. pout, amam, dr, sleep, det and load
+instantiate `outphase_rf` with en_a, en_b and pd driven through 100 ohm, because the idle register
+is most of the cost of each time step. det steps the enables directly with 0.5 ns edges.
 
 The register resets to sleep, in which each driver's self-biased inverter, the bias cell's divider
 and the detector are cut off and both stage outputs are held at vss (`doc/sleep_mode.rst`). A
