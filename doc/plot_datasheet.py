@@ -37,9 +37,17 @@ BUDGETS = [
     ("Drain efficiency at phi = 60 deg", "%", "amam", "de_60_pct", "tt", 35, "min"),
     ("Combining efficiency at phi = 0", "%", "pout", "comb_eff_pct", "tt", 65, "min"),
     ("vdd_drv power, both branches", "mW", "pout", "drv_mw", "tt", 10, "max"),
-    ("Peak output on the extracted core", "dBm", "pout", "peak_dbm", "ss_hot", 5, "min"),
+    ("Peak output at phi = 0", "dBm", "pout", "peak_dbm", "ss_hot", 5, "min"),
     ("Average drain efficiency over the envelope, model", "%", "model", "avg_eff_pct", "ss_hot", 25, "min"),
 ]
+LOAD_BEGIN = "<!-- load: written by doc/plot_datasheet.py, do not edit by hand -->"
+LOAD_END = "<!-- end of load -->"
+LOADS = {"r50": "50 ohm", "r100": "100 ohm (0 deg)", "r40l": "40 + j30 ohm (90 deg)", "r25": "25 ohm (180 deg)",
+         "r40c": "40 - j30 ohm (270 deg)"}
+LOAD_FIGURES = [("Peak output (dBm)", "peak_dbm", min), ("Drain efficiency at peak (%)", "de_pct", min),
+                ("AM-AM, worst of 35 to 70 deg (dB)", "err_db", max), ("AM-PM, worst of 35 to 70 deg (deg)", "pm_deg", max),
+                ("Test-pin error against the power delivered (dB)", "det_err_db", lambda values: max(values, key=abs)),
+                ("Worst device stress (V)", "stress_v", max)]
 SKEW_BEGIN = "<!-- skew: written by doc/plot_datasheet.py, do not edit by hand -->"
 SKEW_END = "<!-- end of skew -->"
 PINS = os.path.join(ROOT, "build", "layout", "outphase_core.pins")
@@ -156,6 +164,9 @@ ROWS = [
     ("Test-pin level with both branches off", "V", "det", "zero_v", EXTRACTED),
     ("Test-pin time constant into 10 pF and 1 Mohm", "ns", "det", "tau_ns", EXTRACTED),
     ("Start-up and mode-change settling, worst case", "ns", "start", "settle_ns", EXTRACTED),
+    ("Start-up of the bias and enable cell alone", "ns", "bias", "settle_ns", "extracted bias cell"),
+    ("Test-pin reading error of the detector alone, recorded output waveforms", "dB", "detector", "err_db",
+     "extracted detector"),
     ("Phase margin of each driver's self-bias loop", "deg", "stab", "pm_deg", EXTRACTED),
     ("Model peak output against transistors", "dB", "model", "peak_err_db", "model and extracted core"),
     ("Model AM-AM against transistors, worst", "dB", "model", "amam_err_db", "model and extracted core"),
@@ -228,6 +239,22 @@ def budgets(found, run):
                      f"{number(value(found, 'model', 'avg_eff_low_pct', corner))} | "
                      f"{number(value(found, 'model', 'avg_eff_high_pct', corner))} |")
     lines += ["", BUDGETS_END]
+    return "\n".join(lines)
+
+
+def loads(found, run):
+    """Each figure of the load testbench by load, at tt and worst over the corners."""
+    lines = [LOAD_BEGIN, "",
+             f"From the load testbench of {run}, on the extracted core. Each cell gives tt, then the worst over the "
+             "five corners in brackets.", "",
+             "| Figure | " + " | ".join(LOADS.values()) + " |", "|---|" + "---|" * len(LOADS)]
+    for text, name, pick in LOAD_FIGURES:
+        cells = []
+        for load in LOADS:
+            values = [value(found, "load", f"{name}_{load}", corner) for corner in CORNERS]
+            cells.append(f"{number(value(found, 'load', f'{name}_{load}', 'tt'))} ({number(pick(values))})")
+        lines.append(f"| {text} | " + " | ".join(cells) + " |")
+    lines += ["", LOAD_END]
     return "\n".join(lines)
 
 
@@ -340,8 +367,9 @@ def main():
     out = os.path.abspath(sys.argv[2]) if len(sys.argv) == 3 else os.path.join(ROOT, "doc")
     os.makedirs(out, exist_ok=True)
     found, silent = figures(os.path.join(folder, "outphase"))
-    core, _ = figures(os.path.join(folder, "outphase_core"))
-    found["core"] = core["core"]
+    for config, bench in (("outphase_core", "core"), ("outphase_bias", "bias"), ("outphase_det", "detector")):
+        block, _ = figures(os.path.join(folder, config))
+        found[bench] = block[bench]
     if silent:
         raise SystemExit(f"runs without figures: {dict(silent)}")
     model = models(folder)
@@ -355,6 +383,7 @@ def main():
     text = replace(text, BEGIN, END, characteristics(found, run), sheet)
     text = replace(text, CURRENTS_BEGIN, CURRENTS_END, supply_currents(found, run, drawn_pins(), current_limits()), sheet)
     text = replace(text, SKEW_BEGIN, SKEW_END, skew(found, run), sheet)
+    text = replace(text, LOAD_BEGIN, LOAD_END, loads(found, run), sheet)
     text = replace(text, BUDGETS_BEGIN, BUDGETS_END, budgets(found, run), sheet)
     with open(os.path.join(out, "datasheet.md"), "w", encoding="utf-8") as handle:
         handle.write(text)

@@ -232,7 +232,7 @@ time on one thread.
 xfail: a record written with 8 decimals hides a time-step error under 0.6 % beyond 2 us, so the
 reader cannot catch it there. The testbenches write 10 significant digits, which it does catch.
 
-Five planted faults are patches that signoff applies to a copy of the project.
+Seven planted faults are patches that signoff applies to a copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -241,6 +241,8 @@ Five planted faults are patches that signoff applies to a copy of the project.
 | `rf_sleep_pd_vss.patch` | the core's pd pin is wired to vss in `outphase_rf`, so the drivers never sleep | sleep, row sleep_power_enables_set |
 | `reg_update_shifts.patch` | an update edge of the register also shifts | logic, row logic_bench |
 | `core_drv_strap_open.patch` | branch A's vdd_drv rail is left open in the layout script | the core's LVS |
+| `bias_layout_bias_strap_open.patch` | the strap that joins the bias cell's R2 chain to vdd_bias stops short in the layout script | the bias cell's LVS |
+| `det_layout_gate_open.patch` | the metal3 drop to the detector's square-law gate stops short of its capacitors in the layout script | the detector's LVS |
 
 In the `.ci/run` of commit 7860130 signoff's fault check caught all five: the four of
 `signoff/outphase.toml` in its faults check and the layout fault in the core's LVS.

@@ -207,6 +207,17 @@ as amam.stress_v in the characteristics table. At 1.8 V into 50 ohm the figure i
 and at the 1.98 V corners the swing is above it. The load-mismatch table below gives the same
 figure at a VSWR of 2:1.
 
+## Load mismatch
+
+A body-worn antenna detunes, so the load testbench puts the transmitter into 50 ohm and into a VSWR
+of 2:1 at four phases of the reflection coefficient, with the resistive loads the same at every
+harmonic and the reactive ones a series inductor or capacitor. The test pin reads the voltage at
+rfout squared, so its error against the power delivered follows the load's resistance, about
+10·log10(R/50) dB. The testbench prints figures and has no limit.
+
+<!-- load: written by doc/plot_datasheet.py, do not edit by hand -->
+<!-- end of load -->
+
 ## Skew between the drives
 
 AM-AM, AM-PM and the outphasing range depend on the skew between ina and inb as the model gives
