@@ -261,8 +261,8 @@ def loads(found, run):
 def skew(found, run):
     """The model's AM-AM, AM-PM and outphasing range against skew between the drives, at tt and worst over the corners."""
     lines = [SKEW_BEGIN, "",
-             f"From the model of {run}, with matched branches and drive A late by the skew. The worst is taken "
-             "over the five corners.", "",
+             f"From the model of {run}, with matched branches and either drive late by the skew, the worse of "
+             "the two. The worst column is taken over the five corners.", "",
              "| Skew (ps) | AM-AM at tt (dB) | AM-AM, worst (dB) | AM-PM at tt (deg) | AM-PM, worst (deg) | "
              "Range at tt (dB) | Range, least (dB) |", "|---|---|---|---|---|---|---|"]
     for ps in SKEWS_PS:

@@ -33,7 +33,7 @@ BRANCH_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(xdut.pa_a)", "v(xdut.pa_b)", ST
                   STAGE_CURRENT.format(branch="b"), "drain_a", "drain_b", "v(vdd_pa)", "i(vpa)"]
 SWEEP_COLUMNS = ["v(phi)", "v(ea)", "v(eb)", "v(rfout)", "v(vdd_pa)", "i(vpa)", "v(vdd_drv)", "i(vdrv)", "v(vdd_a)",
                  "i(va)"]
-# skew between ina and inb, A late for a positive skew
+# skew between ina and inb, each taken with either drive late
 SKEWS_PS = (0, 2, 5, 10, 20)
 MISMATCH_COLUMNS = ["v(xdut.pa_a)", "v(xdut.pa_b)", STAGE_CURRENT.format(branch="a"), STAGE_CURRENT.format(branch="b")]
 NOISE_BAND_HZ = (10e3, 20e9)
@@ -377,11 +377,11 @@ def main():
         figure(f"pa_err_{angle}_pct", pa_err[angle])
     figure("acp_clip_dbc", envelope.adjacent_dbc(level * np.exp(1j * carrier)))
     for skew in SKEWS_PS:
-        skewed = transmitter.imbalanced(0.0, skew * 1e-12)
-        skew_am, skew_pm = skewed.sweep(angles)
-        figure(f"skew_{skew}ps_amam_db", worst(skew_am))
-        figure(f"skew_{skew}ps_pm_deg", worst(skew_pm))
-        figure(f"skew_{skew}ps_range_db", -skewed.null_db())
+        skewed = [transmitter.imbalanced(0.0, sign * skew * 1e-12) for sign in (1, -1)]
+        swept = [each.sweep(angles) for each in skewed]
+        figure(f"skew_{skew}ps_amam_db", max(worst(am) for am, _ in swept))
+        figure(f"skew_{skew}ps_pm_deg", max(worst(pm) for _, pm in swept))
+        figure(f"skew_{skew}ps_range_db", min(-each.null_db() for each in skewed))
     figure("channel_spacing_mhz", envelope.SPACING_HZ / 1e6)
     figure("channel_bandwidth_mhz", envelope.CHANNEL_HZ / 1e6)
     figure("signal_bandwidth_mhz", envelope.SIGNAL_HZ / 1e6)

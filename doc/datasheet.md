@@ -185,6 +185,23 @@ Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi
 
 <!-- end of supply currents -->
 
+## Crossings of the ranges
+
+The corners of the characteristics table leave out fast devices when hot, where DC power and
+leakage are highest. `make crossings` at commit 3d8c75d (`doc/crossings.rst`, extracted core, the
+other blocks as schematics) gave the following.
+
+| Figure | ff, 1.62 V, 70 C, low passives | ff, 1.98 V, 0 C, high passives | ff, 1.98 V, 70 C | Unit |
+|---|---|---|---|---|
+| DC power from every supply at phi = 0, register in normal mode (tx.pdc_mw) | 18.4 | 29.8 | 31.5 | mW |
+| Peak output (pout.peak_dbm) | 5.69 | 7.51 | 7.48 | dBm |
+| Power from every supply in sleep (tx.sleep_uw) | 14.8 | 1.14 | 37.1 | uW |
+| Power from every supply with both off (tx.both_off_mw) | 1.65 | 3.63 | 4.85 | mW |
+
+The maximum DC power is 31.5 mW, at ff, 1.98 V and 70 C. In sleep the stages and tapers leak when
+fast and hot, and sleep power there exceeds the 5 uW that holds at every corner of the
+characteristics table.
+
 ## Efficiency
 
 Drain efficiency counts vdd_pa alone. Output over all DC power also counts vdd_drv and vdd_a, whose
@@ -305,7 +322,7 @@ The figures below are from the same `.ci/run` as the table above.
 
 ## Sources of the figures
 
-Every figure above names its testbench and figure. Transistor testbenches simulate the drawn core
-from its own extraction (capacitance only), the bias cell, the detector and the register from their
-schematics, and the combiner as its lumped model. dr runs 30 fixed-seed mismatch samples at tt.
+Every figure above names its testbench and figure. Transistor testbenches simulate the drawn core,
+bias cell and detector from their own extractions (capacitance only), the register from its
+synthesised netlist of the kit's cells, and the combiner as its lumped model. dr runs 30 fixed-seed mismatch samples at tt.
 The model's figures come from the model, with parameters fitted in the same run.
