@@ -114,50 +114,60 @@ test-pin time constants after a change of mode or phi.
 
 <!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Figures of the `.ci/run` of commit 7860130 on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
+Figures of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
 
 | Characteristic | Min | Typ | Max | Unit | Figure | Source |
 |---|---|---|---|---|---|---|
-| Peak output power at phi = 0 | 5.42 | 6.6 | 7.61 | dBm | pout.peak_dbm | extracted core |
+| Peak output power at phi = 0 | 5.41 | 6.59 | 7.6 | dBm | pout.peak_dbm | extracted core |
 | Peak output power, core alone with the combiner | 5.48 | 6.62 | 7.62 | dBm | core.peak_dbm | extracted core |
-| Drain efficiency at phi = 0 | 46.5 | 47.7 | 50.6 | % | pout.de_pct | extracted core |
-| Drain efficiency at phi = 35 deg | 35.9 | 39 | 41.6 | % | amam.de_35_pct | extracted core |
-| Drain efficiency at phi = 60 deg | 16.5 | 20.1 | 22.3 | % | amam.de_60_pct | extracted core |
-| vdd_pa power at phi = 0 | 7.2 | 9.58 | 12 | mW | pout.pa_mw | extracted core |
+| Drain efficiency at phi = 0 | 46.2 | 47.4 | 50.4 | % | pout.de_pct | extracted core |
+| Output over all DC power at phi = 0 | 19.4 | 20.5 | 21.8 | % | pout.overall_pct | extracted core |
+| Drain efficiency at phi = 35 deg | 35.7 | 38.9 | 41.4 | % | amam.de_35_pct | extracted core |
+| Output over all DC power at phi = 35 deg | 14 | 14.7 | 15.3 | % | amam.overall_35_pct | extracted core |
+| Drain efficiency at phi = 60 deg | 16.4 | 20 | 22.3 | % | amam.de_60_pct | extracted core |
+| Output over all DC power at phi = 60 deg | 5.44 | 5.98 | 6.06 | % | amam.overall_60_pct | extracted core |
+| vdd_pa power at phi = 0 | 7.22 | 9.61 | 12.1 | mW | pout.pa_mw | extracted core |
 | vdd_drv power | 9.09 | 12.1 | 16.9 | mW | pout.drv_mw | extracted core |
-| vdd_a power | 0.272 | 0.46 | 0.732 | mW | pout.analog_mw | extracted core |
+| vdd_a power | 0.27 | 0.46 | 0.734 | mW | pout.analog_mw | extracted core |
 | DC power from every supply at phi = 0, register in normal mode | 16.7 | 22.2 | 29.7 | mW | tx.pdc_mw | extracted core |
-| AM-AM against cos(phi), worst of 35 to 70 deg | 0.207 | 0.316 | 0.687 | dB | amam.err_db | extracted core |
-| AM-PM against phi = 0, worst of 35 to 70 deg | 0.669 | 1.82 | 5.03 | deg | amam.pm_deg | extracted core |
-| Second harmonic at rfout, phi = 0 deg | -36.1 | -28.8 | -27.4 | dBc | amam.h2_0_dbc | extracted core |
-| Second harmonic at rfout, phi = 35 deg | -38.8 | -36.8 | -35.2 | dBc | amam.h2_35_dbc | extracted core |
-| Second harmonic at rfout, phi = 50 deg | -38.8 | -37.5 | -33.6 | dBc | amam.h2_50_dbc | extracted core |
-| Second harmonic at rfout, phi = 60 deg | -35.5 | -29 | -27 | dBc | amam.h2_60_dbc | extracted core |
-| Second harmonic at rfout, phi = 70 deg | -33.5 | -22.7 | -21.2 | dBc | amam.h2_70_dbc | extracted core |
+| AM-AM against cos(phi), worst of 35 to 70 deg | 0.209 | 0.322 | 0.689 | dB | amam.err_db | extracted core |
+| AM-PM against phi = 0, worst of 35 to 70 deg | 0.648 | 1.78 | 4.97 | deg | amam.pm_deg | extracted core |
+| Second harmonic at rfout, phi = 0 deg | -36.5 | -29 | -27.5 | dBc | amam.h2_0_dbc | extracted core |
+| Second harmonic at rfout, phi = 35 deg | -39.6 | -37 | -35.6 | dBc | amam.h2_35_dbc | extracted core |
+| Second harmonic at rfout, phi = 50 deg | -39.1 | -37.9 | -34 | dBc | amam.h2_50_dbc | extracted core |
+| Second harmonic at rfout, phi = 60 deg | -36.2 | -29.2 | -27.1 | dBc | amam.h2_60_dbc | extracted core |
+| Second harmonic at rfout, phi = 70 deg | -33.9 | -22.7 | -21.3 | dBc | amam.h2_70_dbc | extracted core |
 | Third harmonic at rfout, phi = 0 deg | -22.4 | -21.5 | -20.4 | dBc | amam.h3_0_dbc | extracted core |
 | Third harmonic at rfout, phi = 35 deg | -29.6 | -29.5 | -26.7 | dBc | amam.h3_35_dbc | extracted core |
 | Third harmonic at rfout, phi = 50 deg | -18.9 | -18.3 | -16.6 | dBc | amam.h3_50_dbc | extracted core |
 | Third harmonic at rfout, phi = 60 deg | -15.7 | -15.1 | -13.6 | dBc | amam.h3_60_dbc | extracted core |
-| Third harmonic at rfout, phi = 70 deg | -13.8 | -13.2 | -11.7 | dBc | amam.h3_70_dbc | extracted core |
-| Output at reset (both off) against peak | -136 | -132 | -128 | dB | tx.off_db | extracted core |
-| Single-branch output against normal mode at phi = 0 | -6 | -5.99 | -5.95 | dB | det_mode.a_only_level_db | extracted core |
-| Test-pin reading error, normal mode, phi = 0 and 35 deg | 0.0541 | 0.256 | 0.596 | dB | det.err_db | extracted core |
-| Test-pin reading error, normal mode, phi = 50 and 60 deg | 0.0577 | 0.0577 | 0.507 | dB | det_backoff.err_db | extracted core |
-| Test-pin reading error, single-branch modes | 0.203 | 0.256 | 0.596 | dB | det_mode.err_db | extracted core |
-| Test-pin reading dV at peak output | 40.5 | 50.7 | 59.1 | mV | det.dv_normal_0_mv | extracted core |
-| Test-pin level with both branches off | 0.875 | 0.924 | 0.965 | V | det.zero_v | extracted core |
-| Test-pin time constant into 10 pF and 1 Mohm | 9.95 | 13.2 | 18.3 | ns | det.tau_ns | extracted core |
-| Start-up and mode-change settling, worst case | 56.4 | 82 | 118 | ns | start.settle_ns | extracted core |
+| Third harmonic at rfout, phi = 70 deg | -13.8 | -13.2 | -11.8 | dBc | amam.h3_70_dbc | extracted core |
+| Output at reset (both off) against peak | -136 | -133 | -129 | dB | tx.off_db | extracted core |
+| Power from every supply in sleep, drives running | -0.0249 | 0.213 | 1.18 | uW | tx.sleep_uw | extracted core |
+| Power from every supply in sleep with both enables set | 0.00737 | 0.249 | 1.1 | uW | sleep.power_uw | extracted core |
+| Power from every supply with both branches off | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted core |
+| Wake from sleep until every self-biased node has settled | 62.1 | 89.4 | 128 | ns | start.wake_ns | extracted core |
+| Worst |Vds|, |Vgs| or |Vgd| of the stage and last taper over phi, 50 ohm | 1.8 | 1.94 | 2.09 | V | amam.stress_v | extracted core |
+| Single-branch output against normal mode at phi = 0 | -6 | -5.99 | -5.95 | dB | det.a_only_level_db | extracted core |
+| Test-pin reading error, every active mode, phi = 0 to 60 deg | 0.245 | 0.449 | 0.734 | dB | det.err_db | extracted core |
+| Test-pin reading dV at peak output | 38.1 | 48.4 | 57.2 | mV | det.dv_normal_0_mv | extracted core |
+| Test-pin level with both branches off | 0.88 | 0.925 | 0.961 | V | det.zero_v | extracted core |
+| Test-pin time constant into 10 pF and 1 Mohm | 10.2 | 13.4 | 18.6 | ns | det.tau_ns | extracted core |
+| Start-up and mode-change settling, worst case | 62.1 | 89.4 | 128 | ns | start.settle_ns | extracted core |
+| Start-up of the bias and enable cell alone | 63.3 | 92.6 | 132 | ns | bias.settle_ns | extracted bias cell |
+| Test-pin reading error of the detector alone, recorded output waveforms | 0.24 | 0.451 | 0.8 | dB | detector.err_db | extracted detector |
 | Phase margin of each driver's self-bias loop | 78.8 | 88.3 | 96.9 | deg | stab.pm_deg | extracted core |
-| Model peak output against transistors | 0.00154 | 0.00209 | 0.00573 | dB | model.peak_err_db | model and extracted core |
-| Model AM-AM against transistors, worst | 0.00533 | 0.01 | 0.0219 | dB | model.amam_err_db | model and extracted core |
-| Model AM-PM against transistors, worst | 0.0545 | 0.22 | 0.925 | deg | model.pm_err_deg | model and extracted core |
-| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 12.3 | 15 | 16.7 | % | model.avg_eff_pct | model |
+| Model peak output against transistors | 0.00147 | 0.00221 | 0.00566 | dB | model.peak_err_db | model and extracted core |
+| Model AM-AM against transistors, worst | 0.00453 | 0.00896 | 0.0217 | dB | model.amam_err_db | model and extracted core |
+| Model AM-PM against transistors, worst | 0.0645 | 0.213 | 0.918 | deg | model.pm_err_deg | model and extracted core |
+| Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 12.3 | 14.9 | 16.7 | % | model.avg_eff_pct | model |
+| Average output over all DC power, same envelope | 3.65 | 3.98 | 4.07 | % | model.avg_overall_pct | model |
+| Model vdd_pa power against transistors, worst of 0 to 70 deg | 3.84 | 7.13 | 12.2 | % | model.pa_err_pct | model and extracted core |
 | Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.8 | -46.7 | -43 | dBc | model.acp_dbc | model |
-| Driver jitter used by the model, from .noise | 24 | 36 | 64 | fs | model.jitter_fs | model, estimate |
-| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 47 | 58.6 | 70.1 | dB | dr.range_db | extracted core, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.228 | 0.331 | 0.431 | dB | amam.err_db | extracted core, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.413 | 0.71 | 1.04 | dB | amam.err_db | extracted core, mismatch |
+| Driver jitter used by the model, from .noise | 24 | 36 | 63.8 | fs | model.jitter_fs | model, estimate |
+| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 44.2 | 52.5 | 71.6 | dB | dr.range_db | extracted core, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.176 | 0.31 | 0.473 | dB | amam.err_db | extracted core, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.267 | 0.678 | 1.21 | dB | amam.err_db | extracted core, mismatch |
 
 <!-- end of characteristics -->
 
@@ -175,13 +185,13 @@ at one pin of met2 on the bottom edge between the two stage outputs.
 
 <!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit 7860130 on a clean clone, on 2026-12-21, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
+Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
 
 | Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | rms limit (mA) | Average over its limit | rms over its limit |
 |---|---|---|---|---|---|---|---|---|---|
-| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.07 | 11.2 | 41 | 239 | 524 | 3 % | 2 % |
-| vdd_drv | met3 | 6.0 | 8.53 | 14.4 | 55.8 | 40.8 | 89.4 | 21 % | 16 % |
-| vss | met2 | 37.1 | 14.6 | 19.9 | 58.1 | 104 | 226 | 14 % | 9 % |
+| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.09 | 11.2 | 41.1 | 239 | 524 | 3 % | 2 % |
+| vdd_drv | met3 | 6.0 | 8.53 | 14.4 | 55.9 | 40.8 | 89.4 | 21 % | 16 % |
+| vss | met2 | 37.1 | 14.6 | 19.9 | 57.7 | 104 | 226 | 14 % | 9 % |
 
 <!-- end of supply currents -->
 
@@ -214,6 +224,28 @@ The design's back-off and power budgets are below. Where the margin of AM-AM ove
 efficiency conflicted, the margin was kept, and the missed budgets stand.
 
 <!-- budgets: written by doc/plot_datasheet.py, do not edit by hand -->
+
+From the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21.
+
+| Budget | Corner | Figure | Budget | Value | Unit | Met |
+|---|---|---|---|---|---|---|
+| vdd_pa power at phi = 90 deg against phi = 0, median of 30 samples | tt | dr.pa_ratio_pct | 20 or less | 41.4 | % | no |
+| Drain efficiency at phi = 60 deg | tt | amam.de_60_pct | 35 or more | 20 | % | no |
+| Combining efficiency at phi = 0 | tt | pout.comb_eff_pct | 65 or more | 63.8 | % | no |
+| vdd_drv power, both branches | tt | pout.drv_mw | 10 or less | 12.1 | mW | no |
+| Peak output at phi = 0 | ss_hot | pout.peak_dbm | 5 or more | 5.41 | dBm | yes |
+| Average drain efficiency over the envelope, model | ss_hot | model.avg_eff_pct | 25 or more | 12.3 | % | no |
+
+The stretch row average_efficiency (15 % or more at every corner) beside the model's error on vdd_pa power, the worst over phi = 0 to 70 deg against the transistors. The last two columns scale the model's average by its least and greatest power error.
+
+| Corner | model.avg_eff_pct (%) | model.pa_err_signed_pct (%) | Low (%) | High (%) |
+|---|---|---|---|---|
+| tt | 14.9 | -7.1 | 13.9 | 15.6 |
+| ss_hot | 12.3 | -11.1 | 10.9 | 13.3 |
+| ss_cold | 12.6 | -12.2 | 11.1 | 13.8 |
+| ff_cold | 16.5 | -3.8 | 15.9 | 16.9 |
+| ss_cold_low | 16.7 | -10.0 | 15 | 17.6 |
+
 <!-- end of budgets -->
 
 ## Device stress
@@ -233,6 +265,18 @@ rfout squared, so its error against the power delivered follows the load's resis
 10·log10(R/50) dB. The testbench prints figures and has no limit.
 
 <!-- load: written by doc/plot_datasheet.py, do not edit by hand -->
+
+From the load testbench of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, on the extracted core. Each cell gives tt, then the worst over the five corners in brackets.
+
+| Figure | 50 ohm | 100 ohm (0 deg) | 40 + j30 ohm (90 deg) | 25 ohm (180 deg) | 40 - j30 ohm (270 deg) |
+|---|---|---|---|---|---|
+| Peak output (dBm) | 6.59 (5.41) | 5.27 (4.25) | 5.7 (4.57) | 6.94 (5.57) | 6.38 (5.17) |
+| Drain efficiency at peak (%) | 47.4 (46.2) | 43.4 (41) | 51.3 (49.5) | 42.3 (41.8) | 36.9 (34.5) |
+| AM-AM, worst of 35 to 70 deg (dB) | 0.323 (0.688) | 0.225 (0.485) | 0.205 (0.445) | 0.416 (0.909) | 0.423 (0.878) |
+| AM-PM, worst of 35 to 70 deg (deg) | 1.78 (4.97) | 1.05 (3.06) | 2.41 (5.81) | 2.79 (7.46) | 0.921 (3.8) |
+| Test-pin error against the power delivered (dB) | -0.451 (-0.734) | 2.36 (2.72) | 0.519 (0.885) | -3.3 (-3.58) | 0.445 (0.817) |
+| Worst device stress (V) | 1.94 (2.09) | 1.94 (2.09) | 1.92 (2.07) | 1.95 (2.1) | 1.97 (2.11) |
+
 <!-- end of load -->
 
 ## Skew between the drives
@@ -241,6 +285,17 @@ AM-AM, AM-PM and the outphasing range depend on the skew between ina and inb as 
 them. The delay between the drives adds to the branch skew that mismatch leaves.
 
 <!-- skew: written by doc/plot_datasheet.py, do not edit by hand -->
+
+From the model of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, with matched branches and either drive late by the skew, the worse of the two. The worst column is taken over the five corners.
+
+| Skew (ps) | AM-AM at tt (dB) | AM-AM, worst (dB) | AM-PM at tt (deg) | AM-PM, worst (deg) | Range at tt (dB) | Range, least (dB) |
+|---|---|---|---|---|---|---|
+| 0 | 0.328 | 0.698 | 1.95 | 5.59 | 54.9 | 51 |
+| 2 | 0.55 | 0.931 | 1.95 | 5.6 | 39.5 | 38.7 |
+| 5 | 0.894 | 1.29 | 1.95 | 5.6 | 32.5 | 32.1 |
+| 10 | 1.5 | 1.93 | 1.95 | 5.61 | 26.8 | 26.6 |
+| 20 | 2.86 | 3.38 | 1.96 | 5.64 | 20.9 | 20.8 |
+
 <!-- end of skew -->
 
 ## Curves

@@ -1,38 +1,42 @@
 # Figures of the last sign-off run
 
-Written by `python3 -m meas.table` from `/work/ci/build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was OPEN. The drawn core (drivers and stages) is simulated from its extracted layout, capacitance only, and the bias cell, detector and register from their schematics, with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.
+Written by `python3 -m meas.table` from `/work/ci5/build/signoff/outphase`, the output of `signoff run signoff/outphase.toml`, whose verdict was OPEN. The drawn core (drivers and stages) is simulated from its extracted layout, capacitance only, and the bias cell, detector and register from their schematics, with the combiner as its lumped model. `cpu_s` is ngspice's analysis time for one run on one thread.
 
 ## Rows
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak output into 50 ohm at phi 0, every corner, extracted | at least 4 | 5.4211 | dBm | ss_hot | 5.4211 | 7.6078 | met on the schematic |
-| Drain efficiency of the class-D stages at phi 0, every corner, extracted | at least 25 | 46.468 | % | ss_hot | 46.468 | 50.648 | met on the schematic |
-| AM-AM: normalised amplitude against cos(phi) at phi 0, 35, 50, 60, 70 deg, worst error, every corner, extracted | at most 1 | 0.68694 | dB | ss_cold_low | 0.20721 | 0.68694 | met on the schematic |
-| AM-PM: output phase movement from phi 0 over phi 35, 50, 60, 70 deg, every corner, extracted | at most 8 | 5.0321 | deg | ss_cold | 0.6689 | 5.0321 | met on the schematic |
-| Outphasing dynamic range: output at phi 90 below peak, worst of 30 fixed-seed mismatch samples, typical, schematic | at least 25 | 47.031 | dB | tt sample 10 | 47.031 | 70.136 | met on the schematic |
-| DC power from every supply of the IP at peak output, typical, schematic | at most 28 | 22.168 | mW | tt | 22.168 | 22.168 | met on the schematic |
-| Test-pin reading against output power in the three active modes over phi 0 to 60 deg, one fixed conversion constant, every corner, transistors | at most 2 | 0.59558 | dB | ff_cold | 0.054114 | 0.59558 | met on the schematic |
-| Drain efficiency at typical, extracted (stretch) | at least 38 | 47.679 | % | tt | 47.679 | 47.679 | met on the schematic (stretch) |
-| Average efficiency over a Rayleigh envelope with 8 dB peak-to-average ratio, model (stretch) | at least 15 | 12.341 | % | ss_hot | 12.341 | 16.72 | missed on the schematic (stretch) |
-| Whole transmitter on transistors, register set to normal: output at phi 0, typical | at least 4 | 6.5995 | dBm | tt | 6.5995 | 6.5995 | met on the schematic |
-| Whole transmitter on transistors, register set to normal: output at phi 0, every corner | at least 4 | 5.4256 | dBm | ss_hot | 5.4256 | 7.6118 | met on the schematic |
-| Start-up: every self-biased node (each driver's gate and drain, the bias cell) settles after power-up, every corner | at most 1000 | 118.13 | ns | ss_cold | 56.441 | 118.13 | met on the schematic |
+| Peak output into 50 ohm at phi 0, every corner, extracted | at least 4 | 5.4099 | dBm | ss_hot | 5.4099 | 7.6025 | met |
+| Drain efficiency of the class-D stages at phi 0, every corner, extracted | at least 25 | 46.226 | % | ss_hot | 46.226 | 50.414 | met |
+| AM-AM: normalised amplitude against cos(phi) at phi 0, 35, 50, 60, 70 deg, worst error, every corner, extracted | at most 1 | 0.68904 | dB | ss_cold_low | 0.20925 | 0.68904 | met |
+| AM-PM: output phase movement from phi 0 over phi 35, 50, 60, 70 deg, every corner, extracted | at most 8 | 4.9739 | deg | ss_cold | 0.64812 | 4.9739 | met |
+| Outphasing dynamic range: output at phi 90 below peak, worst of 30 fixed-seed mismatch samples, typical, schematic | at least 25 | 44.16 | dB | tt sample 7 | 44.16 | 71.592 | met |
+| DC power from every supply of the IP at peak output, typical, schematic | at most 28 | 22.198 | mW | tt | 22.198 | 22.198 | met |
+| Test-pin reading against output power in the three active modes over phi 0 to 60 deg, one fixed conversion constant, every corner, transistors | at most 2 | 0.73379 | dB | ff_cold | 0.24516 | 0.73379 | met |
+| Drain efficiency at typical, extracted (stretch) | at least 38 | 47.442 | % | tt | 47.442 | 47.442 | met (stretch) |
+| Average efficiency over a Rayleigh envelope with 8 dB peak-to-average ratio, model (stretch) | at least 15 | 12.295 | % | ss_hot | 12.295 | 16.666 | missed (stretch) |
+| Whole transmitter on transistors, register set to normal: output at phi 0, typical | at least 4 | 6.5916 | dBm | tt | 6.5916 | 6.5916 | met on the schematic |
+| Whole transmitter on transistors, register set to normal: output at phi 0, every corner | at least 4 | 5.4147 | dBm | ss_hot | 5.4147 | 7.6065 | met on the schematic |
+| Start-up: every self-biased node (each driver's gate and drain, the bias cell) settles after power-up, every corner | at most 1000 | 128.19 | ns | ss_cold | 62.051 | 128.19 | met on the schematic |
 | Phase margin of each feedback loop (each driver's self-bias loop, any amplifier in bias or detector), worst, every corner | at least 45 | 78.762 | deg | ss_cold_low | 78.762 | 96.897 | met on the schematic |
-| Model against transistors on peak output, parameters from block simulations at the same corner, every corner | at most 0.5 | 0.0057254 | dB | ss_cold_low | 0.0015351 | 0.0057254 | met on the schematic |
+| Model against transistors on peak output, parameters from block simulations at the same corner, every corner | at most 0.5 | 0.0056577 | dB | ss_cold_low | 0.001469 | 0.0056577 | met |
 | Test register: failures of the self-checking bench around its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Test register: outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Test register through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Test register, routed: worst setup or hold slack at the slow corner with a 5% derate | at least 0 | 0.148 | ns | tt | 0.148 | 0.148 | met |
 | Test register, routed: worst setup or hold slack at the fast corner with a 5% derate | at least 0 | 0.2563 | ns | tt | 0.2563 | 0.2563 | met |
-| Test-pin reading against output power in normal mode at phi 50 and 60, one fixed conversion constant, every corner, transistors | at most 2 | 0.50692 | dB | ss_cold | 0.057698 | 0.50692 | met on the schematic |
-| Test-pin reading against output power in normal mode at phi 0 and in each single-branch mode at phi 35, one fixed conversion constant, every corner, transistors | at most 2 | 0.59558 | dB | ff_cold | 0.20291 | 0.59558 | met on the schematic |
-| AM-AM, worst of 30 fixed-seed mismatch samples at ss_cold_low, capacitance-only extraction of the core, with 0.1 dB of the 1 dB limit kept for the wiring's resistance | at most 0.9 | 1.0387 | dB | ss_cold_low sample 24 | 0.41316 | 1.0387 | missed on the schematic |
-| AM-AM, worst of 30 fixed-seed mismatch samples at tt, extracted core | at most 1 | 0.43124 | dB | tt sample 10 | 0.22815 | 0.43124 | met on the schematic |
-| Worst \|Vds\|, \|Vgs\| or \|Vgd\| of each stage and last taper over the amam sweep of phi, overshoot and undershoot both, typical, extracted core | at most 1.95 | 1.9419 | V | tt | 1.9419 | 1.9419 | met on the schematic |
-| DC power from every supply of the IP, register included and written to normal mode, at peak output, typical | at most 28 | 22.191 | mW | tt | 22.191 | 22.191 | met on the schematic |
-| Power from every supply of the IP in sleep, the register's reset mode, with both drives running, every corner | at most 5 | 1.1406 | uW | ff_cold | -0.024592 | 1.1406 | met on the schematic |
-| Power from every supply of outphase_rf in sleep with both enables also high and both drives running, every corner | at most 5 | 1.1352 | uW | ff_cold | 0.0013719 | 1.1352 | met on the schematic |
+| Peak output, the least over 50 ohm and a VSWR of 2:1 at four phases, every corner, printed with no limit | no limit | 5.2699 | dBm | tt | 4.2472 | 6.1393 | measured (stretch) |
+| Drain efficiency at peak, the least over the five loads, every corner, printed with no limit | no limit | 36.879 | % | tt | 34.519 | 38.675 | measured (stretch) |
+| AM-AM against cos(phi), the worst over the five loads, every corner, printed with no limit | no limit | 0.42275 | dB | tt | 0.28386 | 0.90903 | measured (stretch) |
+| AM-PM against phi = 0, the worst over the five loads, every corner, printed with no limit | no limit | 2.7856 | deg | tt | 1.1136 | 7.4572 | measured (stretch) |
+| Test-pin reading against the power delivered, the worst over the five loads, every corner, printed with no limit | no limit | 3.2952 | dB | tt | 2.9048 | 3.5811 | measured (stretch) |
+| Worst \|Vds\|, \|Vgs\| or \|Vgd\| of the stages and last tapers over phi, the worst over the five loads, every corner, printed with no limit | no limit | 1.9694 | V | tt | 1.8227 | 2.1142 | measured (stretch) |
+| AM-AM, worst of 30 fixed-seed mismatch samples at ss_cold_low, capacitance-only extraction of the core, with 0.1 dB of the 1 dB limit kept for the wiring's resistance | at most 0.9 | 1.2075 | dB | ss_cold_low sample 7 | 0.26663 | 1.2075 | missed |
+| AM-AM, worst of 30 fixed-seed mismatch samples at tt, extracted core | at most 1 | 0.47302 | dB | tt sample 7 | 0.17566 | 0.47302 | met |
+| Worst \|Vds\|, \|Vgs\| or \|Vgd\| of each stage and last taper over the amam sweep of phi, overshoot and undershoot both, typical, extracted core | at most 1.95 | 1.9422 | V | tt | 1.9422 | 1.9422 | met |
+| DC power from every supply of the IP, register included and written to normal mode, at peak output, typical | at most 28 | 22.212 | mW | tt | 22.212 | 22.212 | met on the schematic |
+| Power from every supply of the IP in sleep, the register's reset mode, with both drives running, every corner | at most 5 | 1.1781 | uW | ff_cold | -0.024888 | 1.1781 | met on the schematic |
+| Power from every supply of outphase_rf in sleep with both enables also high and both drives running, every corner | at most 5 | 1.1027 | uW | ff_cold | 0.0073717 | 1.1027 | met |
 
 ## Every figure
 
@@ -40,351 +44,344 @@ Written by `python3 -m meas.table` from `/work/ci/build/signoff/outphase`, the o
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| err_db | 0.31617 | 0.458154 | 0.542195 | 0.207213 | 0.686942 |
-| pm_deg | 1.81608 | 4.38485 | 5.03207 | 0.668903 | 3.70363 |
-| gate_edge_ps | 61.8711 | 78.8289 | 76.0969 | 50.5091 | 76.5585 |
-| am_35_db | -0.123392 | -0.18912 | -0.201273 | -0.0685656 | -0.261756 |
-| pm_35_deg | -0.776522 | -1.75131 | -1.95686 | -0.300404 | -1.33453 |
-| am_50_db | -0.209868 | -0.31689 | -0.337686 | -0.129428 | -0.437794 |
-| pm_50_deg | -1.22671 | -2.9631 | -3.37518 | -0.475097 | -2.43391 |
-| am_60_db | -0.264214 | -0.388471 | -0.425965 | -0.170311 | -0.551759 |
-| pm_60_deg | -1.51628 | -3.7083 | -4.27004 | -0.573745 | -3.12227 |
-| am_70_db | -0.31617 | -0.458154 | -0.542195 | -0.207213 | -0.686942 |
-| pm_70_deg | -1.81608 | -4.38485 | -5.03207 | -0.668903 | -3.70363 |
-| pa_0_mw | 9.58068 | 7.498 | 7.44991 | 12.02 | 7.19989 |
-| de_0_pct | 47.6729 | 46.4689 | 47.7699 | 47.959 | 50.6467 |
-| h2_0_dbc | -28.8287 | -27.411 | -36.0966 | -27.7963 | -28.9672 |
-| h3_0_dbc | -21.4518 | -22.429 | -22.3122 | -20.531 | -20.3831 |
-| pa_35_mw | 7.63156 | 6.23499 | 6.18779 | 9.39377 | 5.5413 |
-| de_35_pct | 39.0341 | 35.8996 | 36.8444 | 40.533 | 41.5737 |
-| h2_35_dbc | -36.7873 | -35.2786 | -38.776 | -35.6509 | -35.1997 |
-| h3_35_dbc | -29.5105 | -29.5671 | -29.3291 | -29.3634 | -26.7134 |
-| pa_50_mw | 6.22162 | 5.3618 | 5.32448 | 7.44448 | 4.40926 |
-| de_50_pct | 28.901 | 24.96 | 25.5502 | 31.0551 | 30.8935 |
-| h2_50_dbc | -37.5255 | -33.6489 | -36.8226 | -38.8248 | -34.8748 |
-| h3_50_dbc | -18.2885 | -18.8841 | -18.7051 | -17.5838 | -16.5938 |
-| pa_60_mw | 5.34616 | 4.83738 | 4.80678 | 6.20886 | 3.72305 |
-| de_60_pct | 20.0976 | 16.4661 | 16.7801 | 22.3189 | 21.5646 |
-| h2_60_dbc | -29.0448 | -26.9734 | -35.5461 | -28.4334 | -30.9871 |
-| h3_60_dbc | -15.0854 | -15.7492 | -15.5699 | -14.2967 | -13.5691 |
-| pa_70_mw | 4.62736 | 4.40972 | 4.38722 | 5.19598 | 3.16061 |
-| de_70_pct | 10.7355 | 8.31735 | 8.37528 | 12.3734 | 11.5217 |
-| h2_70_dbc | -22.6808 | -21.2036 | -33.4674 | -21.5288 | -26.1597 |
-| h3_70_dbc | -13.1622 | -13.8495 | -13.6687 | -12.3409 | -11.7405 |
-| edge_a_0_ps | -114.933 | -16.4588 | 19.5585 | -188.319 | 14.2738 |
-| edge_a_35_ps | -114.33 | -14.1727 | 21.959 | -188.261 | 15.0053 |
-| edge_a_50_ps | -113.442 | -11.6975 | 24.3243 | -187.878 | 16.8097 |
-| edge_a_60_ps | -112.498 | -9.84647 | 26.0612 | -187.474 | 18.4417 |
-| edge_a_70_ps | -111.308 | -7.9368 | 27.6573 | -186.997 | 20.0106 |
-| shift_a_ps | 3.6242 | 8.52201 | 8.09881 | 1.32219 | 5.73678 |
-| gate_a_rise_0_ps | 60.6756 | 77.7184 | 74.5273 | 49.7993 | 74.4546 |
-| gate_a_fall_0_ps | 55.8689 | 72.7579 | 63.1584 | 45.2868 | 63.2306 |
-| gate_a_rise_35_ps | 60.3107 | 77.5838 | 74.3558 | 49.6272 | 73.6148 |
-| gate_a_fall_35_ps | 56.245 | 73.2844 | 63.7135 | 45.4854 | 64.4833 |
-| gate_a_rise_50_ps | 60.697 | 78.2354 | 75.2289 | 49.6807 | 74.289 |
-| gate_a_fall_50_ps | 56.0556 | 73.2412 | 63.139 | 45.4846 | 64.0714 |
-| gate_a_rise_60_ps | 60.9268 | 78.6227 | 75.6862 | 49.7517 | 74.7447 |
-| gate_a_fall_60_ps | 56.0113 | 72.8919 | 62.6722 | 45.4083 | 63.4677 |
-| gate_a_rise_70_ps | 61.1663 | 78.8289 | 76.0082 | 49.8519 | 75.1427 |
-| gate_a_fall_70_ps | 55.7177 | 72.3805 | 62.3539 | 45.2398 | 62.8342 |
-| edge_b_0_ps | -114.931 | -16.4563 | 19.562 | -188.318 | 14.2779 |
-| edge_b_35_ps | -111.339 | -10.4494 | 25.5739 | -186.246 | 20.3491 |
-| edge_b_50_ps | -110.261 | -7.94594 | 28.3011 | -185.549 | 22.5756 |
-| edge_b_60_ps | -109.812 | -6.73276 | 29.9403 | -185.356 | 23.7541 |
-| edge_b_70_ps | -109.387 | -5.62869 | 31.2955 | -185.406 | 24.6832 |
-| shift_b_ps | 5.54371 | 10.8276 | 11.7335 | 2.91218 | 10.4053 |
-| gate_b_rise_0_ps | 60.6759 | 77.7188 | 74.5276 | 49.7994 | 74.4552 |
-| gate_b_fall_0_ps | 55.869 | 72.7581 | 63.1584 | 45.2869 | 63.2307 |
-| gate_b_rise_35_ps | 61.532 | 78.4927 | 76.0238 | 50.4489 | 76.022 |
-| gate_b_fall_35_ps | 55.2905 | 71.3936 | 62.1265 | 44.9991 | 62.3957 |
-| gate_b_rise_50_ps | 61.8113 | 78.3106 | 75.9671 | 50.5065 | 76.302 |
-| gate_b_fall_50_ps | 54.8372 | 70.5957 | 62.0997 | 44.8839 | 62.1802 |
-| gate_b_rise_60_ps | 61.8207 | 78.3611 | 76.0195 | 50.5091 | 76.4874 |
-| gate_b_fall_60_ps | 54.9017 | 70.3922 | 61.9211 | 44.8346 | 62.1966 |
-| gate_b_rise_70_ps | 61.8711 | 78.4537 | 76.0969 | 50.4977 | 76.5585 |
-| gate_b_fall_70_ps | 55.0217 | 70.4028 | 62.1189 | 44.8738 | 62.2992 |
-| stage_vds_v | 1.94187 | 1.79574 | 1.8337 | 2.08984 | 1.80222 |
-| stage_vgs_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
-| stage_vgd_v | 1.88109 | 1.69801 | 1.7157 | 2.05373 | 1.71599 |
-| taper_vds_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
-| taper_vgs_v | 1.86007 | 1.67953 | 1.68446 | 2.03573 | 1.68388 |
-| taper_vgd_v | 1.8592 | 1.67844 | 1.68303 | 2.03519 | 1.68275 |
-| stress_v | 1.94187 | 1.79574 | 1.8337 | 2.08984 | 1.80222 |
-| stage_a_pfet_vds_v | 1.86479 | 1.69522 | 1.73382 | 2.01593 | 1.73466 |
-| stage_a_pfet_vgs_v | 1.83136 | 1.65497 | 1.66869 | 2.00565 | 1.67027 |
-| stage_a_pfet_vgd_v | 1.87246 | 1.69801 | 1.71567 | 2.03116 | 1.70959 |
-| stage_a_nfet_vds_v | 1.88092 | 1.73123 | 1.75649 | 2.03623 | 1.69048 |
-| stage_a_nfet_vgs_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
-| stage_a_nfet_vgd_v | 1.87246 | 1.69801 | 1.71567 | 2.03116 | 1.70959 |
-| stage_b_pfet_vds_v | 1.87821 | 1.72897 | 1.78685 | 2.03453 | 1.75225 |
-| stage_b_pfet_vgs_v | 1.82928 | 1.65251 | 1.665 | 2.00455 | 1.66609 |
-| stage_b_pfet_vgd_v | 1.88109 | 1.69468 | 1.7157 | 2.05373 | 1.71599 |
-| stage_b_nfet_vds_v | 1.94187 | 1.79574 | 1.8337 | 2.08984 | 1.80222 |
-| stage_b_nfet_vgs_v | 1.8733 | 1.69553 | 1.7099 | 2.05012 | 1.71014 |
-| stage_b_nfet_vgd_v | 1.88109 | 1.69468 | 1.7157 | 2.05373 | 1.71599 |
-| taper_a_pfet_vds_v | 1.83136 | 1.65497 | 1.66869 | 2.00565 | 1.67027 |
-| taper_a_pfet_vgs_v | 1.82658 | 1.6466 | 1.65223 | 2.0045 | 1.65214 |
-| taper_a_pfet_vgd_v | 1.8592 | 1.67844 | 1.68303 | 2.03519 | 1.68275 |
-| taper_a_nfet_vds_v | 1.87515 | 1.69753 | 1.71256 | 2.05143 | 1.71314 |
-| taper_a_nfet_vgs_v | 1.86007 | 1.67953 | 1.68367 | 2.03573 | 1.6834 |
-| taper_a_nfet_vgd_v | 1.8592 | 1.67844 | 1.68303 | 2.03519 | 1.68275 |
-| taper_b_pfet_vds_v | 1.82928 | 1.65251 | 1.665 | 2.00455 | 1.66609 |
-| taper_b_pfet_vgs_v | 1.82658 | 1.64684 | 1.65257 | 2.00415 | 1.6523 |
-| taper_b_pfet_vgd_v | 1.85744 | 1.67772 | 1.68223 | 2.03366 | 1.68183 |
-| taper_b_nfet_vds_v | 1.8733 | 1.69553 | 1.7099 | 2.05012 | 1.71014 |
-| taper_b_nfet_vgs_v | 1.85969 | 1.67953 | 1.68446 | 2.03488 | 1.68388 |
-| taper_b_nfet_vgd_v | 1.85744 | 1.67772 | 1.68223 | 2.03366 | 1.68183 |
-| cpu_s | 43.8021 | 38.5547 | 39.8236 | 48.9713 | 42.0218 |
+| err_db | 0.322316 | 0.463961 | 0.544826 | 0.209246 | 0.689036 |
+| pm_deg | 1.77791 | 4.3671 | 4.97389 | 0.64812 | 3.64285 |
+| gate_edge_ps | 61.8657 | 78.8237 | 76.0989 | 50.5465 | 76.597 |
+| am_35_db | -0.123599 | -0.189221 | -0.202579 | -0.0680002 | -0.262885 |
+| pm_35_deg | -0.763986 | -1.75245 | -1.93403 | -0.290755 | -1.31209 |
+| am_50_db | -0.210624 | -0.316718 | -0.339795 | -0.129067 | -0.439867 |
+| pm_50_deg | -1.19757 | -2.95302 | -3.34152 | -0.463762 | -2.38952 |
+| am_60_db | -0.264649 | -0.389292 | -0.43022 | -0.17118 | -0.555095 |
+| pm_60_deg | -1.49006 | -3.69829 | -4.23164 | -0.556489 | -3.08502 |
+| am_70_db | -0.322316 | -0.463961 | -0.544826 | -0.209246 | -0.689036 |
+| pm_70_deg | -1.77791 | -4.3671 | -4.97389 | -0.64812 | -3.64285 |
+| pa_0_mw | 9.60797 | 7.51808 | 7.47045 | 12.0494 | 7.22343 |
+| de_0_pct | 47.4522 | 46.2261 | 47.519 | 47.7835 | 50.4143 |
+| overall_0_pct | 20.5399 | 20.1624 | 21.0391 | 19.3974 | 21.8232 |
+| h2_0_dbc | -28.9613 | -27.5326 | -36.5081 | -27.9358 | -29.2568 |
+| h3_0_dbc | -21.4628 | -22.4228 | -22.3082 | -20.5658 | -20.4151 |
+| pa_35_mw | 7.64798 | 6.24823 | 6.20081 | 9.41667 | 5.55593 |
+| de_35_pct | 38.8785 | 35.7309 | 36.6637 | 40.3902 | 41.3982 |
+| overall_35_pct | 14.6914 | 13.9624 | 14.558 | 14.0773 | 15.3024 |
+| h2_35_dbc | -37.0233 | -35.5666 | -39.6342 | -35.7987 | -35.8198 |
+| h3_35_dbc | -29.5191 | -29.5601 | -29.3149 | -29.4069 | -26.7389 |
+| pa_50_mw | 6.23397 | 5.37014 | 5.33222 | 7.45096 | 4.41817 |
+| de_50_pct | 28.7869 | 24.8583 | 25.4367 | 30.9927 | 30.7754 |
+| overall_50_pct | 9.53592 | 8.82563 | 9.19135 | 9.22826 | 9.7827 |
+| h2_50_dbc | -37.9042 | -33.9715 | -37.7084 | -39.134 | -35.6704 |
+| h3_50_dbc | -18.2991 | -18.8802 | -18.6989 | -17.6209 | -16.6241 |
+| pa_60_mw | 5.35429 | 4.84189 | 4.81033 | 6.2148 | 3.72778 |
+| de_60_pct | 20.0291 | 16.4055 | 16.7092 | 22.2658 | 21.492 |
+| overall_60_pct | 5.97886 | 5.43868 | 5.64485 | 5.82083 | 6.06414 |
+| h2_60_dbc | -29.1869 | -27.1144 | -36.1609 | -28.5338 | -31.3625 |
+| h3_60_dbc | -15.0984 | -15.7445 | -15.5632 | -14.3332 | -13.6018 |
+| pa_70_mw | 4.63183 | 4.41119 | 4.38933 | 5.20138 | 3.16325 |
+| de_70_pct | 10.6907 | 8.28218 | 8.34518 | 12.3397 | 11.4912 |
+| overall_70_pct | 2.87663 | 2.57608 | 2.65013 | 2.82238 | 2.87334 |
+| h2_70_dbc | -22.7336 | -21.2611 | -33.8687 | -21.5938 | -26.3629 |
+| h3_70_dbc | -13.1742 | -13.8441 | -13.6664 | -12.3779 | -11.7776 |
+| edge_a_0_ps | -114.748 | -16.2701 | 19.8418 | -188.193 | 14.5671 |
+| edge_a_35_ps | -114.268 | -14.124 | 21.9625 | -188.199 | 15.0252 |
+| edge_a_50_ps | -113.427 | -11.6899 | 24.2918 | -187.865 | 16.8028 |
+| edge_a_60_ps | -112.509 | -9.87507 | 26.0261 | -187.478 | 18.4263 |
+| edge_a_70_ps | -111.399 | -7.97693 | 27.6222 | -187.03 | 19.9845 |
+| shift_a_ps | 3.34917 | 8.29315 | 7.78043 | 1.16284 | 5.41736 |
+| gate_a_rise_0_ps | 60.6906 | 77.7254 | 74.55 | 49.8865 | 74.4599 |
+| gate_a_fall_0_ps | 55.9195 | 72.7768 | 63.1008 | 45.2896 | 63.1729 |
+| gate_a_rise_35_ps | 60.1693 | 77.6195 | 74.3133 | 49.6489 | 73.6772 |
+| gate_a_fall_35_ps | 56.269 | 73.2862 | 63.6902 | 45.467 | 64.4732 |
+| gate_a_rise_50_ps | 60.7013 | 78.2237 | 75.2117 | 49.6869 | 74.3 |
+| gate_a_fall_50_ps | 56.0664 | 73.302 | 63.1377 | 45.4625 | 64.0483 |
+| gate_a_rise_60_ps | 60.9037 | 78.6515 | 75.6874 | 49.7823 | 74.7169 |
+| gate_a_fall_60_ps | 56.0139 | 72.8806 | 62.6446 | 45.3901 | 63.484 |
+| gate_a_rise_70_ps | 61.1263 | 78.8237 | 76.0061 | 49.8292 | 75.1344 |
+| gate_a_fall_70_ps | 55.7196 | 72.3891 | 62.3489 | 45.2237 | 62.8423 |
+| edge_b_0_ps | -114.746 | -16.2666 | 19.8459 | -188.191 | 14.5718 |
+| edge_b_35_ps | -111.124 | -10.1712 | 25.9535 | -186.105 | 20.7514 |
+| edge_b_50_ps | -110.061 | -7.6997 | 28.6376 | -185.432 | 22.9079 |
+| edge_b_60_ps | -109.64 | -6.53044 | 30.1956 | -185.248 | 23.993 |
+| edge_b_70_ps | -109.267 | -5.46637 | 31.44 | -185.334 | 24.8229 |
+| shift_b_ps | 5.47904 | 10.8003 | 11.5941 | 2.85754 | 10.2511 |
+| gate_b_rise_0_ps | 60.6908 | 77.7258 | 74.5503 | 49.8866 | 74.4605 |
+| gate_b_fall_0_ps | 55.9197 | 72.7772 | 63.1008 | 45.2898 | 63.1731 |
+| gate_b_rise_35_ps | 61.6346 | 78.4884 | 75.9374 | 50.4626 | 76.0254 |
+| gate_b_fall_35_ps | 55.2902 | 71.3711 | 62.1544 | 44.9504 | 62.4197 |
+| gate_b_rise_50_ps | 61.8337 | 78.2942 | 75.9356 | 50.5465 | 76.319 |
+| gate_b_fall_50_ps | 54.8205 | 70.55 | 62.0757 | 44.7866 | 62.1968 |
+| gate_b_rise_60_ps | 61.8322 | 78.3766 | 76.0343 | 50.5036 | 76.5245 |
+| gate_b_fall_60_ps | 54.8941 | 70.3508 | 61.9505 | 44.8263 | 62.1885 |
+| gate_b_rise_70_ps | 61.8657 | 78.4459 | 76.0989 | 50.5149 | 76.597 |
+| gate_b_fall_70_ps | 54.9447 | 70.4303 | 62.1181 | 44.8636 | 62.2949 |
+| stage_vds_v | 1.94221 | 1.79609 | 1.83318 | 2.08989 | 1.80127 |
+| stage_vgs_v | 1.87516 | 1.69756 | 1.71257 | 2.05138 | 1.71311 |
+| stage_vgd_v | 1.88133 | 1.69797 | 1.71587 | 2.05382 | 1.71644 |
+| taper_vds_v | 1.87516 | 1.69756 | 1.71257 | 2.05138 | 1.71311 |
+| taper_vgs_v | 1.86012 | 1.67952 | 1.68447 | 2.03561 | 1.68387 |
+| taper_vgd_v | 1.85925 | 1.67847 | 1.68297 | 2.03511 | 1.68277 |
+| stress_v | 1.94221 | 1.79609 | 1.83318 | 2.08989 | 1.80127 |
+| stage_a_pfet_vds_v | 1.86428 | 1.69563 | 1.73612 | 2.01582 | 1.73394 |
+| stage_a_pfet_vgs_v | 1.83134 | 1.65496 | 1.66874 | 2.00565 | 1.67028 |
+| stage_a_pfet_vgd_v | 1.87247 | 1.69797 | 1.71551 | 2.03101 | 1.70849 |
+| stage_a_nfet_vds_v | 1.88079 | 1.7307 | 1.75648 | 2.03576 | 1.69178 |
+| stage_a_nfet_vgs_v | 1.87516 | 1.69756 | 1.71257 | 2.05138 | 1.71311 |
+| stage_a_nfet_vgd_v | 1.87247 | 1.69797 | 1.71551 | 2.03101 | 1.70849 |
+| stage_b_pfet_vds_v | 1.87823 | 1.72913 | 1.78748 | 2.03471 | 1.7534 |
+| stage_b_pfet_vgs_v | 1.82922 | 1.65236 | 1.66497 | 2.00449 | 1.66549 |
+| stage_b_pfet_vgd_v | 1.88133 | 1.69492 | 1.71587 | 2.05382 | 1.71644 |
+| stage_b_nfet_vds_v | 1.94221 | 1.79609 | 1.83318 | 2.08989 | 1.80127 |
+| stage_b_nfet_vgs_v | 1.87344 | 1.69545 | 1.70977 | 2.05002 | 1.70963 |
+| stage_b_nfet_vgd_v | 1.88133 | 1.69492 | 1.71587 | 2.05382 | 1.71644 |
+| taper_a_pfet_vds_v | 1.83134 | 1.65496 | 1.66874 | 2.00565 | 1.67028 |
+| taper_a_pfet_vgs_v | 1.82654 | 1.64657 | 1.65215 | 2.00447 | 1.65214 |
+| taper_a_pfet_vgd_v | 1.85925 | 1.67847 | 1.68297 | 2.03511 | 1.68277 |
+| taper_a_nfet_vds_v | 1.87516 | 1.69756 | 1.71257 | 2.05138 | 1.71311 |
+| taper_a_nfet_vgs_v | 1.86012 | 1.67952 | 1.68363 | 2.03561 | 1.6834 |
+| taper_a_nfet_vgd_v | 1.85925 | 1.67847 | 1.68297 | 2.03511 | 1.68277 |
+| taper_b_pfet_vds_v | 1.82922 | 1.65236 | 1.66497 | 2.00449 | 1.66549 |
+| taper_b_pfet_vgs_v | 1.82659 | 1.64684 | 1.65256 | 2.00419 | 1.65241 |
+| taper_b_pfet_vgd_v | 1.85753 | 1.67773 | 1.68216 | 2.03364 | 1.68172 |
+| taper_b_nfet_vds_v | 1.87344 | 1.69545 | 1.70977 | 2.05002 | 1.70963 |
+| taper_b_nfet_vgs_v | 1.85981 | 1.67949 | 1.68447 | 2.03487 | 1.68387 |
+| taper_b_nfet_vgd_v | 1.85753 | 1.67773 | 1.68216 | 2.03364 | 1.68172 |
+| cpu_s | 32.7566 | 31.7301 | 30.7866 | 37.548 | 29.2365 |
 
 30 mismatch samples at ss_cold_low.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| err_db | 0.413163 | 1.0387 |
-| pm_deg | 3.6515 | 3.77483 |
-| gate_edge_ps | 76.3723 | 76.8181 |
-| am_35_db | -0.359302 | -0.185058 |
-| pm_35_deg | -1.39743 | -1.29507 |
-| am_50_db | -0.594695 | -0.3138 |
-| pm_50_deg | -2.48124 | -2.38029 |
-| am_60_db | -0.778046 | -0.377636 |
-| pm_60_deg | -3.18582 | -3.07697 |
-| am_70_db | -1.0387 | -0.413163 |
-| pm_70_deg | -3.77483 | -3.6515 |
-| pa_0_mw | 7.18896 | 7.20235 |
-| de_0_pct | 50.6008 | 50.6951 |
-| h2_0_dbc | -31.3274 | -26.8882 |
-| h3_0_dbc | -20.4367 | -20.3457 |
-| pa_35_mw | 5.47583 | 5.58939 |
-| de_35_pct | 41.079 | 41.9484 |
-| h2_35_dbc | -38.2058 | -31.7317 |
-| h3_35_dbc | -27.5697 | -25.7444 |
-| pa_50_mw | 4.34788 | 4.45566 |
-| de_50_pct | 30.1758 | 31.4557 |
-| h2_50_dbc | -40.1157 | -30.3779 |
-| h3_50_dbc | -16.8433 | -16.3052 |
-| pa_60_mw | 3.66908 | 3.76358 |
-| de_60_pct | 20.7419 | 22.2041 |
-| h2_60_dbc | -33.9664 | -27.3509 |
-| h3_60_dbc | -13.7168 | -13.3927 |
-| pa_70_mw | 3.12255 | 3.19178 |
-| de_70_pct | 10.7397 | 12.151 |
-| h2_70_dbc | -29.3908 | -22.443 |
-| h3_70_dbc | -11.8272 | -11.6373 |
-| edge_a_0_ps | 11.1447 | 17.444 |
-| edge_a_35_ps | 12.0159 | 18.1481 |
-| edge_a_50_ps | 13.7734 | 19.878 |
-| edge_a_60_ps | 15.4109 | 21.4946 |
-| edge_a_70_ps | 17.0077 | 23.0641 |
-| shift_a_ps | 5.4836 | 6.06652 |
-| gate_a_rise_0_ps | 74.2612 | 74.8437 |
-| gate_a_fall_0_ps | 62.913 | 63.5174 |
-| gate_a_rise_35_ps | 73.3844 | 74.0952 |
-| gate_a_fall_35_ps | 64.0897 | 64.7899 |
-| gate_a_rise_50_ps | 74.126 | 74.6751 |
-| gate_a_fall_50_ps | 63.593 | 64.3802 |
-| gate_a_rise_60_ps | 74.6014 | 75.1462 |
-| gate_a_fall_60_ps | 62.9711 | 63.7469 |
-| gate_a_rise_70_ps | 74.9286 | 75.5918 |
-| gate_a_fall_70_ps | 62.3821 | 63.1211 |
-| edge_b_0_ps | 11.9108 | 17.2775 |
-| edge_b_35_ps | 18.0858 | 23.2745 |
-| edge_b_50_ps | 20.2754 | 25.5415 |
-| edge_b_60_ps | 21.4353 | 26.7871 |
-| edge_b_70_ps | 22.3569 | 27.716 |
-| shift_b_ps | 10.1694 | 10.5779 |
-| gate_b_rise_0_ps | 74.2931 | 74.6965 |
-| gate_b_fall_0_ps | 62.9119 | 63.6263 |
-| gate_b_rise_35_ps | 75.8813 | 76.3713 |
-| gate_b_fall_35_ps | 62.1427 | 62.7697 |
-| gate_b_rise_50_ps | 76.065 | 76.5194 |
-| gate_b_fall_50_ps | 61.9256 | 62.5166 |
-| gate_b_rise_60_ps | 76.2178 | 76.7283 |
-| gate_b_fall_60_ps | 61.9386 | 62.5102 |
-| gate_b_rise_70_ps | 76.3723 | 76.8181 |
-| gate_b_fall_70_ps | 62.0273 | 62.6133 |
-| stage_vds_v | 1.79829 | 1.80314 |
-| stage_vgs_v | 1.71253 | 1.71389 |
-| stage_vgd_v | 1.71431 | 1.71738 |
-| taper_vds_v | 1.71253 | 1.71389 |
-| taper_vgs_v | 1.68312 | 1.68435 |
-| taper_vgd_v | 1.68215 | 1.68378 |
-| stress_v | 1.79829 | 1.80314 |
-| stage_a_pfet_vds_v | 1.73151 | 1.73679 |
-| stage_a_pfet_vgs_v | 1.6698 | 1.67084 |
-| stage_a_pfet_vgd_v | 1.70866 | 1.70992 |
-| stage_a_nfet_vds_v | 1.68898 | 1.69528 |
-| stage_a_nfet_vgs_v | 1.71253 | 1.71389 |
-| stage_a_nfet_vgd_v | 1.70866 | 1.70992 |
-| stage_b_pfet_vds_v | 1.75098 | 1.75509 |
-| stage_b_pfet_vgs_v | 1.66504 | 1.66634 |
-| stage_b_pfet_vgd_v | 1.71431 | 1.71738 |
-| stage_b_nfet_vds_v | 1.79829 | 1.80314 |
-| stage_b_nfet_vgs_v | 1.70922 | 1.71074 |
-| stage_b_nfet_vgd_v | 1.71431 | 1.71738 |
-| taper_a_pfet_vds_v | 1.6698 | 1.67084 |
-| taper_a_pfet_vgs_v | 1.65182 | 1.65258 |
-| taper_a_pfet_vgd_v | 1.68215 | 1.68378 |
-| taper_a_nfet_vds_v | 1.71253 | 1.71389 |
-| taper_a_nfet_vgs_v | 1.68282 | 1.68423 |
-| taper_a_nfet_vgd_v | 1.68215 | 1.68378 |
-| taper_b_pfet_vds_v | 1.66504 | 1.66634 |
-| taper_b_pfet_vgs_v | 1.65191 | 1.65267 |
-| taper_b_pfet_vgd_v | 1.68097 | 1.68223 |
-| taper_b_nfet_vds_v | 1.70922 | 1.71074 |
-| taper_b_nfet_vgs_v | 1.68312 | 1.68435 |
-| taper_b_nfet_vgd_v | 1.68097 | 1.68223 |
-| cpu_s | 32.3314 | 56.8889 |
+| err_db | 0.266631 | 1.20747 |
+| pm_deg | 3.57301 | 3.72864 |
+| gate_edge_ps | 76.1319 | 76.9438 |
+| am_35_db | -0.403373 | -0.137213 |
+| pm_35_deg | -1.37548 | -1.23923 |
+| am_50_db | -0.666587 | -0.233131 |
+| pm_50_deg | -2.46012 | -2.29733 |
+| am_60_db | -0.881895 | -0.266631 |
+| pm_60_deg | -3.15578 | -2.98291 |
+| am_70_db | -1.20747 | -0.241135 |
+| pm_70_deg | -3.72864 | -3.57301 |
+| pa_0_mw | 7.21542 | 7.22702 |
+| de_0_pct | 50.3727 | 50.4583 |
+| overall_0_pct | 21.7756 | 21.8647 |
+| h2_0_dbc | -32.2036 | -26.459 |
+| h3_0_dbc | -20.4876 | -20.3744 |
+| pa_35_mw | 5.46711 | 5.63891 |
+| de_35_pct | 40.6759 | 42.0041 |
+| overall_35_pct | 14.8755 | 15.6623 |
+| h2_35_dbc | -40.5031 | -31.025 |
+| h3_35_dbc | -28.18 | -25.4146 |
+| pa_50_mw | 4.33448 | 4.49977 |
+| de_50_pct | 29.7333 | 31.7038 |
+| overall_50_pct | 9.32362 | 10.1976 |
+| h2_50_dbc | -44.0746 | -29.4116 |
+| h3_50_dbc | -17.0395 | -16.2268 |
+| pa_60_mw | 3.65612 | 3.79772 |
+| de_60_pct | 20.297 | 22.5545 |
+| overall_60_pct | 5.64432 | 6.44514 |
+| h2_60_dbc | -37.7353 | -26.6013 |
+| h3_60_dbc | -13.8395 | -13.37 |
+| pa_70_mw | 3.11006 | 3.21567 |
+| de_70_pct | 10.3584 | 12.5371 |
+| overall_70_pct | 2.55585 | 3.17166 |
+| h2_70_dbc | -32.5325 | -22.0041 |
+| h3_70_dbc | -11.9111 | -11.6479 |
+| edge_a_0_ps | 11.4559 | 18.1505 |
+| edge_a_35_ps | 12.2233 | 18.3722 |
+| edge_a_50_ps | 13.9639 | 20.0872 |
+| edge_a_60_ps | 15.5827 | 21.6917 |
+| edge_a_70_ps | 17.1213 | 23.2424 |
+| shift_a_ps | 5.09192 | 5.68314 |
+| gate_a_rise_0_ps | 74.2288 | 74.8265 |
+| gate_a_fall_0_ps | 62.9072 | 63.5649 |
+| gate_a_rise_35_ps | 73.4317 | 73.9428 |
+| gate_a_fall_35_ps | 64.2275 | 64.8839 |
+| gate_a_rise_50_ps | 74.0362 | 74.57 |
+| gate_a_fall_50_ps | 63.8039 | 64.437 |
+| gate_a_rise_60_ps | 74.5273 | 75.0958 |
+| gate_a_fall_60_ps | 63.1444 | 63.8336 |
+| gate_a_rise_70_ps | 74.9155 | 75.4863 |
+| gate_a_fall_70_ps | 62.5548 | 63.1378 |
+| edge_b_0_ps | 11.8971 | 19.3711 |
+| edge_b_35_ps | 18.0666 | 25.5209 |
+| edge_b_50_ps | 20.1818 | 27.6708 |
+| edge_b_60_ps | 21.3491 | 28.8325 |
+| edge_b_70_ps | 22.2007 | 29.5914 |
+| shift_b_ps | 10.0342 | 10.4326 |
+| gate_b_rise_0_ps | 73.9733 | 74.8422 |
+| gate_b_fall_0_ps | 62.836 | 63.5776 |
+| gate_b_rise_35_ps | 75.6134 | 76.4677 |
+| gate_b_fall_35_ps | 61.9251 | 62.6649 |
+| gate_b_rise_50_ps | 75.7748 | 76.6646 |
+| gate_b_fall_50_ps | 61.8472 | 62.4391 |
+| gate_b_rise_60_ps | 75.9531 | 76.829 |
+| gate_b_fall_60_ps | 61.8129 | 62.4401 |
+| gate_b_rise_70_ps | 76.1319 | 76.9438 |
+| gate_b_fall_70_ps | 61.8257 | 62.5739 |
+| stage_vds_v | 1.79872 | 1.80341 |
+| stage_vgs_v | 1.71289 | 1.71408 |
+| stage_vgd_v | 1.71501 | 1.71865 |
+| taper_vds_v | 1.71289 | 1.71408 |
+| taper_vgs_v | 1.6832 | 1.6846 |
+| taper_vgd_v | 1.68211 | 1.68319 |
+| stress_v | 1.79872 | 1.80341 |
+| stage_a_pfet_vds_v | 1.73119 | 1.73725 |
+| stage_a_pfet_vgs_v | 1.66994 | 1.67078 |
+| stage_a_pfet_vgd_v | 1.70848 | 1.70988 |
+| stage_a_nfet_vds_v | 1.68599 | 1.69872 |
+| stage_a_nfet_vgs_v | 1.71289 | 1.71408 |
+| stage_a_nfet_vgd_v | 1.70848 | 1.70988 |
+| stage_b_pfet_vds_v | 1.75146 | 1.75762 |
+| stage_b_pfet_vgs_v | 1.66507 | 1.66596 |
+| stage_b_pfet_vgd_v | 1.71501 | 1.71865 |
+| stage_b_nfet_vds_v | 1.79872 | 1.80341 |
+| stage_b_nfet_vgs_v | 1.70932 | 1.7108 |
+| stage_b_nfet_vgd_v | 1.71501 | 1.71865 |
+| taper_a_pfet_vds_v | 1.66994 | 1.67078 |
+| taper_a_pfet_vgs_v | 1.65155 | 1.65235 |
+| taper_a_pfet_vgd_v | 1.68211 | 1.68319 |
+| taper_a_nfet_vds_v | 1.71289 | 1.71408 |
+| taper_a_nfet_vgs_v | 1.68274 | 1.6838 |
+| taper_a_nfet_vgd_v | 1.68211 | 1.68319 |
+| taper_b_pfet_vds_v | 1.66507 | 1.66596 |
+| taper_b_pfet_vgs_v | 1.65191 | 1.65274 |
+| taper_b_pfet_vgd_v | 1.68101 | 1.68233 |
+| taper_b_nfet_vds_v | 1.70932 | 1.7108 |
+| taper_b_nfet_vgs_v | 1.6832 | 1.6846 |
+| taper_b_nfet_vgd_v | 1.68101 | 1.68233 |
+| cpu_s | 32.4422 | 57.8965 |
 
 30 mismatch samples at tt.
 
 | Figure | Least | Greatest |
 |---|---|---|
-| err_db | 0.228147 | 0.431236 |
-| pm_deg | 1.76906 | 1.8481 |
-| gate_edge_ps | 61.7692 | 62.0135 |
-| am_35_db | -0.153834 | -0.0975674 |
-| pm_35_deg | -0.79968 | -0.758634 |
-| am_50_db | -0.260231 | -0.170128 |
-| pm_50_deg | -1.24639 | -1.19766 |
-| am_60_db | -0.336054 | -0.209943 |
-| pm_60_deg | -1.54392 | -1.47921 |
-| am_70_db | -0.431236 | -0.228147 |
-| pm_70_deg | -1.8481 | -1.76906 |
-| pa_0_mw | 9.56855 | 9.58253 |
-| de_0_pct | 47.6633 | 47.7253 |
-| h2_0_dbc | -29.8594 | -27.9169 |
-| h3_0_dbc | -21.4792 | -21.4245 |
-| pa_35_mw | 7.60284 | 7.64885 |
-| de_35_pct | 38.8841 | 39.1824 |
-| h2_35_dbc | -37.5129 | -35.4094 |
-| h3_35_dbc | -29.8605 | -29.1088 |
-| pa_50_mw | 6.19453 | 6.24093 |
-| de_50_pct | 28.6839 | 29.0795 |
-| h2_50_dbc | -39.0185 | -34.9458 |
-| h3_50_dbc | -18.3746 | -18.1726 |
-| pa_60_mw | 5.32474 | 5.36193 |
-| de_60_pct | 19.8399 | 20.2927 |
-| h2_60_dbc | -29.8319 | -27.8015 |
-| h3_60_dbc | -15.1343 | -15.0148 |
-| pa_70_mw | 4.61044 | 4.64188 |
-| de_70_pct | 10.4941 | 10.9222 |
-| h2_70_dbc | -23.7497 | -21.5016 |
-| h3_70_dbc | -13.1975 | -13.1182 |
-| edge_a_0_ps | -116.253 | -113.621 |
-| edge_a_35_ps | -115.676 | -112.98 |
-| edge_a_50_ps | -114.761 | -112.15 |
-| edge_a_60_ps | -113.856 | -111.209 |
-| edge_a_70_ps | -112.684 | -110.048 |
-| shift_a_ps | 3.48369 | 3.71183 |
-| gate_a_rise_0_ps | 60.49 | 60.8457 |
-| gate_a_fall_0_ps | 55.6696 | 56.1581 |
-| gate_a_rise_35_ps | 60.0214 | 60.4957 |
-| gate_a_fall_35_ps | 55.9179 | 56.4698 |
-| gate_a_rise_50_ps | 60.471 | 60.9496 |
-| gate_a_fall_50_ps | 55.801 | 56.244 |
-| gate_a_rise_60_ps | 60.73 | 61.1832 |
-| gate_a_fall_60_ps | 55.7645 | 56.2337 |
-| gate_a_rise_70_ps | 60.8968 | 61.3544 |
-| gate_a_fall_70_ps | 55.4485 | 55.9114 |
-| edge_b_0_ps | -115.89 | -113.932 |
-| edge_b_35_ps | -112.325 | -110.377 |
-| edge_b_50_ps | -111.223 | -109.247 |
-| edge_b_60_ps | -110.792 | -108.809 |
-| edge_b_70_ps | -110.41 | -108.383 |
-| shift_b_ps | 5.44509 | 5.58729 |
-| gate_b_rise_0_ps | 60.4354 | 60.7922 |
-| gate_b_fall_0_ps | 55.7127 | 56.1733 |
-| gate_b_rise_35_ps | 61.4075 | 61.7567 |
-| gate_b_fall_35_ps | 55.0447 | 55.5117 |
-| gate_b_rise_50_ps | 61.6598 | 61.9299 |
-| gate_b_fall_50_ps | 54.6358 | 55.0893 |
-| gate_b_rise_60_ps | 61.6995 | 61.9491 |
-| gate_b_fall_60_ps | 54.7175 | 55.1303 |
-| gate_b_rise_70_ps | 61.7692 | 62.0135 |
-| gate_b_fall_70_ps | 54.7903 | 55.2442 |
-| stage_vds_v | 1.94078 | 1.9431 |
-| stage_vgs_v | 1.87461 | 1.8755 |
-| stage_vgd_v | 1.88003 | 1.88193 |
-| taper_vds_v | 1.87461 | 1.8755 |
-| taper_vgs_v | 1.85948 | 1.86095 |
-| taper_vgd_v | 1.85862 | 1.86007 |
-| stress_v | 1.94078 | 1.9431 |
-| stage_a_pfet_vds_v | 1.86243 | 1.86511 |
-| stage_a_pfet_vgs_v | 1.83115 | 1.83159 |
-| stage_a_pfet_vgd_v | 1.87218 | 1.87306 |
-| stage_a_nfet_vds_v | 1.88015 | 1.88279 |
-| stage_a_nfet_vgs_v | 1.87461 | 1.8755 |
-| stage_a_nfet_vgd_v | 1.87218 | 1.87306 |
-| stage_b_pfet_vds_v | 1.87735 | 1.87848 |
-| stage_b_pfet_vgs_v | 1.82895 | 1.82958 |
-| stage_b_pfet_vgd_v | 1.88003 | 1.88193 |
-| stage_b_nfet_vds_v | 1.94078 | 1.9431 |
-| stage_b_nfet_vgs_v | 1.87278 | 1.87388 |
-| stage_b_nfet_vgd_v | 1.88003 | 1.88193 |
-| taper_a_pfet_vds_v | 1.83115 | 1.83159 |
-| taper_a_pfet_vgs_v | 1.82639 | 1.82684 |
-| taper_a_pfet_vgd_v | 1.85862 | 1.86007 |
-| taper_a_nfet_vds_v | 1.87461 | 1.8755 |
-| taper_a_nfet_vgs_v | 1.85948 | 1.86095 |
-| taper_a_nfet_vgd_v | 1.85862 | 1.86007 |
-| taper_b_pfet_vds_v | 1.82895 | 1.82958 |
-| taper_b_pfet_vgs_v | 1.82632 | 1.82683 |
-| taper_b_pfet_vgd_v | 1.85701 | 1.8579 |
-| taper_b_nfet_vds_v | 1.87278 | 1.87388 |
-| taper_b_nfet_vgs_v | 1.85922 | 1.8602 |
-| taper_b_nfet_vgd_v | 1.85701 | 1.8579 |
-| cpu_s | 33.7418 | 54.7363 |
+| err_db | 0.175658 | 0.473018 |
+| pm_deg | 1.7283 | 1.83273 |
+| gate_edge_ps | 61.687 | 62.1631 |
+| am_35_db | -0.165845 | -0.082946 |
+| pm_35_deg | -0.802515 | -0.731285 |
+| am_50_db | -0.281663 | -0.144515 |
+| pm_50_deg | -1.23379 | -1.16592 |
+| am_60_db | -0.363451 | -0.175658 |
+| pm_60_deg | -1.52044 | -1.45015 |
+| am_70_db | -0.473018 | -0.173937 |
+| pm_70_deg | -1.83273 | -1.7283 |
+| pa_0_mw | 9.60046 | 9.61425 |
+| de_0_pct | 47.4254 | 47.4888 |
+| overall_0_pct | 20.4968 | 20.5625 |
+| h2_0_dbc | -29.9878 | -27.7466 |
+| h3_0_dbc | -21.4981 | -21.4374 |
+| pa_35_mw | 7.61449 | 7.68536 |
+| de_35_pct | 38.652 | 39.0714 |
+| overall_35_pct | 14.5593 | 14.8031 |
+| h2_35_dbc | -38.362 | -35.1919 |
+| h3_35_dbc | -30.067 | -28.9987 |
+| pa_50_mw | 6.19914 | 6.26897 |
+| de_50_pct | 28.4503 | 29.0787 |
+| overall_50_pct | 9.38732 | 9.66417 |
+| h2_50_dbc | -40.7028 | -34.3673 |
+| h3_50_dbc | -18.4297 | -18.16 |
+| pa_60_mw | 5.32414 | 5.38229 |
+| de_60_pct | 19.6795 | 20.3468 |
+| overall_60_pct | 5.84793 | 6.09356 |
+| h2_60_dbc | -30.5979 | -27.7171 |
+| h3_60_dbc | -15.1613 | -15.0182 |
+| pa_70_mw | 4.60962 | 4.65299 |
+| de_70_pct | 10.3681 | 11.0171 |
+| overall_70_pct | 2.77905 | 2.97314 |
+| h2_70_dbc | -23.9603 | -21.3745 |
+| h3_70_dbc | -13.2107 | -13.1313 |
+| edge_a_0_ps | -115.74 | -113.565 |
+| edge_a_35_ps | -115.323 | -113.09 |
+| edge_a_50_ps | -114.452 | -112.304 |
+| edge_a_60_ps | -113.536 | -111.443 |
+| edge_a_70_ps | -112.398 | -110.282 |
+| shift_a_ps | 3.27376 | 3.47038 |
+| gate_a_rise_0_ps | 60.4 | 60.8785 |
+| gate_a_fall_0_ps | 55.6895 | 56.0672 |
+| gate_a_rise_35_ps | 60.0856 | 60.5465 |
+| gate_a_fall_35_ps | 55.9415 | 56.4463 |
+| gate_a_rise_50_ps | 60.5134 | 60.8712 |
+| gate_a_fall_50_ps | 55.8905 | 56.2784 |
+| gate_a_rise_60_ps | 60.6545 | 61.0429 |
+| gate_a_fall_60_ps | 55.8605 | 56.2079 |
+| gate_a_rise_70_ps | 60.8776 | 61.3259 |
+| gate_a_fall_70_ps | 55.5314 | 55.9013 |
+| edge_b_0_ps | -115.918 | -113.173 |
+| edge_b_35_ps | -112.36 | -109.529 |
+| edge_b_50_ps | -111.262 | -108.474 |
+| edge_b_60_ps | -110.853 | -108.046 |
+| edge_b_70_ps | -110.455 | -107.678 |
+| shift_b_ps | 5.39071 | 5.50595 |
+| gate_b_rise_0_ps | 60.3748 | 60.9377 |
+| gate_b_fall_0_ps | 55.6515 | 56.0774 |
+| gate_b_rise_35_ps | 61.2336 | 61.8184 |
+| gate_b_fall_35_ps | 55.0907 | 55.4516 |
+| gate_b_rise_50_ps | 61.5669 | 61.9813 |
+| gate_b_fall_50_ps | 54.6177 | 55.0301 |
+| gate_b_rise_60_ps | 61.5833 | 62.1631 |
+| gate_b_fall_60_ps | 54.609 | 55.1075 |
+| gate_b_rise_70_ps | 61.6622 | 62.0137 |
+| gate_b_fall_70_ps | 54.6873 | 55.154 |
+| stage_vds_v | 1.94043 | 1.94327 |
+| stage_vgs_v | 1.87476 | 1.87573 |
+| stage_vgd_v | 1.8805 | 1.88233 |
+| taper_vds_v | 1.87476 | 1.87573 |
+| taper_vgs_v | 1.85966 | 1.86044 |
+| taper_vgd_v | 1.85858 | 1.8596 |
+| stress_v | 1.94043 | 1.94327 |
+| stage_a_pfet_vds_v | 1.86159 | 1.86486 |
+| stage_a_pfet_vgs_v | 1.83117 | 1.83164 |
+| stage_a_pfet_vgd_v | 1.87221 | 1.87336 |
+| stage_a_nfet_vds_v | 1.8792 | 1.88277 |
+| stage_a_nfet_vgs_v | 1.87476 | 1.87573 |
+| stage_a_nfet_vgd_v | 1.87221 | 1.87336 |
+| stage_b_pfet_vds_v | 1.87734 | 1.87926 |
+| stage_b_pfet_vgs_v | 1.829 | 1.82954 |
+| stage_b_pfet_vgd_v | 1.8805 | 1.88233 |
+| stage_b_nfet_vds_v | 1.94043 | 1.94327 |
+| stage_b_nfet_vgs_v | 1.87258 | 1.87403 |
+| stage_b_nfet_vgd_v | 1.8805 | 1.88233 |
+| taper_a_pfet_vds_v | 1.83117 | 1.83164 |
+| taper_a_pfet_vgs_v | 1.82619 | 1.82676 |
+| taper_a_pfet_vgd_v | 1.85858 | 1.8596 |
+| taper_a_nfet_vds_v | 1.87476 | 1.87573 |
+| taper_a_nfet_vgs_v | 1.85945 | 1.86044 |
+| taper_a_nfet_vgd_v | 1.85858 | 1.8596 |
+| taper_b_pfet_vds_v | 1.829 | 1.82954 |
+| taper_b_pfet_vgs_v | 1.82634 | 1.82684 |
+| taper_b_pfet_vgd_v | 1.8569 | 1.85817 |
+| taper_b_nfet_vds_v | 1.87258 | 1.87403 |
+| taper_b_nfet_vgs_v | 1.85909 | 1.86044 |
+| taper_b_nfet_vgd_v | 1.8569 | 1.85817 |
+| cpu_s | 35.4975 | 59.1244 |
 
 ### det
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| err_db | 0.25622 | 0.0541137 | 0.289993 | 0.59558 | 0.21508 |
-| err_total_db | 0.294204 | 0.0872479 | 0.283073 | 0.643895 | 0.20277 |
-| tau_ns | 13.2158 | 18.266 | 14.6228 | 9.95143 | 13.4473 |
-| zero_v | 0.924116 | 0.875388 | 0.906677 | 0.964997 | 0.923798 |
-| dv_normal_0_mv | 50.6566 | 40.4831 | 43.3761 | 59.1284 | 43.8887 |
-| err_normal_0_db | -0.25622 | -0.0541137 | 0.153657 | -0.59558 | 0.0989433 |
-| dv_normal_35_mv | 33.8773 | 26.6316 | 28.6737 | 39.9961 | 28.4773 |
-| err_normal_35_db | -0.147508 | 0.0489037 | 0.289993 | -0.492289 | 0.21508 |
-| cpu_s | 94.3581 | 85.0533 | 90.7706 | 104.825 | 86.4357 |
-
-### det_backoff
-
-| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
-|---|---|---|---|---|---|
-| err_db | 0.0576981 | 0.22692 | 0.506923 | 0.365941 | 0.484052 |
-| err_total_db | 0.096298 | 0.103342 | 0.385335 | 0.443466 | 0.291592 |
-| tau_ns | 13.7853 | 18.798 | 15.1214 | 10.5377 | 13.9003 |
-| zero_v | 0.924116 | 0.875388 | 0.906677 | 0.964997 | 0.923798 |
-| dv_normal_50_mv | 21.0061 | 16.3003 | 17.6179 | 25.0008 | 17.4291 |
-| err_normal_50_db | -0.0312163 | 0.150214 | 0.41696 | -0.365941 | 0.363849 |
-| dv_normal_60_mv | 12.8097 | 9.87216 | 10.6644 | 15.3548 | 10.5591 |
-| err_normal_60_db | 0.0576981 | 0.22692 | 0.506923 | -0.260076 | 0.484052 |
-| cpu_s | 130.284 | 116.436 | 81.577 | 109.798 | 101.403 |
-
-### det_mode
-
-| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
-|---|---|---|---|---|---|
-| err_db | 0.25622 | 0.202909 | 0.464713 | 0.59558 | 0.383546 |
-| err_total_db | 0.294204 | 0.167689 | 0.435482 | 0.643895 | 0.336225 |
-| tau_ns | 13.2158 | 18.266 | 14.6228 | 9.95143 | 13.4473 |
-| zero_v | 0.924116 | 0.875388 | 0.906677 | 0.964997 | 0.923798 |
-| dv_normal_0_mv | 50.6566 | 40.4831 | 43.3761 | 59.1284 | 43.8887 |
-| err_normal_0_db | -0.25622 | -0.0541137 | 0.153657 | -0.59558 | 0.0989433 |
-| dv_a_only_mv | 13.5594 | 10.8533 | 11.8327 | 15.7988 | 11.9067 |
-| err_a_only_db | 0.010517 | 0.198304 | 0.460891 | -0.332208 | 0.378996 |
-| dv_b_only_mv | 13.5535 | 10.8316 | 11.8336 | 15.7952 | 11.8997 |
-| err_b_only_db | 0.0114739 | 0.202909 | 0.464713 | -0.331679 | 0.383546 |
-| a_only_level_db | -5.9907 | -5.96952 | -5.94889 | -5.9951 | -5.94565 |
-| a_only_phase_deg | 33.9633 | 32.6246 | 32.3217 | 34.5219 | 33.2212 |
-| a_only_gate_db | -67.842 | -63.1266 | -64.6335 | -71.7289 | -65.0512 |
-| b_only_level_db | -5.99353 | -5.98282 | -5.95239 | -5.99662 | -5.95276 |
-| b_only_phase_deg | -36.2652 | -37.6613 | -37.9642 | -35.5457 | -37.0773 |
-| b_only_gate_db | -67.945 | -63.1902 | -64.6686 | -71.8233 | -65.121 |
-| cpu_s | 104.708 | 83.483 | 103.95 | 92.387 | 85.2875 |
+| err_db | 0.449475 | 0.31124 | 0.245165 | 0.733793 | 0.27613 |
+| err_total_db | 0.487209 | 0.344194 | 0.177491 | 0.781577 | 0.13759 |
+| tau_ns | 13.4221 | 18.6026 | 14.8918 | 10.217 | 13.6868 |
+| zero_v | 0.924544 | 0.879534 | 0.910963 | 0.961122 | 0.927874 |
+| dv_normal_0_mv | 48.3631 | 38.0583 | 40.976 | 57.2064 | 42.0072 |
+| err_normal_0_db | -0.449475 | -0.31124 | -0.0826377 | -0.733793 | -0.08548 |
+| dv_normal_35_mv | 32.2925 | 24.9825 | 27.0209 | 38.6594 | 27.2137 |
+| err_normal_35_db | -0.347127 | -0.216756 | 0.0443304 | -0.634402 | 0.0247042 |
+| dv_normal_50_mv | 19.9833 | 15.2646 | 16.5647 | 24.1365 | 16.6134 |
+| err_normal_50_db | -0.238744 | -0.123527 | 0.162351 | -0.513982 | 0.164314 |
+| dv_normal_60_mv | 12.171 | 9.2292 | 10.0026 | 14.8012 | 10.046 |
+| err_normal_60_db | -0.155582 | -0.0542362 | 0.245165 | -0.41399 | 0.27613 |
+| dv_a_only_mv | 12.8996 | 10.1523 | 11.1224 | 15.2551 | 11.358 |
+| err_a_only_db | -0.198111 | -0.0799135 | 0.203026 | -0.478846 | 0.18014 |
+| dv_b_only_mv | 12.895 | 10.1364 | 11.1235 | 15.2524 | 11.3523 |
+| err_b_only_db | -0.197416 | -0.0749373 | 0.20655 | -0.478645 | 0.184094 |
+| a_only_level_db | -5.99074 | -5.97016 | -5.94898 | -5.99524 | -5.94584 |
+| a_only_phase_deg | 33.9719 | 32.6371 | 32.3408 | 34.5321 | 33.2341 |
+| a_only_gate_db | -67.8165 | -63.1011 | -64.6075 | -71.7063 | -65.0291 |
+| b_only_level_db | -5.993 | -5.98197 | -5.95206 | -5.99621 | -5.95196 |
+| b_only_phase_deg | -36.2456 | -37.6487 | -37.9344 | -35.522 | -37.045 |
+| b_only_gate_db | -67.9187 | -63.1636 | -64.6423 | -71.8002 | -65.0981 |
+| cpu_s | 208 | 178.774 | 186.276 | 227.242 | 187.822 |
 
 ### dr
 
@@ -392,13 +389,13 @@ Written by `python3 -m meas.table` from `/work/ci/build/signoff/outphase`, the o
 
 | Figure | Least | Greatest |
 |---|---|---|
-| range_db | 47.0312 | 70.1356 |
-| pa_0_mw | 9.55695 | 9.56952 |
-| pa_90_mw | 3.96758 | 3.97066 |
-| pa_ratio_pct | 41.4699 | 41.5193 |
-| current_a_pct | 23.932 | 24.7056 |
-| current_b_pct | 23.8576 | 24.6245 |
-| cpu_s | 53.4603 | 87.4346 |
+| range_db | 44.1605 | 71.5917 |
+| pa_0_mw | 9.58892 | 9.59869 |
+| pa_90_mw | 3.9667 | 3.96879 |
+| pa_ratio_pct | 41.3403 | 41.3736 |
+| current_a_pct | 23.6309 | 24.7807 |
+| current_b_pct | 23.6131 | 24.7583 |
+| cpu_s | 55.0752 | 82.7941 |
 
 ### flow
 
@@ -418,6 +415,124 @@ Written by `python3 -m meas.table` from `/work/ci/build/signoff/outphase`, the o
 | cells | 37 |
 | area_um2 | 356.592 |
 
+### load
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
+|---|---|---|---|---|---|
+| peak_dbm | 5.26993 | 4.26136 | 4.34437 | 6.13931 | 4.24718 |
+| de_pct | 36.8789 | 34.5187 | 35.3706 | 38.5366 | 38.6745 |
+| err_db | 0.422749 | 0.697515 | 0.802839 | 0.283856 | 0.909026 |
+| pm_deg | 2.78558 | 6.4682 | 7.45721 | 1.11362 | 5.69687 |
+| det_err_db | 3.29524 | 3.18042 | 2.9048 | 3.58108 | 2.92758 |
+| stress_v | 1.96941 | 1.82272 | 1.86506 | 2.11419 | 1.84592 |
+| zero_v | 0.924544 | 0.879534 | 0.910963 | 0.961122 | 0.927874 |
+| peak_dbm_r50 | 6.58877 | 5.40991 | 5.50211 | 7.60248 | 5.61294 |
+| de_pct_r50 | 47.4467 | 46.2258 | 47.5186 | 47.7815 | 50.4136 |
+| err_db_r50 | 0.32334 | 0.464863 | 0.545187 | 0.20881 | 0.688378 |
+| pm_deg_r50 | 1.7838 | 4.36546 | 4.97414 | 0.641719 | 3.6436 |
+| am_35_db_r50 | -0.123562 | -0.189517 | -0.202497 | -0.0689332 | -0.262873 |
+| pm_35_deg_r50 | -0.770121 | -1.74691 | -1.93402 | -0.292965 | -1.31138 |
+| am_50_db_r50 | -0.210649 | -0.316771 | -0.33947 | -0.129141 | -0.439862 |
+| pm_50_deg_r50 | -1.20301 | -2.95239 | -3.34003 | -0.463183 | -2.39288 |
+| am_60_db_r50 | -0.26462 | -0.389635 | -0.431353 | -0.171913 | -0.555237 |
+| pm_60_deg_r50 | -1.49854 | -3.6974 | -4.22122 | -0.556649 | -3.08304 |
+| am_70_db_r50 | -0.32334 | -0.464863 | -0.545187 | -0.20881 | -0.688378 |
+| pm_70_deg_r50 | -1.7838 | -4.36546 | -4.97414 | -0.641719 | -3.6436 |
+| det_err_db_r50 | -0.451037 | -0.326395 | -0.085963 | -0.733937 | -0.0878174 |
+| dv_mv_r50 | 48.3453 | 37.9256 | 40.9445 | 57.2052 | 41.985 |
+| stage_vds_v_r50 | 1.94396 | 1.79524 | 1.83398 | 2.09296 | 1.80852 |
+| stage_vgs_v_r50 | 1.87519 | 1.6977 | 1.71273 | 2.05133 | 1.71311 |
+| stage_vgd_v_r50 | 1.88115 | 1.69793 | 1.71578 | 2.05404 | 1.71649 |
+| taper_vds_v_r50 | 1.87519 | 1.6977 | 1.71273 | 2.05133 | 1.71311 |
+| taper_vgs_v_r50 | 1.86014 | 1.6796 | 1.68411 | 2.0356 | 1.68369 |
+| taper_vgd_v_r50 | 1.85933 | 1.6785 | 1.68329 | 2.03509 | 1.68326 |
+| stress_v_r50 | 1.94396 | 1.79524 | 1.83398 | 2.09296 | 1.80852 |
+| peak_dbm_r100 | 5.26993 | 4.26136 | 4.34437 | 6.13931 | 4.24718 |
+| de_pct_r100 | 43.4179 | 41.009 | 41.9751 | 44.5432 | 47.2499 |
+| err_db_r100 | 0.224934 | 0.339311 | 0.419795 | 0.144159 | 0.485288 |
+| pm_deg_r100 | 1.04825 | 2.67441 | 3.06296 | 0.342483 | 2.14226 |
+| am_35_db_r100 | -0.0845015 | -0.13784 | -0.143905 | -0.0438246 | -0.168219 |
+| pm_35_deg_r100 | -0.495523 | -1.05887 | -1.14577 | -0.179033 | -0.746873 |
+| am_50_db_r100 | -0.147242 | -0.230482 | -0.251576 | -0.0872708 | -0.290939 |
+| pm_50_deg_r100 | -0.694049 | -1.76747 | -2.01515 | -0.260956 | -1.36088 |
+| am_60_db_r100 | -0.186927 | -0.286185 | -0.323542 | -0.115839 | -0.375085 |
+| pm_60_deg_r100 | -0.861276 | -2.23533 | -2.58406 | -0.298665 | -1.76866 |
+| am_70_db_r100 | -0.224934 | -0.339311 | -0.419795 | -0.144159 | -0.485288 |
+| pm_70_deg_r100 | -1.04825 | -2.67441 | -3.06296 | -0.342483 | -2.14226 |
+| det_err_db_r100 | 2.36026 | 2.4915 | 2.69605 | 2.07944 | 2.72265 |
+| dv_mv_r100 | 68.1711 | 55.7015 | 59.5145 | 78.0651 | 58.555 |
+| stage_vds_v_r100 | 1.93906 | 1.79567 | 1.83425 | 2.08549 | 1.79807 |
+| stage_vgs_v_r100 | 1.87482 | 1.69697 | 1.71184 | 2.05129 | 1.71282 |
+| stage_vgd_v_r100 | 1.88199 | 1.69979 | 1.71937 | 2.05217 | 1.7172 |
+| taper_vds_v_r100 | 1.87482 | 1.69697 | 1.71184 | 2.05129 | 1.71282 |
+| taper_vgs_v_r100 | 1.86019 | 1.67979 | 1.68409 | 2.0355 | 1.68373 |
+| taper_vgd_v_r100 | 1.85909 | 1.67806 | 1.68281 | 2.03478 | 1.68269 |
+| stress_v_r100 | 1.93906 | 1.79567 | 1.83425 | 2.08549 | 1.79807 |
+| peak_dbm_r40l | 5.69826 | 4.57191 | 4.63832 | 6.74544 | 4.80769 |
+| de_pct_r40l | 51.2768 | 52.2608 | 54.1083 | 49.4941 | 55.3633 |
+| err_db_r40l | 0.205004 | 0.215025 | 0.265582 | 0.151973 | 0.445217 |
+| pm_deg_r40l | 2.40678 | 5.12871 | 5.81059 | 1.11362 | 5.26069 |
+| am_35_db_r40l | -0.0755243 | -0.0876589 | -0.0889144 | -0.0461841 | -0.167054 |
+| pm_35_deg_r40l | -1.03899 | -2.07881 | -2.31353 | -0.501511 | -2.12008 |
+| am_50_db_r40l | -0.129716 | -0.150966 | -0.152015 | -0.090956 | -0.279116 |
+| pm_50_deg_r40l | -1.63901 | -3.44967 | -3.92825 | -0.772987 | -3.52369 |
+| am_60_db_r40l | -0.166437 | -0.180768 | -0.195015 | -0.124403 | -0.352631 |
+| pm_60_deg_r40l | -2.0262 | -4.32889 | -4.95005 | -0.934774 | -4.45071 |
+| am_70_db_r40l | -0.205004 | -0.215025 | -0.265582 | -0.151973 | -0.445217 |
+| pm_70_deg_r40l | -2.40678 | -5.12871 | -5.81059 | -1.11362 | -5.26069 |
+| det_err_db_r40l | 0.519218 | 0.63653 | 0.870378 | 0.250154 | 0.885099 |
+| dv_mv_r40l | 49.2412 | 39.0323 | 41.8264 | 58.9034 | 43.6375 |
+| stage_vds_v_r40l | 1.92089 | 1.76958 | 1.80595 | 2.07302 | 1.7694 |
+| stage_vgs_v_r40l | 1.8749 | 1.69776 | 1.71264 | 2.0515 | 1.71353 |
+| stage_vgd_v_r40l | 1.87551 | 1.70906 | 1.72425 | 2.04578 | 1.71279 |
+| taper_vds_v_r40l | 1.8749 | 1.69776 | 1.71264 | 2.0515 | 1.71353 |
+| taper_vgs_v_r40l | 1.86016 | 1.67974 | 1.6841 | 2.03563 | 1.68376 |
+| taper_vgd_v_r40l | 1.85941 | 1.67842 | 1.68333 | 2.0353 | 1.68319 |
+| stress_v_r40l | 1.92089 | 1.76958 | 1.80595 | 2.07302 | 1.7694 |
+| peak_dbm_r25 | 6.94469 | 5.56609 | 5.66906 | 8.14254 | 6.02941 |
+| de_pct_r25 | 42.3179 | 41.7821 | 43.0424 | 42.2565 | 43.8856 |
+| err_db_r25 | 0.416266 | 0.583421 | 0.661922 | 0.283856 | 0.909026 |
+| pm_deg_r25 | 2.78558 | 6.4682 | 7.45721 | 1.09618 | 5.69687 |
+| am_35_db_r25 | -0.164124 | -0.243243 | -0.267227 | -0.0970999 | -0.376935 |
+| pm_35_deg_r25 | -1.14309 | -2.60242 | -2.96014 | -0.451691 | -2.13267 |
+| am_50_db_r25 | -0.277693 | -0.401574 | -0.432661 | -0.176773 | -0.613992 |
+| pm_50_deg_r25 | -1.89375 | -4.44082 | -5.12186 | -0.775641 | -3.81759 |
+| am_60_db_r25 | -0.352407 | -0.491679 | -0.535697 | -0.231308 | -0.756369 |
+| pm_60_deg_r25 | -2.372 | -5.54153 | -6.42272 | -0.949537 | -4.87939 |
+| am_70_db_r25 | -0.416266 | -0.583421 | -0.661922 | -0.283856 | -0.909026 |
+| pm_70_deg_r25 | -2.78558 | -6.4682 | -7.45721 | -1.09618 | -5.69687 |
+| det_err_db_r25 | -3.29524 | -3.18042 | -2.9048 | -3.58108 | -2.92758 |
+| dv_mv_r25 | 27.26 | 20.3774 | 22.2335 | 33.63 | 24.0306 |
+| stage_vds_v_r25 | 1.94973 | 1.7982 | 1.83709 | 2.10159 | 1.81992 |
+| stage_vgs_v_r25 | 1.87528 | 1.69824 | 1.71302 | 2.05143 | 1.71366 |
+| stage_vgd_v_r25 | 1.8795 | 1.69633 | 1.71357 | 2.05507 | 1.71519 |
+| taper_vds_v_r25 | 1.87528 | 1.69824 | 1.71302 | 2.05143 | 1.71366 |
+| taper_vgs_v_r25 | 1.86008 | 1.67958 | 1.68406 | 2.03546 | 1.68364 |
+| taper_vgd_v_r25 | 1.85968 | 1.67957 | 1.68383 | 2.03508 | 1.68383 |
+| stress_v_r25 | 1.94973 | 1.7982 | 1.83709 | 2.10159 | 1.81992 |
+| peak_dbm_r40c | 6.38351 | 5.17447 | 5.29239 | 7.32908 | 5.30495 |
+| de_pct_r40c | 36.8789 | 34.5187 | 35.3706 | 38.5366 | 38.6745 |
+| err_db_r40c | 0.422749 | 0.697515 | 0.802839 | 0.250416 | 0.878459 |
+| pm_deg_r40c | 0.921004 | 3.23196 | 3.80052 | 0.0838622 | 1.71069 |
+| am_35_db_r40c | -0.166707 | -0.286806 | -0.315437 | -0.085411 | -0.342607 |
+| pm_35_deg_r40c | -0.419616 | -1.28643 | -1.4212 | -0.072889 | -0.479281 |
+| am_50_db_r40c | -0.284423 | -0.480919 | -0.527984 | -0.160151 | -0.577943 |
+| pm_50_deg_r40c | -0.617314 | -2.17862 | -2.52546 | -0.0838622 | -1.00909 |
+| am_60_db_r40c | -0.357212 | -0.595998 | -0.658481 | -0.206755 | -0.724641 |
+| pm_60_deg_r40c | -0.764615 | -2.7338 | -3.20085 | -0.0675567 | -1.3811 |
+| am_70_db_r40c | -0.422749 | -0.697515 | -0.802839 | -0.250416 | -0.878459 |
+| pm_70_deg_r40c | -0.921004 | -3.23196 | -3.80052 | -0.0693096 | -1.71069 |
+| det_err_db_r40c | 0.445185 | 0.578604 | 0.80403 | 0.165486 | 0.817146 |
+| dv_mv_r40c | 56.6826 | 44.2475 | 47.8876 | 66.0751 | 48.1715 |
+| stage_vds_v_r40c | 1.96941 | 1.82272 | 1.86506 | 2.11419 | 1.84592 |
+| stage_vgs_v_r40c | 1.8749 | 1.69749 | 1.71243 | 2.05124 | 1.7129 |
+| stage_vgd_v_r40c | 1.89027 | 1.70409 | 1.72296 | 2.06378 | 1.72488 |
+| taper_vds_v_r40c | 1.8749 | 1.69749 | 1.71243 | 2.05124 | 1.7129 |
+| taper_vgs_v_r40c | 1.86012 | 1.67981 | 1.68413 | 2.03555 | 1.68363 |
+| taper_vgd_v_r40c | 1.85922 | 1.67875 | 1.68342 | 2.0348 | 1.68301 |
+| stress_v_r40c | 1.96941 | 1.82272 | 1.86506 | 2.11419 | 1.84592 |
+| cpu_s | 223.046 | 221.172 | 204.798 | 245.05 | 232.38 |
+
 ### logic
 
 | Figure | tt |
@@ -435,195 +550,218 @@ Written by `python3 -m meas.table` from `/work/ci/build/signoff/outphase`, the o
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| peak_err_db | 0.00209369 | 0.00153507 | 0.00392493 | 0.00225402 | 0.00572538 |
-| peak_diff_db | -0.00209369 | -0.00153507 | -0.00392493 | -0.00225402 | -0.00572538 |
-| peak_dbm | 6.59459 | 5.41955 | 5.50913 | 7.60551 | 5.61305 |
-| transistor_peak_dbm | 6.59668 | 5.42108 | 5.51305 | 7.60776 | 5.61877 |
-| amam_err_db | 0.010038 | 0.0219144 | 0.0200281 | 0.00533067 | 0.02187 |
-| pm_err_deg | 0.220175 | 0.790349 | 0.925368 | 0.054506 | 0.6744 |
-| amam_db | 0.326208 | 0.480068 | 0.543044 | 0.201882 | 0.694302 |
-| pm_deg | 1.98302 | 4.92645 | 5.65137 | 0.723409 | 4.12217 |
-| am_35_db | -0.119457 | -0.180326 | -0.194566 | -0.0708038 | -0.250779 |
-| transistor_am_35_db | -0.123392 | -0.18912 | -0.201273 | -0.0685656 | -0.261756 |
-| pm_35_deg | -0.996697 | -2.54166 | -2.88223 | -0.343588 | -2.00893 |
-| transistor_pm_35_deg | -0.776522 | -1.75131 | -1.95686 | -0.300404 | -1.33453 |
-| am_50_db | -0.211436 | -0.314347 | -0.342964 | -0.127817 | -0.441929 |
-| transistor_am_50_db | -0.209868 | -0.31689 | -0.337686 | -0.129428 | -0.437794 |
-| pm_50_deg | -1.41489 | -3.56952 | -4.07672 | -0.498344 | -2.89486 |
-| transistor_pm_50_deg | -1.22671 | -2.9631 | -3.37518 | -0.475097 | -2.43391 |
-| am_60_db | -0.273305 | -0.403843 | -0.445993 | -0.166954 | -0.573629 |
-| transistor_am_60_db | -0.264214 | -0.388471 | -0.425965 | -0.170311 | -0.551759 |
-| pm_60_deg | -1.69518 | -4.24439 | -4.86277 | -0.606966 | -3.49753 |
-| transistor_pm_60_deg | -1.51628 | -3.7083 | -4.27004 | -0.573745 | -3.12227 |
-| am_70_db | -0.326208 | -0.480068 | -0.543044 | -0.201882 | -0.694302 |
-| transistor_am_70_db | -0.31617 | -0.458154 | -0.542195 | -0.207213 | -0.686942 |
-| pm_70_deg | -1.98302 | -4.92645 | -5.65137 | -0.723409 | -4.12217 |
-| transistor_pm_70_deg | -1.81608 | -4.38485 | -5.03207 | -0.668903 | -3.70363 |
-| de_pct | 45.6169 | 42.7887 | 43.6473 | 46.9275 | 47.7615 |
-| transistor_de_pct | 47.6729 | 46.4689 | 47.7699 | 47.959 | 50.6467 |
-| avg_eff_pct | 14.9898 | 12.3405 | 12.6675 | 16.5346 | 16.7201 |
+| peak_err_db | 0.00221356 | 0.00146896 | 0.0040765 | 0.00211137 | 0.00565767 |
+| peak_diff_db | -0.00221356 | -0.00146896 | -0.0040765 | -0.00211137 | -0.00565767 |
+| peak_dbm | 6.58666 | 5.40847 | 5.49806 | 7.60033 | 5.60731 |
+| transistor_peak_dbm | 6.58888 | 5.40994 | 5.50214 | 7.60244 | 5.61297 |
+| amam_err_db | 0.00895611 | 0.0201031 | 0.0186541 | 0.00453475 | 0.0217333 |
+| pm_err_deg | 0.213177 | 0.774758 | 0.917833 | 0.0644702 | 0.689923 |
+| amam_db | 0.328027 | 0.484064 | 0.547063 | 0.204711 | 0.69769 |
+| pm_deg | 1.94649 | 4.89638 | 5.59207 | 0.71259 | 4.07607 |
+| am_35_db | -0.11952 | -0.181139 | -0.195791 | -0.0704751 | -0.252199 |
+| transistor_am_35_db | -0.123599 | -0.189221 | -0.202579 | -0.0680002 | -0.262885 |
+| pm_35_deg | -0.977163 | -2.52721 | -2.85186 | -0.347654 | -2.00201 |
+| transistor_pm_35_deg | -0.763986 | -1.75245 | -1.93403 | -0.290755 | -1.31209 |
+| am_50_db | -0.211368 | -0.316076 | -0.345067 | -0.127418 | -0.444488 |
+| transistor_am_50_db | -0.210624 | -0.316718 | -0.339795 | -0.129067 | -0.439867 |
+| pm_50_deg | -1.38781 | -3.54875 | -4.03407 | -0.498459 | -2.87557 |
+| transistor_pm_50_deg | -1.19757 | -2.95302 | -3.34152 | -0.463762 | -2.38952 |
+| am_60_db | -0.273606 | -0.40646 | -0.448875 | -0.167265 | -0.576829 |
+| transistor_am_60_db | -0.264649 | -0.389292 | -0.43022 | -0.17118 | -0.555095 |
+| pm_60_deg | -1.66328 | -4.21915 | -4.81192 | -0.602451 | -3.46649 |
+| transistor_pm_60_deg | -1.49006 | -3.69829 | -4.23164 | -0.556489 | -3.08502 |
+| am_70_db | -0.328027 | -0.484064 | -0.547063 | -0.204711 | -0.69769 |
+| transistor_am_70_db | -0.322316 | -0.463961 | -0.544826 | -0.209246 | -0.689036 |
+| pm_70_deg | -1.94649 | -4.89638 | -5.59207 | -0.71259 | -4.07607 |
+| transistor_pm_70_deg | -1.77791 | -4.3671 | -4.97389 | -0.64812 | -3.64285 |
+| de_pct | 45.4022 | 42.5715 | 43.4221 | 46.7468 | 47.5612 |
+| transistor_de_pct | 47.4522 | 46.2261 | 47.519 | 47.7835 | 50.4143 |
+| avg_eff_pct | 14.9436 | 12.2952 | 12.6201 | 16.4937 | 16.6659 |
+| avg_overall_pct | 3.97622 | 3.64762 | 3.79407 | 3.84107 | 4.07046 |
+| other_mw | 12.5859 | 9.74995 | 9.42074 | 17.581 | 9.47809 |
 | papr_db | 8 | 8 | 8 | 8 | 8 |
-| acp_dbc | -46.683 | -43.8696 | -42.9823 | -47.824 | -43.2074 |
-| null_db | -53.749 | -50.7253 | -57.2841 | -59.7954 | -51.9033 |
-| acp_median_dbc | -46.7841 | -43.9794 | -42.0036 | -47.2788 | -43.4045 |
-| null_median_db | -50.858 | -48.4376 | -48.6856 | -56.9399 | -49.1033 |
-| imbalance_median_pct | 0.0134089 | 0.0205794 | 0.0244312 | -0.0074395 | 0.0251642 |
-| skew_median_ps | 0.18744 | 0.208569 | -1.1035 | -0.550633 | 0.230036 |
-| seed_median | 6 | 6 | 4 | 9 | 6 |
-| acp_worst_dbc | -46.6499 | -43.5282 | -42.5469 | -47.9066 | -42.8083 |
-| null_worst_db | -44.516 | -39.4993 | -37.503 | -52.1111 | -36.338 |
-| imbalance_worst_pct | -0.0220707 | -0.0545046 | -0.0163903 | -0.0127065 | -0.0322457 |
-| skew_worst_ps | 0.887081 | 1.7538 | 2.73878 | 0.331802 | 2.89321 |
-| seed_worst | 2 | 2 | 2 | 2 | 2 |
+| acp_dbc | -46.692 | -43.874 | -43.0053 | -47.8004 | -43.2339 |
+| null_db | -54.9225 | -51.0316 | -57.7563 | -64.2262 | -51.5886 |
+| acp_median_dbc | -46.6821 | -43.5151 | -42.7227 | -47.7855 | -43.0598 |
+| null_median_db | -44.4445 | -39.2747 | -37.931 | -63.6855 | -36.9308 |
+| imbalance_median_pct | -0.0150551 | -0.0422686 | -0.000466571 | -0.0262162 | -0.0138254 |
+| skew_median_ps | 0.958718 | 1.84195 | 2.61192 | -0.00151916 | 2.64332 |
+| seed_median | 5 | 5 | 5 | 2 | 5 |
+| acp_worst_dbc | -44.7058 | -40.5862 | -37.3339 | -47.2569 | -36.9505 |
+| null_worst_db | -46.3128 | -39.4297 | -33.7111 | -55.3724 | -33.869 |
+| imbalance_worst_pct | 0.0970399 | 0.231676 | 0.110424 | 0.054941 | 0.177998 |
+| skew_worst_ps | -1.5008 | -3.03321 | -4.93322 | -0.52195 | -5.16377 |
+| seed_worst | 7 | 7 | 7 | 7 | 7 |
+| acp_highest_null_dbc | -46.2147 | -42.601 | -40.8909 | -47.8862 | -40.744 |
+| null_highest_null_db | -41.6985 | -36.4382 | -33.7052 | -49.3329 | -32.5475 |
+| imbalance_highest_null_pct | -0.0140866 | -0.0481013 | 0.00909966 | -0.0042061 | -0.00978032 |
+| skew_highest_null_ps | 1.4665 | 2.7962 | 4.4149 | 0.64055 | 4.76161 |
+| seed_highest_null | 1 | 1 | 1 | 1 | 1 |
 | mismatch_samples | 9 | 9 | 9 | 9 | 9 |
-| imbalance_sigma_pct | 0.0266637 | 0.0668494 | 0.0262645 | 0.0150724 | 0.0516119 |
-| skew_sigma_ps | 0.451422 | 0.850967 | 1.34499 | 0.274743 | 1.39462 |
-| mismatch_cpu_s | 68.3582 | 61.114 | 59.8966 | 75.7257 | 60.5502 |
-| pa_err_pct | 7.11758 | 11.1157 | 12.1704 | 3.81101 | 9.9844 |
-| pa_err_signed_pct | -7.11758 | -11.1157 | -12.1704 | -3.81101 | -9.9844 |
-| avg_eff_low_pct | 13.9229 | 10.9688 | 11.1258 | 15.9045 | 15.0507 |
-| avg_eff_high_pct | 15.6578 | 13.3972 | 13.8514 | 16.8893 | 17.7068 |
-| pa_0_mw | 10.0077 | 8.14003 | 8.1462 | 12.2779 | 7.62477 |
-| transistor_pa_0_mw | 9.58068 | 7.498 | 7.44991 | 12.02 | 7.19989 |
-| pa_err_0_pct | 4.45683 | 8.56267 | 9.34632 | 2.14507 | 5.90112 |
-| pa_35_mw | 7.7687 | 6.45025 | 6.42055 | 9.47131 | 5.66732 |
-| transistor_pa_35_mw | 7.63156 | 6.23499 | 6.18779 | 9.39377 | 5.5413 |
-| pa_err_35_pct | 1.79706 | 3.45237 | 3.76168 | 0.825482 | 2.27407 |
-| pa_50_mw | 6.12258 | 5.23694 | 5.1866 | 7.36847 | 4.29802 |
-| transistor_pa_50_mw | 6.22162 | 5.3618 | 5.32448 | 7.44448 | 4.40926 |
-| pa_err_50_pct | -1.5919 | -2.32873 | -2.58954 | -1.02108 | -2.52291 |
-| pa_60_mw | 5.11059 | 4.50221 | 4.44192 | 6.05952 | 3.48292 |
-| transistor_pa_60_mw | 5.34616 | 4.83738 | 4.80678 | 6.20886 | 3.72305 |
-| pa_err_60_pct | -4.40649 | -6.92871 | -7.59054 | -2.40533 | -6.44994 |
-| pa_70_mw | 4.29801 | 3.91955 | 3.85328 | 4.99796 | 2.84504 |
-| transistor_pa_70_mw | 4.62736 | 4.40972 | 4.38722 | 5.19598 | 3.16061 |
-| pa_err_70_pct | -7.11758 | -11.1157 | -12.1704 | -3.81101 | -9.9844 |
+| imbalance_sigma_pct | 0.0415646 | 0.102401 | 0.0412578 | 0.0231448 | 0.0745358 |
+| skew_sigma_ps | 0.957622 | 1.87001 | 2.95631 | 0.41909 | 3.10095 |
+| mismatch_cpu_s | 61.2667 | 54.4508 | 59.4319 | 61.4399 | 56.8538 |
+| pa_err_pct | 7.13245 | 11.1184 | 12.1834 | 3.84199 | 9.95808 |
+| pa_err_signed_pct | -7.13245 | -11.1184 | -12.1834 | -3.84199 | -9.95808 |
+| avg_eff_low_pct | 13.8778 | 10.9282 | 11.0825 | 15.86 | 15.0063 |
+| avg_eff_high_pct | 15.6104 | 13.3462 | 13.7979 | 16.8513 | 17.6427 |
+| pa_0_mw | 10.0367 | 8.1607 | 8.16762 | 12.3106 | 7.64678 |
+| transistor_pa_0_mw | 9.60797 | 7.51808 | 7.47045 | 12.0494 | 7.22343 |
+| pa_err_0_pct | 4.46182 | 8.54771 | 9.33238 | 2.16793 | 5.86076 |
+| pa_35_mw | 7.78784 | 6.4628 | 6.43326 | 9.49376 | 5.68089 |
+| transistor_pa_35_mw | 7.64798 | 6.24823 | 6.20081 | 9.41667 | 5.55593 |
+| pa_err_35_pct | 1.82873 | 3.43414 | 3.74869 | 0.81874 | 2.24923 |
+| pa_50_mw | 6.13446 | 5.24384 | 5.19362 | 7.38227 | 4.30606 |
+| transistor_pa_50_mw | 6.23397 | 5.37014 | 5.33222 | 7.45096 | 4.41817 |
+| pa_err_50_pct | -1.59638 | -2.35191 | -2.5993 | -0.921895 | -2.53746 |
+| pa_60_mw | 5.11782 | 4.50586 | 4.44566 | 6.06764 | 3.48807 |
+| transistor_pa_60_mw | 5.35429 | 4.84189 | 4.81033 | 6.2148 | 3.72778 |
+| pa_err_60_pct | -4.41651 | -6.94015 | -7.58096 | -2.36776 | -6.43024 |
+| pa_70_mw | 4.30147 | 3.92074 | 3.85456 | 5.00154 | 2.84825 |
+| transistor_pa_70_mw | 4.63183 | 4.41119 | 4.38933 | 5.20138 | 3.16325 |
+| pa_err_70_pct | -7.13245 | -11.1184 | -12.1834 | -3.84199 | -9.95808 |
 | acp_clip_dbc | -48.366 | -48.366 | -48.366 | -48.366 | -48.366 |
+| skew_0ps_amam_db | 0.328027 | 0.484064 | 0.547063 | 0.204711 | 0.69769 |
+| skew_0ps_pm_deg | 1.94649 | 4.89638 | 5.59207 | 0.71259 | 4.07607 |
+| skew_0ps_range_db | 54.9225 | 51.0316 | 57.7563 | 64.2262 | 51.5886 |
+| skew_2ps_amam_db | 0.549935 | 0.710926 | 0.775932 | 0.423048 | 0.931188 |
+| skew_2ps_pm_deg | 1.94761 | 4.89809 | 5.59598 | 0.713836 | 4.08072 |
+| skew_2ps_range_db | 39.5223 | 38.7486 | 40.0064 | 40.5494 | 38.8631 |
+| skew_5ps_amam_db | 0.893875 | 1.06282 | 1.13105 | 0.76127 | 1.29375 |
+| skew_5ps_pm_deg | 1.94918 | 4.90044 | 5.60221 | 0.715583 | 4.08817 |
+| skew_5ps_range_db | 32.4843 | 32.1219 | 32.6809 | 32.9269 | 32.1688 |
+| skew_10ps_amam_db | 1.49975 | 1.68353 | 1.7578 | 1.35651 | 1.93448 |
+| skew_10ps_pm_deg | 1.95151 | 4.9039 | 5.61372 | 0.718208 | 4.10198 |
+| skew_10ps_range_db | 26.7893 | 26.5884 | 26.876 | 27.0172 | 26.6087 |
+| skew_20ps_amam_db | 2.86011 | 3.0815 | 3.17114 | 2.69012 | 3.38358 |
+| skew_20ps_pm_deg | 1.95529 | 4.90938 | 5.64244 | 0.722578 | 4.1367 |
+| skew_20ps_range_db | 20.9212 | 20.807 | 20.9504 | 21.0375 | 20.8137 |
 | channel_spacing_mhz | 1 | 1 | 1 | 1 | 1 |
 | channel_bandwidth_mhz | 1 | 1 | 1 | 1 | 1 |
 | signal_bandwidth_mhz | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| jitter_a_fs | 35.6925 | 63.2174 | 55.7757 | 23.7405 | 52.4057 |
-| noise_a_uv | 758.743 | 847.873 | 611.879 | 633.461 | 577.508 |
-| slope_a_v_per_ns | 21.2578 | 13.412 | 10.9704 | 26.6827 | 11.0199 |
-| jitter_b_fs | 35.9842 | 64.0038 | 56.9645 | 23.9847 | 53.1061 |
-| noise_b_uv | 758.741 | 847.872 | 611.879 | 633.458 | 577.507 |
-| slope_b_v_per_ns | 21.0854 | 13.2472 | 10.7414 | 26.411 | 10.8746 |
-| jitter_fs | 35.9842 | 64.0038 | 56.9645 | 23.9847 | 53.1061 |
-| on_resistance_ohm | 11.7696 | 15.7787 | 14.5364 | 9.36124 | 14.2701 |
-| edge_ps | 20.2432 | 23.7068 | 0 | 23.9906 | 9.5853 |
-| third_over_first | 0.329819 | 0.328519 | 0.335762 | 0.328403 | 0.332544 |
-| loss_mw | 2.17204 | 1.78991 | 1.71115 | 2.79512 | 1.43929 |
-| loss_spread_mw | 0.783635 | 1.18721 | 1.29352 | 0.464398 | 0.755194 |
-| gain_a_10 | 1 | 0.999411 | 1.00162 | 0.99933 | 0.999523 |
-| phase_a_10_deg | 54.409 | 3.97921 | -11.0166 | 91.2507 | -9.3728 |
-| gain_a_25 | 1.00041 | 1.00041 | 1.0019 | 0.999631 | 1.00022 |
-| phase_a_25_deg | 54.5205 | 3.88803 | -11.08 | 91.4258 | -8.87878 |
-| gain_a_45 | 1.00018 | 1.00043 | 1.0021 | 0.9995 | 1.00064 |
-| phase_a_45_deg | 54.1557 | 2.57688 | -12.587 | 91.3276 | -9.85806 |
-| gain_a_65 | 0.999583 | 1.00026 | 1.00257 | 0.998959 | 1.0009 |
-| phase_a_65_deg | 53.2842 | 0.626876 | -14.6929 | 91.0077 | -11.7508 |
-| gain_a_80 | 0.999326 | 1.00042 | 1.00345 | 0.99863 | 1.00159 |
-| phase_a_80_deg | 52.3931 | -0.841989 | -16.2737 | 90.4682 | -13.3412 |
-| gain_b_10 | 0.998839 | 0.997126 | 1.00108 | 0.998462 | 0.998977 |
-| phase_b_10_deg | 53.587 | 2.56751 | -12.5898 | 90.8085 | -11.5364 |
-| gain_b_25 | 0.998535 | 0.996691 | 1.00143 | 0.99824 | 0.999888 |
-| phase_b_25_deg | 52.6642 | 0.912063 | -14.3582 | 90.3465 | -13.2451 |
-| gain_b_45 | 0.998718 | 0.997699 | 1.00301 | 0.998246 | 1.00172 |
-| phase_b_45_deg | 51.805 | -0.981863 | -16.4566 | 89.9455 | -14.8633 |
-| gain_b_65 | 0.998918 | 0.999304 | 1.00436 | 0.998232 | 1.00303 |
-| phase_b_65_deg | 51.5132 | -2.01068 | -17.6987 | 89.8531 | -15.5505 |
-| gain_b_80 | 0.999108 | 1.00021 | 1.00449 | 0.99833 | 1.0028 |
-| phase_b_80_deg | 51.6004 | -2.07034 | -17.7467 | 89.9948 | -15.1843 |
-| cpu_s | 176.844 | 153.212 | 173.582 | 184.004 | 156.959 |
+| jitter_a_fs | 35.715 | 63.2647 | 55.8048 | 23.7643 | 52.4345 |
+| noise_a_uv | 758.382 | 847.689 | 611.849 | 633.012 | 577.478 |
+| slope_a_v_per_ns | 21.2343 | 13.3991 | 10.9641 | 26.6371 | 11.0133 |
+| jitter_b_fs | 36.0165 | 63.7611 | 56.5136 | 23.9798 | 53.1497 |
+| noise_b_uv | 758.381 | 847.688 | 611.848 | 633.009 | 577.478 |
+| slope_b_v_per_ns | 21.0565 | 13.2948 | 10.8266 | 26.3976 | 10.8651 |
+| jitter_fs | 36.0165 | 63.7611 | 56.5136 | 23.9798 | 53.1497 |
+| on_resistance_ohm | 11.7703 | 15.7798 | 14.5548 | 9.36252 | 14.2732 |
+| edge_ps | 20.0377 | 23.4349 | 0 | 23.8636 | 8.82934 |
+| third_over_first | 0.32989 | 0.328628 | 0.335788 | 0.328455 | 0.332663 |
+| loss_mw | 2.1726 | 1.78913 | 1.71041 | 2.79581 | 1.44083 |
+| loss_spread_mw | 0.779838 | 1.18859 | 1.29523 | 0.463644 | 0.752452 |
+| gain_a_10 | 1.00001 | 0.999424 | 1.0017 | 0.999352 | 0.999548 |
+| phase_a_10_deg | 54.3681 | 3.93556 | -11.078 | 91.2272 | -9.44032 |
+| gain_a_25 | 1.00041 | 1.00041 | 1.00196 | 0.999637 | 1.00023 |
+| phase_a_25_deg | 54.49 | 3.84835 | -11.1253 | 91.3988 | -8.93001 |
+| gain_a_45 | 1.00017 | 1.0004 | 1.00213 | 0.999493 | 1.00063 |
+| phase_a_45_deg | 54.1281 | 2.56246 | -12.61 | 91.2993 | -9.89934 |
+| gain_a_65 | 0.999579 | 1.00024 | 1.00258 | 0.998952 | 1.00091 |
+| phase_a_65_deg | 53.2617 | 0.612862 | -14.7068 | 90.9923 | -11.7651 |
+| gain_a_80 | 0.999317 | 1.0004 | 1.00346 | 0.998615 | 1.00158 |
+| phase_a_80_deg | 52.3965 | -0.841894 | -16.2689 | 90.4816 | -13.3404 |
+| gain_b_10 | 0.998896 | 0.997228 | 1.00123 | 0.99852 | 0.999101 |
+| phase_b_10_deg | 53.5295 | 2.51478 | -12.6655 | 90.7763 | -11.6082 |
+| gain_b_25 | 0.998613 | 0.996827 | 1.00158 | 0.998307 | 1.00003 |
+| phase_b_25_deg | 52.6143 | 0.871703 | -14.4224 | 90.3183 | -13.3136 |
+| gain_b_45 | 0.998789 | 0.997817 | 1.00316 | 0.998301 | 1.00184 |
+| phase_b_45_deg | 51.7773 | -1.0229 | -16.4993 | 89.9246 | -14.9287 |
+| gain_b_65 | 0.998965 | 0.999391 | 1.00445 | 0.998257 | 1.00309 |
+| phase_b_65_deg | 51.4991 | -2.03842 | -17.7264 | 89.8378 | -15.5823 |
+| gain_b_80 | 0.999135 | 1.00024 | 1.00453 | 0.998338 | 1.00282 |
+| phase_b_80_deg | 51.5794 | -2.08548 | -17.7555 | 89.9775 | -15.1853 |
+| cpu_s | 154.668 | 131.464 | 130.895 | 154.028 | 128.123 |
 
 ### pout
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| peak_dbm | 6.59674 | 5.42106 | 5.51302 | 7.60781 | 5.61876 |
-| de_pct | 47.6793 | 46.4683 | 47.7694 | 47.9614 | 50.6476 |
-| pdc_mw | 22.1678 | 17.2178 | 16.8539 | 29.6477 | 16.6643 |
-| pa_mw | 9.57954 | 7.49806 | 7.44993 | 12.0196 | 7.19975 |
-| drv_mw | 12.128 | 9.44732 | 9.08837 | 16.8965 | 9.10779 |
-| analog_mw | 0.460243 | 0.272463 | 0.315589 | 0.731657 | 0.356734 |
-| ivdd_pa_avg_ma | 5.32197 | 4.62843 | 4.59872 | 6.07049 | 4.44429 |
-| ivdd_pa_rms_ma | 9.19375 | 7.41294 | 7.46562 | 11.1638 | 7.21774 |
-| ivdd_pa_peak_ma | 28.8284 | 17.5479 | 17.5791 | 40.9691 | 17.2048 |
-| ivdd_drv_avg_ma | 6.73778 | 5.83168 | 5.6101 | 8.53356 | 5.62209 |
-| ivdd_drv_rms_ma | 10.8722 | 8.43591 | 8.2245 | 14.3758 | 8.23752 |
-| ivdd_drv_peak_ma | 38.4545 | 25.8082 | 24.8657 | 55.8055 | 24.8769 |
-| ivss_avg_ma | 12.0598 | 10.4602 | 10.2088 | 14.6037 | 10.0664 |
-| ivss_rms_ma | 15.6711 | 12.6973 | 12.5638 | 19.9273 | 12.4364 |
-| ivss_peak_ma | 40.4003 | 27.5002 | 28.1996 | 58.0921 | 28.1193 |
-| za_re_ohm | 150.343 | 146.682 | 146.688 | 151.994 | 152.013 |
-| za_im_ohm | 37.3636 | 34.818 | 34.7986 | 39.015 | 39.0104 |
-| zb_re_ohm | 150.342 | 146.681 | 146.687 | 151.995 | 152.014 |
-| zb_im_ohm | 37.3612 | 34.8146 | 34.7938 | 39.0133 | 39.0046 |
-| comb_eff_pct | 64.1058 | 61.8778 | 61.8917 | 65.9253 | 65.9214 |
-| cpu_s | 13.9719 | 12.4804 | 9.50558 | 11.521 | 10.3738 |
+| peak_dbm | 6.58885 | 5.40992 | 5.50211 | 7.60255 | 5.61295 |
+| de_pct | 47.4419 | 46.2258 | 47.5186 | 47.7794 | 50.4136 |
+| overall_pct | 20.5381 | 20.1625 | 21.0391 | 19.3978 | 21.8232 |
+| pdc_mw | 22.1985 | 17.2364 | 16.8727 | 29.6827 | 16.6869 |
+| pa_mw | 9.60998 | 7.51808 | 7.47047 | 12.0508 | 7.22349 |
+| drv_mw | 12.1288 | 9.44795 | 9.08879 | 16.8974 | 9.10829 |
+| analog_mw | 0.459746 | 0.270413 | 0.313405 | 0.734475 | 0.355133 |
+| ivdd_pa_avg_ma | 5.33888 | 4.64079 | 4.6114 | 6.08624 | 4.45894 |
+| ivdd_pa_rms_ma | 9.2142 | 7.42814 | 7.48213 | 11.191 | 7.23944 |
+| ivdd_pa_peak_ma | 29.126 | 17.5755 | 17.3734 | 41.0512 | 17.441 |
+| ivdd_drv_avg_ma | 6.73821 | 5.83207 | 5.61036 | 8.53406 | 5.6224 |
+| ivdd_drv_rms_ma | 10.8722 | 8.43577 | 8.22438 | 14.3778 | 8.23695 |
+| ivdd_drv_peak_ma | 38.2708 | 25.6454 | 24.7994 | 55.9332 | 24.8306 |
+| ivss_avg_ma | 12.0769 | 10.4729 | 10.2218 | 14.6202 | 10.0814 |
+| ivss_rms_ma | 15.6855 | 12.7101 | 12.5768 | 19.9396 | 12.4486 |
+| ivss_peak_ma | 39.9219 | 27.3553 | 28.1159 | 57.7452 | 28.1305 |
+| za_re_ohm | 149.897 | 146.191 | 146.194 | 151.691 | 151.711 |
+| za_im_ohm | 36.9352 | 34.6024 | 34.5717 | 38.4105 | 38.4056 |
+| zb_re_ohm | 149.897 | 146.19 | 146.193 | 151.691 | 151.712 |
+| zb_im_ohm | 36.9326 | 34.5986 | 34.5666 | 38.4088 | 38.3995 |
+| comb_eff_pct | 63.7687 | 61.5303 | 61.5453 | 65.6275 | 65.6254 |
+| cpu_s | 8.15416 | 8.24383 | 8.90395 | 9.78167 | 8.05662 |
 
 ### sleep
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| power_uw | 0.174389 | 0.144312 | 0.0330076 | 1.13522 | 0.00137186 |
-| pa_uw | 0.114522 | 0.0602786 | 0.000349785 | 0.828581 | 0.000407541 |
-| drv_uw | 0.0518984 | 0.0747095 | 0.0325571 | 0.280815 | 0.00106214 |
-| analog_uw | 0.00796923 | 0.00932436 | 0.000100784 | 0.0258252 | -9.78274e-05 |
-| stage_v | 1.05952e-06 | 1.27842e-06 | 9.38767e-07 | 2.29434e-06 | 8.65471e-07 |
-| out_dbm | -125.687 | -122.904 | -124.495 | -128.017 | -124.226 |
-| cpu_s | 1.99099 | 2.07404 | 2.37844 | 1.77952 | 1.61109 |
+| power_uw | 0.248688 | 0.184159 | 0.0158942 | 1.10273 | 0.00737167 |
+| pa_uw | 0.114485 | 0.0603397 | 0.000324213 | 0.828421 | 0.000406701 |
+| drv_uw | 0.11537 | 0.102169 | 0.0151321 | 0.223554 | 0.00651163 |
+| analog_uw | 0.0188329 | 0.0216501 | 0.00043785 | 0.050759 | 0.000453339 |
+| stage_v | 1.01704e-06 | 1.25842e-06 | 8.99299e-07 | 2.26357e-06 | 8.29636e-07 |
+| out_dbm | -126.312 | -123.428 | -125.013 | -128.774 | -124.738 |
+| cpu_s | 1.63243 | 1.90298 | 1.84124 | 1.81929 | 1.68226 |
 
 ### stab
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
 | bias_a_pct | -4.29703 | -1.85246 | -7.24421 | -6.78429 | -7.24421 |
-| pm_a_deg | 88.3195 | 79.9234 | 79.9071 | 96.8975 | 78.7624 |
-| unity_a_mhz | 162.64 | 131.455 | 99.2619 | 149.669 | 134.673 |
+| pm_a_deg | 88.318 | 79.9211 | 79.9068 | 96.8974 | 78.7618 |
+| unity_a_mhz | 162.651 | 131.462 | 99.2629 | 149.673 | 134.675 |
 | dc_gain_a | 11.9104 | 17.2067 | 16.8093 | 7.28006 | 16.8999 |
 | bias_b_pct | -4.29703 | -1.85246 | -7.24421 | -6.78429 | -7.24421 |
-| pm_b_deg | 88.3196 | 79.9234 | 79.9072 | 96.8975 | 78.7624 |
-| unity_b_mhz | 162.638 | 131.453 | 99.2608 | 149.666 | 134.671 |
+| pm_b_deg | 88.318 | 79.9212 | 79.9069 | 96.8974 | 78.7619 |
+| unity_b_mhz | 162.649 | 131.461 | 99.2617 | 149.671 | 134.673 |
 | dc_gain_b | 11.9104 | 17.2067 | 16.8093 | 7.28006 | 16.8999 |
-| pm_deg | 88.3195 | 79.9234 | 79.9071 | 96.8975 | 78.7624 |
-| cpu_s | 1.45275 | 1.26788 | 3.62588 | 1.43529 | 1.51487 |
+| pm_deg | 88.318 | 79.9211 | 79.9068 | 96.8974 | 78.7618 |
+| cpu_s | 1.30257 | 1.17765 | 1.40001 | 1.34392 | 1.37042 |
 
 ### start
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| gate_a_ns | 12.5475 | 14.342 | 11.7525 | 9.57951 | 7.89878 |
-| drain_a_ns | 13.015 | 15.9048 | 14.2158 | 10.1627 | 9.50752 |
-| gate_b_ns | 12.5475 | 14.342 | 11.7524 | 9.57953 | 7.89877 |
-| drain_b_ns | 13.015 | 15.9048 | 14.2159 | 10.1627 | 9.50756 |
-| vb_det_ns | 81.9523 | 116.744 | 118.131 | 56.4412 | 70.5224 |
-| powerup_ns | 1.95235 | 4.99263 | 4.56192 | 1.95148 | 4.12502 |
-| wake_ns | 81.9523 | 116.744 | 118.131 | 56.4412 | 70.5224 |
-| normal_ns | 3.24397 | 3.95869 | 3.96766 | 3.72599 | 3.95062 |
-| swap_a_ns | 3.71165 | 2.11736 | 2.12165 | 2.87349 | 2.12217 |
-| swap_b_ns | 4.29836 | 2.73358 | 2.81943 | 3.60247 | 2.81043 |
-| settle_ns | 81.9523 | 116.744 | 118.131 | 56.4412 | 70.5224 |
-| gate_a_v | 0.861106 | 0.777246 | 0.742207 | 0.941298 | 0.737404 |
-| drain_a_v | 0.888453 | 0.803051 | 0.765615 | 0.969982 | 0.771339 |
-| gate_b_v | 0.861106 | 0.777246 | 0.742207 | 0.941297 | 0.737404 |
-| drain_b_v | 0.888453 | 0.803052 | 0.765615 | 0.969982 | 0.771338 |
-| vb_det_v | 0.887296 | 0.847214 | 0.889364 | 0.917046 | 0.907103 |
-| dv_normal_mv | 50.7231 | 40.5984 | 43.4368 | 59.1377 | 43.9563 |
-| err_normal_db | -0.253446 | -0.0456987 | 0.154945 | -0.599782 | 0.101053 |
-| cpu_s | 753.499 | 690.469 | 706.87 | 859.06 | 696.582 |
+| gate_a_ns | 12.7326 | 14.5687 | 12.0278 | 9.83386 | 8.15053 |
+| drain_a_ns | 13.0737 | 16.2291 | 14.5474 | 10.5002 | 9.83533 |
+| gate_b_ns | 12.7326 | 14.5687 | 12.0278 | 9.83388 | 8.15052 |
+| drain_b_ns | 13.0738 | 16.2293 | 14.5474 | 10.5003 | 9.83536 |
+| vb_det_ns | 89.3614 | 126.561 | 128.193 | 62.051 | 78.3345 |
+| powerup_ns | 1.95216 | 4.6657 | 4.58786 | 1.95148 | 4.15389 |
+| wake_ns | 89.3614 | 126.561 | 128.193 | 62.051 | 78.3345 |
+| normal_ns | 2.72009 | 3.95208 | 3.96406 | 3.71769 | 3.94649 |
+| swap_a_ns | 3.70157 | 2.9597 | 2.83862 | 3.57466 | 3.13314 |
+| swap_b_ns | 3.73026 | 4.34438 | 3.59816 | 3.6111 | 2.97286 |
+| settle_ns | 89.3614 | 126.561 | 128.193 | 62.051 | 78.3345 |
+| gate_a_v | 0.861442 | 0.777558 | 0.742541 | 0.941642 | 0.737668 |
+| drain_a_v | 0.888347 | 0.802795 | 0.764858 | 0.969607 | 0.770813 |
+| gate_b_v | 0.861442 | 0.777558 | 0.742541 | 0.941642 | 0.737667 |
+| drain_b_v | 0.888347 | 0.802794 | 0.764858 | 0.969607 | 0.770812 |
+| vb_det_v | 0.887612 | 0.851053 | 0.892867 | 0.91365 | 0.910271 |
+| dv_normal_mv | 48.4165 | 38.1931 | 41.0312 | 57.2287 | 42.0703 |
+| err_normal_db | -0.447567 | -0.299886 | -0.0814963 | -0.736914 | -0.0837396 |
+| cpu_s | 650.357 | 617.716 | 618.997 | 677.057 | 556.377 |
 
 ### tx
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low |
 |---|---|---|---|---|---|
-| off_db | -132.214 | -128.326 | -130.055 | -135.615 | -129.924 |
-| both_off_db | -105.728 | -103.037 | -107.074 | -108.366 | -107.331 |
-| pout_dbm | 6.5995 | 5.42561 | 5.51848 | 7.61176 | 5.62412 |
-| sleep_uw | 0.195397 | 0.129987 | -0.0245924 | 1.14063 | -0.012584 |
-| sleep_drv_uw | 0.0694495 | 0.0605629 | -0.0240387 | 0.28559 | -0.0104008 |
-| both_off_mw | 1.59346 | 1.06334 | 0.977411 | 4.12057 | 1.01284 |
-| both_off_drv_mw | 1.52829 | 1.0199 | 0.933544 | 3.71724 | 0.951072 |
-| pdc_mw | 22.1908 | 17.1995 | 16.8246 | 29.6532 | 16.6893 |
-| analog_mw | 0.47466 | 0.242297 | 0.279069 | 0.733095 | 0.376933 |
-| cpu_s | 162.757 | 153.432 | 147.739 | 165.218 | 140.714 |
+| off_db | -132.879 | -128.828 | -130.488 | -136.307 | -130.399 |
+| both_off_db | -106.583 | -103.608 | -107.815 | -109.697 | -108.079 |
+| pout_dbm | 6.59158 | 5.41471 | 5.5076 | 7.60649 | 5.61844 |
+| sleep_uw | 0.212591 | 0.12752 | -0.0248876 | 1.1781 | -0.0153464 |
+| sleep_drv_uw | 0.0734274 | 0.0463134 | -0.0244854 | 0.291911 | -0.0116903 |
+| both_off_mw | 1.59287 | 1.06479 | 0.9788 | 3.96275 | 1.01006 |
+| both_off_drv_mw | 1.52938 | 1.02101 | 0.934568 | 3.71936 | 0.952147 |
+| pdc_mw | 22.2121 | 17.1686 | 16.7712 | 29.6937 | 16.7132 |
+| analog_mw | 0.466656 | 0.191332 | 0.204524 | 0.735665 | 0.377443 |
+| cpu_s | 120.357 | 114.328 | 112.611 | 122.47 | 118.616 |
