@@ -25,7 +25,7 @@ ANGLES = [0, 35, 50, 60, 70]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green", "ss_cold_low": "tab:purple"}
 BEGIN = "<!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->"
 END = "<!-- end of characteristics -->"
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted blocks"
 SIZE = (6.4, 3.4)
 CURRENTS_BEGIN = "<!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->"
 CURRENTS_END = "<!-- end of supply currents -->"
@@ -137,7 +137,7 @@ def detector(found, out):
 
 ROWS = [
     ("Peak output power at phi = 0", "dBm", "pout", "peak_dbm", EXTRACTED),
-    ("Peak output power, core alone with the combiner", "dBm", "core", "peak_dbm", EXTRACTED),
+    ("Peak output power, core alone with the combiner", "dBm", "core", "peak_dbm", "extracted core"),
     ("Drain efficiency at phi = 0", "%", "pout", "de_pct", EXTRACTED),
     ("Output over all DC power at phi = 0", "%", "pout", "overall_pct", EXTRACTED),
     ("Drain efficiency at phi = 35 deg", "%", "amam", "de_35_pct", EXTRACTED),
@@ -168,12 +168,12 @@ ROWS = [
     ("Test-pin reading error of the detector alone, recorded output waveforms", "dB", "detector", "err_db",
      "extracted detector"),
     ("Phase margin of each driver's self-bias loop", "deg", "stab", "pm_deg", EXTRACTED),
-    ("Model peak output against transistors", "dB", "model", "peak_err_db", "model and extracted core"),
-    ("Model AM-AM against transistors, worst", "dB", "model", "amam_err_db", "model and extracted core"),
-    ("Model AM-PM against transistors, worst", "deg", "model", "pm_err_deg", "model and extracted core"),
+    ("Model peak output against transistors", "dB", "model", "peak_err_db", "model and extracted blocks"),
+    ("Model AM-AM against transistors, worst", "dB", "model", "amam_err_db", "model and extracted blocks"),
+    ("Model AM-PM against transistors, worst", "deg", "model", "pm_err_deg", "model and extracted blocks"),
     ("Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio", "%", "model", "avg_eff_pct", "model"),
     ("Average output over all DC power, same envelope", "%", "model", "avg_overall_pct", "model"),
-    ("Model vdd_pa power against transistors, worst of 0 to 70 deg", "%", "model", "pa_err_pct", "model and extracted core"),
+    ("Model vdd_pa power against transistors, worst of 0 to 70 deg", "%", "model", "pa_err_pct", "model and extracted blocks"),
     ("Adjacent-channel power of that envelope (1 MHz spacing and channel)", "dBc", "model", "acp_dbc", "model"),
     ("Driver jitter used by the model, from .noise", "fs", "model", "jitter_fs", "model, estimate"),
 ]
@@ -199,14 +199,14 @@ def characteristics(found, run):
     if len(samples) != 30:
         raise SystemExit(f"the run gives {len(samples)} dr samples, not 30")
     lines.append(f"| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | {number(min(samples))} | "
-                 f"{number(float(np.median(samples)))} | {number(max(samples))} | dB | dr.range_db | extracted core, mismatch |")
+                 f"{number(float(np.median(samples)))} | {number(max(samples))} | dB | dr.range_db | extracted blocks, mismatch |")
     for corner in ("tt", "ss_cold_low"):
         spread = [value for place, value in found["amam"]["err_db"].items() if place.startswith(f"{corner}_sample_")]
         if len(spread) != 30:
             raise SystemExit(f"the run gives {len(spread)} amam samples at {corner}, not 30")
         lines.append(f"| AM-AM against cos(phi), worst of 35 to 70 deg, {corner}, 30 mismatch samples | "
                      f"{number(min(spread))} | {number(float(np.median(spread)))} | {number(max(spread))} | dB | "
-                     "amam.err_db | extracted core, mismatch |")
+                     "amam.err_db | extracted blocks, mismatch |")
     lines += ["", END]
     return "\n".join(lines)
 
@@ -245,14 +245,15 @@ def budgets(found, run):
 def loads(found, run):
     """Each figure of the load testbench by load, at tt and worst over the corners."""
     lines = [LOAD_BEGIN, "",
-             f"From the load testbench of {run}, on the extracted core. Each cell gives tt, then the worst over the "
+             f"From the load testbench of {run}, on the extracted blocks. Each cell gives tt, then the worst over the "
              "five corners in brackets.", "",
              "| Figure | " + " | ".join(LOADS.values()) + " |", "|---|" + "---|" * len(LOADS)]
     for text, name, pick in LOAD_FIGURES:
         cells = []
         for load in LOADS:
             values = [value(found, "load", f"{name}_{load}", corner) for corner in CORNERS]
-            cells.append(f"{number(value(found, 'load', f'{name}_{load}', 'tt'))} ({number(pick(values))})")
+            shown = (lambda x: f"{x:.3f}") if name == "stress_v" else number
+            cells.append(f"{shown(value(found, 'load', f'{name}_{load}', 'tt'))} ({shown(pick(values))})")
         lines.append(f"| {text} | " + " | ".join(cells) + " |")
     lines += ["", LOAD_END]
     return "\n".join(lines)

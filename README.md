@@ -37,42 +37,50 @@ characteristics over the corners and the main curves, each figure with its sourc
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit 7860130 on a clean clone on 2026-12-21, which
-exited 0 with SIGNOFF PASS for outphase_core and SIGNOFF OPEN for outphase, whose one failing row,
-am_am_mismatch_slow, is listed in `signoff/pending`. The drawn core is simulated from its own
-extraction (capacitance only, with each merged device's mismatch over its whole area), the bias
-cell, detector and register from their schematics, and the combiner as its lumped model. The
-model's figures come from the model, fitted at each corner in the same run. `spec/table.md` holds
-every figure of the run and is written by `make table`, and the datasheet's characteristics are
-written from the same run by `make datasheet`.
+Every figure below was made by the `.ci/run` of commit eaa70ab on a clean clone on 2026-12-21, which
+exited 0 with SIGNOFF PASS for outphase_core, outphase_bias and outphase_det and SIGNOFF OPEN for
+outphase, whose one failing row, am_am_mismatch_slow, is listed in `signoff/pending`. The drawn
+core, bias cell and detector are simulated from their own extractions (capacitance only, with each
+merged device's mismatch over its whole area), the register from its synthesised netlist of the
+kit's cells, and the combiner as its lumped model. The model's figures come from the model, fitted
+at each corner in the same run. `spec/table.md` holds every figure of the run and is written by
+`make table`, and the datasheet's characteristics are written from the same run by
+`make datasheet`. The load rows print the worst over 50 ohm and the four loads of a VSWR of 2:1,
+and have no limit (`doc/load_mismatch.rst`).
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Source |
 |---|---|---|---|---|---|---|---|---|
-| peak_output | pout.peak_dbm | at least 4 dBm | 6.60 | 5.42 | 5.51 | 7.61 | 5.62 | extracted core |
+| peak_output | pout.peak_dbm | at least 4 dBm | 6.59 | 5.41 | 5.50 | 7.60 | 5.61 | extracted blocks |
 | peak_output (core alone) | core.peak_dbm | at least 4 dBm | 6.62 | 5.48 | 5.56 | 7.62 | 5.64 | extracted core |
-| drain_efficiency | pout.de_pct | at least 25 % | 47.7 | 46.5 | 47.8 | 48.0 | 50.6 | extracted core |
-| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 47.7 |  |  |  |  | extracted core |
-| am_am | amam.err_db | at most 1 dB | 0.32 | 0.46 | 0.54 | 0.21 | 0.69 | extracted core |
-| am_pm | amam.pm_deg | at most 8 deg | 1.82 | 4.38 | 5.03 | 0.67 | 3.70 | extracted core |
-| am_am_mismatch_typical (project) | amam.err_db, worst of 30 samples | at most 1 dB | 0.43 | | | | | extracted core, mismatch |
-| am_am_mismatch_slow (project, pending) | amam.err_db, worst of 30 samples | at most 0.9 dB | | | | | 1.04 (missed) | extracted core, mismatch |
-| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 47.0 | | | | | extracted core, mismatch |
-| dc_power | pout.pdc_mw | at most 28 mW | 22.2 |  |  |  |  | extracted core |
-| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 22.2 |  |  |  |  | extracted core |
-| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.60 | 5.43 | 5.52 | 7.61 | 5.62 | extracted core |
-| (sleep after reset, checked by tx) | tx.off_db | at most -30 dB | -132 | -128 | -130 | -136 | -130 | extracted core |
-| sleep_power (project) | tx.sleep_uw | at most 5 uW | 0.20 | 0.13 | -0.02 | 1.14 | -0.01 | extracted core, register |
-| sleep_power_enables_set (project) | sleep.power_uw | at most 5 uW | 0.17 | 0.14 | 0.03 | 1.14 | 0.00 | extracted core |
-| (both off, printed by tx) | tx.both_off_mw |  | 1.59 | 1.06 | 0.98 | 4.12 | 1.01 | extracted core, register |
-| detector | det.err_db | at most 2 dB | 0.26 | 0.05 | 0.29 | 0.60 | 0.22 | transistors |
-| detector_backoff (project) | det_backoff.err_db | at most 2 dB | 0.06 | 0.23 | 0.51 | 0.37 | 0.48 | transistors |
-| detector_single_branch (project) | det_mode.err_db | at most 2 dB | 0.26 | 0.20 | 0.46 | 0.60 | 0.38 | transistors |
-| startup | start.settle_ns | at most 1000 ns | 82 | 117 | 118 | 56 | 71 | extracted core |
-| stability | stab.pm_deg | at least 45 deg | 88.3 | 79.9 | 79.9 | 96.9 | 78.8 | extracted core |
-| device_stress_typical (project) | amam.stress_v | at most 1.95 V at tt | 1.942 | 1.796 | 1.834 | 2.090 | 1.802 | extracted core |
-| model_agreement | model.peak_err_db | at most 0.5 dB | 0.002 | 0.002 | 0.004 | 0.002 | 0.006 | model against extracted core |
-| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 15.0 | 12.3 | 12.7 | 16.5 | 16.7 | model |
-| (model AM-AM against transistors) | model.amam_err_db |  | 0.010 | 0.022 | 0.020 | 0.005 | 0.022 | model against extracted core |
+| drain_efficiency | pout.de_pct | at least 25 % | 47.4 | 46.2 | 47.5 | 47.8 | 50.4 | extracted blocks |
+| drain_efficiency_typical (stretch) | pout.de_pct | at least 38 % | 47.4 |  |  |  |  | extracted blocks |
+| am_am | amam.err_db | at most 1 dB | 0.32 | 0.46 | 0.54 | 0.21 | 0.69 | extracted blocks |
+| am_pm | amam.pm_deg | at most 8 deg | 1.78 | 4.37 | 4.97 | 0.65 | 3.64 | extracted blocks |
+| am_am_mismatch_typical (project) | amam.err_db, worst of 30 samples | at most 1 dB | 0.47 | | | | | extracted blocks, mismatch |
+| am_am_mismatch_slow (project, pending) | amam.err_db, worst of 30 samples | at most 0.9 dB | | | | | 1.21 (missed) | extracted blocks, mismatch |
+| dynamic_range | dr.range_db, worst of 30 samples | at least 25 dB | 44.2 | | | | | extracted blocks, mismatch |
+| dc_power | pout.pdc_mw | at most 28 mW | 22.2 |  |  |  |  | extracted blocks |
+| dc_power_with_register (project) | tx.pdc_mw | at most 28 mW | 22.2 |  |  |  |  | extracted blocks |
+| function_typical, function | tx.pout_dbm | at least 4 dBm | 6.59 | 5.41 | 5.51 | 7.61 | 5.62 | extracted blocks |
+| (sleep after reset, checked by tx) | tx.off_db | at most -30 dB | -133 | -129 | -130 | -136 | -130 | extracted blocks |
+| sleep_power (project) | tx.sleep_uw | at most 5 uW | 0.21 | 0.13 | -0.02 | 1.18 | -0.02 | extracted blocks, register |
+| sleep_power_enables_set (project) | sleep.power_uw | at most 5 uW | 0.25 | 0.18 | 0.02 | 1.10 | 0.01 | extracted blocks |
+| (both off, printed by tx) | tx.both_off_mw |  | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 | extracted blocks, register |
+| detector | det.err_db | at most 2 dB | 0.45 | 0.31 | 0.25 | 0.73 | 0.28 | extracted blocks |
+| startup (bias cell alone) | bias.settle_ns | at most 1000 ns | 93 | 132 | 132 | 63 | 79 | extracted bias cell |
+| detector (detector alone) | detector.err_db | at most 2 dB | 0.45 | 0.24 | 0.39 | 0.80 | 0.33 | extracted detector |
+| startup | start.settle_ns | at most 1000 ns | 89 | 127 | 128 | 62 | 78 | extracted blocks |
+| stability | stab.pm_deg | at least 45 deg | 88.3 | 79.9 | 79.9 | 96.9 | 78.8 | extracted blocks |
+| device_stress_typical (project) | amam.stress_v | at most 1.95 V at tt | 1.942 | 1.796 | 1.833 | 2.090 | 1.801 | extracted blocks |
+| load_peak_output (no limit) | load.peak_dbm | printed | 5.27 | 4.26 | 4.34 | 6.14 | 4.25 | extracted blocks |
+| load_drain_efficiency (no limit) | load.de_pct | printed | 36.9 | 34.5 | 35.4 | 38.5 | 38.7 | extracted blocks |
+| load_am_am (no limit) | load.err_db | printed | 0.42 | 0.70 | 0.80 | 0.28 | 0.91 | extracted blocks |
+| load_am_pm (no limit) | load.pm_deg | printed | 2.79 | 6.47 | 7.46 | 1.11 | 5.70 | extracted blocks |
+| load_detector (no limit) | load.det_err_db | printed | 3.30 | 3.18 | 2.90 | 3.58 | 2.93 | extracted blocks |
+| load_device_stress (no limit) | load.stress_v | printed | 1.969 | 1.823 | 1.865 | 2.114 | 1.846 | extracted blocks |
+| model_agreement | model.peak_err_db | at most 0.5 dB | 0.002 | 0.001 | 0.004 | 0.002 | 0.006 | model against extracted blocks |
+| average_efficiency (stretch) | model.avg_eff_pct | at least 15 % | 14.9 | 12.3 | 12.6 | 16.5 | 16.7 | model |
+| (model AM-AM against transistors) | model.amam_err_db |  | 0.009 | 0.020 | 0.019 | 0.005 | 0.022 | model against extracted blocks |
 | (adjacent-channel power, 1 MHz spacing and channel) | model.acp_dbc |  | -46.7 | -43.9 | -43.0 | -47.8 | -43.2 | model |
 | logic_bench | logic.failures | at most 0 | 0 | | | | | RTL and synthesised netlist |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | | | | | RTL and synthesised netlist |
@@ -83,39 +91,45 @@ written from the same run by `make datasheet`.
 The flow's corners are its own (see Register flow), so its rows sit in the tt column. The sleep
 power is the mean of every supply's power over 16 periods with both drives running, and at the
 cold corners it is within the numerical noise of that mean (a few tens of nW either way). The
-drawn core passes DRC in KLayout and Magic and LVS against its schematic with zero errors (38
-devices, 10 ports, 7292.2 um2). Its picture is `doc/outphase_core.png`.
+drawn core (38 devices, 10 ports, 7292.2 um2), bias cell (1,727 um2) and detector (1,457.5 um2)
+pass signoff's DRC and LVS against their schematics in the same run. Their pictures are
+`doc/outphase_core.png`, `doc/outphase_bias.png` and `doc/outphase_det.png`, and their notes
+`doc/bias_layout.rst` and `doc/det_layout.rst` give the resistance and capacitance runs of the bias
+cell and detector at ss_cold (132.2 ns and 0.229 dB, against 131.5 ns and 0.399 dB here).
 
-The row am_am_mismatch_slow now holds the worst of 30 samples at ss_cold_low to 0.9 dB on the
+The row am_am_mismatch_slow holds the worst of 30 samples at ss_cold_low to 0.9 dB on the
 capacitance-only extraction, so that 0.1 dB of the 1 dB limit is left for the wiring's resistance.
-It reads 1.04 dB and is missed. The combiner's shunt capacitors went from 3.5 to 4.0 pF for it,
-which reached 0.85 dB with the first sleep switch, but that switch of standard devices had 52 k at
-mid-rail at ss and 0 C and slowed the self-bias loop past the model testbench's settling test. The
-low-threshold switch that replaced it loads the inverter's drain and costs the margin again
-(`doc/delay_spread.rst`). Moving it to the gate side of the feedback resistor gave 0.56 dB nominal
-in a netlist trial and is the next change to the layout.
+It reads 1.21 dB (sample 7) and is missed. The bias cell's resistors were split into segments for
+its layout, which moved the order of the kit's mismatch draws, so the 30 samples of this run are new
+draws of the same core: with the bias schematic before the split, samples 1 to 8 repeat the run of
+7860130 exactly, whose worst of 30 was 1.04 dB. The new draws spread wider at both sampled corners
+(sigma of amam.am_70_db 0.235 dB at ss_cold_low against 0.138 dB). The attempts on this row are in
+`doc/delay_spread.rst`. Moving the sleep switch to the gate side of the feedback resistor gave
+0.56 dB nominal in a netlist trial and is the next change to the layout.
 
-Budgets of the blocks, from the same run (extracted core, and the model for the average
+Budgets of the blocks, from the same run (extracted blocks, and the model for the average
 efficiency):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Budget |
 |---|---|---|---|---|---|---|
 | nominal AM-AM, amam.err_db (dB) | 0.32 | 0.46 | 0.54 | 0.21 | 0.69 | 0.5 or less at ss_cold_low (missed) |
-| sigma of amam.am_70_db over 30 samples (dB) | 0.047 | | | | 0.138 | 0.15 or less at ss_cold_low |
-| worst device stress, amam.stress_v (V) | 1.942 | 1.796 | 1.834 | 2.090 | 1.802 | 1.95 or less at tt (1.98 V corner stated, not held) |
-| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 64.1 | 61.9 | 61.9 | 65.9 | 65.9 | 65 or more (missed) |
-| drain efficiency at 60 deg, amam.de_60_pct (%) | 20.1 | 16.5 | 16.8 | 22.3 | 21.6 | 35 or more at tt (missed) |
+| sigma of amam.am_70_db over 30 samples (dB) | 0.079 | | | | 0.235 | 0.15 or less at ss_cold_low (missed) |
+| worst device stress, amam.stress_v (V) | 1.942 | 1.796 | 1.833 | 2.090 | 1.801 | 1.95 or less at tt (1.98 V corner stated, not held) |
+| combining efficiency at phi = 0, pout.comb_eff_pct (%) | 63.8 | 61.5 | 61.5 | 65.6 | 65.6 | 65 or more (missed) |
+| drain efficiency at 60 deg, amam.de_60_pct (%) | 20.0 | 16.4 | 16.7 | 22.3 | 21.5 | 35 or more at tt (missed) |
 | slowest stage-gate edge, amam.gate_edge_ps (ps) | 61.9 | 78.8 | 76.1 | 50.5 | 76.6 | 80 or less at ss_hot |
-| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 5.5 | 10.8 | 11.7 | 2.9 | 10.4 | 1.4 or less at ss_hot (missed) |
+| stage edge shift, phi 0 to 70 deg, amam.shift_b_ps (ps) | 5.5 | 10.8 | 11.6 | 2.9 | 10.3 | 1.4 or less at ss_hot (missed) |
 | vdd_drv power, pout.drv_mw (mW) | 12.1 | 9.4 | 9.1 | 16.9 | 9.1 | 5 a branch (10 in all) or less at tt (missed) |
-| power of every supply in sleep, tx.sleep_uw (uW) | 0.20 | 0.13 | -0.02 | 1.14 | -0.01 | 5 or less |
-| power of every supply with both off, tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 4.12 | 1.01 |  |
-| wake from sleep to every self-biased node settled, start.wake_ns (ns) | 82 | 117 | 118 | 56 | 71 | within the start-up limit |
-| driver gate mean after the wake, start.gate_a_v (V) | 0.861 | 0.777 | 0.742 | 0.941 | 0.737 | vdd/2 +- 10 % (run fails otherwise) |
-| vb_det after the wake, start.vb_det_v (V) | 0.887 | 0.847 | 0.889 | 0.917 | 0.907 | 0.89 +- 10 % (run fails otherwise) |
-| detector time constant, det.tau_ns (ns) | 13.2 | 18.3 | 14.6 | 10.0 | 13.4 | 15 or less (missed at ss_hot) |
-| detector reading at peak, det.dv_normal_0_mv (mV) | 50.7 | 40.5 | 43.4 | 59.1 | 43.9 | 50 or more (missed) |
-| average drain efficiency, model.avg_eff_pct (%) | 15.0 | 12.3 | 12.7 | 16.5 | 16.7 | 25 or more (missed) |
+| output over all DC power at peak, pout.overall_pct (%) | 20.5 | 20.2 | 21.0 | 19.4 | 21.8 |  |
+| average output over all DC power, model.avg_overall_pct (%) | 4.0 | 3.6 | 3.8 | 3.8 | 4.1 |  |
+| power of every supply in sleep, tx.sleep_uw (uW) | 0.21 | 0.13 | -0.02 | 1.18 | -0.02 | 5 or less |
+| power of every supply with both off, tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 |  |
+| wake from sleep to every self-biased node settled, start.wake_ns (ns) | 89 | 127 | 128 | 62 | 78 | within the start-up limit |
+| driver gate mean after the wake, start.gate_a_v (V) | 0.861 | 0.778 | 0.743 | 0.942 | 0.738 | vdd/2 +- 10 % (run fails otherwise) |
+| vb_det after the wake, start.vb_det_v (V) | 0.888 | 0.851 | 0.893 | 0.914 | 0.910 | 0.89 +- 10 % (run fails otherwise) |
+| detector time constant, det.tau_ns (ns) | 13.4 | 18.6 | 14.9 | 10.2 | 13.7 | 15 or less (missed at ss_hot) |
+| detector reading at peak, det.dv_normal_0_mv (mV) | 48.4 | 38.1 | 41.0 | 57.2 | 42.0 | 50 or more (missed) |
+| average drain efficiency, model.avg_eff_pct (%) | 14.9 | 12.3 | 12.6 | 16.5 | 16.7 | 25 or more (missed) |
 
 The misses are budgets, not limits, and each is written down with its cause and attempts in `doc/`.
 The drivers draw 12.1 mW at tt against 5 mW a branch, because the self-biased inverter was made six
@@ -129,45 +143,48 @@ Outside CI, `make rc-slow` runs amam at ss_cold_low and ss_hot on signoff's resi
 capacitance extraction of the core, and `make -j 4 wiring` runs the study of where the wiring's
 resistance costs AM-AM (`doc/wiring_share.rst`). The wiring's share at ss_cold_low is over its
 0.1 dB budget after four redraw attempts and stands in `signoff/pending`. `make spread` gives the
-delay-spread table with the sleep devices (`doc/delay_spread.rst`). `make mismatch`, `make -j 2 rc`
-and `make crossings` were not repeated for this design, and their notes (`doc/mismatch.rst`,
-`doc/supply_currents.rst`, `doc/crossings.rst`) give the figures of earlier designs.
+delay-spread table with the sleep devices (`doc/delay_spread.rst`). `make crossings` ran at commit
+3d8c75d, with a crossing at ff, 1.98 V and 70 C added (`doc/crossings.rst`). Every row of the
+specification held there, and the DC power reached 31.5 mW at that crossing. The project row
+sleep_power read 14.8 and 37.1 uW at the two hot fast crossings, the stages' leakage, and stands in
+`signoff/pending`. `make mismatch` and `make -j 2 rc` were not repeated for this design, and their
+notes (`doc/mismatch.rst`, `doc/supply_currents.rst`) give the figures of earlier designs.
 
 ### CPU time
 
-ngspice's analysis time (`cpu_s`) of every run of both configurations, by testbench and corner,
-in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit 222263a on a
-clean clone, whose circuits are those of 7860130 and which also exited 0 with the same verdicts.
-That run had nothing else on the machine, eight runs sharing 8 cores, and took about 21 minutes
-of wall time. The run of 7860130 summed 11,612 s with two resistance and capacitance runs of
-`make rc-slow` sharing the machine. The budget is 9,000 s over the whole run on the slower
-machine, with 6,000 s as the aim and no run over 900 s. The budget column is each testbench's plan for the whole run.
+ngspice's analysis time (`cpu_s`) of every run of the four configurations, by testbench and
+corner, in seconds, as `python3 -m meas.cpu` printed it at the end of the `.ci/run` of commit
+eaa70ab on a clean clone. That run had nothing else on the machine, eight runs sharing 8 cores,
+and took about 28 minutes of wall time. The budget is 9,000 s over the whole run on the slower
+machine, with 6,000 s as the aim and no run over 900 s. The budget column is each testbench's plan
+for the whole run. det now runs the cases of the former det, det_backoff and det_mode in one
+record, so its budget is theirs together. The budgets of bias and detector were set after the
+testbenches were written.
 
 | Testbench | Cell | Simulated | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Samples | Faults | Sum | Budget |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tx | outphase_tx | 195 ns | 114 | 107 | 109 | 130 | 118 |  |  | 578 | 600 |
-| start | outphase_tx | 730 ns | 510 | 456 | 452 | 525 | 457 |  |  | 2401 | 2,500 |
-| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | 2 |  |  | 7 | 10 |
-| pout | outphase_rf | 60 ns | 10 | 10 | 7 | 10 | 7 |  | 67 | 111 | 100 |
-| amam | outphase_rf | 185 ns | 32 | 31 | 28 | 45 | 31 | 1693 |  | 1860 | 1,800 |
-| dr | outphase_rf | 106 ns, 2 ps step, reltol 1e-5 |  |  |  |  |  | 1549 |  | 1549 | 1,000 |
-| sleep | outphase_rf | 30 ns | 1 | 1 | 2 | 1 | 1 |  | 7 | 14 | 30 |
-| det | outphase_rf | 450 ns | 59 | 53 | 53 | 65 | 52 |  |  | 282 | 350 |
-| det_backoff | outphase_rf | 450 ns | 71 | 62 | 60 | 76 | 63 |  |  | 333 | 350 |
-| det_mode | outphase_rf | 600 ns | 73 | 71 | 70 | 76 | 63 |  |  | 353 | 450 |
-| model | outphase_rf | 200 and 185 ns, 10 x 36 ns, noise, ac | 115 | 105 | 104 | 129 | 116 |  |  | 569 | 600 |
-| load | outphase_rf | 5 x 180 ns and 25 ns both off a corner, from `signoff sim` of 76cf34e with -j 2 on a shared machine | 229 | 181 | 176 | 203 | 165 |  |  | 954 | 1,000 |
-| core | outphase_core | 60 ns | 4 | 4 | 4 | 4 | 4 |  |  | 19 | 25 |
+| tx | outphase_tx | 195 ns | 120 | 114 | 113 | 122 | 119 |  |  | 588 | 600 |
+| start | outphase_tx | 730 ns | 650 | 618 | 619 | 677 | 556 |  |  | 3121 | 2,500 |
+| stab | outphase_tx | op and ac | 1 | 1 | 1 | 1 | 1 |  |  | 7 | 10 |
+| pout | outphase_rf | 60 ns | 8 | 8 | 9 | 10 | 8 |  | 84 | 128 | 100 |
+| amam | outphase_rf | 185 ns | 33 | 32 | 31 | 38 | 29 | 2541 |  | 2703 | 1,800 |
+| dr | outphase_rf | 76 ns, 2 ps step, reltol 1e-6 |  |  |  |  |  | 1906 |  | 1906 | 1,000 |
+| sleep | outphase_rf | 30 ns | 2 | 2 | 2 | 2 | 2 |  | 12 | 21 | 30 |
+| det | outphase_rf | 1050 ns | 208 | 179 | 186 | 227 | 188 |  |  | 988 | 1,150 |
+| model | outphase_rf | 200 and 185 ns, 10 x 36 ns, noise, ac | 155 | 131 | 131 | 154 | 128 |  |  | 699 | 600 |
+| load | outphase_rf | 5 x 180 ns and 25 ns both off | 223 | 221 | 205 | 245 | 232 |  |  | 1126 | 1,000 |
+| core | outphase_core | 60 ns | 4 | 5 | 6 | 5 | 4 |  |  | 24 | 25 |
+| bias | outphase_bias | 1 us | 0 | 0 | 0 | 0 | 0 |  |  | 1 | 5 |
+| detector | outphase_det | 910 ns | 19 | 19 | 18 | 19 | 18 |  |  | 93 | 150 |
 
-The sum is 8,076 s over 160 runs, within the 9,000 s budget and above the aim, and the longest
-run is start at ff_cold with 525 s. Moving det and det_mode to `outphase_rf` took them
-from 3,314 s to 635 s. The three-bit register is larger (6 flip-flops against 4), and tx and start
-now also write sleep, both off and the wake, so start alone is 2,401 s, about a third of the sum.
-dr needs a 2 ps step and a reltol of 1e-5 for its deepest nulls, which doubled its cost. The
-previous design summed 8,185 s and 9,182 s on two machines, so on the slower kind this run would
-be about 9,000 s, and the budget stands in `signoff/pending` as `cpu_budget`, in its own section,
-until a run there shows it held. logic and flow run no ngspice, so `meas.cpu` lists them as not
-counted.
+The sum is 11,403 s over 165 runs, over the 9,000 s budget, and the longest run is start at
+ff_cold with 677 s. The run before it, of 94a48ce, had the same circuits and testbenches but for
+load, which no row then ran, and summed 9,073 s: start took 2,378 s there and 3,121 s here, and
+amam 2,319 s and 2,703 s, so the same runs vary by about a quarter between two full runs on this
+machine. dr runs at a reltol of 1e-6, which the deepest null needs on the CI machine
+(`doc/opposed_null_settling.rst`), in 76 ns in place of 106 ns. The budget stands in
+`signoff/pending` as `cpu_budget`, in its own section. logic and flow run no ngspice, so
+`meas.cpu` lists them as not counted.
 
 ## Ports, modes and register protocol
 

@@ -9,14 +9,17 @@ drives one analog test pin, and a three-bit test register selects the operating 
 
 ## Features
 
-- Peak output of 5.42 dBm or more into 50 ohm at every corner, with the core drawn and extracted
-- Drain efficiency of about 48 % at peak output
+- Peak output of 5.41 dBm or more into 50 ohm at every corner, with the core, bias cell and
+  detector drawn and extracted
+- Drain efficiency of about 47 % at peak output, and 20.5 % of output over all DC power
 - Output amplitude that follows cos(phi) within 0.69 dB from 0 to 70 deg at every corner, with less
-  than 5.1 deg of AM-PM; over 30 mismatch samples at the slow cold corner the worst sample is
-  1.04 dB off, outside the 1 dB of the specification's row for the nominal part
-- Sleep mode, the reset mode, with 1.2 uW or less from all supplies with the drives running
+  than 5 deg of AM-PM; over 30 mismatch samples at the slow cold corner the worst sample is
+  1.21 dB off, outside the 1 dB of the specification's row for the nominal part
+- Sleep mode, the reset mode, with 1.2 uW or less from all supplies with the drives running, at
+  every corner of the table (the hot fast crossings leak more)
 - Uncompensated series-transformer combiner (a lumped model with Q = 10, outside the drawn core)
-- Test pin that reads the output power within 0.6 dB with one fixed constant, in every active mode
+- Test pin that reads the output power within 0.8 dB with one fixed constant, in every active mode
+  into 50 ohm
 - Serial test register, reset to sleep, that selects normal, A only, B only, both off or sleep
 - A numpy model of the transmitter, fitted at each corner from transistor runs, for long records
 
@@ -34,11 +37,17 @@ tck tdi tld rst_n --[ outphase_reg ]--[ outphase_bias ]--vb_det--[ outphase_det 
 ```
 
 The drivers and stages form the drawn core, `outphase_core` (7292.2 um2 in the `.ci/run` of
-commit 7860130, branch B mirrored about the centre line). The combiner is delivered as a SPICE model and is built outside the core. Each branch
+commit eaa70ab, branch B mirrored about the centre line). The bias and enable cell,
+`outphase_bias` (1,727 um2), and the detector, `outphase_det` (1,457.5 um2), are drawn as blocks of
+their own. The combiner is delivered as a SPICE model and is built outside the core. Each branch
 sees a primary of 26 nH in series with 4.5 nH and 1.7 pF, coupled at k = 0.85 to a 3.9 nH secondary
 with 4.0 pF across it, and the two secondaries are in series between vss and rfout.
 
 ![layout of outphase_core](outphase_core.png)
+
+![layout of outphase_bias](outphase_bias.png)
+
+![layout of outphase_det](outphase_det.png)
 
 ## Ports
 
@@ -118,56 +127,56 @@ Figures of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21. Typi
 
 | Characteristic | Min | Typ | Max | Unit | Figure | Source |
 |---|---|---|---|---|---|---|
-| Peak output power at phi = 0 | 5.41 | 6.59 | 7.6 | dBm | pout.peak_dbm | extracted core |
+| Peak output power at phi = 0 | 5.41 | 6.59 | 7.6 | dBm | pout.peak_dbm | extracted blocks |
 | Peak output power, core alone with the combiner | 5.48 | 6.62 | 7.62 | dBm | core.peak_dbm | extracted core |
-| Drain efficiency at phi = 0 | 46.2 | 47.4 | 50.4 | % | pout.de_pct | extracted core |
-| Output over all DC power at phi = 0 | 19.4 | 20.5 | 21.8 | % | pout.overall_pct | extracted core |
-| Drain efficiency at phi = 35 deg | 35.7 | 38.9 | 41.4 | % | amam.de_35_pct | extracted core |
-| Output over all DC power at phi = 35 deg | 14 | 14.7 | 15.3 | % | amam.overall_35_pct | extracted core |
-| Drain efficiency at phi = 60 deg | 16.4 | 20 | 22.3 | % | amam.de_60_pct | extracted core |
-| Output over all DC power at phi = 60 deg | 5.44 | 5.98 | 6.06 | % | amam.overall_60_pct | extracted core |
-| vdd_pa power at phi = 0 | 7.22 | 9.61 | 12.1 | mW | pout.pa_mw | extracted core |
-| vdd_drv power | 9.09 | 12.1 | 16.9 | mW | pout.drv_mw | extracted core |
-| vdd_a power | 0.27 | 0.46 | 0.734 | mW | pout.analog_mw | extracted core |
-| DC power from every supply at phi = 0, register in normal mode | 16.7 | 22.2 | 29.7 | mW | tx.pdc_mw | extracted core |
-| AM-AM against cos(phi), worst of 35 to 70 deg | 0.209 | 0.322 | 0.689 | dB | amam.err_db | extracted core |
-| AM-PM against phi = 0, worst of 35 to 70 deg | 0.648 | 1.78 | 4.97 | deg | amam.pm_deg | extracted core |
-| Second harmonic at rfout, phi = 0 deg | -36.5 | -29 | -27.5 | dBc | amam.h2_0_dbc | extracted core |
-| Second harmonic at rfout, phi = 35 deg | -39.6 | -37 | -35.6 | dBc | amam.h2_35_dbc | extracted core |
-| Second harmonic at rfout, phi = 50 deg | -39.1 | -37.9 | -34 | dBc | amam.h2_50_dbc | extracted core |
-| Second harmonic at rfout, phi = 60 deg | -36.2 | -29.2 | -27.1 | dBc | amam.h2_60_dbc | extracted core |
-| Second harmonic at rfout, phi = 70 deg | -33.9 | -22.7 | -21.3 | dBc | amam.h2_70_dbc | extracted core |
-| Third harmonic at rfout, phi = 0 deg | -22.4 | -21.5 | -20.4 | dBc | amam.h3_0_dbc | extracted core |
-| Third harmonic at rfout, phi = 35 deg | -29.6 | -29.5 | -26.7 | dBc | amam.h3_35_dbc | extracted core |
-| Third harmonic at rfout, phi = 50 deg | -18.9 | -18.3 | -16.6 | dBc | amam.h3_50_dbc | extracted core |
-| Third harmonic at rfout, phi = 60 deg | -15.7 | -15.1 | -13.6 | dBc | amam.h3_60_dbc | extracted core |
-| Third harmonic at rfout, phi = 70 deg | -13.8 | -13.2 | -11.8 | dBc | amam.h3_70_dbc | extracted core |
-| Output at reset (both off) against peak | -136 | -133 | -129 | dB | tx.off_db | extracted core |
-| Power from every supply in sleep, drives running | -0.0249 | 0.213 | 1.18 | uW | tx.sleep_uw | extracted core |
-| Power from every supply in sleep with both enables set | 0.00737 | 0.249 | 1.1 | uW | sleep.power_uw | extracted core |
-| Power from every supply with both branches off | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted core |
-| Wake from sleep until every self-biased node has settled | 62.1 | 89.4 | 128 | ns | start.wake_ns | extracted core |
-| Worst |Vds|, |Vgs| or |Vgd| of the stage and last taper over phi, 50 ohm | 1.8 | 1.94 | 2.09 | V | amam.stress_v | extracted core |
-| Single-branch output against normal mode at phi = 0 | -6 | -5.99 | -5.95 | dB | det.a_only_level_db | extracted core |
-| Test-pin reading error, every active mode, phi = 0 to 60 deg | 0.245 | 0.449 | 0.734 | dB | det.err_db | extracted core |
-| Test-pin reading dV at peak output | 38.1 | 48.4 | 57.2 | mV | det.dv_normal_0_mv | extracted core |
-| Test-pin level with both branches off | 0.88 | 0.925 | 0.961 | V | det.zero_v | extracted core |
-| Test-pin time constant into 10 pF and 1 Mohm | 10.2 | 13.4 | 18.6 | ns | det.tau_ns | extracted core |
-| Start-up and mode-change settling, worst case | 62.1 | 89.4 | 128 | ns | start.settle_ns | extracted core |
+| Drain efficiency at phi = 0 | 46.2 | 47.4 | 50.4 | % | pout.de_pct | extracted blocks |
+| Output over all DC power at phi = 0 | 19.4 | 20.5 | 21.8 | % | pout.overall_pct | extracted blocks |
+| Drain efficiency at phi = 35 deg | 35.7 | 38.9 | 41.4 | % | amam.de_35_pct | extracted blocks |
+| Output over all DC power at phi = 35 deg | 14 | 14.7 | 15.3 | % | amam.overall_35_pct | extracted blocks |
+| Drain efficiency at phi = 60 deg | 16.4 | 20 | 22.3 | % | amam.de_60_pct | extracted blocks |
+| Output over all DC power at phi = 60 deg | 5.44 | 5.98 | 6.06 | % | amam.overall_60_pct | extracted blocks |
+| vdd_pa power at phi = 0 | 7.22 | 9.61 | 12.1 | mW | pout.pa_mw | extracted blocks |
+| vdd_drv power | 9.09 | 12.1 | 16.9 | mW | pout.drv_mw | extracted blocks |
+| vdd_a power | 0.27 | 0.46 | 0.734 | mW | pout.analog_mw | extracted blocks |
+| DC power from every supply at phi = 0, register in normal mode | 16.7 | 22.2 | 29.7 | mW | tx.pdc_mw | extracted blocks |
+| AM-AM against cos(phi), worst of 35 to 70 deg | 0.209 | 0.322 | 0.689 | dB | amam.err_db | extracted blocks |
+| AM-PM against phi = 0, worst of 35 to 70 deg | 0.648 | 1.78 | 4.97 | deg | amam.pm_deg | extracted blocks |
+| Second harmonic at rfout, phi = 0 deg | -36.5 | -29 | -27.5 | dBc | amam.h2_0_dbc | extracted blocks |
+| Second harmonic at rfout, phi = 35 deg | -39.6 | -37 | -35.6 | dBc | amam.h2_35_dbc | extracted blocks |
+| Second harmonic at rfout, phi = 50 deg | -39.1 | -37.9 | -34 | dBc | amam.h2_50_dbc | extracted blocks |
+| Second harmonic at rfout, phi = 60 deg | -36.2 | -29.2 | -27.1 | dBc | amam.h2_60_dbc | extracted blocks |
+| Second harmonic at rfout, phi = 70 deg | -33.9 | -22.7 | -21.3 | dBc | amam.h2_70_dbc | extracted blocks |
+| Third harmonic at rfout, phi = 0 deg | -22.4 | -21.5 | -20.4 | dBc | amam.h3_0_dbc | extracted blocks |
+| Third harmonic at rfout, phi = 35 deg | -29.6 | -29.5 | -26.7 | dBc | amam.h3_35_dbc | extracted blocks |
+| Third harmonic at rfout, phi = 50 deg | -18.9 | -18.3 | -16.6 | dBc | amam.h3_50_dbc | extracted blocks |
+| Third harmonic at rfout, phi = 60 deg | -15.7 | -15.1 | -13.6 | dBc | amam.h3_60_dbc | extracted blocks |
+| Third harmonic at rfout, phi = 70 deg | -13.8 | -13.2 | -11.8 | dBc | amam.h3_70_dbc | extracted blocks |
+| Output at reset (both off) against peak | -136 | -133 | -129 | dB | tx.off_db | extracted blocks |
+| Power from every supply in sleep, drives running | -0.0249 | 0.213 | 1.18 | uW | tx.sleep_uw | extracted blocks |
+| Power from every supply in sleep with both enables set | 0.00737 | 0.249 | 1.1 | uW | sleep.power_uw | extracted blocks |
+| Power from every supply with both branches off | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted blocks |
+| Wake from sleep until every self-biased node has settled | 62.1 | 89.4 | 128 | ns | start.wake_ns | extracted blocks |
+| Worst |Vds|, |Vgs| or |Vgd| of the stage and last taper over phi, 50 ohm | 1.8 | 1.94 | 2.09 | V | amam.stress_v | extracted blocks |
+| Single-branch output against normal mode at phi = 0 | -6 | -5.99 | -5.95 | dB | det.a_only_level_db | extracted blocks |
+| Test-pin reading error, every active mode, phi = 0 to 60 deg | 0.245 | 0.449 | 0.734 | dB | det.err_db | extracted blocks |
+| Test-pin reading dV at peak output | 38.1 | 48.4 | 57.2 | mV | det.dv_normal_0_mv | extracted blocks |
+| Test-pin level with both branches off | 0.88 | 0.925 | 0.961 | V | det.zero_v | extracted blocks |
+| Test-pin time constant into 10 pF and 1 Mohm | 10.2 | 13.4 | 18.6 | ns | det.tau_ns | extracted blocks |
+| Start-up and mode-change settling, worst case | 62.1 | 89.4 | 128 | ns | start.settle_ns | extracted blocks |
 | Start-up of the bias and enable cell alone | 63.3 | 92.6 | 132 | ns | bias.settle_ns | extracted bias cell |
 | Test-pin reading error of the detector alone, recorded output waveforms | 0.24 | 0.451 | 0.8 | dB | detector.err_db | extracted detector |
-| Phase margin of each driver's self-bias loop | 78.8 | 88.3 | 96.9 | deg | stab.pm_deg | extracted core |
-| Model peak output against transistors | 0.00147 | 0.00221 | 0.00566 | dB | model.peak_err_db | model and extracted core |
-| Model AM-AM against transistors, worst | 0.00453 | 0.00896 | 0.0217 | dB | model.amam_err_db | model and extracted core |
-| Model AM-PM against transistors, worst | 0.0645 | 0.213 | 0.918 | deg | model.pm_err_deg | model and extracted core |
+| Phase margin of each driver's self-bias loop | 78.8 | 88.3 | 96.9 | deg | stab.pm_deg | extracted blocks |
+| Model peak output against transistors | 0.00147 | 0.00221 | 0.00566 | dB | model.peak_err_db | model and extracted blocks |
+| Model AM-AM against transistors, worst | 0.00453 | 0.00896 | 0.0217 | dB | model.amam_err_db | model and extracted blocks |
+| Model AM-PM against transistors, worst | 0.0645 | 0.213 | 0.918 | deg | model.pm_err_deg | model and extracted blocks |
 | Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 12.3 | 14.9 | 16.7 | % | model.avg_eff_pct | model |
 | Average output over all DC power, same envelope | 3.65 | 3.98 | 4.07 | % | model.avg_overall_pct | model |
-| Model vdd_pa power against transistors, worst of 0 to 70 deg | 3.84 | 7.13 | 12.2 | % | model.pa_err_pct | model and extracted core |
+| Model vdd_pa power against transistors, worst of 0 to 70 deg | 3.84 | 7.13 | 12.2 | % | model.pa_err_pct | model and extracted blocks |
 | Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.8 | -46.7 | -43 | dBc | model.acp_dbc | model |
 | Driver jitter used by the model, from .noise | 24 | 36 | 63.8 | fs | model.jitter_fs | model, estimate |
-| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 44.2 | 52.5 | 71.6 | dB | dr.range_db | extracted core, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.176 | 0.31 | 0.473 | dB | amam.err_db | extracted core, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.267 | 0.678 | 1.21 | dB | amam.err_db | extracted core, mismatch |
+| Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 44.2 | 52.5 | 71.6 | dB | dr.range_db | extracted blocks, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.176 | 0.31 | 0.473 | dB | amam.err_db | extracted blocks, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.267 | 0.678 | 1.21 | dB | amam.err_db | extracted blocks, mismatch |
 
 <!-- end of characteristics -->
 
@@ -215,7 +224,7 @@ characteristics table.
 ## Efficiency
 
 Drain efficiency counts vdd_pa alone. Output over all DC power also counts vdd_drv and vdd_a, whose
-draw hardly changes with phi, so it is about half the drain efficiency at peak and falls faster in
+draw hardly changes with phi, so it is less than half the drain efficiency at peak and falls faster in
 back-off. The characteristics table gives both at phi = 0, 35 and 60 deg and over the Rayleigh
 envelope of the model. The model takes the drivers' and vdd_a's power as their mean over the
 transistor sweep of phi = 0 to 70 deg.
@@ -254,7 +263,8 @@ The kit models its 1.8 V devices for Vds and Vgs from 0 to 1.95 V. amam prints t
 |Vgs| and |Vgd| of each stage and last taper over phi = 0 to 70 deg, overshoot and undershoot both,
 as amam.stress_v in the characteristics table. At 1.8 V into 50 ohm the figure is within 1.95 V,
 and at the 1.98 V corners the swing is above it. The load-mismatch table below gives the same
-figure at a VSWR of 2:1.
+figure at a VSWR of 2:1, where it reaches 1.950 V into 25 ohm and 1.969 V into 40 − j30 ohm at
+tt, so a mismatched load at the typical supply takes the stage past the kit's modelled range.
 
 ## Load mismatch
 
@@ -266,7 +276,7 @@ rfout squared, so its error against the power delivered follows the load's resis
 
 <!-- load: written by doc/plot_datasheet.py, do not edit by hand -->
 
-From the load testbench of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, on the extracted core. Each cell gives tt, then the worst over the five corners in brackets.
+From the load testbench of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, on the extracted blocks. Each cell gives tt, then the worst over the five corners in brackets.
 
 | Figure | 50 ohm | 100 ohm (0 deg) | 40 + j30 ohm (90 deg) | 25 ohm (180 deg) | 40 - j30 ohm (270 deg) |
 |---|---|---|---|---|---|
@@ -275,7 +285,7 @@ From the load testbench of the `.ci/run` of commit eaa70ab on a clean clone, on 
 | AM-AM, worst of 35 to 70 deg (dB) | 0.323 (0.688) | 0.225 (0.485) | 0.205 (0.445) | 0.416 (0.909) | 0.423 (0.878) |
 | AM-PM, worst of 35 to 70 deg (deg) | 1.78 (4.97) | 1.05 (3.06) | 2.41 (5.81) | 2.79 (7.46) | 0.921 (3.8) |
 | Test-pin error against the power delivered (dB) | -0.451 (-0.734) | 2.36 (2.72) | 0.519 (0.885) | -3.3 (-3.58) | 0.445 (0.817) |
-| Worst device stress (V) | 1.94 (2.09) | 1.94 (2.09) | 1.92 (2.07) | 1.95 (2.1) | 1.97 (2.11) |
+| Worst device stress (V) | 1.944 (2.093) | 1.939 (2.085) | 1.921 (2.073) | 1.950 (2.102) | 1.969 (2.114) |
 
 <!-- end of load -->
 
@@ -378,6 +388,6 @@ The figures below are from the same `.ci/run` as the table above.
 ## Sources of the figures
 
 Every figure above names its testbench and figure. Transistor testbenches simulate the drawn core,
-bias cell and detector from their own extractions (capacitance only), the register from its
+bias cell and detector from their own extractions (capacitance only), marked extracted blocks, the register from its
 synthesised netlist of the kit's cells, and the combiner as its lumped model. dr runs 30 fixed-seed mismatch samples at tt.
 The model's figures come from the model, with parameters fitted in the same run.
