@@ -487,3 +487,31 @@ A larger shunt capacitor reaches the budget, but it spends the back-off efficien
 outphasing stage is built for, and a larger harmonic inductor or primary spends the peak output
 budget of 5 dBm at ss_hot. A smaller stage (238 and 60 um) made AM-AM worse (0.70 dB), and a
 larger stage with its taper (350 and 88 um) gained 0.09 dB for 1.9 mW of driver power.
+
+Draws of the samples
+--------------------
+
+The kit draws each device's mismatch in the order of the netlist, so a change of device count
+before the core draws a new set of samples from the same seeds. Splitting the bias cell's
+resistors into segments for its layout did that. Three sets of 30 at ss_cold_low, all on the same
+core, gave the following (amam, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Worst amam.err_db (dB)
+     - Sigma of amam.am_70_db (dB)
+   * - seeds 1 to 30 before the split (``.ci/run`` of 7860130)
+     - 1.04
+     - 0.138
+   * - seeds 1 to 30 after the split (``.ci/run`` of eaa70ab)
+     - 1.21
+     - 0.235
+   * - ``--seed 2`` after the split (``signoff sim`` of eaa70ab)
+     - 0.946
+     - 0.179
+
+With the bias schematic from before the split, samples 1 to 8 repeat the first set exactly. The
+three sets agree with one spread of about 0.18 dB, as the table above predicts, and the row's
+figure depends on the set by more than the 0.1 dB that the attempts moved it.

@@ -103,7 +103,10 @@ It reads 1.21 dB (sample 7) and is missed. The bias cell's resistors were split 
 its layout, which moved the order of the kit's mismatch draws, so the 30 samples of this run are new
 draws of the same core: with the bias schematic before the split, samples 1 to 8 repeat the run of
 7860130 exactly, whose worst of 30 was 1.04 dB. The new draws spread wider at both sampled corners
-(sigma of amam.am_70_db 0.235 dB at ss_cold_low against 0.138 dB). The attempts on this row are in
+(sigma of amam.am_70_db 0.235 dB at ss_cold_low against 0.138 dB). A third set of 30, drawn with
+`signoff sim signoff/outphase.toml amam --corner ss_cold_low --samples 30 --seed 2` on the same
+commit, gave a worst of 0.946 dB and a sigma of 0.179 dB, close to the 0.175 dB that the
+delay-spread table predicts, so the three sets are draws of one spread, over the 0.15 dB budget. The attempts on this row are in
 `doc/delay_spread.rst`. Moving the sleep switch to the gate side of the feedback resistor gave
 0.56 dB nominal in a netlist trial and is the next change to the layout.
 
