@@ -128,8 +128,8 @@ which gave D1 to D5.
        6 +- 1.5 dB below normal mode at phi = 0, its phase is +35 (A only) or -35 deg (B only)
        +- 10 deg from the normal-mode phase, and the disabled branch's stage-gate tone is 30 dB
        below the enabled one. start times the swap from A only to B only on both stage outputs.
-     - ``det_mode`` and ``start`` at every corner, and the tests of ``meas.det_mode`` with
-       crossed-branch and both-on records.
+     - ``det`` (its single-branch cases) and ``start`` at every corner, and the tests of
+       ``meas.det.single_branch`` with crossed-branch and both-on records.
    * - C3
      - The serial protocol was not stated, so a tester that shifts en_a first selects B.
      - moderate
@@ -206,7 +206,7 @@ which gave D1 to D5.
        about 28 dB under branch A's, so a 30 dB test on the stage output fails a correct circuit.
      - serious
      - The disabled branch is judged on its stage-gate tone, which the gated taper holds at a rail.
-     - ``det_mode`` at every corner.
+     - ``det`` (its single-branch cases) at every corner.
    * - D4
      - Once the extracted core is simulated, a patch to a driver or stage schematic reaches no
        simulated netlist, so the planted stage fault is no longer caught.
@@ -382,8 +382,9 @@ detector and adds the load-mismatch testbench, and each stands in ``signoff/pend
      - The CPU budget was listed as a stretch figure, its sum depended on the machine (4,844 and
        9,182 s for the same design), and det ran the idle register for its whole run.
      - moderate
-     - det and det_mode run on ``outphase_rf`` with their enables stepped directly, and the CPU
-       budget is a plan budget in its own section of ``signoff/pending`` while it is missed.
+     - det runs on ``outphase_rf`` with its enables stepped directly (det_mode, since merged into
+       det, did too), and the CPU budget is a plan budget in its own section of
+       ``signoff/pending`` while it is missed.
      - The CPU table of the README, from the CI run.
    * - Q1
      - A trim of the skew between the branches, searched at each wake from the test pin, could not
@@ -411,8 +412,9 @@ detector and adds the load-mismatch testbench, and each stands in ``signoff/pend
      - With the register at transistor level in det and det_mode, the additions of sleep and wake
        would take the CPU sum past 13,000 s.
      - serious
-     - det and det_mode on ``outphase_rf``, and each new testbench budgeted in the README before
-       it was written.
+     - det and det_mode (since merged into det) on ``outphase_rf``, and each new testbench
+       budgeted in the README before it was written, except the bias cell's and the detector's
+       own testbenches, whose budgets came after them.
      - The CPU table of the README.
    * - Q5
      - A nominal AM-AM budget on the resistance and capacitance extraction lay under the

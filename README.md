@@ -264,8 +264,8 @@ Seven planted faults are patches that signoff applies to a copy of the project.
 | `bias_layout_bias_strap_open.patch` | the strap that joins the bias cell's R2 chain to vdd_bias stops short in the layout script | the bias cell's LVS |
 | `det_layout_gate_open.patch` | the metal3 drop to the detector's square-law gate stops short of its capacitors in the layout script | the detector's LVS |
 
-In the `.ci/run` of commit 7860130 signoff's fault check caught all five: the four of
-`signoff/outphase.toml` in its faults check and the layout fault in the core's LVS.
+In the `.ci/run` of commit eaa70ab signoff's fault check caught all seven: the four of
+`signoff/outphase.toml` in its faults check and each layout fault in its block's LVS.
 
 `tests/test_extraction.py` reads the built extraction and the core's schematic and fails if a
 merged device's l·w·mult differs from its schematic device's, and `tests/test_spread.py` holds the
@@ -322,13 +322,13 @@ fault check is in the CI run given under Results.
 |---|---|
 | `cells/` | xschem leaf cells: outphase_drv, outphase_pa, outphase_bias, outphase_det |
 | `spice/` | hand-written levels: outphase_comb, outphase_core, outphase_rf, outphase_tx |
-| `layout/` | the Magic script of the drawn core, its extraction and the Makefile rules that run them |
+| `layout/` | the Magic scripts of the drawn core, bias cell and detector, their extraction and the Makefile rules that run them |
 | `rtl/` | outphase_reg in SystemVerilog, its Yosys script and the netlister to SPICE |
-| `benches/` | ngspice testbenches, the tester environments they share, and the configurations of the crossing, mismatch, delay-spread and RC runs |
+| `benches/` | ngspice testbenches, the tester environments they share, the detector's recorded output waveforms with their generator in `meas/detector_waves.py`, and the configurations of the crossing, mismatch, delay-spread and RC runs |
 | `meas/` | post scripts that read each testbench's record and print its figures, the command testbenches, and the reader of the core's devices and their kit mismatch (`meas/devices.py`) |
 | `model/` | the numpy model of the transmitter |
 | `flow/` | the register's OpenROAD flow script, its settings and constraints |
 | `tests/` | tests of the model and the measurement code, the register's testbench in `tests/logic/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configurations of the transmitter and of the drawn core, the locked limits (those of the bias cell and the detector wait for their layouts) and the pending list |
+| `signoff/` | the configurations of the transmitter and of the drawn core, bias cell and detector, the locked limits and the pending list |
 | `spec/table.md` | the figures of the last full sign-off run, written by `signoff run` |
-| `doc/` | the datasheet with its curves and the script that writes them, the design review table, design notes (among them the delay-spread table, the supply currents and the model's branch imbalance), the crossing and mismatch records, and the core's picture with the script that draws it |
+| `doc/` | the datasheet with its curves and the script that writes them, the design review table, design notes (among them the delay-spread table, the supply currents and the model's branch imbalance), the crossing, mismatch and load-mismatch records, the layout notes of the bias cell and detector, and the drawn blocks' pictures with the script that draws them |

@@ -323,7 +323,7 @@ AM-AM against cos(phi) and AM-PM against phi = 0, from the model (lines) and fro
 ![AM-AM and AM-PM](linearity.png)
 
 The test pin's reading against the output power, in normal mode at phi = 0, 35, 50 and 60 deg and
-in each single-branch mode at phi = 35 deg, from det, det_backoff and det_mode on transistors. The
+in each single-branch mode at phi = 35 deg, from det on transistors. The
 line is the fixed K.
 
 ![detector reading against output power](detector.png)
