@@ -3,8 +3,9 @@ Load mismatch
 
 A body-worn antenna detunes, and the transmitter then works into a load other than 50 ohm. The
 load testbench puts ``outphase_rf`` into four loads of 2:1 VSWR (\|Gamma\| = 1/3 at 0, 90, 180
-and 270 deg) and into 50 ohm, at every corner. It prints figures only and has no row in the
-specification and no gate.
+and 270 deg) and into 50 ohm, at every corner. It prints figures only. Its worst figures over the
+loads stand as rows of ``signoff/outphase.toml`` with no limit, so that signoff runs it at every
+corner, and nothing gates on them.
 
 Loads
 -----
