@@ -184,7 +184,8 @@ The sum is 11,403 s over 165 runs, over the 9,000 s budget, and the longest run 
 ff_cold with 677 s. The run before it, of 94a48ce, had the same circuits and testbenches but for
 load, which no row then ran, and summed 9,073 s: start took 2,378 s there and 3,121 s here, and
 amam 2,319 s and 2,703 s, so the same runs vary by about a quarter between two full runs on this
-machine. dr runs at a reltol of 1e-6, which the deepest null needs on the CI machine
+machine. A third run, of 3ade1df, which changed only the datasheet script's labels and the
+documents, summed 10,386 s with the same verdicts. dr runs at a reltol of 1e-6, which the deepest null needs on the CI machine
 (`doc/opposed_null_settling.rst`), in 76 ns in place of 106 ns. The budget stands in
 `signoff/pending` as `cpu_budget`, in its own section. logic and flow run no ngspice, so
 `meas.cpu` lists them as not counted.
