@@ -91,6 +91,8 @@ and have no limit (`doc/load_mismatch.rst`).
 The flow's corners are its own (see Register flow), so its rows sit in the tt column. The sleep
 power is the mean of every supply's power over 16 periods with both drives running, and at the
 cold corners it is within the numerical noise of that mean (a few tens of nW either way). The
+same figures moved by up to 0.13 uW between the `.ci/run`s of eaa70ab and 3ade1df (sleep.power_uw
+at ff_cold, 1.10 and 1.24 uW). The
 drawn core (38 devices, 10 ports, 7292.2 um2), bias cell (1,727 um2) and detector (1,457.5 um2)
 pass signoff's DRC and LVS against their schematics in the same run. Their pictures are
 `doc/outphase_core.png`, `doc/outphase_bias.png` and `doc/outphase_det.png`, and their notes
