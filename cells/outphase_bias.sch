@@ -130,7 +130,7 @@ C {lab_pin.sym} 320 -510 0 1 {name=l1033 sig_type=std_logic lab=vdd_a}
 C {lab_pin.sym} 320 -450 0 1 {name=l1034 sig_type=std_logic lab=vdd_bias}
 C {lab_pin.sym} 280 -480 0 0 {name=l1035 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 320 -480 0 1 {name=l1036 sig_type=std_logic lab=vdd_a}
-T {header of both divider legs, under 10 mV at 29 uA} 360 -500 0 0 0.2 0.2 {}
+T {header of both divider legs, 12 mV at 29 uA at tt} 360 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MD L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l1037 sig_type=std_logic lab=vb_det}
 C {lab_pin.sym} 1220 -120 0 1 {name=l1038 sig_type=std_logic lab=vss}

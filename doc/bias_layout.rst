@@ -69,7 +69,7 @@ its netgen match, which puts the schematic's net names on the extraction. signof
 Runs
 ----
 
-``signoff run signoff/outphase_bias.toml -j 2`` ended SIGNOFF PASS. drc is clean, lvs matches, and
+``signoff run signoff/outphase_bias.toml -j 2`` at commit e0a153d ended SIGNOFF PASS. drc is clean, lvs matches, and
 the planted fault ``tests/faults/bias_layout_bias_strap_open.patch`` is caught by lvs. The bench
 (``benches/bias.sp``) ramps vdd_a over 20 ns with en_a and en_b following it and pd low. It loads
 each enable output with 90 fF, pd_drv with 120 fF and vb_det with the detector's input network
@@ -118,7 +118,8 @@ high.
      - 0.17
 
 The extracted columns come from the project's capacitance-only extraction in the sign-off run
-above. The schematic columns come from ``signoff sim signoff/outphase_bias.toml bias --schematic``.
+above. The schematic columns come from ``signoff sim signoff/outphase_bias.toml bias --schematic`` at the
+same commit, and the ``.ci/run`` of eaa70ab gave the same extracted figures.
 On signoff's resistance and capacitance extraction (``parasitics = "rc"`` for the cell, run with
 ``signoff sim CONFIG bias --corner ss_cold``), ss_cold gave 132.2 ns and 0.8931 V in 2.2 s of
 ngspice time. The wiring's resistance moves neither figure by as much as 1 %. Every corner lies well

@@ -90,7 +90,7 @@ unless each case waits at least six time constants of the first rise before its 
 Results
 -------
 
-The figures below are from ``signoff run signoff/outphase_det.toml -j 2``, on the project's
+The figures below are from ``signoff run signoff/outphase_det.toml -j 2`` at commit ad37a93, on the project's
 capacitance-only extraction with merged fingers. The run ended SIGNOFF PASS, with DRC clean in
 KLayout and Magic and LVS matched.
 
@@ -147,7 +147,7 @@ within 0.013 dB, at 39.2 s against 26.9 s for the 10 ps step that the bench uses
 Resistance extraction
 ---------------------
 
-A run at ss_cold on signoff's resistance and capacitance extraction of the cell, one device a
+A run at ss_cold at commit ad37a93 on signoff's resistance and capacitance extraction of the cell, one device a
 finger (``signoff sim`` of a scratch configuration like ``benches/rc.toml`` with ``parasitics =
 "rc"`` for outphase_det), gave a worst error of 0.229 dB at normal_60 against 0.399 dB on the
 capacitance-only extraction. Its reading at peak was 39.9 against 41.0 mV, 0.12 dB lower in every

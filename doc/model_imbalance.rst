@@ -43,9 +43,9 @@ Each sample's e and s are put into the model, which gives its adjacent-channel p
 Rayleigh record and its null at phi = 90 deg. The samples are ranked by adjacent-channel power,
 because that is the figure the envelope sees. The median is the fifth of the nine, and the worst
 is the one with the highest adjacent-channel power. The sample with the highest null is printed as
-well, under ``highest_null``, because the two rankings differ. In a ``signoff sim`` of model at
-ss_hot after the change (extracted core), seed 7 gave the highest adjacent-channel power, -43.28 dBc,
-with a null of -57.7 dB, and seed 2 the highest null, -39.6 dB, with -43.55 dBc. The nominal gave
+well, under ``highest_null``, because the two rankings differ. In the ``.ci/run`` of commit eaa70ab
+at ss_hot (extracted blocks), seed 7 gave the highest adjacent-channel power, -40.59 dBc, with a
+null of -39.4 dB, and seed 1 the highest null, -36.4 dB, with -42.60 dBc. The nominal gave
 -43.87 dBc. The seeds of all three are printed (``model.seed_median``, ``model.seed_worst``,
 ``model.seed_highest_null``), together with the
 spread of e and s over the nine samples and the ngspice time of the ten runs

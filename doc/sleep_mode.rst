@@ -127,4 +127,5 @@ testbench caught it at every corner in the same run. Once the bias cell is drawn
 schematic no longer reaches a simulated netlist, so the sleep fault is now
 ``tests/faults/rf_sleep_pd_vss.patch``, which wires the core's pd pin to vss in ``outphase_rf``.
 The drivers then stay awake, and the sleep testbench read 943 uW at ss_cold and 3,718 uW at
-ff_cold on a patched copy (``signoff sim`` of sleep at tt, ss_cold and ff_cold).
+ff_cold on a copy of commit 5edde1b with the patch applied (``signoff sim`` of sleep at tt, ss_cold
+and ff_cold). The ``.ci/run`` of eaa70ab caught it in signoff's fault check.

@@ -1,7 +1,8 @@
 # outphase_det: the input resistor, gate resistor and bias capacitor down the left edge, the divider
 # in two rows over the vss rail, and the square-law row under the mirror row against the vdd_a rail
 
-# rails and rows (y of the centre lines), and the cell's extent
+# rails and rows (y of the centre lines), and the cell's extent; the rails of met2 are 1.5 um,
+# because vdd_a carries under 0.4 mA for this cell and the bias cell together at ff_cold
 set height 27.5
 set width 53.0
 set rail 1.5

@@ -25,6 +25,11 @@ def reading_error(volts, milliwatts):
     return 10 * math.log10(K_MW_PER_V * volts / milliwatts)
 
 
+def tone_errors(reading, tone):
+    """Each case's reading error against the power of its output tone into the load, in dB."""
+    return {case: reading_error(reading[case], 1e3 * abs(tone[case]) ** 2 / (2 * LOAD_OHM)) for case in reading}
+
+
 def time_constant(t, test, change, zero, final, end):
     """Time from `change` until the one-period mean of the test pin has gone 1 - 1/e of the way to `final`."""
     starts, means = period_mean(t, test, change, end)
@@ -74,7 +79,7 @@ def detector_figures(data, table, cases):
     """Zero, readings, errors and the time constant from the enable edge to normal mode, checked against the waits."""
     t = data["time"]
     zero, reading, tone = readings(data, table, cases)
-    error = {case: reading_error(reading[case], 1e3 * abs(tone[case]) ** 2 / (2 * LOAD_OHM)) for case in cases.values()}
+    error = tone_errors(reading, tone)
     total_error = {}
     for number, case in cases.items():
         _, end = segment(table, number)

@@ -1,9 +1,7 @@
 from meas import MeasureError
 from meas.bench import WINDOW, cpu_seconds, load, segment, worst
-from meas.det import LOAD_OHM, WAITS, reading_error, readings, time_constant
+from meas.det import CASES, WAITS, readings, time_constant, tone_errors
 from meas.report import figure, run
-
-CASES = {2: "normal_0", 3: "normal_35", 4: "normal_50", 5: "normal_60", 6: "a_only", 7: "b_only"}
 
 
 def waits(data, table, zero, reading):
@@ -24,8 +22,7 @@ def main():
     data, table = load("detector", ["v(rfout)", "v(test)"])
     zero, reading, tone = readings(data, table, CASES)
     tau = waits(data, table, zero, reading)
-    error = {case: reading_error(reading[case], 1e3 * abs(tone[case]) ** 2 / (2 * LOAD_OHM))
-             for case in CASES.values()}
+    error = tone_errors(reading, tone)
 
     figure("err_db", worst(error.values()))
     figure("tau_ns", 1e9 * tau)

@@ -97,7 +97,8 @@ drawn core (38 devices, 10 ports, 7292.2 um2), bias cell (1,727 um2) and detecto
 pass signoff's DRC and LVS against their schematics in the same run. Their pictures are
 `doc/outphase_core.png`, `doc/outphase_bias.png` and `doc/outphase_det.png`, and their notes
 `doc/bias_layout.rst` and `doc/det_layout.rst` give the resistance and capacitance runs of the bias
-cell and detector at ss_cold (132.2 ns and 0.229 dB, against 131.5 ns and 0.399 dB here).
+cell and detector at ss_cold (132.2 ns and 0.229 dB at commits e0a153d and ad37a93, against
+131.5 ns and 0.399 dB on the capacitance-only extraction of the same commits).
 
 The row am_am_mismatch_slow holds the worst of 30 samples at ss_cold_low to 0.9 dB on the
 capacitance-only extraction, so that 0.1 dB of the 1 dB limit is left for the wiring's resistance.

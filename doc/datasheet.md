@@ -264,7 +264,7 @@ The kit models its 1.8 V devices for Vds and Vgs from 0 to 1.95 V. amam prints t
 as amam.stress_v in the characteristics table. At 1.8 V into 50 ohm the figure is within 1.95 V,
 and at the 1.98 V corners the swing is above it. The load-mismatch table below gives the same
 figure at a VSWR of 2:1, where it reaches 1.950 V into 25 ohm and 1.969 V into 40 − j30 ohm at
-tt, so a mismatched load at the typical supply takes the stage past the kit's modelled range.
+tt in the run of that table, so a mismatched load at the typical supply takes the stage past the kit's modelled range.
 
 ## Load mismatch
 
