@@ -109,7 +109,7 @@ ff_hot_high, with the register idle in normal mode.
      - 0.28
      - 8.29
      - tx
-   * - power of every supply with both off (mW)
+   * - power of every supply with both off in the first 60 ns after the wake (mW)
      - 1.65
      - 1.11
      - 3.63

@@ -424,3 +424,9 @@ detector and adds the load-mismatch testbench, and each stands in ``signoff/pend
      - The budget is the wiring's share, 0.1 dB or less at ss_cold_low, and both extractions are
        read at the last taper's output and the farthest stage finger.
      - ``make wiring`` and ``make rc-slow`` outside CI (``doc/wiring_share.rst``).
+   * - Q6
+     - Datasheet statements held under fewer conditions than claimed: a reading six constants after
+       a wake, sleep with split supplies, both-off power before the detector wakes, half drive.
+     - moderate
+     - Each statement names its condition; the ready time is printed.
+     - ``start.ready_ns``.

@@ -1,8 +1,9 @@
 Sleep mode
 ==========
 
-The register resets to sleep (pd = 1), and every block cuts its static current there. A tester
-wakes the IP with a whole three-bit frame whose first bit is 0.
+The register resets to sleep (pd = 1), and every block cuts its static current there with the
+three supplies at one voltage. A tester wakes the IP with a whole three-bit frame whose first bit
+is 0.
 
 Cut-offs
 --------
@@ -32,7 +33,9 @@ Cut-offs
        7860130, against 0.889 V and 0.849 to 0.919 V in that of commit ebcb9cd, before the header.
    * - detector
      - Its square-law device's gate follows vb_det to vss, so the device, the mirror and the
-       load carry no current, and the test pin sits at vss.
+       load carry no current, and the test pin sits at vss. After the wake the pin returns to its
+       zero after vb_det, so the first reading waits the test pin's ready time, not six time
+       constants.
      - No device of its own.
    * - stages
      - Both enables are low, so each taper holds its stage gate at vdd_drv and the stage output
@@ -40,6 +43,15 @@ Cut-offs
      -
 
 The bias cell also buffers pd into pd_drv, the core's pd pin, which both drivers share.
+
+Unequal supplies
+----------------
+
+pd_drv and the enables swing to vdd_a. With vdd_a below vdd_drv the feedback switch's pfet (M12)
+conducts from the inverter's drain through the 5.2 k resistor into the gate clamp (M13). With
+vdd_drv below vdd_pa the tapers hold each stage gate at vdd_drv, under the stage pfet's source, and
+the pfet conducts into the stage nfet. Either split fails the project's 5 uW sleep row. Every testbench ties the three
+supplies to one source.
 
 Failure of the first switch
 ---------------------------
@@ -62,6 +74,9 @@ high. At the cold corners the figure is within the numerical noise of the mean (
 either way). start times the wake from the update edge of the wake write until every self-biased
 node's one-period mean stays within 2 % of vdd of its final value. vb_det is the slowest, because
 it charges through the bias cell's 150 k. The drivers settle in the time shown in the last row.
+tx reads both off over the 11 ns that end 59 ns after the wake write's update edge, before vb_det
+has turned the detector on. start's ready time of the test pin, start.ready_ns, is in the
+datasheet's characteristics table.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +106,8 @@ it charges through the bias cell's 150 k. The drivers settle in the time shown i
      - 0.03
      - 1.14
      - 0.00
-   * - both off, all supplies (mW), tx.both_off_mw
+   * - both off in the first 60 ns after the wake, detector not yet on, all supplies (mW),
+       tx.both_off_mw
      - 1.59
      - 1.06
      - 0.98

@@ -16,6 +16,7 @@ COLUMNS = ["v(rfout)", "v(test)", "v(vdd_a)", *STAGES, *NODES]
 BAND_OF_VDD = 0.02
 BAND_DB = 0.1
 BIAS_TOLERANCE = 0.10
+READY_OF_DV = 0.01
 READING_TOLERANCE_DB = 2.0
 LOAD_OHM = 50.0
 
@@ -120,6 +121,15 @@ def normal_reading(data, zero_end, normal_end):
     return dv, error
 
 
+def pin_ready(data, start, zero_end, dv):
+    """Time from the wake write's update edge at `start` until the test pin's one-period mean stays
+    within 1 % of the peak reading `dv` of its settled zero, the both-off mean before `zero_end`."""
+    t, test = data["time"], data["v(test)"]
+    zero = test[(t >= zero_end - WINDOW) & (t <= zero_end)].mean()
+    starts, means = period_mean(t, test, start, zero_end)
+    return settle_time(starts + 1 / F0, means, start, READY_OF_DV * dv, final=zero)
+
+
 def main():
     data, table = load("start", COLUMNS)
     t, out = data["time"], data["v(rfout)"]
@@ -140,11 +150,13 @@ def main():
     normal_start, normal_end = segment(table, 3)
     normal = tone_settle(t, out, normal_start, normal_end)
     dv, error = normal_reading(data, wake_end, normal_end)
+    ready = pin_ready(data, wake_start, wake_end, dv)
     segment(table, 4)
     swap = swap_settle(t, [data[stage] for stage in STAGES], *segment(table, 5))
 
     figure("powerup_ns", 1e9 * powerup)
     figure("wake_ns", 1e9 * max(wake.values()))
+    figure("ready_ns", 1e9 * ready)
     figure("normal_ns", 1e9 * normal)
     figure("swap_a_ns", 1e9 * swap[0])
     figure("swap_b_ns", 1e9 * swap[1])

@@ -158,3 +158,21 @@ def test_node_settle_times_each_node():
     # within 2 % of 1.8 V of 0.9 V: exp(-t / tau) = 0.04, so t = 3.2 tau, to a period
     assert times["fast"] == pytest.approx(3.2 * 2e-9, abs=1 / F0)
     assert times["slow"] == pytest.approx(3.2 * 8e-9, abs=1 / F0)
+
+
+def wake_record(tau, zero=0.9, stop=300.002e-9):
+    """The test pin charging from vss to its both-off zero with time constant `tau` from t = 0."""
+    t = np.arange(0, stop, 2e-12)
+    return {"time": t, "v(test)": zero * (1 - np.exp(-t / tau)) + 1e-4 * np.cos(OMEGA * t)}
+
+
+@pytest.mark.parametrize("tau", [10e-9, 25e-9])
+def test_pin_ready_times_the_zero(tau):
+    # within 1 % of a 40 mV reading of 0.9 V: exp(-t / tau) = 0.4e-3 / 0.9, to a period
+    ready = start.pin_ready(wake_record(tau), 0.0, 300e-9, 0.04)
+    assert ready == pytest.approx(tau * math.log(0.9 / 0.4e-3), abs=1 / F0)
+
+
+def test_pin_ready_unsettled_fails():
+    with pytest.raises(Unsettled):
+        start.pin_ready(wake_record(60e-9), 0.0, 300e-9, 0.04)

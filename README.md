@@ -30,7 +30,13 @@ is most of the cost of each time step. det steps the enables directly with 0.5 n
 
 The register resets to sleep, in which each driver's self-biased inverter, the bias cell's divider
 and the detector are cut off and both stage outputs are held at vss (`doc/sleep_mode.rst`). A
-tester wakes the IP with a whole three-bit frame whose first bit, pd, is 0.
+tester wakes the IP with a whole three-bit frame whose first bit, pd, is 0. The sleep figures hold
+with the three supplies at one voltage: with vdd_a below vdd_drv the drivers conduct in sleep, with
+vdd_drv below vdd_pa the stages do, and sleep power then fails the 5 uW row. After a wake the test
+pin starts from vss, so the first reading, the zero included, waits the pin's ready time
+(start.ready_ns, in the datasheet) after the update edge of the wake write, not six time constants.
+Every figure was run with drives of 0.6 V peak to peak, the datasheet's minimum; half that level
+fails peak output at ss_cold_low.
 
 The datasheet, `doc/datasheet.md`, gives the ports, modes, register protocol, electrical
 characteristics over the corners and the main curves, each figure with its source and run.
@@ -65,7 +71,7 @@ and have no limit (`doc/load_mismatch.rst`).
 | (sleep after reset, checked by tx) | tx.off_db | at most -30 dB | -133 | -129 | -130 | -136 | -130 | extracted blocks |
 | sleep_power (project) | tx.sleep_uw | at most 5 uW | 0.21 | 0.13 | -0.02 | 1.18 | -0.02 | extracted blocks, register |
 | sleep_power_enables_set (project) | sleep.power_uw | at most 5 uW | 0.25 | 0.18 | 0.02 | 1.10 | 0.01 | extracted blocks |
-| (both off, printed by tx) | tx.both_off_mw |  | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 | extracted blocks, register |
+| (both off, first 60 ns after the wake, printed by tx) | tx.both_off_mw |  | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 | extracted blocks, register |
 | detector | det.err_db | at most 2 dB | 0.45 | 0.31 | 0.25 | 0.73 | 0.28 | extracted blocks |
 | startup (bias cell alone) | bias.settle_ns | at most 1000 ns | 93 | 132 | 132 | 63 | 79 | extracted bias cell |
 | detector (detector alone) | detector.err_db | at most 2 dB | 0.45 | 0.24 | 0.39 | 0.80 | 0.33 | extracted detector |
@@ -129,7 +135,7 @@ efficiency):
 | output over all DC power at peak, pout.overall_pct (%) | 20.5 | 20.2 | 21.0 | 19.4 | 21.8 |  |
 | average output over all DC power, model.avg_overall_pct (%) | 4.0 | 3.6 | 3.8 | 3.8 | 4.1 |  |
 | power of every supply in sleep, tx.sleep_uw (uW) | 0.21 | 0.13 | -0.02 | 1.18 | -0.02 | 5 or less |
-| power of every supply with both off, tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 |  |
+| power of every supply with both off in the first 60 ns after the wake (detector not yet on), tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 |  |
 | wake from sleep to every self-biased node settled, start.wake_ns (ns) | 89 | 127 | 128 | 62 | 78 | within the start-up limit |
 | driver gate mean after the wake, start.gate_a_v (V) | 0.861 | 0.778 | 0.743 | 0.942 | 0.738 | vdd/2 +- 10 % (run fails otherwise) |
 | vb_det after the wake, start.vb_det_v (V) | 0.888 | 0.851 | 0.893 | 0.914 | 0.910 | 0.89 +- 10 % (run fails otherwise) |
