@@ -50,9 +50,10 @@ core, bias cell and detector are simulated from their own extractions (capacitan
 merged device's mismatch over its whole area), the register from its synthesised netlist of the
 kit's cells, and the combiner as its lumped model. The model's figures come from the model, fitted
 at each corner in the same run. `spec/table.md` holds every figure of the run and is written by
-`make table`, and the datasheet's characteristics are written from the same run by
-`make datasheet`. The load rows print the worst over 50 ohm and the four loads of a VSWR of 2:1,
-and have no limit (`doc/load_mismatch.rst`).
+`make table`. The datasheet's characteristics are written by `make datasheet` from the later
+`.ci/run` of commit 8157f96, which added start.ready_ns and gave the same verdicts. The load rows
+print the worst over 50 ohm and the four loads of a VSWR of 2:1, and have no limit
+(`doc/load_mismatch.rst`).
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_low | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -15,7 +15,7 @@ drives one analog test pin, and a three-bit test register selects the operating 
 - Output amplitude that follows cos(phi) within 0.69 dB from 0 to 70 deg at every corner, with less
   than 5 deg of AM-PM; over 30 mismatch samples at the slow cold corner the worst sample is
   1.21 dB off, outside the 1 dB of the specification's row for the nominal part
-- Sleep mode, the reset mode, drawing 1.2 uW or less from all supplies with the supplies tied and
+- Sleep mode, the reset mode, drawing 1.22 uW or less from all supplies with the supplies tied and
   the drives running, at every corner of the table (the hot fast crossings leak more)
 - Uncompensated series-transformer combiner (a lumped model with Q = 10, outside the drawn core)
 - Test pin that reads the output power within 0.8 dB with one fixed constant, in every active mode
@@ -134,13 +134,13 @@ pin's ready time of the characteristics table after the update edge of the wake 
 
 <!-- characteristics: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Figures of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
+Figures of the `.ci/run` of commit 8157f96 on a clean clone, on 2026-12-22. Typical is the tt corner, and minimum and maximum are taken over tt, ss_hot, ss_cold, ff_cold and ss_cold_low.
 
 | Characteristic | Min | Typ | Max | Unit | Figure | Source |
 |---|---|---|---|---|---|---|
 | Peak output power at phi = 0 | 5.41 | 6.59 | 7.6 | dBm | pout.peak_dbm | extracted blocks |
 | Peak output power, core alone with the combiner | 5.48 | 6.62 | 7.62 | dBm | core.peak_dbm | extracted core |
-| Drain efficiency at phi = 0 | 46.2 | 47.4 | 50.4 | % | pout.de_pct | extracted blocks |
+| Drain efficiency at phi = 0 | 46.2 | 47.5 | 50.4 | % | pout.de_pct | extracted blocks |
 | Output over all DC power at phi = 0 | 19.4 | 20.5 | 21.8 | % | pout.overall_pct | extracted blocks |
 | Drain efficiency at phi = 35 deg | 35.7 | 38.9 | 41.4 | % | amam.de_35_pct | extracted blocks |
 | Output over all DC power at phi = 35 deg | 14 | 14.7 | 15.3 | % | amam.overall_35_pct | extracted blocks |
@@ -150,12 +150,12 @@ Figures of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21. Typi
 | vdd_drv power | 9.09 | 12.1 | 16.9 | mW | pout.drv_mw | extracted blocks |
 | vdd_a power | 0.27 | 0.46 | 0.734 | mW | pout.analog_mw | extracted blocks |
 | DC power from every supply at phi = 0, register in normal mode | 16.7 | 22.2 | 29.7 | mW | tx.pdc_mw | extracted blocks |
-| AM-AM against cos(phi), worst of 35 to 70 deg | 0.209 | 0.322 | 0.689 | dB | amam.err_db | extracted blocks |
-| AM-PM against phi = 0, worst of 35 to 70 deg | 0.648 | 1.78 | 4.97 | deg | amam.pm_deg | extracted blocks |
+| AM-AM against cos(phi), worst of 35 to 70 deg | 0.21 | 0.322 | 0.69 | dB | amam.err_db | extracted blocks |
+| AM-PM against phi = 0, worst of 35 to 70 deg | 0.645 | 1.79 | 4.97 | deg | amam.pm_deg | extracted blocks |
 | Second harmonic at rfout, phi = 0 deg | -36.5 | -29 | -27.5 | dBc | amam.h2_0_dbc | extracted blocks |
 | Second harmonic at rfout, phi = 35 deg | -39.6 | -37 | -35.6 | dBc | amam.h2_35_dbc | extracted blocks |
 | Second harmonic at rfout, phi = 50 deg | -39.1 | -37.9 | -34 | dBc | amam.h2_50_dbc | extracted blocks |
-| Second harmonic at rfout, phi = 60 deg | -36.2 | -29.2 | -27.1 | dBc | amam.h2_60_dbc | extracted blocks |
+| Second harmonic at rfout, phi = 60 deg | -36.1 | -29.2 | -27.1 | dBc | amam.h2_60_dbc | extracted blocks |
 | Second harmonic at rfout, phi = 70 deg | -33.9 | -22.7 | -21.3 | dBc | amam.h2_70_dbc | extracted blocks |
 | Third harmonic at rfout, phi = 0 deg | -22.4 | -21.5 | -20.4 | dBc | amam.h3_0_dbc | extracted blocks |
 | Third harmonic at rfout, phi = 35 deg | -29.6 | -29.5 | -26.7 | dBc | amam.h3_35_dbc | extracted blocks |
@@ -163,10 +163,11 @@ Figures of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21. Typi
 | Third harmonic at rfout, phi = 60 deg | -15.7 | -15.1 | -13.6 | dBc | amam.h3_60_dbc | extracted blocks |
 | Third harmonic at rfout, phi = 70 deg | -13.8 | -13.2 | -11.8 | dBc | amam.h3_70_dbc | extracted blocks |
 | Output at reset (both off) against peak | -136 | -133 | -129 | dB | tx.off_db | extracted blocks |
-| Power from every supply in sleep, drives running | -0.0249 | 0.213 | 1.18 | uW | tx.sleep_uw | extracted blocks |
-| Power from every supply in sleep with both enables set | 0.00737 | 0.249 | 1.1 | uW | sleep.power_uw | extracted blocks |
-| Power from every supply with both branches off | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted blocks |
+| Power from every supply in sleep, drives running | -0.0232 | 0.213 | 1.16 | uW | tx.sleep_uw | extracted blocks |
+| Power from every supply in sleep with both enables set | 0.00737 | 0.249 | 1.22 | uW | sleep.power_uw | extracted blocks |
+| Power from every supply with both branches off, in the first 60 ns after a wake (detector not yet on) | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted blocks |
 | Wake from sleep until every self-biased node has settled | 62.1 | 89.4 | 128 | ns | start.wake_ns | extracted blocks |
+| Test pin ready after a wake from sleep, within 1 % of the peak reading of its zero | 145 | 202 | 285 | ns | start.ready_ns | extracted blocks |
 | Worst |Vds|, |Vgs| or |Vgd| of the stage and last taper over phi, 50 ohm | 1.8 | 1.94 | 2.09 | V | amam.stress_v | extracted blocks |
 | Single-branch output against normal mode at phi = 0 | -6 | -5.99 | -5.95 | dB | det.a_only_level_db | extracted blocks |
 | Test-pin reading error, every active mode, phi = 0 to 60 deg | 0.245 | 0.449 | 0.734 | dB | det.err_db | extracted blocks |
@@ -177,17 +178,17 @@ Figures of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21. Typi
 | Start-up of the bias and enable cell alone | 63.3 | 92.6 | 132 | ns | bias.settle_ns | extracted bias cell |
 | Test-pin reading error of the detector alone, recorded output waveforms | 0.24 | 0.451 | 0.8 | dB | detector.err_db | extracted detector |
 | Phase margin of each driver's self-bias loop | 78.8 | 88.3 | 96.9 | deg | stab.pm_deg | extracted blocks |
-| Model peak output against transistors | 0.00147 | 0.00221 | 0.00566 | dB | model.peak_err_db | model and extracted blocks |
-| Model AM-AM against transistors, worst | 0.00453 | 0.00896 | 0.0217 | dB | model.amam_err_db | model and extracted blocks |
-| Model AM-PM against transistors, worst | 0.0645 | 0.213 | 0.918 | deg | model.pm_err_deg | model and extracted blocks |
+| Model peak output against transistors | 0.00148 | 0.00199 | 0.00559 | dB | model.peak_err_db | model and extracted blocks |
+| Model AM-AM against transistors, worst | 0.00713 | 0.00803 | 0.0216 | dB | model.amam_err_db | model and extracted blocks |
+| Model AM-PM against transistors, worst | 0.0607 | 0.201 | 0.917 | deg | model.pm_err_deg | model and extracted blocks |
 | Average drain efficiency, Rayleigh envelope of 8 dB peak-to-average ratio | 12.3 | 14.9 | 16.7 | % | model.avg_eff_pct | model |
 | Average output over all DC power, same envelope | 3.65 | 3.98 | 4.07 | % | model.avg_overall_pct | model |
-| Model vdd_pa power against transistors, worst of 0 to 70 deg | 3.84 | 7.13 | 12.2 | % | model.pa_err_pct | model and extracted blocks |
+| Model vdd_pa power against transistors, worst of 0 to 70 deg | 3.82 | 7.15 | 12.2 | % | model.pa_err_pct | model and extracted blocks |
 | Adjacent-channel power of that envelope (1 MHz spacing and channel) | -47.8 | -46.7 | -43 | dBc | model.acp_dbc | model |
-| Driver jitter used by the model, from .noise | 24 | 36 | 63.8 | fs | model.jitter_fs | model, estimate |
+| Driver jitter used by the model, from .noise | 24 | 36 | 64.3 | fs | model.jitter_fs | model, estimate |
 | Outphasing dynamic range at phi = 90 deg, tt, 30 mismatch samples | 44.2 | 52.5 | 71.6 | dB | dr.range_db | extracted blocks, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.176 | 0.31 | 0.473 | dB | amam.err_db | extracted blocks, mismatch |
-| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.267 | 0.678 | 1.21 | dB | amam.err_db | extracted blocks, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, tt, 30 mismatch samples | 0.175 | 0.309 | 0.474 | dB | amam.err_db | extracted blocks, mismatch |
+| AM-AM against cos(phi), worst of 35 to 70 deg, ss_cold_low, 30 mismatch samples | 0.266 | 0.677 | 1.21 | dB | amam.err_db | extracted blocks, mismatch |
 
 <!-- end of characteristics -->
 
@@ -205,11 +206,11 @@ at one pin of met2 on the bottom edge between the two stage outputs.
 
 <!-- supply currents: written by doc/plot_datasheet.py, do not edit by hand -->
 
-Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
+Current in each supply pin of the drawn core at ff_cold (ff, 1.98 V, 0 C) at phi = 0, from pout in the `.ci/run` of commit 8157f96 on a clean clone, on 2026-12-22, with the core simulated from its extraction (capacitance only). The vss current is found by Kirchhoff's law over the core's other pins. The limits are the kit's for the pin's metal at a junction of 90 C (technology LEF of sky130_fd_sc_hd), times its drawn width along the core's edge.
 
 | Pin | Metal | Drawn width (um) | Average (mA) | rms (mA) | Peak (mA) | Average limit (mA) | rms limit (mA) | Average over its limit | rms over its limit |
 |---|---|---|---|---|---|---|---|---|---|
-| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.09 | 11.2 | 41.1 | 239 | 524 | 3 % | 2 % |
+| vdd_pa | met3 | 35.2 (2 pins of 17.6) | 6.09 | 11.2 | 41 | 239 | 524 | 3 % | 2 % |
 | vdd_drv | met3 | 6.0 | 8.53 | 14.4 | 55.9 | 40.8 | 89.4 | 21 % | 16 % |
 | vss | met2 | 37.1 | 14.6 | 19.9 | 57.7 | 104 | 226 | 14 % | 9 % |
 
@@ -245,7 +246,7 @@ efficiency conflicted, the margin was kept, and the missed budgets stand.
 
 <!-- budgets: written by doc/plot_datasheet.py, do not edit by hand -->
 
-From the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21.
+From the `.ci/run` of commit 8157f96 on a clean clone, on 2026-12-22.
 
 | Budget | Corner | Figure | Budget | Value | Unit | Met |
 |---|---|---|---|---|---|---|
@@ -260,11 +261,11 @@ The stretch row average_efficiency (15 % or more at every corner) beside the mod
 
 | Corner | model.avg_eff_pct (%) | model.pa_err_signed_pct (%) | Low (%) | High (%) |
 |---|---|---|---|---|
-| tt | 14.9 | -7.1 | 13.9 | 15.6 |
+| tt | 14.9 | -7.2 | 13.9 | 15.6 |
 | ss_hot | 12.3 | -11.1 | 10.9 | 13.3 |
 | ss_cold | 12.6 | -12.2 | 11.1 | 13.8 |
 | ff_cold | 16.5 | -3.8 | 15.9 | 16.9 |
-| ss_cold_low | 16.7 | -10.0 | 15 | 17.6 |
+| ss_cold_low | 16.7 | -9.9 | 15 | 17.6 |
 
 <!-- end of budgets -->
 
@@ -274,7 +275,7 @@ The kit models its 1.8 V devices for Vds and Vgs from 0 to 1.95 V. amam prints t
 |Vgs| and |Vgd| of each stage and last taper over phi = 0 to 70 deg, overshoot and undershoot both,
 as amam.stress_v in the characteristics table. At 1.8 V into 50 ohm the figure is within 1.95 V,
 and at the 1.98 V corners the swing is above it. The load-mismatch table below gives the same
-figure at a VSWR of 2:1, where it reaches 1.950 V into 25 ohm and 1.969 V into 40 − j30 ohm at
+figure at a VSWR of 2:1, where it reaches 1.949 V into 25 ohm and 1.969 V into 40 − j30 ohm at
 tt in the run of that table, so a mismatched load at the typical supply takes the stage past the kit's modelled range.
 
 ## Load mismatch
@@ -287,16 +288,16 @@ rfout squared, so its error against the power delivered follows the load's resis
 
 <!-- load: written by doc/plot_datasheet.py, do not edit by hand -->
 
-From the load testbench of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, on the extracted blocks. Each cell gives tt, then the worst over the five corners in brackets.
+From the load testbench of the `.ci/run` of commit 8157f96 on a clean clone, on 2026-12-22, on the extracted blocks. Each cell gives tt, then the worst over the five corners in brackets.
 
 | Figure | 50 ohm | 100 ohm (0 deg) | 40 + j30 ohm (90 deg) | 25 ohm (180 deg) | 40 - j30 ohm (270 deg) |
 |---|---|---|---|---|---|
 | Peak output (dBm) | 6.59 (5.41) | 5.27 (4.25) | 5.7 (4.57) | 6.94 (5.57) | 6.38 (5.17) |
 | Drain efficiency at peak (%) | 47.4 (46.2) | 43.4 (41) | 51.3 (49.5) | 42.3 (41.8) | 36.9 (34.5) |
-| AM-AM, worst of 35 to 70 deg (dB) | 0.323 (0.688) | 0.225 (0.485) | 0.205 (0.445) | 0.416 (0.909) | 0.423 (0.878) |
-| AM-PM, worst of 35 to 70 deg (deg) | 1.78 (4.97) | 1.05 (3.06) | 2.41 (5.81) | 2.79 (7.46) | 0.921 (3.8) |
+| AM-AM, worst of 35 to 70 deg (dB) | 0.322 (0.69) | 0.226 (0.485) | 0.204 (0.446) | 0.419 (0.909) | 0.423 (0.878) |
+| AM-PM, worst of 35 to 70 deg (deg) | 1.78 (4.98) | 1.05 (3.06) | 2.41 (5.81) | 2.78 (7.46) | 0.918 (3.8) |
 | Test-pin error against the power delivered (dB) | -0.451 (-0.734) | 2.36 (2.72) | 0.519 (0.885) | -3.3 (-3.58) | 0.445 (0.817) |
-| Worst device stress (V) | 1.944 (2.093) | 1.939 (2.085) | 1.921 (2.073) | 1.950 (2.102) | 1.969 (2.114) |
+| Worst device stress (V) | 1.945 (2.092) | 1.940 (2.086) | 1.922 (2.074) | 1.949 (2.102) | 1.969 (2.114) |
 
 <!-- end of load -->
 
@@ -307,12 +308,12 @@ them. The delay between the drives adds to the branch skew that mismatch leaves.
 
 <!-- skew: written by doc/plot_datasheet.py, do not edit by hand -->
 
-From the model of the `.ci/run` of commit eaa70ab on a clean clone, on 2026-12-21, with matched branches and either drive late by the skew, the worse of the two. The worst column is taken over the five corners.
+From the model of the `.ci/run` of commit 8157f96 on a clean clone, on 2026-12-22, with matched branches and either drive late by the skew, the worse of the two. The worst column is taken over the five corners.
 
 | Skew (ps) | AM-AM at tt (dB) | AM-AM, worst (dB) | AM-PM at tt (deg) | AM-PM, worst (deg) | Range at tt (dB) | Range, least (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 0.328 | 0.698 | 1.95 | 5.59 | 54.9 | 51 |
-| 2 | 0.55 | 0.931 | 1.95 | 5.6 | 39.5 | 38.7 |
+| 0 | 0.328 | 0.698 | 1.95 | 5.59 | 54.9 | 51.2 |
+| 2 | 0.55 | 0.931 | 1.95 | 5.59 | 39.5 | 38.8 |
 | 5 | 0.894 | 1.29 | 1.95 | 5.6 | 32.5 | 32.1 |
 | 10 | 1.5 | 1.93 | 1.95 | 5.61 | 26.8 | 26.6 |
 | 20 | 2.86 | 3.38 | 1.96 | 5.64 | 20.9 | 20.8 |
@@ -386,15 +387,15 @@ The figures below are from the same `.ci/run` as the table above.
 
 | Figure | Value |
 |---|---|
-| Comparisons on each netlist, logic.checks_rtl and logic.checks_gates | 62,157 |
+| Comparisons on each netlist, logic.checks_rtl and logic.checks_gates | 91,832 |
 | Mismatches against the model, logic.failures | 0 |
 | Outputs unknown after reset, logic.unknown_outputs | 0 |
 | Routing, DRC, antenna and electrical violations, flow.violations | 0 |
-| Worst slack at the slow corner (removal of rst_n), flow.slack_slow_ns | 0.145 ns |
-| Worst slack at the fast corner (hold), flow.slack_fast_ns | 0.251 ns |
-| Setup slack at the slow corner, flow.setup_slow_ns | 13.4 ns |
-| Cells, including 14 tap cells, flow.cells | 31 |
-| Cell area, flow.area_um2 | 245 um2 |
+| Worst slack at the slow corner (removal of rst_n), flow.slack_slow_ns | 0.148 ns |
+| Worst slack at the fast corner (hold), flow.slack_fast_ns | 0.256 ns |
+| Setup slack at the slow corner, flow.setup_slow_ns | 12.99 ns |
+| Cells, including 14 tap cells, flow.cells | 37 |
+| Cell area, flow.area_um2 | 357 um2 |
 
 ## Sources of the figures
 
