@@ -155,7 +155,7 @@ ROWS = [
     ("Output at reset (both off) against peak", "dB", "tx", "off_db", EXTRACTED),
     ("Power from every supply in sleep, drives running", "uW", "tx", "sleep_uw", EXTRACTED),
     ("Power from every supply in sleep with both enables set", "uW", "sleep", "power_uw", EXTRACTED),
-    ("Power from every supply with both branches off, in the first 60 ns after a wake (detector not yet on)", "mW",
+    ("Power from every supply with both branches off, in the first 60 ns after a wake, before vb_det settles", "mW",
      "tx", "both_off_mw", EXTRACTED),
     ("Wake from sleep until every self-biased node has settled", "ns", "start", "wake_ns", EXTRACTED),
     ("Test pin ready after a wake from sleep, within 1 % of the peak reading of its zero", "ns", "start", "ready_ns",

@@ -50,8 +50,29 @@ Unequal supplies
 pd_drv and the enables swing to vdd_a. With vdd_a below vdd_drv the feedback switch's pfet (M12)
 conducts from the inverter's drain through the 5.2 k resistor into the gate clamp (M13). With
 vdd_drv below vdd_pa the tapers hold each stage gate at vdd_drv, under the stage pfet's source, and
-the pfet conducts into the stage nfet. Either split fails the project's 5 uW sleep row. Every testbench ties the three
-supplies to one source.
+the pfet conducts into the stage nfet. Either split fails the project's 5 uW sleep row. Every
+testbench ties the three supplies to one source.
+
+Trials on copies of the sleep testbench at commit 9f9120a, on the extracted blocks, set the low
+supply to 0.9 vdd and the others to 1.1 vdd, with pd and the enables at vdd_a, and ran with
+``signoff sim --at vdd=1.8`` (1.62 and 1.98 V). The power from every supply was as below (uW).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Split
+     - tt
+     - ss_cold
+     - ff_cold
+   * - vdd_a low, pd and the enables at vdd_a (nearly all from vdd_drv)
+     - 42.7
+     - 3.44
+     - 79.8
+   * - vdd_drv low (nearly all from vdd_pa)
+     - 49.7
+     - 1.99
+     - 227
 
 Failure of the first switch
 ---------------------------
@@ -75,8 +96,8 @@ either way). start times the wake from the update edge of the wake write until e
 node's one-period mean stays within 2 % of vdd of its final value. vb_det is the slowest, because
 it charges through the bias cell's 150 k. The drivers settle in the time shown in the last row.
 tx reads both off over the 11 ns that end 59 ns after the wake write's update edge, before vb_det
-has turned the detector on. start's ready time of the test pin, start.ready_ns, is in the
-datasheet's characteristics table.
+has settled (start.vb_det_ns is 62 to 128 ns in the ``.ci/run`` of commit 8157f96). start's ready
+time of the test pin, start.ready_ns, is in the datasheet's characteristics table.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +127,7 @@ datasheet's characteristics table.
      - 0.03
      - 1.14
      - 0.00
-   * - both off in the first 60 ns after the wake, detector not yet on, all supplies (mW),
+   * - both off in the first 60 ns after the wake, before vb_det settles, all supplies (mW),
        tx.both_off_mw
      - 1.59
      - 1.06

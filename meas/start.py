@@ -16,6 +16,7 @@ COLUMNS = ["v(rfout)", "v(test)", "v(vdd_a)", *STAGES, *NODES]
 BAND_OF_VDD = 0.02
 BAND_DB = 0.1
 BIAS_TOLERANCE = 0.10
+# 1 % of the peak reading is 0.04 dB at peak and 0.4 dB at a tenth of it
 READY_OF_DV = 0.01
 READING_TOLERANCE_DB = 2.0
 LOAD_OHM = 50.0
@@ -102,13 +103,19 @@ def node_settle(data, nodes, start, end, vdd):
     return times
 
 
+def both_off_zero(data, end):
+    """The test pin's mean over the last window of both off, which ends at `end`."""
+    t, test = data["time"], data["v(test)"]
+    return test[(t >= end - WINDOW) & (t <= end)].mean()
+
+
 def normal_reading(data, zero_end, normal_end):
     """The test pin's dV in normal mode over the both-off reading after the wake, and its error in dB.
 
     Raises MeasureError unless K * dV reads the output power within 2 dB.
     """
     t, test = data["time"], data["v(test)"]
-    zero = test[(t >= zero_end - WINDOW) & (t <= zero_end)].mean()
+    zero = both_off_zero(data, zero_end)
     dv = settled_level(t, test, normal_end, zero) - zero
     if dv <= 0:
         raise MeasureError(f"normal mode reads {dv * 1e3:.3f} mV, no rise over both off")
@@ -124,10 +131,8 @@ def normal_reading(data, zero_end, normal_end):
 def pin_ready(data, start, zero_end, dv):
     """Time from the wake write's update edge at `start` until the test pin's one-period mean stays
     within 1 % of the peak reading `dv` of its settled zero, the both-off mean before `zero_end`."""
-    t, test = data["time"], data["v(test)"]
-    zero = test[(t >= zero_end - WINDOW) & (t <= zero_end)].mean()
-    starts, means = period_mean(t, test, start, zero_end)
-    return settle_time(starts + 1 / F0, means, start, READY_OF_DV * dv, final=zero)
+    starts, means = period_mean(data["time"], data["v(test)"], start, zero_end)
+    return settle_time(starts + 1 / F0, means, start, READY_OF_DV * dv, final=both_off_zero(data, zero_end))
 
 
 def main():

@@ -32,11 +32,12 @@ The register resets to sleep, in which each driver's self-biased inverter, the b
 and the detector are cut off and both stage outputs are held at vss (`doc/sleep_mode.rst`). A
 tester wakes the IP with a whole three-bit frame whose first bit, pd, is 0. The sleep figures hold
 with the three supplies at one voltage: with vdd_a below vdd_drv the drivers conduct in sleep, with
-vdd_drv below vdd_pa the stages do, and sleep power then fails the 5 uW row. After a wake the test
+vdd_drv below vdd_pa the stages do, and sleep power then fails the 5 uW row (trials in
+`doc/sleep_mode.rst`). After a wake the test
 pin starts from vss, so the first reading, the zero included, waits the pin's ready time
 (start.ready_ns, in the datasheet) after the update edge of the wake write, not six time constants.
 Every figure was run with drives of 0.6 V peak to peak, the datasheet's minimum; half that level
-fails peak output at ss_cold_low.
+fails peak output at ss_cold_low (the datasheet's operating conditions give the trial).
 
 The datasheet, `doc/datasheet.md`, gives the ports, modes, register protocol, electrical
 characteristics over the corners and the main curves, each figure with its source and run.
@@ -136,7 +137,7 @@ efficiency):
 | output over all DC power at peak, pout.overall_pct (%) | 20.5 | 20.2 | 21.0 | 19.4 | 21.8 |  |
 | average output over all DC power, model.avg_overall_pct (%) | 4.0 | 3.6 | 3.8 | 3.8 | 4.1 |  |
 | power of every supply in sleep, tx.sleep_uw (uW) | 0.21 | 0.13 | -0.02 | 1.18 | -0.02 | 5 or less |
-| power of every supply with both off in the first 60 ns after the wake (detector not yet on), tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 |  |
+| power of every supply with both off in the first 60 ns after the wake (before vb_det settles), tx.both_off_mw (mW) | 1.59 | 1.06 | 0.98 | 3.96 | 1.01 |  |
 | wake from sleep to every self-biased node settled, start.wake_ns (ns) | 89 | 127 | 128 | 62 | 78 | within the start-up limit |
 | driver gate mean after the wake, start.gate_a_v (V) | 0.861 | 0.778 | 0.743 | 0.942 | 0.738 | vdd/2 +- 10 % (run fails otherwise) |
 | vb_det after the wake, start.vb_det_v (V) | 0.888 | 0.851 | 0.893 | 0.914 | 0.910 | 0.89 +- 10 % (run fails otherwise) |
@@ -195,7 +196,9 @@ ff_cold with 677 s. The run before it, of 94a48ce, had the same circuits and tes
 load, which no row then ran, and summed 9,073 s: start took 2,378 s there and 3,121 s here, and
 amam 2,319 s and 2,703 s, so the same runs vary by about a quarter between two full runs on this
 machine. A third run, of 3ade1df, which changed only the datasheet script's labels and the
-documents, summed 10,386 s with the same verdicts. dr runs at a reltol of 1e-6, which the deepest null needs on the CI machine
+documents, summed 10,386 s with the same verdicts. The run of 8157f96, whose circuits and decks are those of
+eaa70ab, summed 5,725 s (start 1,198 s, amam 1,469 s) in 14 minutes of wall time, so the sum
+follows the machine by a factor of two. dr runs at a reltol of 1e-6, which the deepest null needs on the CI machine
 (`doc/opposed_null_settling.rst`), in 76 ns in place of 106 ns. The budget stands in
 `signoff/pending` as `cpu_budget`, in its own section. logic and flow run no ngspice, so
 `meas.cpu` lists them as not counted.

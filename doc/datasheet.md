@@ -74,13 +74,16 @@ with 4.0 pF across it, and the two secondaries are in series between vss and rfo
 | Load at rfout | | 50 | | ohm |
 | Load at test | | 10 pF in parallel with 1 Mohm | | |
 
-Every figure of this datasheet was run with drives of 0.6 V peak to peak. At half that
-level the peak output fails the specification's 4 dBm at ss_cold_low.
+Every figure of this datasheet was run with drives of 0.6 V peak to peak. At half that level the
+peak output fails the specification's 4 dBm at ss_cold_low: a trial of pout on the extracted blocks
+with drives of 0.3 V peak to peak at commit 9f9120a gave 1.95 dBm there (6.57 dBm at tt).
 
 The sleep figures hold with the three supplies at one voltage. With vdd_a below vdd_drv the
 drivers conduct in sleep, because pd reaches their feedback switches at vdd_a's level, and with
 vdd_drv below vdd_pa the stages conduct, because the tapers hold their gates at vdd_drv. Sleep
-power then fails the project's 5 uW row.
+power then fails the project's 5 uW row: trials of the sleep testbench on the extracted blocks
+at commit 9f9120a with one supply at 1.62 V and the others at 1.98 V gave 42.7 uW at tt with vdd_a
+low and 49.7 uW at tt with vdd_drv low.
 
 For a wanted envelope A(t), drive A is advanced and drive B delayed by phi = acos(A/Amax). The
 output phase is referred to the mean phase of the two drives.
@@ -126,9 +129,10 @@ on in every awake mode.
 The reading is dV = V(test, mode) − V(test, both off). The output power is estimated as K · dV with
 K = 85 mW/V, one constant for every corner, never fitted per part. The six-constant rule holds
 between awake modes: a reading waits at least six test-pin time constants after a change of awake
-mode or phi. After a wake from sleep the test pin starts from vss, and a reading six time
-constants after the wake fails. The first reading after a wake, the zero included, waits the test
-pin's ready time of the characteristics table after the update edge of the wake write.
+mode or phi. After a wake from sleep the test pin starts from vss, and its ready time in the
+characteristics table exceeds six time constants at every corner, so a reading six time constants
+after the wake is wrong. The first reading after a wake, the zero included, waits the ready time
+after the update edge of the wake write.
 
 ## Electrical characteristics
 
@@ -165,7 +169,7 @@ Figures of the `.ci/run` of commit 8157f96 on a clean clone, on 2026-12-22. Typi
 | Output at reset (both off) against peak | -136 | -133 | -129 | dB | tx.off_db | extracted blocks |
 | Power from every supply in sleep, drives running | -0.0232 | 0.213 | 1.16 | uW | tx.sleep_uw | extracted blocks |
 | Power from every supply in sleep with both enables set | 0.00737 | 0.249 | 1.22 | uW | sleep.power_uw | extracted blocks |
-| Power from every supply with both branches off, in the first 60 ns after a wake (detector not yet on) | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted blocks |
+| Power from every supply with both branches off, in the first 60 ns after a wake, before vb_det settles | 0.979 | 1.59 | 3.96 | mW | tx.both_off_mw | extracted blocks |
 | Wake from sleep until every self-biased node has settled | 62.1 | 89.4 | 128 | ns | start.wake_ns | extracted blocks |
 | Test pin ready after a wake from sleep, within 1 % of the peak reading of its zero | 145 | 202 | 285 | ns | start.ready_ns | extracted blocks |
 | Worst |Vds|, |Vgs| or |Vgd| of the stage and last taper over phi, 50 ohm | 1.8 | 1.94 | 2.09 | V | amam.stress_v | extracted blocks |
@@ -227,7 +231,7 @@ other blocks as schematics) gave the following.
 | DC power from every supply at phi = 0, register in normal mode (tx.pdc_mw) | 18.4 | 29.8 | 31.5 | mW |
 | Peak output (pout.peak_dbm) | 5.69 | 7.51 | 7.48 | dBm |
 | Power from every supply in sleep (tx.sleep_uw) | 14.8 | 1.14 | 37.1 | uW |
-| Power from every supply with both off, in the first 60 ns after a wake, detector not yet on (tx.both_off_mw) | 1.65 | 3.63 | 4.85 | mW |
+| Power from every supply with both off, in the first 60 ns after a wake (tx.both_off_mw) | 1.65 | 3.63 | 4.85 | mW |
 
 The maximum DC power is 31.5 mW, at ff, 1.98 V and 70 C. In sleep the stages and tapers leak when
 fast and hot, and sleep power there exceeds the 5 uW that holds at every corner of the
